@@ -1,0 +1,42 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace stackarc {
+
+struct RecogniseOptions {
+    std::string netlist;  // extracted subcircuit
+    std::string cell;     // subcircuit name
+    std::string out;      // arcs.json
+};
+
+struct CharacteriseOptions {
+    std::string arcs;       // arcs.json of the cell
+    std::string config;     // config/sky130hd.toml
+    std::string corner;     // corner name
+    std::string out;        // nldm.json
+    std::string work;       // run folders and cache root
+    int jobs = 0;           // 0: number of cores
+};
+
+struct LibertyOptions {
+    std::string config;
+    std::string corner;
+    std::string out;
+    std::vector<std::string> inputs;  // nldm.json files
+};
+
+struct CheckArcsOptions {
+    std::string lib;                  // written library
+    std::vector<std::string> arcs;    // arcs.json files
+    std::string kit_lib;              // kit Liberty of the same corner
+    std::string pending;              // signoff/pending
+};
+
+int run_recognise(const RecogniseOptions& options);
+int run_characterise(const CharacteriseOptions& options);
+int run_liberty(const LibertyOptions& options);
+int run_check_arcs(const CheckArcsOptions& options);
+
+}  // namespace stackarc

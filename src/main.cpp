@@ -1,0 +1,58 @@
+#include <CLI/CLI.hpp>
+
+#include <exception>
+#include <iostream>
+
+#include "commands.h"
+
+int main(int argc, char** argv) {
+    using namespace stackarc;
+    CLI::App app{"stackarc: arc discovery and characterisation of sky130_fd_sc_hd cells"};
+    app.require_subcommand(1);
+
+    // RECOGNISE
+    RecogniseOptions recognise;
+    auto* recognise_command = app.add_subcommand("recognise", "find stages, logic and arcs of an extracted cell");
+    recognise_command->add_option("--netlist", recognise.netlist, "extracted SPICE netlist")->required();
+    recognise_command->add_option("--cell", recognise.cell, "subcircuit name")->required();
+    recognise_command->add_option("--out", recognise.out, "arcs.json to write")->required();
+
+    // CHARACTERISE
+    CharacteriseOptions characterise;
+    auto* characterise_command = app.add_subcommand("characterise", "run the NLDM tables and pin capacitances of one cell");
+    characterise_command->add_option("--arcs", characterise.arcs, "arcs.json of the cell")->required();
+    characterise_command->add_option("--config", characterise.config, "kit and grid configuration")->required();
+    characterise_command->add_option("--corner", characterise.corner, "corner name")->required();
+    characterise_command->add_option("--out", characterise.out, "nldm.json to write")->required();
+    characterise_command->add_option("--work", characterise.work, "run folders and cache")->default_val("build");
+    characterise_command->add_option("-j,--jobs", characterise.jobs, "parallel ngspice runs (0: all cores)")->default_val(0);
+
+    // LIBERTY
+    LibertyOptions liberty;
+    auto* liberty_command = app.add_subcommand("liberty", "write the Liberty library of one corner");
+    liberty_command->add_option("--config", liberty.config, "kit and grid configuration")->required();
+    liberty_command->add_option("--corner", liberty.corner, "corner name")->required();
+    liberty_command->add_option("--out", liberty.out, "Liberty file to write")->required();
+    liberty_command->add_option("inputs", liberty.inputs, "nldm.json files")->required();
+
+    // CHECK-ARCS
+    CheckArcsOptions check_arcs;
+    auto* check_arcs_command = app.add_subcommand("check-arcs", "every sensitisable and every kit arc is written or pending");
+    check_arcs_command->add_option("--lib", check_arcs.lib, "written library")->required();
+    check_arcs_command->add_option("--kit-lib", check_arcs.kit_lib, "kit Liberty of the corner")->required();
+    check_arcs_command->add_option("--pending", check_arcs.pending, "pending list")->required();
+    check_arcs_command->add_option("arcs", check_arcs.arcs, "arcs.json files")->required();
+
+    CLI11_PARSE(app, argc, argv);
+
+    try {
+        if (*recognise_command) return run_recognise(recognise);
+        if (*characterise_command) return run_characterise(characterise);
+        if (*liberty_command) return run_liberty(liberty);
+        if (*check_arcs_command) return run_check_arcs(check_arcs);
+    } catch (const std::exception& error) {
+        std::cerr << "stackarc: error: " << error.what() << "\n";
+        return 2;
+    }
+    return 2;
+}
