@@ -1,0 +1,58 @@
+# Intermediate files
+
+Each step of the flow reads and writes JSON. Times are in ns, capacitances in pF and voltages in V, the units of the written library.
+
+## arcs.json
+
+Written by `stackarc recognise` for one cell.
+
+| key | contents |
+|---|---|
+| `cell` | subcircuit name |
+| `netlist` | path of the extracted netlist that was read |
+| `ports` | port names in the subcircuit's order |
+| `power`, `ground`, `nwell`, `pwell` | rail and bulk port names (VPWR, VGND, VPB, VNB) |
+| `inputs` | signal input pins in port order |
+| `outputs` | list of `{pin, function, three_state}`; `three_state` is the Liberty condition under which the pin floats, or null |
+| `truth_table` | per output pin, a string with one character (`0`, `1`, `Z`) per input row; in row r, input k of `inputs` has the value (r >> k) & 1 |
+| `stages` | list of `{id, inputs, outputs, nmos, pmos}`: gate nets, output nets and device group counts of each channel-connected component, ordered from inputs to outputs |
+| `arcs` | list of arcs, below |
+
+An arc is one (related_pin, pin, timing_type):
+
+| key | contents |
+|---|---|
+| `related_pin`, `pin` | input and output pin |
+| `timing_type` | `combinational`, `three_state_enable` or `three_state_disable` |
+| `states` | the sensitising side states, below |
+
+A state:
+
+| key | contents |
+|---|---|
+| `side` | object from each other input pin to 0 or 1 |
+| `when` | Liberty condition of the state (`B&C&!D`) |
+| `sdf_cond` | SDF condition of the state (`B == 1'b1 && C == 1'b1 && D == 1'b0`) |
+| `timing_sense` | `positive_unate` or `negative_unate` in this state |
+| `edges` | one entry for each input edge, below |
+
+An edge:
+
+| key | contents |
+|---|---|
+| `input` | `rise` or `fall` of the related pin |
+| `output` | `rise`, `fall` (combinational), or for three-state arcs `rise`/`fall` for the level that the pin leaves Z toward or returns from |
+| `chain` | stages whose outputs change, from the input to the pin: `{stage, output, switching_input, network, depth, position}`; `network` is `pulldown` or `pullup` (the path that turns on), `depth` the number of device groups in series on it and `position` that of the switching input counted from the stage output (1 is next to the output) |
+
+## nldm.json
+
+Written by `stackarc characterise` for one cell and corner.
+
+| key | contents |
+|---|---|
+| `cell`, `corner`, `area` | cell name, corner name, area in um2 |
+| `pins` | object from pin name to `{direction, capacitance, rise_capacitance, fall_capacitance}` for inputs and `{direction, function, three_state, max_capacitance}` for outputs |
+| `arcs` | timing groups as they are written to Liberty, below |
+| `failures` | list of `{related_pin, pin, timing_type, when, reason, run_folder}` for arcs that could not be characterised |
+
+A timing group holds `related_pin`, `pin`, `timing_type`, `timing_sense`, `when` and `sdf_cond` (both null for the arc without a condition), and the tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` where they exist. A table is `{index_1, index_2, values}`, with index_1 the input transition (ns), index_2 the total output load (pF) and values[i][j] at (index_1[i], index_2[j]).
