@@ -1,0 +1,640 @@
+#include "nldm/characterise.h"
+
+#include <algorithm>
+#include <cmath>
+#include <filesystem>
+#include <fstream>
+#include <iostream>
+#include <set>
+#include <sstream>
+
+#include "commands.h"
+#include "spice/measure.h"
+#include "util/error.h"
+#include "util/files.h"
+
+namespace stackarc {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+constexpr double kRampStart = 20e-12;      // flat part before the input ramp (s)
+constexpr int kPointsPerDeck = 40;         // keeps decks short enough to share the cores
+constexpr int kStopDoublings = 2;
+constexpr double kSettledShare = 0.1;      // output must end within 10% of VDD of its rail
+
+double full_ramp_ns(double slew_ns) { return slew_ns / 0.6; }
+
+std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& side) {
+    std::ostringstream out;
+    for (const auto& entry : side)
+        out << "V_" << entry.first << " " << entry.first << " 0 " << (entry.second ? spice_number(setup.corner.vdd) : "0")
+            << "\n";
+    return out.str();
+}
+
+std::string port_list(const CellSetup& setup) {
+    std::string ports;
+    for (const auto& port : setup.ports) {
+        std::string net = port;
+        if (port == setup.power || port == setup.nwell) net = "vpwr";
+        if (port == setup.ground || port == setup.pwell) net = "vgnd";
+        ports += (ports.empty() ? "" : " ") + net;
+    }
+    return ports;
+}
+
+// Largest step: a twentieth of the faster of input ramp and output edge, within 0.2 to 5 ps
+double max_step_s(double slew_ns, double transition_ns) {
+    double edge = std::min(full_ramp_ns(slew_ns), std::max(transition_ns, 0.005)) * 1e-9;
+    return std::clamp(edge / 20.0, 0.2e-12, 5e-12);
+}
+
+struct Estimate {
+    double intercept_ns = 0;  // output transition at zero load, slowest input
+    double slope_ns_per_pf = 0;
+};
+
+double stop_ns(double slew_ns, double load_pf, const Estimate& estimate) {
+    double transition = estimate.intercept_ns + estimate.slope_ns_per_pf * load_pf;
+    return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 4.0 * transition + 0.3;
+}
+
+struct Group {
+    size_t arc = 0;
+    std::string input_edge;
+    std::vector<size_t> series;          // one per state
+    std::vector<double> slews;           // ns
+    std::vector<double> loads;           // pF
+    bool failed = false;
+    std::string reason;
+    std::string run_folder;
+    double worst_excess = 0;             // worst probe error over its bound, after refinement
+    int rounds = 0;
+};
+
+using Key = std::pair<double, double>;
+
+struct SeriesData {
+    std::map<Key, PointResult> points;
+    Estimate estimate;
+    double max_load_pf = 0;
+    bool failed = false;
+    std::string reason;
+    std::string run_folder;
+};
+
+double midpoint(double a, double b) { return 0.5 * (a + b); }
+
+Table table_of(const Group& group, const SeriesData& data, bool delay) {
+    Table table;
+    table.index_1 = group.slews;
+    table.index_2 = group.loads;
+    for (double slew : group.slews) {
+        std::vector<double> row;
+        for (double load : group.loads) {
+            const auto& point = data.points.at({slew, load});
+            row.push_back(delay ? point.delay_ns : point.transition_ns);
+        }
+        table.values.push_back(row);
+    }
+    return table;
+}
+
+json table_json(const Table& table) {
+    return json{{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
+}
+
+}  // namespace
+
+// DECKS
+Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+                const std::string& name) {
+    const double vdd = setup.corner.vdd;
+    bool input_rises = series.input_edge == "rise";
+    bool output_rises = series.output_edge == "rise";
+    std::string point_template = read_template(setup.template_dir, "table_point.sp");
+
+    std::string lines;
+    for (size_t k = 0; k < points.size(); ++k) {
+        double slew = points[k][0], load = points[k][1], stop = points[k][2];
+        double transition_guess = points[k].size() > 3 ? points[k][3] : 0.05;
+        double step = max_step_s(slew, transition_guess);
+        lines += fill_template(point_template,
+                               {{"SLEW", spice_number(slew * 1e-9)},
+                                {"LOAD", spice_number(load * 1e-12)},
+                                {"TSTEP", spice_number(step)},
+                                {"TSTOP", spice_number(stop * 1e-9)},
+                                {"T_SETTLED", spice_number(stop * 0.999e-9)},
+                                {"TMAX", spice_number(step)},
+                                {"INPUT", series.related_pin},
+                                {"OUTPUT", series.pin},
+                                {"INPUT_EDGE", input_rises ? "rise" : "fall"},
+                                {"OUTPUT_EDGE", output_rises ? "rise" : "fall"},
+                                {"V_HALF", spice_number(vdd * 0.5)},
+                                {"V_FROM", spice_number(vdd * (output_rises ? 0.2 : 0.8))},
+                                {"V_TO", spice_number(vdd * (output_rises ? 0.8 : 0.2))},
+                                {"ID", std::to_string(k)}},
+                               "table_point.sp");
+    }
+
+    Deck deck;
+    deck.name = name;
+    deck.text = fill_template(read_template(setup.template_dir, "table.sp"),
+                              {{"CELL", setup.cell},
+                               {"ARC", series.label},
+                               {"MODEL_FILE", setup.model_file},
+                               {"NETLIST", setup.netlist},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"PORTS", port_list(setup)},
+                               {"VDD", spice_number(vdd)},
+                               {"INPUT", series.related_pin},
+                               {"V_START", input_rises ? "0" : spice_number(vdd)},
+                               {"V_END", input_rises ? spice_number(vdd) : "0"},
+                               {"SIDE_SOURCES", side_sources(setup, series.side)},
+                               {"OUTPUT", series.pin},
+                               {"POINTS", lines}},
+                              "table.sp");
+    deck.includes = {setup.model_file, setup.netlist};
+    return deck;
+}
+
+Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,
+                      const std::map<std::string, int>& side, double load_pf, double slew_ns) {
+    double ramp = full_ramp_ns(slew_ns) * 1e-9;
+    double rise = 0.1e-9, fall = rise + ramp + 5e-9, stop = fall + ramp + 5e-9;
+    double step = max_step_s(slew_ns, 0.05);
+    Deck deck;
+    deck.name = "capacitance_" + input;
+    deck.text = fill_template(read_template(setup.template_dir, "capacitance.sp"),
+                              {{"CELL", setup.cell},
+                               {"INPUT", input},
+                               {"MODEL_FILE", setup.model_file},
+                               {"NETLIST", setup.netlist},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"PORTS", port_list(setup)},
+                               {"VDD", spice_number(setup.corner.vdd)},
+                               {"T_RISE", spice_number(rise)},
+                               {"T_RISE_END", spice_number(rise + ramp)},
+                               {"T_FALL", spice_number(fall)},
+                               {"T_FALL_END", spice_number(fall + ramp)},
+                               {"SIDE_SOURCES", side_sources(setup, side)},
+                               {"OUTPUT", output},
+                               {"LOAD", spice_number(load_pf * 1e-12)},
+                               {"TSTEP", spice_number(step)},
+                               {"TSTOP", spice_number(stop)},
+                               {"TMAX", spice_number(step)}},
+                              "capacitance.sp");
+    deck.includes = {setup.model_file, setup.netlist};
+    return deck;
+}
+
+std::pair<double, double> capacitance_from_charges(double charge_rise, double charge_fall, double vdd) {
+    // the source delivers charge on the rise and takes it back on the fall, so i(Vin) integrates
+    // negative on the rise and positive on the fall
+    if (!(charge_rise < 0) || !(charge_fall > 0))
+        throw RunError("pin charge has the wrong sign (rise " + std::to_string(charge_rise) + " C, fall " +
+                       std::to_string(charge_fall) + " C)");
+    return {-charge_rise / vdd * 1e12, charge_fall / vdd * 1e12};
+}
+
+// COMMAND
+int run_characterise(const CharacteriseOptions& options) {
+    Config config = read_config(options.config);
+    const Corner& corner = config.corner(options.corner);
+    const Grid& grid = config.grid;
+
+    // ARCS
+    json arcs;
+    try {
+        arcs = json::parse(read_text(options.arcs));
+    } catch (const json::exception& error) {
+        throw InputError(options.arcs, 0, std::string("unreadable arcs file: ") + error.what());
+    } catch (const std::exception& error) {
+        throw InputError(options.arcs, 0, error.what());
+    }
+    CellSetup setup;
+    try {
+        setup.cell = arcs.at("cell").get<std::string>();
+        setup.netlist = fs::absolute(arcs.at("netlist").get<std::string>()).string();
+        setup.ports = arcs.at("ports").get<std::vector<std::string>>();
+        setup.power = arcs.at("power").get<std::string>();
+        setup.ground = arcs.at("ground").get<std::string>();
+        setup.nwell = arcs.at("nwell").get<std::string>();
+        setup.pwell = arcs.at("pwell").get<std::string>();
+    } catch (const json::exception& error) {
+        throw InputError(options.arcs, 0, std::string("arcs file lacks a key: ") + error.what());
+    }
+    if (!fs::exists(setup.netlist)) throw InputError(options.arcs, 0, "netlist " + setup.netlist + " is missing");
+    setup.corner = corner;
+    setup.template_dir = (fs::path(options.config).parent_path().parent_path() / "templates").string();
+    if (setup.template_dir.empty() || !fs::exists(setup.template_dir)) setup.template_dir = "templates";
+
+    std::string geometry_path = fs::path(setup.netlist).replace_extension(".json").string();
+    double area = 0;
+    try {
+        area = json::parse(read_text(geometry_path)).at("area_um2").get<double>();
+    } catch (const std::exception& error) {
+        throw InputError(geometry_path, 0, std::string("cell area unavailable: ") + error.what());
+    }
+
+    // MODELS
+    fs::path work = fs::absolute(options.work);
+    setup.model_file = (work / "models" / (corner.name + ".spice")).string();
+    write_if_changed(setup.model_file,
+                     fill_template(read_template(setup.template_dir, "models.sp"),
+                                   {{"MODELS", config.models}, {"PROCESS", corner.process}}, "models.sp"));
+
+    fs::path cell_dir = fs::path(options.out).parent_path();
+    fs::path failed_dir = cell_dir / "failed";
+    fs::remove_all(failed_dir);
+    Runner runner((work / "runs" / corner.name / setup.cell).string(), (work / "cache").string(), options.jobs);
+    std::cerr << setup.cell << " at " << corner.name << ": characterising with " << runner.jobs() << " ngspice runs at a time\n";
+
+    // SERIES AND GROUPS
+    std::vector<Series> series;
+    std::vector<Group> groups;
+    json failures = json::array();
+    const json& arc_list = arcs.at("arcs");
+    for (size_t a = 0; a < arc_list.size(); ++a) {
+        const json& arc = arc_list[a];
+        std::string type = arc.at("timing_type");
+        if (type != "combinational") {
+            failures.push_back({{"related_pin", arc.at("related_pin")},
+                                {"pin", arc.at("pin")},
+                                {"timing_type", type},
+                                {"when", nullptr},
+                                {"reason", "three-state arcs are not characterised yet"},
+                                {"run_folder", nullptr}});
+            continue;
+        }
+        for (std::string edge : {"rise", "fall"}) {
+            Group group;
+            group.arc = a;
+            group.input_edge = edge;
+            const json& states = arc.at("states");
+            for (size_t s = 0; s < states.size(); ++s) {
+                for (const auto& entry : states[s].at("edges")) {
+                    if (entry.at("input") != edge) continue;
+                    Series item;
+                    item.arc = a;
+                    item.state = s;
+                    item.related_pin = arc.at("related_pin");
+                    item.pin = arc.at("pin");
+                    item.input_edge = edge;
+                    item.output_edge = entry.at("output");
+                    item.side = states[s].at("side").get<std::map<std::string, int>>();
+                    item.label = item.related_pin + "->" + item.pin + "/" + states[s].at("when").get<std::string>() + "/" + edge;
+                    group.series.push_back(series.size());
+                    series.push_back(item);
+                }
+            }
+            if (!group.series.empty()) groups.push_back(group);
+        }
+    }
+    std::vector<SeriesData> data(series.size());
+
+    auto fail_group_of_series = [&](size_t index, const std::string& reason, const std::string& folder) {
+        for (auto& group : groups)
+            if (std::find(group.series.begin(), group.series.end(), index) != group.series.end() && !group.failed) {
+                group.failed = true;
+                group.reason = series[index].label + ": " + reason;
+                group.run_folder = folder;
+            }
+    };
+
+    // Runs a set of points per series, doubling the stop time of a failed point at most twice
+    auto run_points = [&](const std::map<size_t, std::vector<std::vector<double>>>& requests, const std::string& label) {
+        std::map<size_t, std::vector<std::vector<double>>> pending = requests;
+        for (int attempt = 0; attempt <= kStopDoublings && !pending.empty(); ++attempt) {
+            std::vector<Deck> decks;
+            std::vector<std::pair<size_t, std::vector<std::vector<double>>>> owners;
+            for (const auto& request : pending) {
+                const auto& points = request.second;
+                for (size_t first = 0; first < points.size(); first += kPointsPerDeck) {
+                    std::vector<std::vector<double>> chunk(points.begin() + first,
+                                                           points.begin() + std::min(points.size(), first + kPointsPerDeck));
+                    std::string name = label + "_s" + std::to_string(request.first) + "_a" + std::to_string(attempt) + "_c" +
+                                       std::to_string(first / kPointsPerDeck);
+                    decks.push_back(table_deck(setup, series[request.first], chunk, name));
+                    owners.emplace_back(request.first, chunk);
+                }
+            }
+            auto results = runner.run(decks, setup.cell + " " + label + (attempt ? " retry " + std::to_string(attempt) : ""));
+            std::map<size_t, std::vector<std::vector<double>>> retry;
+            for (size_t d = 0; d < decks.size(); ++d) {
+                size_t index = owners[d].first;
+                const auto& chunk = owners[d].second;
+                std::vector<int> ids(chunk.size());
+                for (size_t k = 0; k < chunk.size(); ++k) ids[k] = static_cast<int>(k);
+                PointValues values = read_points(results[d].lines, ids, 3);
+                if (!results[d].ran) {
+                    for (auto& id : ids) values.failed[id] = results[d].message;
+                    values.values.clear();
+                }
+                for (size_t k = 0; k < chunk.size(); ++k) {
+                    int id = static_cast<int>(k);
+                    std::string why;
+                    if (values.values.count(id)) {
+                        const auto& v = values.values[id];
+                        double final_level = series[index].output_edge == "rise" ? corner.vdd : 0.0;
+                        if (std::fabs(v[2] - final_level) > kSettledShare * corner.vdd)
+                            why = "output at " + spice_number(v[2]) + " V at the stop time";
+                        else if (!(v[0] > 0) || !(v[1] > 0))
+                            why = "non-positive delay or transition";
+                        else
+                            data[index].points[{chunk[k][0], chunk[k][1]}] = {v[0] * 1e9, v[1] * 1e9};
+                    } else {
+                        why = values.failed.count(id) ? values.failed[id] : "no result";
+                    }
+                    if (why.empty()) continue;
+                    if (attempt < kStopDoublings) {
+                        auto again = chunk[k];
+                        again[2] *= 2;
+                        retry[index].push_back(again);
+                    } else {
+                        std::string folder = (failed_dir / decks[d].name).string();
+                        runner.keep(decks[d], results[d], folder);
+                        data[index].failed = true;
+                        data[index].reason = "slew " + spice_number(chunk[k][0]) + " ns, load " + spice_number(chunk[k][1]) +
+                                             " pF: " + why + " after " + std::to_string(kStopDoublings) + " stop doublings";
+                        data[index].run_folder = folder;
+                    }
+                }
+            }
+            pending = retry;
+        }
+    };
+
+    // MAXIMUM LOAD
+    // Two loads at the slowest input give a line of output transition against load; one more run
+    // at the load that line predicts for the transition limit corrects it.
+    double slowest = grid.slew_max_ns;
+    double limit = grid.max_output_transition_ns;
+    const double probe_small = 0.004, probe_large = 0.2;
+    {
+        std::map<size_t, std::vector<std::vector<double>>> requests;
+        Estimate generous{0.5, 10.0};
+        for (size_t s = 0; s < series.size(); ++s)
+            for (double load : {probe_small, probe_large})
+                requests[s].push_back({slowest, load, stop_ns(slowest, load, generous)});
+        run_points(requests, "maxload1");
+        requests.clear();
+        for (size_t s = 0; s < series.size(); ++s) {
+            if (data[s].failed) continue;
+            const auto& small = data[s].points.at({slowest, probe_small});
+            const auto& large = data[s].points.at({slowest, probe_large});
+            double slope = (large.transition_ns - small.transition_ns) / (probe_large - probe_small);
+            double intercept = small.transition_ns - slope * probe_small;
+            if (!(slope > 0)) {
+                data[s].failed = true;
+                data[s].reason = "output transition does not grow with load";
+                continue;
+            }
+            data[s].estimate = {std::max(intercept, 0.0), slope};
+            data[s].max_load_pf = (limit - intercept) / slope;
+            requests[s].push_back({slowest, data[s].max_load_pf, stop_ns(slowest, data[s].max_load_pf, data[s].estimate)});
+        }
+        run_points(requests, "maxload2");
+        for (size_t s = 0; s < series.size(); ++s) {
+            if (data[s].failed) continue;
+            double load = data[s].max_load_pf;
+            double transition = data[s].points.at({slowest, load}).transition_ns;
+            double intercept = data[s].estimate.intercept_ns;
+            data[s].max_load_pf = load * (limit - intercept) / (transition - intercept);
+            data[s].estimate.slope_ns_per_pf = (transition - intercept) / load;
+        }
+    }
+    for (size_t s = 0; s < series.size(); ++s)
+        if (data[s].failed) fail_group_of_series(s, data[s].reason, data[s].run_folder);
+
+    // BASE GRID
+    std::map<std::string, double> max_load;
+    for (size_t s = 0; s < series.size(); ++s) {
+        if (data[s].failed) continue;
+        auto found = max_load.find(series[s].pin);
+        if (found == max_load.end() || data[s].max_load_pf < found->second) max_load[series[s].pin] = data[s].max_load_pf;
+    }
+    std::vector<double> base_slews = geometric_axis(grid.slew_min_ns, grid.slew_max_ns, grid.base_points);
+    for (auto& group : groups) {
+        if (group.failed) continue;
+        const std::string& pin = series[group.series.front()].pin;
+        group.slews = base_slews;
+        group.loads = geometric_axis(grid.load_min_pf, max_load.at(pin), grid.base_points);
+    }
+
+    // ROUNDS
+    // Each round simulates the grid points and grid-cell centres not yet run, then adds a row or a
+    // column through every cell whose centre interpolation misses, until no cell misses or an axis
+    // has its maximum number of points.
+    for (int round = 1;; ++round) {
+        std::map<size_t, std::vector<std::vector<double>>> requests;
+        for (auto& group : groups) {
+            if (group.failed) continue;
+            std::vector<Key> needed;
+            for (double slew : group.slews)
+                for (double load : group.loads) needed.push_back({slew, load});
+            for (size_t i = 0; i + 1 < group.slews.size(); ++i)
+                for (size_t j = 0; j + 1 < group.loads.size(); ++j)
+                    needed.push_back({midpoint(group.slews[i], group.slews[i + 1]), midpoint(group.loads[j], group.loads[j + 1])});
+            for (size_t s : group.series)
+                for (const auto& key : needed)
+                    if (!data[s].points.count(key)) {
+                        const Estimate& estimate = data[s].estimate;
+                        requests[s].push_back({key.first, key.second, stop_ns(key.first, key.second, estimate),
+                                               estimate.intercept_ns + estimate.slope_ns_per_pf * key.second});
+                    }
+        }
+        if (requests.empty()) break;
+        run_points(requests, "round" + std::to_string(round));
+        for (size_t s = 0; s < series.size(); ++s)
+            if (data[s].failed) fail_group_of_series(s, data[s].reason, data[s].run_folder);
+
+        bool grew = false;
+        for (auto& group : groups) {
+            if (group.failed) continue;
+            group.rounds = round;
+            std::set<double> new_slews, new_loads;
+            group.worst_excess = 0;
+            for (size_t s : group.series) {
+                for (bool delay : {true, false}) {
+                    Table table = table_of(group, data[s], delay);
+                    for (size_t i = 0; i + 1 < group.slews.size(); ++i) {
+                        for (size_t j = 0; j + 1 < group.loads.size(); ++j) {
+                            double x = midpoint(group.slews[i], group.slews[i + 1]);
+                            double y = midpoint(group.loads[j], group.loads[j + 1]);
+                            const auto& probe = data[s].points.at({x, y});
+                            double simulated = delay ? probe.delay_ns : probe.transition_ns;
+                            double excess = probe_excess(interpolate(table, x, y), simulated, grid.probe_pct, grid.probe_ps);
+                            group.worst_excess = std::max(group.worst_excess, excess);
+                            if (excess <= 1.0) continue;
+                            Axis axis = refinement_axis(table, i, j, grid.max_points);
+                            if (axis == Axis::slew && group.slews.size() + new_slews.size() < static_cast<size_t>(grid.max_points))
+                                new_slews.insert(x);
+                            else if (axis == Axis::load && group.loads.size() + new_loads.size() < static_cast<size_t>(grid.max_points))
+                                new_loads.insert(y);
+                        }
+                    }
+                }
+            }
+            if (new_slews.empty() && new_loads.empty()) continue;
+            group.slews.insert(group.slews.end(), new_slews.begin(), new_slews.end());
+            group.loads.insert(group.loads.end(), new_loads.begin(), new_loads.end());
+            std::sort(group.slews.begin(), group.slews.end());
+            std::sort(group.loads.begin(), group.loads.end());
+            grew = true;
+        }
+        if (!grew) break;
+    }
+
+    // REFINEMENT LIMIT
+    for (auto& group : groups) {
+        if (group.failed || group.worst_excess <= 1.0) continue;
+        group.failed = true;
+        std::ostringstream reason;
+        reason << "interpolation still misses a centre probe by " << group.worst_excess
+               << " times the bound of " << grid.probe_pct << "% or " << grid.probe_ps << " ps with "
+               << group.slews.size() << " by " << group.loads.size() << " points";
+        group.reason = series[group.series.front()].related_pin + "->" + series[group.series.front()].pin + "/" +
+                       group.input_edge + ": " + reason.str();
+    }
+
+    // TIMING GROUPS
+    json timing = json::array();
+    json refinement = json::array();
+    std::set<size_t> failed_arcs;
+    for (const auto& group : groups) {
+        if (!group.failed) continue;
+        failed_arcs.insert(group.arc);
+        const json& arc = arc_list[group.arc];
+        failures.push_back({{"related_pin", arc.at("related_pin")},
+                            {"pin", arc.at("pin")},
+                            {"timing_type", arc.at("timing_type")},
+                            {"when", nullptr},
+                            {"reason", group.reason},
+                            {"run_folder", group.run_folder.empty() ? json(nullptr) : json(group.run_folder)}});
+    }
+    for (size_t a = 0; a < arc_list.size(); ++a) {
+        const json& arc = arc_list[a];
+        if (arc.at("timing_type") != "combinational" || failed_arcs.count(a)) continue;
+        const json& states = arc.at("states");
+
+        // tables[state][output edge]
+        std::map<size_t, std::map<std::string, StateTables>> tables;
+        for (const auto& group : groups) {
+            if (group.arc != a) continue;
+            refinement.push_back({{"arc", arc.at("related_pin").get<std::string>() + "->" + arc.at("pin").get<std::string>()},
+                                  {"input_edge", group.input_edge},
+                                  {"slews", group.slews.size()},
+                                  {"loads", group.loads.size()},
+                                  {"rounds", group.rounds},
+                                  {"worst_probe_excess", group.worst_excess}});
+            for (size_t s : group.series) {
+                StateTables entry;
+                entry.label = series[s].label;
+                entry.delay = table_of(group, data[s], true);
+                entry.transition = table_of(group, data[s], false);
+                tables[series[s].state][series[s].output_edge] = entry;
+            }
+        }
+
+        auto add_group = [&](const std::string& sense, const json& when, const json& sdf_cond,
+                             const std::map<std::string, StateTables>& edges) {
+            json entry = {{"related_pin", arc.at("related_pin")},
+                          {"pin", arc.at("pin")},
+                          {"timing_type", "combinational"},
+                          {"timing_sense", sense},
+                          {"when", when},
+                          {"sdf_cond", sdf_cond}};
+            for (const auto& edge : edges) {
+                entry["cell_" + edge.first] = table_json(edge.second.delay);
+                entry[edge.first + "_transition"] = table_json(edge.second.transition);
+            }
+            timing.push_back(entry);
+        };
+
+        // conditional arcs, one a state, where a pin pair has more than one state
+        if (states.size() > 1)
+            for (size_t s = 0; s < states.size(); ++s)
+                add_group(states[s].at("timing_sense"), states[s].at("when"), states[s].at("sdf_cond"), tables[s]);
+
+        // arcs without a condition, one a sense, from the slowest state at each entry
+        for (std::string sense : {"positive_unate", "negative_unate"}) {
+            std::map<std::string, std::vector<StateTables>> by_edge;
+            for (size_t s = 0; s < states.size(); ++s) {
+                if (states[s].at("timing_sense") != sense) continue;
+                for (const auto& edge : tables[s]) by_edge[edge.first].push_back(edge.second);
+            }
+            if (by_edge.empty()) continue;
+            std::map<std::string, StateTables> merged;
+            for (const auto& edge : by_edge) merged[edge.first] = slowest_state(edge.second);
+            add_group(sense, nullptr, nullptr, merged);
+        }
+    }
+
+    // PIN CAPACITANCE
+    // Charge over the swing in the first sensitising state of an arc from the pin, with the output
+    // at the smallest index load. The ramp is the middle index of the slew axis.
+    json pins = json::object();
+    double capacitance_slew = base_slews[base_slews.size() / 2];
+    std::vector<Deck> capacitance_decks;
+    std::vector<std::string> capacitance_pins;
+    for (const auto& input : arcs.at("inputs")) {
+        std::string name = input;
+        const json* state = nullptr;
+        std::string output;
+        for (const auto& arc : arc_list)
+            if (arc.at("related_pin") == name && !arc.at("states").empty()) {
+                state = &arc.at("states")[0];
+                output = arc.at("pin");
+                break;
+            }
+        if (!state) throw RunError(setup.cell + ": input " + name + " has no arc, so its capacitance has no state");
+        capacitance_decks.push_back(capacitance_deck(setup, name, output, state->at("side").get<std::map<std::string, int>>(),
+                                                     grid.load_min_pf, capacitance_slew));
+        capacitance_pins.push_back(name);
+    }
+    auto capacitance_results = runner.run(capacitance_decks, setup.cell + " pin capacitance");
+    for (size_t k = 0; k < capacitance_decks.size(); ++k) {
+        PointValues values = read_points(capacitance_results[k].lines, {0}, 2);
+        if (!capacitance_results[k].ran || !values.values.count(0)) {
+            std::string folder = (failed_dir / capacitance_decks[k].name).string();
+            runner.keep(capacitance_decks[k], capacitance_results[k], folder);
+            throw RunError(setup.cell + ": capacitance of " + capacitance_pins[k] + " failed (" +
+                           (values.failed.count(0) ? values.failed[0] : capacitance_results[k].message) + "), run kept in " + folder);
+        }
+        auto [rise, fall] = capacitance_from_charges(values.values[0][0], values.values[0][1], corner.vdd);
+        pins[capacitance_pins[k]] = {{"direction", "input"},
+                                     {"capacitance", 0.5 * (rise + fall)},
+                                     {"rise_capacitance", rise},
+                                     {"fall_capacitance", fall}};
+    }
+    for (const auto& output : arcs.at("outputs")) {
+        std::string name = output.at("pin");
+        json pin = {{"direction", "output"}, {"function", output.at("function")}, {"three_state", output.at("three_state")}};
+        if (max_load.count(name)) pin["max_capacitance"] = max_load[name];
+        pins[name] = pin;
+    }
+
+    // WRITE
+    json out = {{"cell", setup.cell},
+                {"corner", corner.name},
+                {"area", area},
+                {"pins", pins},
+                {"arcs", timing},
+                {"refinement", refinement},
+                {"failures", failures},
+                {"simulated_decks", runner.simulated()},
+                {"cached_decks", runner.served()}};
+    write_if_changed(options.out, out.dump(1) + "\n");
+    std::cerr << setup.cell << " at " << corner.name << ": " << timing.size() << " timing groups, " << failures.size()
+              << " failed arcs, " << runner.simulated() << " decks run, " << runner.served() << " from cache\n";
+    for (const auto& failure : failures)
+        std::cerr << "  failed: " << failure.at("related_pin").get<std::string>() << "->" << failure.at("pin").get<std::string>()
+                  << " " << failure.at("timing_type").get<std::string>() << ": " << failure.at("reason").get<std::string>() << "\n";
+    return 0;
+}
+
+}  // namespace stackarc

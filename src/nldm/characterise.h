@@ -1,0 +1,53 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "nldm/config.h"
+#include "nldm/table.h"
+#include "spice/runner.h"
+
+namespace stackarc {
+
+// One measured edge of one sensitising state
+struct Series {
+    size_t arc = 0;
+    size_t state = 0;
+    std::string related_pin;
+    std::string pin;
+    std::string input_edge;   // rise or fall
+    std::string output_edge;
+    std::map<std::string, int> side;
+    std::string label;        // A->Y/B&C&D/rise
+};
+
+struct PointResult {
+    double delay_ns = 0;
+    double transition_ns = 0;
+};
+
+struct CellSetup {
+    std::string cell;
+    std::string netlist;
+    std::vector<std::string> ports;
+    std::string power, ground, nwell, pwell;
+    std::string model_file;
+    std::string template_dir;
+    Corner corner;
+};
+
+// Builds the deck of a list of (slew ns, load pF, stop ns) points for one series
+Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+                const std::string& name);
+
+// Builds the rise and fall charge deck of one input pin; the state is that of an arc from the pin
+Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,
+                      const std::map<std::string, int>& side, double load_pf, double slew_ns);
+
+// Pin capacitance in pF from the charges of a capacitance deck's point line (rise, fall)
+std::pair<double, double> capacitance_from_charges(double charge_rise, double charge_fall, double vdd);
+
+}  // namespace stackarc

@@ -1,0 +1,46 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace stackarc {
+
+struct Corner {
+    std::string name;
+    std::string process;
+    double vdd = 0;
+    double temp = 0;
+    std::string kit_liberty;  // file name under the kit's liberty folder
+};
+
+struct Grid {
+    double slew_min_ns = 0;
+    double slew_max_ns = 0;
+    double load_min_pf = 0;
+    double max_output_transition_ns = 0;
+    int base_points = 0;
+    int max_points = 0;
+    double probe_pct = 0;
+    double probe_ps = 0;
+};
+
+struct Config {
+    std::string path;
+    std::string kit;
+    std::string models;       // libs.tech/combined, with $PDK_ROOT expanded
+    std::string mag_dir;
+    std::string liberty_dir;
+    std::string library_name;
+    std::vector<std::string> cells;
+    std::vector<Corner> corners;
+    Grid grid;
+
+    const Corner& corner(const std::string& name) const;
+};
+
+// Reads config/sky130hd.toml; an unknown kit, a missing key or a missing kit folder is an error
+Config read_config(const std::string& path);
+
+std::string expand_variables(const std::string& text);
+
+}  // namespace stackarc

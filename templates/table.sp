@@ -1,0 +1,24 @@
+* stackarc {{CELL}} {{ARC}} delay and transition table
+.include {{MODEL_FILE}}
+.include {{NETLIST}}
+.temp {{TEMP}}
+.param slew=100p cload=1f tstop=2n tmax=1p
+
+Xdut {{PORTS}} {{CELL}}
+Vpwr vpwr 0 {{VDD}}
+Vgnd vgnd 0 0
+
+* SWITCHING INPUT
+* The ramp starts after a short flat part, and its 20 to 80% time is the slew index.
+Vin {{INPUT}} 0 PWL(0 {{V_START}} 20p {{V_START}} {20p+slew/0.6} {{V_END}})
+
+* SIDE INPUTS
+{{SIDE_SOURCES}}
+
+Cload {{OUTPUT}} 0 {cload}
+
+.control
+set noaskquit
+{{POINTS}}
+.endc
+.end
