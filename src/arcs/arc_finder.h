@@ -1,0 +1,56 @@
+#pragma once
+
+#include <cstdint>
+#include <string>
+#include <utility>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "logic/cell_logic.h"
+
+namespace stackarc::arcs {
+
+// One stage of a stage chain and the path that switches in it
+struct ChainLink {
+    int stage = 0;
+    std::string output;
+    std::string switching_input;
+    std::string network;  // pulldown or pullup
+    int depth = 0;        // device groups in series
+    int position = 0;     // of the switching input, 1 next to the output
+};
+
+struct Edge {
+    std::string input;   // rise or fall of the related pin
+    std::string output;  // rise or fall; for three-state arcs the level left toward or returned from
+    std::vector<ChainLink> chain;
+};
+
+struct State {
+    std::vector<std::pair<std::string, int>> side;  // other inputs in input order
+    std::string when;                               // empty for a cell with one input
+    std::string sdf_cond;
+    std::string timing_sense;
+    std::vector<Edge> edges;
+};
+
+struct Arc {
+    std::string related_pin;
+    std::string pin;
+    std::string timing_type;  // combinational, three_state_enable or three_state_disable
+    std::vector<State> states;
+};
+
+std::vector<Arc> find_arcs(const logic::CellLogic& cell);
+
+// Stages whose outputs change on the way from the switching input to the pin, from the input to the pin.
+// Rows give the input levels before and after the edge and differ only in the switching input.
+std::vector<ChainLink> stage_chain(const logic::CellLogic& cell, const std::string& pin, uint64_t before,
+                                   uint64_t after);
+
+// arcs.json as described in doc/formats.md
+nlohmann::ordered_json arcs_json(const logic::CellLogic& cell, const std::vector<Arc>& arcs,
+                                 const std::string& netlist);
+
+}  // namespace stackarc::arcs

@@ -1,0 +1,6 @@
+* Pull-up on A and pull-down on B: both conduct for A=0 B=1
+
+.subckt conflict A B VGND VNB VPB VPWR Y
+X0 Y B VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15
+X1 Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15
+.ends
