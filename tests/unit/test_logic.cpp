@@ -96,7 +96,10 @@ TEST(SumOfProducts, FunctionsReadBackEqual) {
 
 TEST(SumOfProducts, SharedLiteralIsFactored) {
     std::vector<std::string> pins{"A1", "A2", "B1"};
-    EXPECT_EQ(logic::liberty_function(mask_of("!((A1&A2)|B1)", pins), 0, pins), "(!A1 | !A2)&!B1");
+    uint64_t mask = mask_of("!((A1&A2)|B1)", pins);
+    std::string written = logic::liberty_function(mask, 0, pins);
+    EXPECT_EQ(written, "!B1&(!A1 | !A2)");
+    EXPECT_EQ(mask_of(written, pins), mask);
 }
 
 TEST(SumOfProducts, CoverPrefersFewerCubes) {

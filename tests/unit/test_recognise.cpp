@@ -1,0 +1,373 @@
+#include <gtest/gtest.h>
+
+#include <cstdlib>
+#include <filesystem>
+#include <memory>
+#include <set>
+#include <string>
+
+#include <nlohmann/json.hpp>
+
+#include "arcs/arc_finder.h"
+#include "commands.h"
+#include "liberty/reader.h"
+#include "logic/cell_logic.h"
+#include "logic/expression.h"
+#include "netlist/spice_reader.h"
+#include "util/error.h"
+#include "util/files.h"
+
+using namespace stackarc;
+
+namespace {
+
+const std::vector<std::string> kSampleCells = {"nand4_2", "a2bb2o_1", "mux2i_1", "o311ai_1", "ebufn_2", "buf_8", "inv_1"};
+
+std::string case_path(const std::string& relative) { return std::string(STACKARC_SOURCE_DIR) + "/tests/cases/" + relative; }
+
+std::string cell_path(const std::string& cell) { return case_path("netlists/sky130_fd_sc_hd__" + cell + ".spice"); }
+
+logic::CellLogic sample_cell(const std::string& cell) {
+    return logic::analyse_cell(netlist::read_subcircuit(cell_path(cell), "sky130_fd_sc_hd__" + cell));
+}
+
+const arcs::Arc* find_arc(const std::vector<arcs::Arc>& found, const std::string& related, const std::string& pin,
+                          const std::string& type) {
+    for (const auto& arc : found)
+        if (arc.related_pin == related && arc.pin == pin && arc.timing_type == type) return &arc;
+    return nullptr;
+}
+
+uint64_t row_of(const logic::CellLogic& cell, const std::map<std::string, int>& values) {
+    uint64_t row = 0;
+    for (size_t k = 0; k < cell.inputs.size(); ++k)
+        if (values.at(cell.inputs[k])) row |= uint64_t(1) << k;
+    return row;
+}
+
+// The kit's tt library, read once; null with the reason when it cannot be read
+const liberty::Group* kit_library(std::string& problem) {
+    static std::unique_ptr<liberty::Group> root;
+    static std::string failure;
+    static bool tried = false;
+    if (!tried) {
+        tried = true;
+        const char* pdk_root = std::getenv("PDK_ROOT");
+        if (!pdk_root || !*pdk_root) {
+            failure = "PDK_ROOT is not set, so the kit's Liberty cannot be read";
+        } else {
+            std::string path = std::string(pdk_root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
+            if (!std::filesystem::exists(path)) {
+                failure = path + " does not exist";
+            } else {
+                try {
+                    root = std::make_unique<liberty::Group>(liberty::read_liberty_file(path));
+                } catch (const std::exception& error) {
+                    failure = error.what();
+                }
+            }
+        }
+    }
+    problem = failure;
+    if (!root) return nullptr;
+    auto libraries = root->children("library");
+    if (libraries.empty()) {
+        problem = "the kit's Liberty holds no library group";
+        return nullptr;
+    }
+    return libraries[0];
+}
+
+std::string error_of_recognise(const std::string& netlist, const std::string& cell, const std::string& out) {
+    try {
+        RecogniseOptions options{netlist, cell, out};
+        run_recognise(options);
+    } catch (const std::exception& error) {
+        return error.what();
+    }
+    return "";
+}
+
+}  // namespace
+
+// FUNCTIONS AGAINST THE KIT
+TEST(Recognise, FunctionsEqualKitLiberty) {
+    std::string problem;
+    const liberty::Group* library = kit_library(problem);
+    ASSERT_NE(library, nullptr) << problem;
+
+    for (const auto& name : kSampleCells) {
+        SCOPED_TRACE(name);
+        auto cell = sample_cell(name);
+        const liberty::Group* kit_cell = library->child("cell", "sky130_fd_sc_hd__" + name);
+        ASSERT_NE(kit_cell, nullptr);
+
+        std::set<std::string> kit_inputs, kit_outputs;
+        for (const auto* pin : kit_cell->children("pin")) {
+            const std::string* direction = pin->attribute("direction");
+            ASSERT_NE(direction, nullptr);
+            (*direction == "input" ? kit_inputs : kit_outputs).insert(pin->args.at(0));
+        }
+        EXPECT_EQ(std::set<std::string>(cell.inputs.begin(), cell.inputs.end()), kit_inputs);
+        ASSERT_EQ(cell.outputs.size(), kit_outputs.size());
+
+        size_t rows = size_t(1) << cell.inputs.size();
+        for (const auto& output : cell.outputs) {
+            SCOPED_TRACE(output.pin);
+            const liberty::Group* kit_pin = kit_cell->child("pin", output.pin);
+            ASSERT_NE(kit_pin, nullptr);
+            ASSERT_NE(kit_pin->attribute("function"), nullptr);
+            uint64_t kit_function = logic::truth_mask(logic::parse_expression(*kit_pin->attribute("function")), cell.inputs);
+            uint64_t kit_floating = 0;
+            if (kit_pin->attribute("three_state"))
+                kit_floating = logic::truth_mask(logic::parse_expression(*kit_pin->attribute("three_state")), cell.inputs);
+
+            uint64_t our_function = logic::truth_mask(logic::parse_expression(output.function), cell.inputs);
+            uint64_t our_floating = 0;
+            if (!output.three_state.empty())
+                our_floating = logic::truth_mask(logic::parse_expression(output.three_state), cell.inputs);
+
+            uint64_t all = rows == 64 ? ~uint64_t(0) : (uint64_t(1) << rows) - 1;
+            EXPECT_EQ(our_floating, kit_floating) << output.three_state;
+            EXPECT_EQ(our_function & ~kit_floating & all, kit_function & ~kit_floating & all) << output.function;
+
+            // The written strings must also say what the truth table says
+            for (size_t row = 0; row < rows; ++row) {
+                char level = output.truth_table[row];
+                EXPECT_EQ(level == 'Z', bool((our_floating >> row) & 1)) << "row " << row;
+                if (level != 'Z') {
+                    EXPECT_EQ(level == '1', bool((our_function >> row) & 1)) << "row " << row;
+                }
+            }
+        }
+    }
+}
+
+// Table count a cell gets: one per state and edge
+TEST(Recognise, StatesAndEdgesPerCell) {
+    std::map<std::string, int> expected{{"nand4_2", 8}, {"a2bb2o_1", 24}, {"mux2i_1", 12}, {"o311ai_1", 34},
+                                        {"ebufn_2", 6},  {"buf_8", 2},     {"inv_1", 2}};
+    for (const auto& [name, tables] : expected) {
+        auto cell = sample_cell(name);
+        int count = 0;
+        for (const auto& arc : arcs::find_arcs(cell))
+            for (const auto& state : arc.states) count += static_cast<int>(state.edges.size());
+        EXPECT_EQ(count, tables) << name;
+    }
+}
+
+// EXPECTED ARCS
+TEST(Recognise, Nand4InputPositions) {
+    auto cell = sample_cell("nand4_2");
+    auto found = arcs::find_arcs(cell);
+    EXPECT_EQ(found.size(), 4u);
+
+    const arcs::Arc* arc = find_arc(found, "B", "Y", "combinational");
+    ASSERT_NE(arc, nullptr);
+    ASSERT_EQ(arc->states.size(), 1u);
+    const auto& state = arc->states[0];
+    EXPECT_EQ(state.side, (std::vector<std::pair<std::string, int>>{{"A", 1}, {"C", 1}, {"D", 1}}));
+    EXPECT_EQ(state.when, "A&C&D");
+    EXPECT_EQ(state.sdf_cond, "A == 1'b1 && C == 1'b1 && D == 1'b1");
+    EXPECT_EQ(state.timing_sense, "negative_unate");
+    ASSERT_EQ(state.edges.size(), 2u);
+
+    const auto& rise = state.edges[0];
+    EXPECT_EQ(rise.input, "rise");
+    EXPECT_EQ(rise.output, "fall");
+    ASSERT_EQ(rise.chain.size(), 1u);
+    EXPECT_EQ(rise.chain[0].network, "pulldown");
+    EXPECT_EQ(rise.chain[0].depth, 4);
+    EXPECT_EQ(rise.chain[0].position, 2);
+    EXPECT_EQ(rise.chain[0].switching_input, "B");
+
+    const auto& fall = state.edges[1];
+    EXPECT_EQ(fall.output, "rise");
+    ASSERT_EQ(fall.chain.size(), 1u);
+    EXPECT_EQ(fall.chain[0].network, "pullup");
+    EXPECT_EQ(fall.chain[0].depth, 1);
+
+    std::map<std::string, int> positions{{"A", 1}, {"B", 2}, {"C", 3}, {"D", 4}};
+    for (const auto& [pin, position] : positions) {
+        const arcs::Arc* input_arc = find_arc(found, pin, "Y", "combinational");
+        ASSERT_NE(input_arc, nullptr) << pin;
+        EXPECT_EQ(input_arc->states.at(0).edges.at(0).chain.at(0).position, position) << pin;
+    }
+}
+
+TEST(Recognise, Buf8IsTwoStagePositive) {
+    auto cell = sample_cell("buf_8");
+    auto found = arcs::find_arcs(cell);
+    ASSERT_EQ(found.size(), 1u);
+    const auto& arc = found[0];
+    EXPECT_EQ(arc.related_pin, "A");
+    EXPECT_EQ(arc.pin, "X");
+    EXPECT_EQ(arc.timing_type, "combinational");
+    ASSERT_EQ(arc.states.size(), 1u);
+    EXPECT_TRUE(arc.states[0].side.empty());
+    EXPECT_EQ(arc.states[0].when, "");
+    EXPECT_EQ(arc.states[0].timing_sense, "positive_unate");
+    for (const auto& edge : arc.states[0].edges) {
+        EXPECT_EQ(edge.input, edge.output);
+        ASSERT_EQ(edge.chain.size(), 2u);
+        EXPECT_EQ(edge.chain[0].stage, 0);
+        EXPECT_EQ(edge.chain[0].switching_input, "A");
+        EXPECT_EQ(edge.chain[1].stage, 1);
+        EXPECT_EQ(edge.chain[1].output, "X");
+        EXPECT_NE(edge.chain[0].network, edge.chain[1].network);
+    }
+}
+
+TEST(Recognise, Mux2iSelectDependsOnState) {
+    auto cell = sample_cell("mux2i_1");
+    auto found = arcs::find_arcs(cell);
+    const arcs::Arc* arc = find_arc(found, "S", "Y", "combinational");
+    ASSERT_NE(arc, nullptr);
+    ASSERT_EQ(arc->states.size(), 2u);
+    EXPECT_NE(arc->states[0].timing_sense, arc->states[1].timing_sense);
+
+    std::set<size_t> chain_lengths;
+    for (const auto& state : arc->states) {
+        std::map<std::string, int> values(state.side.begin(), state.side.end());
+        for (const auto& edge : state.edges) {
+            SCOPED_TRACE(state.when + " " + edge.input);
+            chain_lengths.insert(edge.chain.size());
+            ASSERT_FALSE(edge.chain.empty());
+            const auto& last = edge.chain.back();
+            EXPECT_EQ(last.output, "Y");
+
+            values["S"] = edge.input == "rise" ? 0 : 1;
+            auto before = cell.simulate(row_of(cell, values));
+            values["S"] = edge.input == "rise" ? 1 : 0;
+            auto after = cell.simulate(row_of(cell, values));
+
+            // Gates that change on the output stage's paths that turn on
+            const auto& stage = cell.stages.at(last.stage);
+            const auto& paths = last.network == "pullup" ? stage.pullup.at("Y") : stage.pulldown.at("Y");
+            std::set<std::string> switching;
+            for (const auto& path : paths) {
+                if (!cell.conducts(path, after) || cell.conducts(path, before)) continue;
+                for (int group : path.groups) {
+                    const std::string& gate = cell.groups[group].gate;
+                    if (before.at(gate) != after.at(gate)) switching.insert(gate);
+                }
+            }
+            EXPECT_EQ(switching, std::set<std::string>{last.switching_input});
+        }
+    }
+    EXPECT_EQ(chain_lengths, (std::set<size_t>{1, 2}));
+}
+
+TEST(Recognise, Ebufn2EnableAndDisable) {
+    auto cell = sample_cell("ebufn_2");
+    auto found = arcs::find_arcs(cell);
+    EXPECT_EQ(found.size(), 3u);
+
+    const arcs::Arc* data = find_arc(found, "A", "Z", "combinational");
+    ASSERT_NE(data, nullptr);
+    ASSERT_EQ(data->states.size(), 1u);
+    EXPECT_EQ(data->states[0].when, "!TE_B");
+    EXPECT_EQ(data->states[0].timing_sense, "positive_unate");
+
+    const arcs::Arc* enable = find_arc(found, "TE_B", "Z", "three_state_enable");
+    const arcs::Arc* disable = find_arc(found, "TE_B", "Z", "three_state_disable");
+    ASSERT_NE(enable, nullptr);
+    ASSERT_NE(disable, nullptr);
+    EXPECT_EQ(find_arc(found, "TE_B", "Z", "combinational"), nullptr);
+    ASSERT_EQ(enable->states.size(), 2u);
+    ASSERT_EQ(disable->states.size(), 2u);
+    for (const auto& state : enable->states) {
+        EXPECT_EQ(state.timing_sense, "negative_unate");
+        ASSERT_EQ(state.edges.size(), 1u);
+        EXPECT_EQ(state.edges[0].input, "fall");
+        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? "rise" : "fall");
+        EXPECT_EQ(state.edges[0].chain.back().output, "Z");
+    }
+    for (const auto& state : disable->states) {
+        EXPECT_EQ(state.timing_sense, "positive_unate");
+        ASSERT_EQ(state.edges.size(), 1u);
+        EXPECT_EQ(state.edges[0].input, "rise");
+        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? "rise" : "fall");
+    }
+}
+
+TEST(Recognise, BridgeInputInTheMiddle) {
+    auto cell = logic::analyse_cell(netlist::read_subcircuit(case_path("netlists_logic/bridge.spice"), "bridge"));
+    auto found = arcs::find_arcs(cell);
+    const arcs::Arc* arc = find_arc(found, "E", "Y", "combinational");
+    ASSERT_NE(arc, nullptr);
+    ASSERT_FALSE(arc->states.empty());
+    for (const auto& state : arc->states) {
+        EXPECT_EQ(state.timing_sense, "negative_unate");
+        const auto& link = state.edges.at(0).chain.at(0);
+        EXPECT_EQ(link.network, "pulldown");
+        EXPECT_EQ(link.depth, 3);
+        EXPECT_EQ(link.position, 2);
+    }
+}
+
+// COMMAND
+TEST(Recognise, CommandWritesArcsJson) {
+    auto out = (std::filesystem::temp_directory_path() / "stackarc_recognise_test" / "arcs.json").string();
+    std::filesystem::remove_all(std::filesystem::path(out).parent_path());
+    RecogniseOptions options{cell_path("ebufn_2"), "sky130_fd_sc_hd__ebufn_2", out};
+    ASSERT_EQ(run_recognise(options), 0);
+
+    auto document = nlohmann::json::parse(read_text(out));
+    for (const std::string key : {"cell", "netlist", "ports", "power", "ground", "nwell", "pwell", "inputs", "outputs",
+                                  "truth_table", "stages", "arcs"})
+        EXPECT_TRUE(document.contains(key)) << key;
+    EXPECT_EQ(document["cell"], "sky130_fd_sc_hd__ebufn_2");
+    EXPECT_EQ(document["power"], "VPWR");
+    EXPECT_EQ(document["inputs"], nlohmann::json({"A", "TE_B"}));
+    EXPECT_EQ(document["outputs"][0]["three_state"], "TE_B");
+    EXPECT_EQ(document["truth_table"]["Z"], "01ZZ");
+    EXPECT_EQ(document["stages"].size(), 3u);
+    const auto& link = document["arcs"][0]["states"][0]["edges"][0]["chain"][0];
+    for (const std::string key : {"stage", "output", "switching_input", "network", "depth", "position"})
+        EXPECT_TRUE(link.contains(key)) << key;
+
+    auto inverter = (std::filesystem::path(out).parent_path() / "inv.json").string();
+    RecogniseOptions single{cell_path("inv_1"), "sky130_fd_sc_hd__inv_1", inverter};
+    ASSERT_EQ(run_recognise(single), 0);
+    auto state = nlohmann::json::parse(read_text(inverter))["arcs"][0]["states"][0];
+    EXPECT_TRUE(state["when"].is_null());
+    EXPECT_TRUE(state["sdf_cond"].is_null());
+    EXPECT_TRUE(state["side"].is_object() && state["side"].empty());
+
+    // A second run leaves the same file alone
+    auto written = std::filesystem::last_write_time(out);
+    ASSERT_EQ(run_recognise(options), 0);
+    EXPECT_EQ(std::filesystem::last_write_time(out), written);
+    std::filesystem::remove_all(std::filesystem::path(out).parent_path());
+}
+
+TEST(Recognise, BadNetlistsFailAndWriteNothing) {
+    auto folder = std::filesystem::temp_directory_path() / "stackarc_recognise_bad";
+    std::filesystem::remove_all(folder);
+    struct Case {
+        std::string file, cell;
+        int line;
+        std::string words;
+    };
+    std::vector<Case> cases{
+        {"netlists_bad/garbled_line.spice", "inv_garbled", 4, "cannot read length"},
+        {"netlists_bad/truncated.spice", "inv_truncated", 6, "no .ends"},
+        {"netlists_bad/unknown_model.spice", "inv_unknown_model", 4, "unknown device model"},
+        {"netlists/sky130_fd_sc_hd__inv_1.spice", "sky130_fd_sc_hd__inv_2", 0, "no subcircuit"},
+        {"netlists_bad/unused_port.spice", "inv_unused_port", 3, "port 'B'"},
+        {"netlists_bad/conflict.spice", "conflict", 3, "both conduct for A=0 B=1"},
+        {"netlists_bad/loop.spice", "loop", 3, "sequential, not supported"},
+    };
+    for (const auto& item : cases) {
+        SCOPED_TRACE(item.file);
+        std::string path = case_path(item.file);
+        std::string out = (folder / (item.cell + ".json")).string();
+        std::string message = error_of_recognise(path, item.cell, out);
+        std::string location = item.line > 0 ? path + ":" + std::to_string(item.line) + ": " : path + ": ";
+        EXPECT_EQ(message.rfind(location, 0), 0u) << message;
+        EXPECT_NE(message.find(item.words), std::string::npos) << message;
+        EXPECT_FALSE(std::filesystem::exists(out));
+    }
+    std::filesystem::remove_all(folder);
+}
