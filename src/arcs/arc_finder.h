@@ -49,7 +49,7 @@ std::vector<Arc> find_arcs(const logic::CellLogic& cell);
 std::vector<ChainLink> stage_chain(const logic::CellLogic& cell, const std::string& pin, uint64_t before,
                                    uint64_t after);
 
-// arcs.json as described in doc/formats.md
+// The arcs.json document of one cell
 nlohmann::ordered_json arcs_json(const logic::CellLogic& cell, const std::vector<Arc>& arcs,
                                  const std::string& netlist);
 
