@@ -3,12 +3,14 @@
 #include <filesystem>
 #include <cstdio>
 #include <functional>
+#include <sstream>
 #include <string>
 
 #include <nlohmann/json.hpp>
 
 #include "commands.h"
 #include "liberty/nldm_cell.h"
+#include "liberty/reader.h"
 #include "liberty/writer.h"
 #include "util/error.h"
 #include "util/files.h"
@@ -132,6 +134,94 @@ TEST(LibertyWriter, NumbersKeepTenDigits) {
     EXPECT_EQ(liberty::format_number(1.5), "1.5");
     EXPECT_EQ(liberty::format_number(-0.0), "0");
     EXPECT_EQ(liberty::format_number(2.5e-05), "2.5e-05");
+}
+
+// READ BACK
+
+namespace {
+
+std::vector<double> numbers(const std::vector<std::string>& strings) {
+    std::vector<double> result;
+    for (const auto& text : strings) {
+        std::istringstream in(text);
+        for (std::string item; std::getline(in, item, ',');) result.push_back(std::stod(item));
+    }
+    return result;
+}
+
+double attribute_number(const liberty::Group& group, const std::string& name) {
+    const std::string* value = group.attribute(name);
+    if (!value) throw std::runtime_error(group.type + " lacks " + name);
+    return std::stod(*value);
+}
+
+// Finds the written timing group of a pin that matches an nldm.json arc.
+const liberty::Group* written_timing(const liberty::Group& pin, const json& arc) {
+    for (const liberty::Group* timing : pin.children("timing")) {
+        const std::string* when = timing->attribute("when");
+        bool same_when = arc["when"].is_null() ? !when : (when && *when == arc["when"].get<std::string>());
+        if (*timing->attribute("related_pin") == arc["related_pin"].get<std::string>() &&
+            *timing->attribute("timing_type") == arc["timing_type"].get<std::string>() &&
+            *timing->attribute("timing_sense") == arc["timing_sense"].get<std::string>() && same_when)
+            return timing;
+    }
+    return nullptr;
+}
+
+}  // namespace
+
+TEST(LibertyWriter, ReadBackGivesSameNumbers) {
+    std::string text = written_library();
+    liberty::Group root = liberty::read_liberty_text(text, "stackarc_tt.lib");
+    auto libraries = root.children("library");
+    ASSERT_EQ(libraries.size(), 1u);
+    const liberty::Group& library = *libraries.front();
+    EXPECT_EQ(library.args, std::vector<std::string>{"stackarc_tt"});
+    EXPECT_EQ(attribute_number(library, "nom_voltage"), 1.8);
+
+    int tables = 0;
+    for (const char* name : {"test_nand2", "test_ebufn"}) {
+        json document = json::parse(read_text(case_path(std::string(name) + ".nldm.json")));
+        const liberty::Group* cell = library.child("cell", name);
+        ASSERT_NE(cell, nullptr) << name;
+        EXPECT_EQ(attribute_number(*cell, "area"), document["area"].get<double>());
+
+        for (const auto& [pin_name, pin_json] : document["pins"].items()) {
+            const liberty::Group* pin = cell->child("pin", pin_name);
+            ASSERT_NE(pin, nullptr) << pin_name;
+            EXPECT_EQ(*pin->attribute("direction"), pin_json["direction"].get<std::string>());
+            for (const char* key : {"capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"}) {
+                if (pin_json.contains(key)) EXPECT_EQ(attribute_number(*pin, key), pin_json[key].get<double>()) << key;
+            }
+        }
+
+        for (const auto& arc : document["arcs"]) {
+            const liberty::Group* pin = cell->child("pin", arc["pin"].get<std::string>());
+            ASSERT_NE(pin, nullptr);
+            const liberty::Group* timing = written_timing(*pin, arc);
+            ASSERT_NE(timing, nullptr) << arc.dump();
+            for (const auto& table_name : liberty::kTableNames) {
+                if (!arc.contains(table_name)) continue;
+                auto written = timing->children(table_name);
+                ASSERT_EQ(written.size(), 1u) << table_name;
+                const json& table = arc[table_name];
+                std::vector<double> values = numbers(*written.front()->complex_attribute("values"));
+                ++tables;
+                if (table.is_number()) {
+                    EXPECT_EQ(written.front()->args.front(), "scalar");
+                    EXPECT_EQ(values, std::vector<double>{table.get<double>()});
+                    continue;
+                }
+                EXPECT_EQ(numbers(*written.front()->complex_attribute("index_1")), table["index_1"].get<std::vector<double>>());
+                EXPECT_EQ(numbers(*written.front()->complex_attribute("index_2")), table["index_2"].get<std::vector<double>>());
+                std::vector<double> expected;
+                for (const auto& row : table["values"])
+                    for (const auto& value : row) expected.push_back(value.get<double>());
+                EXPECT_EQ(values, expected) << table_name;
+            }
+        }
+    }
+    EXPECT_EQ(tables, 20);
 }
 
 // BAD INPUT
