@@ -191,7 +191,8 @@ TEST(LibertyWriter, ReadBackGivesSameNumbers) {
             ASSERT_NE(pin, nullptr) << pin_name;
             EXPECT_EQ(*pin->attribute("direction"), pin_json["direction"].get<std::string>());
             for (const char* key : {"capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"}) {
-                if (pin_json.contains(key)) EXPECT_EQ(attribute_number(*pin, key), pin_json[key].get<double>()) << key;
+                if (!pin_json.contains(key)) continue;
+                EXPECT_EQ(attribute_number(*pin, key), pin_json[key].get<double>()) << key;
             }
         }
 
