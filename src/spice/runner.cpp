@@ -68,6 +68,9 @@ DeckResult Runner::run_one(const Deck& deck, int worker) {
     if (child == 0) {
         if (chdir(folder.c_str()) != 0) _exit(126);
         setenv("OMP_NUM_THREADS", "1", 1);
+        // ngspice keeps a libgomp thread that spins between model evaluations even with one
+        // thread; with every core busy it slowed each run four times, so it is told to sleep
+        setenv("OMP_WAIT_POLICY", "passive", 1);
         FILE* log = std::freopen("deck.log", "w", stdout);
         if (!log) _exit(126);
         dup2(fileno(stdout), fileno(stderr));

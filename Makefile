@@ -1,0 +1,66 @@
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+CORNER ?= tt
+JOBS ?= $(shell nproc)
+CONFIG := config/sky130hd.toml
+CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
+KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+TOOL := build/cmake/stackarc
+LIB := build/lib/$(CORNER)/stackarc_$(CORNER).lib
+NLDM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/nldm.json)
+ARCS := $(foreach cell,$(CELLS),build/cells/$(cell)/arcs.json)
+TEMPLATES := $(wildcard templates/*.sp)
+
+.PHONY: all deps tool library test check check-arcs signoff bench clean
+.DELETE_ON_ERROR:
+.SECONDARY:
+
+all: deps library
+
+# SET-UP
+deps:
+	@bash tools/install_deps.sh
+
+tool:
+	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > build/cmake.configure.log || (cat build/cmake.configure.log; false)
+	@cmake --build build/cmake -j $(JOBS) 2>&1 | grep -vE '^\[ *[0-9]+%\]|^Consolidate|^gmake' || true
+	@test -x $(TOOL)
+
+$(TOOL): tool
+
+# FLOW
+build/extracted/%.spice: extract/extract_cell.tcl
+	@mkdir -p build/extracted
+	magic -dnull -noconsole -rcfile $(MAGIC_RC) extract/extract_cell.tcl $* build/extracted > build/extracted/$*.magic.log 2>&1 \
+	  || (tail -5 build/extracted/$*.magic.log; false)
+
+build/cells/%/arcs.json: build/extracted/%.spice $(TOOL)
+	$(TOOL) recognise --netlist $< --cell $* --out $@
+
+build/cells/$(CORNER)/%/nldm.json: build/cells/%/arcs.json $(TOOL) $(CONFIG) $(TEMPLATES)
+	$(TOOL) characterise --arcs $< --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
+
+$(LIB): $(NLDM) $(TOOL)
+	$(TOOL) liberty --config $(CONFIG) --corner $(CORNER) --out $@ $(NLDM)
+
+library: tool $(LIB)
+
+# CHECKS
+test: tool
+	cd build/cmake && ctest --output-on-failure -j $(JOBS)
+
+check-arcs: library
+	$(TOOL) check-arcs --lib $(LIB) --kit-lib $(KIT_LIB) --pending signoff/pending $(ARCS)
+
+signoff: library
+	signoff run signoff/stackarc.toml
+
+check: test check-arcs signoff
+
+bench: tool
+	bash tools/bench.sh
+
+clean:
+	rm -rf build
