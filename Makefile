@@ -23,10 +23,14 @@ all: deps library
 deps:
 	@bash tools/install_deps.sh
 
+# A build folder copied with the project (as signoff does for a fault) names another source
+# folder in its CMake cache, so it is configured afresh.
 tool:
+	@mkdir -p build
+	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then \
+	  rm -rf build/cmake; fi
 	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > build/cmake.configure.log || (cat build/cmake.configure.log; false)
-	@cmake --build build/cmake -j $(JOBS) 2>&1 | grep -vE '^\[ *[0-9]+%\]|^Consolidate|^gmake' || true
-	@test -x $(TOOL)
+	@cmake --build build/cmake -j $(JOBS) --target stackarc > build/cmake.build.log 2>&1 || (grep -E 'error|Error' build/cmake.build.log | head -20; false)
 
 $(TOOL): tool
 
@@ -49,6 +53,7 @@ library: tool $(LIB)
 
 # CHECKS
 test: tool
+	@cmake --build build/cmake -j $(JOBS) --target unit_tests > build/cmake.tests.log 2>&1 || (grep -E 'error|Error' build/cmake.tests.log | head -20; false)
 	cd build/cmake && ctest --output-on-failure -j $(JOBS)
 
 check-arcs: library

@@ -458,29 +458,26 @@ int run_characterise(const CharacteriseOptions& options) {
         for (auto& group : groups) {
             if (group.failed) continue;
             group.rounds = round;
-            std::set<double> new_slews, new_loads;
-            group.worst_excess = 0;
+            std::vector<ProbedTable> probed;
             for (size_t s : group.series) {
                 for (bool delay : {true, false}) {
-                    Table table = table_of(group, data[s], delay);
+                    ProbedTable entry{table_of(group, data[s], delay), {}};
                     for (size_t i = 0; i + 1 < group.slews.size(); ++i) {
+                        std::vector<double> row;
                         for (size_t j = 0; j + 1 < group.loads.size(); ++j) {
-                            double x = midpoint(group.slews[i], group.slews[i + 1]);
-                            double y = midpoint(group.loads[j], group.loads[j + 1]);
-                            const auto& probe = data[s].points.at({x, y});
-                            double simulated = delay ? probe.delay_ns : probe.transition_ns;
-                            double excess = probe_excess(interpolate(table, x, y), simulated, grid.probe_pct, grid.probe_ps);
-                            group.worst_excess = std::max(group.worst_excess, excess);
-                            if (excess <= 1.0) continue;
-                            Axis axis = refinement_axis(table, i, j, grid.max_points);
-                            if (axis == Axis::slew && group.slews.size() + new_slews.size() < static_cast<size_t>(grid.max_points))
-                                new_slews.insert(x);
-                            else if (axis == Axis::load && group.loads.size() + new_loads.size() < static_cast<size_t>(grid.max_points))
-                                new_loads.insert(y);
+                            const auto& probe = data[s].points.at({midpoint(group.slews[i], group.slews[i + 1]),
+                                                                   midpoint(group.loads[j], group.loads[j + 1])});
+                            row.push_back(delay ? probe.delay_ns : probe.transition_ns);
                         }
+                        entry.centres.push_back(row);
                     }
+                    probed.push_back(entry);
                 }
             }
+            Refinement plan = plan_refinement(probed, grid.probe_pct, grid.probe_ps, grid.max_points);
+            group.worst_excess = plan.worst_excess;
+            const auto& new_slews = plan.new_slews;
+            const auto& new_loads = plan.new_loads;
             if (new_slews.empty() && new_loads.empty()) continue;
             group.slews.insert(group.slews.end(), new_slews.begin(), new_slews.end());
             group.loads.insert(group.loads.end(), new_loads.begin(), new_loads.end());

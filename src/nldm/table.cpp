@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <set>
 #include <stdexcept>
 
 namespace stackarc {
@@ -89,6 +90,40 @@ Axis refinement_axis(const Table& table, size_t i, size_t j, int cap) {
     }
     for (size_t ii : {i, i + 1}) load_error = std::max(load_error, midpoint_error(b, table.values[ii], j));
     return slew_error >= load_error ? Axis::slew : Axis::load;
+}
+
+Refinement plan_refinement(const std::vector<ProbedTable>& tables, double pct, double ps, int cap) {
+    Refinement plan;
+    if (tables.empty()) return plan;
+    const auto& slews = tables.front().table.index_1;
+    const auto& loads = tables.front().table.index_2;
+    std::set<double> rows, columns;
+    for (const auto& probed : tables) {
+        const Table& table = probed.table;
+        if (table.index_1 != slews || table.index_2 != loads || probed.centres.size() + 1 != slews.size())
+            throw std::invalid_argument("plan_refinement: tables are not on one grid");
+        for (size_t i = 0; i + 1 < slews.size(); ++i) {
+            if (probed.centres[i].size() + 1 != loads.size())
+                throw std::invalid_argument("plan_refinement: centre values do not match the grid");
+            for (size_t j = 0; j + 1 < loads.size(); ++j) {
+                double x = 0.5 * (slews[i] + slews[i + 1]);
+                double y = 0.5 * (loads[j] + loads[j + 1]);
+                double excess = probe_excess(interpolate(table, x, y), probed.centres[i][j], pct, ps);
+                plan.worst_excess = std::max(plan.worst_excess, excess);
+                if (excess <= 1.0) continue;
+                Axis axis = refinement_axis(table, i, j, cap);
+                bool rows_open = static_cast<int>(slews.size() + rows.size()) < cap;
+                bool columns_open = static_cast<int>(loads.size() + columns.size()) < cap;
+                if (axis == Axis::slew && !rows_open && columns_open) axis = Axis::load;
+                if (axis == Axis::load && !columns_open && rows_open) axis = Axis::slew;
+                if (axis == Axis::slew && rows_open) rows.insert(x);
+                if (axis == Axis::load && columns_open) columns.insert(y);
+            }
+        }
+    }
+    plan.new_slews.assign(rows.begin(), rows.end());
+    plan.new_loads.assign(columns.begin(), columns.end());
+    return plan;
 }
 
 StateTables slowest_state(const std::vector<StateTables>& states, std::vector<std::vector<size_t>>* which) {

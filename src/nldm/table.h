@@ -29,6 +29,22 @@ enum class Axis { none, slew, load };
 // (i, j), judged from the neighbouring grid points; an axis already at `cap` points is not picked.
 Axis refinement_axis(const Table& table, size_t i, size_t j, int cap);
 
+// A table with its simulated values at the centre of every grid cell
+struct ProbedTable {
+    Table table;
+    std::vector<std::vector<double>> centres;  // centres[i][j] between index i, i+1 and j, j+1
+};
+
+struct Refinement {
+    std::vector<double> new_slews;  // rows to add, at cell centres
+    std::vector<double> new_loads;  // columns to add
+    double worst_excess = 0;        // worst centre error over its bound, before the additions
+};
+
+// Adds a row or a column through every grid cell whose centre misses in any of the tables, which
+// share one grid, while an axis has fewer than `cap` points
+Refinement plan_refinement(const std::vector<ProbedTable>& tables, double pct, double ps, int cap);
+
 // One state's delay and transition tables of one output edge, on a shared grid
 struct StateTables {
     std::string label;

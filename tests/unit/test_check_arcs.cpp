@@ -275,7 +275,7 @@ TEST(PendingList, GarbledRowsFail) {
 TEST(PendingList, LockedListReads) {
     auto pending = liberty::read_pending_file(source_path("signoff/pending"));
     EXPECT_TRUE(pending.names("arcs:*"));
-    EXPECT_TRUE(pending.names("stackarc:liberty:sky130_fd_sc_hd__nand4_2/tt/present"));
+    EXPECT_FALSE(pending.names("stackarc:liberty:sky130_fd_sc_hd__nand4_2/tt/present"));
 }
 
 // DISCOVERED ARCS
