@@ -297,6 +297,7 @@ int run_characterise(const CharacteriseOptions& options) {
         }
     }
     std::vector<SeriesData> data(series.size());
+    int simulated_points = 0;
 
     auto fail_group_of_series = [&](size_t index, const std::string& reason, const std::string& folder) {
         for (auto& group : groups)
@@ -325,6 +326,8 @@ int run_characterise(const CharacteriseOptions& options) {
                 }
             }
             auto results = runner.run(decks, setup.cell + " " + label + (attempt ? " retry " + std::to_string(attempt) : ""));
+            for (size_t d = 0; d < decks.size(); ++d)
+                if (!results[d].cached) simulated_points += static_cast<int>(owners[d].second.size());
             std::map<size_t, std::vector<std::vector<double>>> retry;
             for (size_t d = 0; d < decks.size(); ++d) {
                 size_t index = owners[d].first;
@@ -625,11 +628,15 @@ int run_characterise(const CharacteriseOptions& options) {
                 {"arcs", timing},
                 {"refinement", refinement},
                 {"failures", failures},
+                {"tables", series.size()},
+                {"simulated_points", simulated_points},
                 {"simulated_decks", runner.simulated()},
                 {"cached_decks", runner.served()}};
+    write_if_changed((cell_dir / "failures.json").string(), failures.dump(1) + "\n");
     write_if_changed(options.out, out.dump(1) + "\n");
-    std::cerr << setup.cell << " at " << corner.name << ": " << timing.size() << " timing groups, " << failures.size()
-              << " failed arcs, " << runner.simulated() << " decks run, " << runner.served() << " from cache\n";
+    std::cerr << setup.cell << " at " << corner.name << ": " << series.size() << " tables, " << timing.size()
+              << " timing groups, " << failures.size() << " failed arcs, " << simulated_points << " points in "
+              << runner.simulated() << " decks run, " << runner.served() << " decks from cache\n";
     for (const auto& failure : failures)
         std::cerr << "  failed: " << failure.at("related_pin").get<std::string>() << "->" << failure.at("pin").get<std::string>()
                   << " " << failure.at("timing_type").get<std::string>() << ": " << failure.at("reason").get<std::string>() << "\n";

@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had only the requirements and the plan. They worked concrete cases through it and reported the faults that they could show. The plan was fixed for each. A later change, the current-source model of disable arcs, was reviewed the same way by a reviewer who had only the requirements and the changed plan.
+
+A covering test or run in the first issue is named below. Where the part is not built yet, the row names the step and the ``signoff/pending`` row that keeps it open.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1. ebufn_2, TE_B rising with A at 1: Z holds 1.8 V on a pure capacitor, so no disable delay can be measured.
+     - high
+     - Disable delay is a 10% output move under a pull resistor. Transitions are scalar 0, senses follow ``three_state``, and the first ebufn_2 run reads how signoff times these arcs.
+     - ebufn_2 step, with a second simulation at one point. Open as ``stackarc:liberty:sky130_fd_sc_hd__ebufn_2/tt/present``.
+   * - 2. ebufn_2 load index taken as the external capacitor: the first column is 2.75 fF heavier and rise delay about 29% high.
+     - high
+     - The capacitor placed at the output is the index less the pin's own capacitance. The Z capacitance is measured with no other load and A held.
+     - ebufn_2 step, read against signoff's arcs items. Open with the same row.
+   * - 3. mux2i_1 S to Y fall at 1.5 ns and 0.5 fF: entry-wise maxima pair a 356 ps delay with a 152 ps slew that no state gives.
+     - high
+     - Arcs without a condition are split by sense, and the delay and transition of each entry come from the same state.
+     - ``SlowestState.TransitionGoesWithTheSlowestDelayWhenOrdersCross`` and ``SlowestState.PicksTheSlowerInBothOrders``. signoff's arcs check on mux2i_1 follows with that cell.
+   * - 4. nand4_2 B to Y with A at 0 never switches, and signoff only notes a missing arc for kind models.
+     - high
+     - A failed arc is left out and listed, and ``make check-arcs`` fails on any sensitisable or kit arc that is neither written nor pending.
+     - The ``controlling_side_input`` fault in ``signoff/stackarc.toml``, and ``CheckArcs.RemovedArcIsReported``, ``CheckArcs.WildcardRowExcusesNothing``, ``SpiceRuns.OutputThatNeverSwitchesFailsItsMeasure``.
+   * - 5. The PMOS exponent used for an NMOS stack is refitted away, and fast inputs never show n.
+     - high
+     - The patch goes into the ``csm.sp`` writer after the fit, playback has slow inputs on every stack, and an unlisted omission fails ``make check-csm``.
+     - Current-source step. Open as ``faults:pmos_exponent_for_nmos``.
+   * - 6. The n-th power law missed the nand4 stack by 11.5% and a pfet_01v8_hvt by 15%, and lambda in saturation alone stepped the current at VDSAT.
+     - high
+     - Lambda in both regions, a DIBL term, fit weighted to the switching region, capacitances that follow the voltages, and one measured wider bound of at most 10% for a class that still misses.
+     - Current-source step. Open as ``csm:fit``.
+   * - 7. An 8 by 8 grid with midpoint probes needed about 32,000 points at one corner against 7,000.
+     - high
+     - A 7 by 7 base grid, one centre probe per grid cell in the same run, a cap of 14 points an axis, and a budget of about 13,000 points.
+     - ``Refinement.*`` unit tests and ``make bench``, whose counts and times are in ``reports/tt_first_cells.md``.
+   * - 8. Both fault copies rebuilt and re-characterised every cell, about 38 minutes on two cores.
+     - high
+     - Deck results are cached by the hash of the deck and the content of its includes, and files are rewritten only when they change.
+     - ``ResultCache.KeyFollowsIncludedFileContent``, ``ResultCache.KeyIgnoresWhereTheProjectLies``, and the CI wall time that ``.ci/run`` prints.
+   * - 9. nand4_1 D was 15.1% off the kit's tables and nand4_1 A 12.1%, which pulls the library median toward its limit.
+     - medium
+     - The series family is simulated for the studies only, and each cell's median is printed.
+     - signoff's reference check, and the per-cell medians in ``reports/tt_first_cells.md``. The studies are open as ``study:*`` rows.
+   * - 10. The mux2i_1 example assumed a path holding both S and its inverse.
+     - low
+     - The stage chain of an arc depends on its state.
+     - ``Recognise.Mux2iSelectDependsOnState``.
+
+Review of the disable-arc change
+--------------------------------
+
+The change defined the stack of a disable arc and played disable arcs back (first case of the second review of the plan). The reviewer's figures come from ngspice runs of ebufn_2's schematic netlist from the kit, at tt, made for the review and not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - A disable arc has no path that turns on, so its stack is undefined, and playback left disable arcs out. A model that releases Z late or never would ship.
+     - high
+     - The stack is the path that turns off, and disable arcs are played back.
+     - Current-source step on ebufn_2. Open as ``csm:fit`` and ``csm:playback/*``.
+   * - With a pull resistor to the other rail, A at 1 and 20 kOhm, Z starts at 1.417 V, below the 10% threshold of 1.62 V, so no point can be measured. At 50 kOhm a model 5% weak everywhere moved the delay by 10 to 24%.
+     - high
+     - Playback holds the output at its driven level with a voltage source and times the output current falling to 10% of its start.
+     - Current-source step. Open as ``csm:playback/*``.
+   * - At 100 kOhm, 125 fF and 0.01 ns the netlist's disable delay is 870 ps, so 5% of it exceeds the kit's whole disable delay. A residual 300 kOhm pull that never releases Z passed at 0.5 fF.
+     - high
+     - A model whose current never falls to 10% misses, with that reason, and a missing crossing is never skipped.
+     - Current-source step. Open as ``csm:playback/*``.
+   * - At a 1.5 ns input and 50 kOhm, Z crosses its threshold with TE_B at 0.33 V, while the stack still carries most of its current, so the region where a wrong n shows is never reached.
+     - medium
+     - The current measure puts the slow-input figure near TE_B = 0.86 V, where the stack current is at 10%.
+     - Current-source step. Open as ``csm:playback/*``.
+   * - Disable delays can be negative at slow inputs (the kit's tables hold -104 ps at 1.5 ns), so a relative error is undefined.
+     - low
+     - The bound is |error| <= max(5% of |delay|, 2 ps).
+     - Current-source step. Open as ``csm:playback/*``.

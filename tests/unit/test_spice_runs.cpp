@@ -1,0 +1,140 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+
+#include "nldm/characterise.h"
+#include "nldm/config.h"
+#include "spice/deck.h"
+#include "spice/measure.h"
+#include "spice/runner.h"
+#include "util/error.h"
+#include "util/files.h"
+
+using namespace stackarc;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kSource = STACKARC_SOURCE_DIR;
+const std::string kCell = "sky130_fd_sc_hd__nand4_2";
+
+struct Bench {
+    fs::path folder;
+    CellSetup setup;
+    std::string models;
+};
+
+// The extracted nand4_2 of tests/cases with the tt model file that characterise writes
+Bench make_bench(const std::string& name) {
+    if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
+    Bench bench;
+    bench.folder = fs::temp_directory_path() / ("stackarc_spice_" + name);
+    fs::remove_all(bench.folder);
+    fs::create_directories(bench.folder);
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    bench.models = config.models;
+    bench.setup.cell = kCell;
+    bench.setup.netlist = kSource + "/tests/cases/netlists/" + kCell + ".spice";
+    bench.setup.ports = {"A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    bench.setup.power = "VPWR";
+    bench.setup.ground = "VGND";
+    bench.setup.nwell = "VPB";
+    bench.setup.pwell = "VNB";
+    bench.setup.template_dir = kSource + "/templates";
+    bench.setup.corner = config.corner("tt");
+    bench.setup.model_file = (bench.folder / "tt.spice").string();
+    write_if_changed(bench.setup.model_file,
+                     fill_template(read_template(bench.setup.template_dir, "models.sp"),
+                                   {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
+    return bench;
+}
+
+std::vector<double> run_single(Runner& runner, const Deck& deck, size_t count) {
+    auto results = runner.run({deck}, deck.name);
+    EXPECT_TRUE(results[0].ran) << results[0].message;
+    PointValues values = read_points(results[0].lines, {0}, count);
+    if (!values.values.count(0)) {
+        ADD_FAILURE() << deck.name << ": " << (values.failed.count(0) ? values.failed[0] : "no values");
+        return std::vector<double>(count, NAN);
+    }
+    return values.values[0];
+}
+
+}  // namespace
+
+// The tt model file loads only the continuous FET sections; the delay must equal the one with
+// the kit's whole tt section exactly, as ngspice prints it.
+TEST(SpiceRuns, ContinuousSectionsEqualTheWholeTtSection) {
+    Bench bench = make_bench("models");
+    Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 2);
+    Deck continuous{"continuous",
+                    fill_template(read_text(kSource + "/tests/cases/models_continuous.sp"),
+                                  {{"MODEL_FILE", bench.setup.model_file}, {"NETLIST", bench.setup.netlist}},
+                                  "models_continuous.sp"),
+                    {bench.setup.model_file, bench.setup.netlist}};
+    Deck whole{"whole",
+               fill_template(read_text(kSource + "/tests/cases/models_full_lib.sp"),
+                             {{"MODELS", bench.models}, {"NETLIST", bench.setup.netlist}}, "models_full_lib.sp"),
+               {bench.setup.netlist}};
+    auto fast = run_single(runner, continuous, 2);
+    auto full = run_single(runner, whole, 2);
+    EXPECT_GT(fast[0], 1e-11);
+    EXPECT_EQ(fast[0], full[0]);
+    EXPECT_EQ(fast[1], full[1]);
+}
+
+// Pin capacitance from the characterisation deck against a second simulation: AC capacitance
+// integrated over the input's DC levels, which is the same charge along a quasi-static path.
+TEST(SpiceRuns, PinCapacitanceAgreesWithAcAnalysis) {
+    Bench bench = make_bench("capacitance");
+    Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 2);
+    const double load_pf = 0.0005;
+    Deck transient = capacitance_deck(bench.setup, "A", "Y", {{"B", 1}, {"C", 1}, {"D", 1}}, load_pf, 0.1224744871);
+    Deck ac{"ac",
+            fill_template(read_text(kSource + "/tests/cases/ac_capacitance.sp"),
+                          {{"MODEL_FILE", bench.setup.model_file},
+                           {"NETLIST", bench.setup.netlist},
+                           {"LOAD", spice_number(load_pf * 1e-12)}},
+                          "ac_capacitance.sp"),
+            {bench.setup.model_file, bench.setup.netlist}};
+
+    auto charges = run_single(runner, transient, 2);
+    auto [rise_pf, fall_pf] = capacitance_from_charges(charges[0], charges[1], 1.8);
+    double ac_pf = run_single(runner, ac, 1)[0] / 1.8 * 1e12;
+
+    EXPECT_GT(ac_pf, 0.002);
+    EXPECT_LT(ac_pf, 0.01);
+    EXPECT_NEAR(rise_pf, ac_pf, 0.05 * ac_pf) << "rise " << rise_pf << " pF, AC " << ac_pf << " pF";
+    EXPECT_NEAR(fall_pf, ac_pf, 0.05 * ac_pf) << "fall " << fall_pf << " pF, AC " << ac_pf << " pF";
+}
+
+TEST(SpiceRuns, ChargeOfTheWrongSignFails) {
+    EXPECT_THROW(capacitance_from_charges(8e-15, 8e-15, 1.8), RunError);
+    EXPECT_THROW(capacitance_from_charges(-8e-15, -8e-15, 1.8), RunError);
+    EXPECT_THROW(capacitance_from_charges(NAN, 8e-15, 1.8), RunError);
+    auto [rise, fall] = capacitance_from_charges(-9e-15, 7.2e-15, 1.8);
+    EXPECT_NEAR(rise, 0.005, 1e-12);
+    EXPECT_NEAR(fall, 0.004, 1e-12);
+}
+
+// A state whose side input holds the output keeps it from switching: the measure fails and the
+// reader reports it rather than giving a number.
+TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
+    Bench bench = make_bench("stuck");
+    Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 1);
+    Series series;
+    series.related_pin = "B";
+    series.pin = "Y";
+    series.input_edge = "rise";
+    series.output_edge = "fall";
+    series.side = {{"A", 0}, {"C", 1}, {"D", 1}};
+    series.label = "B->Y/stuck";
+    Deck deck = table_deck(bench.setup, series, {{0.1, 0.005, 1.0, 0.05}}, "stuck");
+    auto results = runner.run({deck}, "stuck");
+    ASSERT_TRUE(results[0].ran) << results[0].message;
+    PointValues values = read_points(results[0].lines, {0}, 3);
+    EXPECT_TRUE(values.values.empty());
+    EXPECT_EQ(values.failed.count(0), 1u);
+}

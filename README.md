@@ -1,0 +1,28 @@
+# stackarc
+
+stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It extracts each cell from the kit's layout with Magic, finds the cell's stages, logic, series stacks and timing arcs from the devices alone, and writes a Liberty NLDM library from its own ngspice runs. The current-source model that follows the n-th power law of Sakurai and Newton is the next step of the flow and is not built yet (see `signoff/pending`).
+
+## Use
+
+    make          # installs what is missing, builds the tool and writes build/lib/tt/stackarc_tt.lib
+    make check    # unit tests, the flow, the arc completeness check and signoff run
+
+`make bench` characterises the library's cells from an empty cache at 2 and 8 parallel runs and prints tables, points, wall time and peak memory.
+
+## Tools it needs
+
+The machine must have Magic, ngspice, OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`. The sign-off command `signoff` must be installed as well. `make check` runs `signoff run signoff/stackarc.toml` whole, and the library is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists what is not built or not met yet.
+
+The Debian packages for the build (Eigen, GoogleTest, CLI11, nlohmann-json, toml++) are installed by `tools/install_deps.sh`, which `make` calls.
+
+## Flow
+
+| step | command | writes |
+|---|---|---|
+| extract | `extract/extract_cell.tcl` (Magic, capacitance only) | `build/extracted/CELL.spice`, `CELL.json` (area) |
+| recognise | `stackarc recognise` | `build/cells/CELL/arcs.json` |
+| characterise | `stackarc characterise` | `build/cells/CORNER/CELL/nldm.json` |
+| liberty | `stackarc liberty` | `build/lib/CORNER/stackarc_CORNER.lib` |
+| check-arcs | `stackarc check-arcs` | missing arcs, exit 1 if any |
+
+`doc/method.md` describes the method and `doc/formats.md` the intermediate files. `liberty/tt/stackarc_tt.lib` is a committed copy of the generated library, which signoff holds against the fresh build.
