@@ -13,7 +13,7 @@ NLDM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/nldm.json)
 ARCS := $(foreach cell,$(CELLS),build/cells/$(cell)/arcs.json)
 TEMPLATES := $(wildcard templates/*.sp)
 
-.PHONY: all deps tool library test check check-arcs signoff bench clean
+.PHONY: all deps tool library test check check-arcs signoff report bench clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -62,7 +62,13 @@ check-arcs: library
 signoff: library
 	signoff run signoff/stackarc.toml
 
+# Histograms from the last signoff run
+report:
+	python3 tools/nldm_report.py --reference build/signoff/stackarc/models/reference.$(CORNER).csv \
+	  --report build/signoff/stackarc/report.json
+
 check: test check-arcs signoff
+	$(MAKE) --no-print-directory report
 
 bench: tool
 	bash tools/bench.sh

@@ -171,7 +171,8 @@ std::vector<Arc> find_arcs(const CellLogic& cell) {
 
                 State off = state;
                 off.timing_sense = enabled_high ? "negative_unate" : "positive_unate";
-                off.edges.push_back(make_edge(cell, output.pin, enabled, floating, !enabled_high, level_high));
+                // Liberty names a disable edge by the level it leaves: 1 to Z is a fall, 0 to Z a rise
+                off.edges.push_back(make_edge(cell, output.pin, enabled, floating, !enabled_high, !level_high));
                 disable.states.push_back(off);
             }
             for (auto* arc : {&combinational, &enable, &disable})

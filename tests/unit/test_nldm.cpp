@@ -3,6 +3,7 @@
 #include <filesystem>
 #include <fstream>
 
+#include "commands.h"
 #include "nldm/config.h"
 #include "nldm/table.h"
 #include "spice/deck.h"
@@ -333,4 +334,24 @@ TEST(Config, GarbledOrMissingConfigurationFails) {
     std::ofstream(folder / "short.toml") << "[kit]\nname = \"sky130hd\"\n";
     EXPECT_THROW(read_config((folder / "short.toml").string()), InputError);
     EXPECT_THROW(read_config((folder / "absent.toml").string()), InputError);
+}
+
+// CHARACTERISE INPUTS
+TEST(Characterise, GarbledOrIncompleteArcsFileFailsAndWritesNothing) {
+    fs::path folder = scratch("characterise_bad");
+    std::ofstream(folder / "garbled.json") << "{\"cell\": \"sky130_fd_sc_hd__nand4_2\", \"arcs\": [";
+    std::ofstream(folder / "short.json") << "{\"cell\": \"sky130_fd_sc_hd__nand4_2\"}";
+    std::ofstream(folder / "nonetlist.json")
+        << "{\"cell\": \"x\", \"netlist\": \"" << (folder / "nokit.spice").string()
+        << "\", \"ports\": [], \"power\": \"VPWR\", \"ground\": \"VGND\", \"nwell\": \"VPB\", \"pwell\": \"VNB\", \"arcs\": []}";
+    for (const char* name : {"garbled.json", "short.json", "nonetlist.json", "absent.json"}) {
+        CharacteriseOptions options;
+        options.arcs = (folder / name).string();
+        options.config = std::string(STACKARC_SOURCE_DIR) + "/config/sky130hd.toml";
+        options.corner = "tt";
+        options.out = (folder / "out" / "nldm.json").string();
+        options.work = (folder / "work").string();
+        EXPECT_THROW(run_characterise(options), InputError) << name;
+        EXPECT_FALSE(fs::exists(options.out)) << name;
+    }
 }

@@ -287,7 +287,7 @@ TEST(Recognise, Ebufn2EnableAndDisable) {
         EXPECT_EQ(state.timing_sense, "positive_unate");
         ASSERT_EQ(state.edges.size(), 1u);
         EXPECT_EQ(state.edges[0].input, "rise");
-        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? "rise" : "fall");
+        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? "fall" : "rise");
     }
 }
 

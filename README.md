@@ -7,8 +7,6 @@ stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It 
     make          # installs what is missing, builds the tool and writes build/lib/tt/stackarc_tt.lib
     make check    # unit tests, the flow, the arc completeness check and signoff run
 
-`make bench` characterises the library's cells from an empty cache at 2 and 8 parallel runs and prints tables, points, wall time and peak memory.
-
 ## Tools it needs
 
 The machine must have Magic, ngspice, OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`. The sign-off command `signoff` must be installed as well. `make check` runs `signoff run signoff/stackarc.toml` whole, and the library is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists what is not built or not met yet.

@@ -31,7 +31,7 @@ A state:
 | key | contents |
 |---|---|
 | `side` | object from each other input pin to 0 or 1 |
-| `when` | Liberty condition of the state (`B&C&!D`) |
+| `when` | Liberty condition of the state (`B&C&!D`), or null for a cell with one input |
 | `sdf_cond` | SDF condition of the state (`B == 1'b1 && C == 1'b1 && D == 1'b0`) |
 | `timing_sense` | `positive_unate` or `negative_unate` in this state |
 | `edges` | one entry for each input edge, below |
@@ -41,8 +41,8 @@ An edge:
 | key | contents |
 |---|---|
 | `input` | `rise` or `fall` of the related pin |
-| `output` | `rise`, `fall` (combinational), or for three-state arcs `rise`/`fall` for the level that the pin leaves Z toward or returns from |
-| `chain` | stages whose outputs change, from the input to the pin: `{stage, output, switching_input, network, depth, position}`; `network` is `pulldown` or `pullup` (the path that turns on), `depth` the number of device groups in series on it and `position` that of the switching input counted from the stage output (1 is next to the output) |
+| `output` | `rise` or `fall`, named as Liberty names the tables: an enable edge by the level that the pin goes to from Z, a disable edge by the level that it leaves (1 to Z is `fall`) |
+| `chain` | stages whose outputs change, from the input to the pin: `{stage, output, switching_input, network, depth, position}`. `network` is `pulldown` or `pullup`, the path that turns on, or for a disable edge the path that turns off. `depth` is the number of device groups in series on it and `position` that of the switching input counted from the stage output (1 is next to the output) |
 
 ## nldm.json
 
@@ -51,8 +51,10 @@ Written by `stackarc characterise` for one cell and corner.
 | key | contents |
 |---|---|
 | `cell`, `corner`, `area` | cell name, corner name, area in um2 |
-| `pins` | object from pin name to `{direction, capacitance, rise_capacitance, fall_capacitance}` for inputs and `{direction, function, three_state, max_capacitance}` for outputs |
+| `pins` | object from pin name to `{direction, capacitance, rise_capacitance, fall_capacitance}` for inputs and `{direction, function, three_state, max_capacitance}` for outputs. A three-state output also has `capacitance`, measured with the driver off |
 | `arcs` | timing groups as they are written to Liberty, below |
-| `failures` | list of `{related_pin, pin, timing_type, when, reason, run_folder}` for arcs that could not be characterised |
+| `failures` | list of `{related_pin, pin, timing_type, when, reason, run_folder}` for arcs that could not be characterised, also written to `failures.json` beside it |
+| `refinement` | for each pin pair and input edge, the final grid size, the number of rounds and the worst centre error over its bound |
+| `tables`, `simulated_points` | state-edge tables and points simulated in this run (cached decks not counted) |
 
-A timing group holds `related_pin`, `pin`, `timing_type`, `timing_sense`, `when` and `sdf_cond` (both null for the arc without a condition), and the tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` where they exist. A table is `{index_1, index_2, values}`, with index_1 the input transition (ns), index_2 the total output load (pF) and values[i][j] at (index_1[i], index_2[j]).
+A timing group holds `related_pin`, `pin`, `timing_type`, `timing_sense`, `when` and `sdf_cond` (both null for the arc without a condition), and the tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` where they exist. A table is `{index_1, index_2, values}`, with index_1 the input transition (ns), index_2 the total output load (pF) and values[i][j] at (index_1[i], index_2[j]). A bare number is a scalar table (the disable arcs' transitions).
