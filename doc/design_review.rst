@@ -90,3 +90,41 @@ The change defined the stack of a disable arc and played disable arcs back (firs
      - low
      - The bound is |error| <= max(5% of |delay|, 2 ps).
      - Current-source step. Open as ``csm:playback/*``.
+
+Review of the method choices
+----------------------------
+
+The choices made while building the first cells were reviewed in the same way: conditional arcs only for pin pairs with several states, decks of at most 40 points, the time step and stop rule, the refinement axis and the maximum load, the state of the pin-capacitance run, and the disable-arc playback above. The reviewer found the first two sound (the kit's tt library has no ``when`` on any of its 1842 timing groups). The figures come from ngspice runs of the kit's schematic netlists at tt, made for the review and not kept in the project, except where a row names a project run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ebufn_2 with A at 1 and Z held at 1.8 V: before the disable edge the driver carries only leakage (-3.9 pA), and the enable edge's coupling peaks at +8.27 uA and is still -16 nA at 1 ns. A current figure at the rail is noise.
+     - high
+     - The output is held at VDD/2, where the enabled driver carries 107 uA (A at 1) and -317 uA (A at 0).
+     - Current-source step on ebufn_2. Open as ``csm:playback/*``.
+   * - mux2i_1 S rising: the maximum load is 70.3 fF in one state and 203.5 fF in the other, and buf_8's is 1140 fF rising against 2814 fF falling. Taking the wrong one ends a table at 2.8 times the transition limit.
+     - medium
+     - Already so: an output's load axis ends at the smallest maximum load over all its arcs, states and edges, which is also its ``max_capacitance``.
+     - ``MaximumLoad.SmallestOfAnOutputsTablesInBothOrders``, and buf_8's ``max_capacitance`` of 1.131 pF in ``liberty/tt/stackarc_tt.lib``, set by its rising edge.
+   * - The time step taken from the slow-input line is several times too coarse at a fast input and small load: buf_8 rise at 0.01 ns and 0.5 fF came out 1.08 ps (10.6%) high in transition, mux2i_1 S 1.68 ps.
+     - medium
+     - The maximum-load runs also give a line at the fastest input, and the step is an eighth of the smaller of the two transitions.
+     - A run of the project's buf_8 at 0.01 ns and 0.5 fF against a 0.1 ps step: within 0.02 ps of delay and 0.08 ps of transition (``doc/method.md``).
+   * - nand4_2 D falling, transition, grid cell 0.651 to 1.5 ns by 27.2 to 73.8 fF: the two axes' curvatures cancel at the centre (-0.09%), while the midpoint of the 73.8 fF edge is off by 2.03% (10.4 ps), so the cell is never refined.
+     - low
+     - Not fixed. The error is inside the specification's 5% that signoff checks between grid points. Probing every edge midpoint would add about 84 points a table to the 1731 of nand4_2. The case stays open in the closing note of the first cells.
+     - Open.
+   * - mux2i_1 S: the capacitance is 4.050 fF rise in one state and 3.860 fF in the other, so the figure depends on which state is taken first.
+     - low
+     - Every sensitising state of the pin is run, and the largest rise and the largest fall are written.
+     - ``PinCapacitance.LargestRiseAndFallInBothOrders``, and signoff's capacitance items.
+   * - Centre probes were to run in a second pass of the table's deck, but the 49 base points alone fill two decks of 40.
+     - low
+     - Each round's decks hold only points that no earlier round ran, so earlier decks keep their cache keys.
+     - ``ResultCache.KeyFollowsIncludedFileContent`` and the cache counts that ``stackarc characterise`` prints.

@@ -47,20 +47,22 @@ std::string port_list(const CellSetup& setup) {
 }
 
 // Largest step: an eighth of the expected output edge, within 1 to 10 ps. The ramp's corners are
-// breakpoints of the PWL source, so a fast input needs no small step of its own. On nand4_2 this
-// stayed within 0.3% and 0.2 ps of a 0.2 ps step at the corners of the grid.
+// breakpoints of the PWL source, so a fast input needs no small step of its own. At buf_8's
+// fastest corner (0.01 ns, 0.5 fF) the entries stayed within 0.02 ps of delay and 0.08 ps of
+// transition of a run with a 0.1 ps step.
 double max_step_s(double transition_ns) {
     return std::clamp(std::max(transition_ns, 0.0) * 1e-9 / 8.0, 1e-12, 10e-12);
 }
 
 struct Estimate {
-    double intercept_ns = 0;  // output transition at zero load, slowest input
+    double intercept_ns = 0;  // output transition at zero load
     double slope_ns_per_pf = 0;
+
+    double at(double load_pf) const { return std::max(intercept_ns + slope_ns_per_pf * load_pf, 0.0); }
 };
 
 double stop_ns(double slew_ns, double load_pf, const Estimate& estimate) {
-    double transition = estimate.intercept_ns + estimate.slope_ns_per_pf * load_pf;
-    return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 2.5 * transition + 0.1;
+    return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 2.5 * estimate.at(load_pf) + 0.1;
 }
 
 struct Group {
@@ -80,7 +82,8 @@ using Key = std::pair<double, double>;
 
 struct SeriesData {
     std::map<Key, PointResult> points;
-    Estimate estimate;
+    Estimate estimate;        // slowest input, for the stop time
+    Estimate fast_estimate;   // fastest input, for the time step
     double max_load_pf = 0;
     bool failed = false;
     std::string reason;
@@ -190,6 +193,26 @@ Deck capacitance_deck(const CellSetup& setup, const std::string& input, const st
                               "capacitance.sp");
     deck.includes = {setup.model_file, setup.netlist};
     return deck;
+}
+
+std::pair<double, double> largest_capacitance(const std::vector<std::pair<double, double>>& states) {
+    if (states.empty()) throw RunError("no state to take a pin capacitance from");
+    std::pair<double, double> largest = states.front();
+    for (const auto& state : states) {
+        largest.first = std::max(largest.first, state.first);
+        largest.second = std::max(largest.second, state.second);
+    }
+    return largest;
+}
+
+std::map<std::string, double> output_max_loads(const std::vector<std::pair<std::string, double>>& per_table) {
+    std::map<std::string, double> loads;
+    for (const auto& [pin, load] : per_table) {
+        if (!(load > 0)) throw RunError("maximum load of " + pin + " is not positive (" + spice_number(load) + " pF)");
+        auto found = loads.find(pin);
+        if (found == loads.end() || load < found->second) loads[pin] = load;
+    }
+    return loads;
 }
 
 std::pair<double, double> capacitance_from_charges(double charge_rise, double charge_fall, double vdd) {
@@ -375,29 +398,40 @@ int run_characterise(const CharacteriseOptions& options) {
 
     // MAXIMUM LOAD
     // Two loads at the slowest input give a line of output transition against load; one more run
-    // at the load that line predicts for the transition limit corrects it.
+    // at the load that line predicts for the transition limit corrects it. The same two loads at
+    // the fastest input give the line that sets the time step, because the slow line overstates
+    // a fast edge at small loads several times.
     double slowest = grid.slew_max_ns;
+    double fastest = grid.slew_min_ns;
     double limit = grid.max_output_transition_ns;
     const double probe_small = 0.004, probe_large = 0.2;
     {
         std::map<size_t, std::vector<std::vector<double>>> requests;
         Estimate generous{0.5, 10.0};
         for (size_t s = 0; s < series.size(); ++s)
-            for (double load : {probe_small, probe_large})
-                requests[s].push_back({slowest, load, stop_ns(slowest, load, generous)});
+            for (double slew : {slowest, fastest})
+                for (double load : {probe_small, probe_large})
+                    requests[s].push_back({slew, load, stop_ns(slew, load, generous)});
         run_points(requests, "maxload1");
         requests.clear();
+        auto line = [&](size_t s, double slew) {
+            const auto& small = data[s].points.at({slew, probe_small});
+            const auto& large = data[s].points.at({slew, probe_large});
+            double slope = (large.transition_ns - small.transition_ns) / (probe_large - probe_small);
+            return Estimate{small.transition_ns - slope * probe_small, slope};
+        };
         for (size_t s = 0; s < series.size(); ++s) {
             if (data[s].failed) continue;
-            const auto& small = data[s].points.at({slowest, probe_small});
-            const auto& large = data[s].points.at({slowest, probe_large});
-            double slope = (large.transition_ns - small.transition_ns) / (probe_large - probe_small);
-            double intercept = small.transition_ns - slope * probe_small;
-            if (!(slope > 0)) {
+            Estimate slow = line(s, slowest);
+            Estimate fast = line(s, fastest);
+            double intercept = slow.intercept_ns;
+            double slope = slow.slope_ns_per_pf;
+            if (!(slope > 0) || !(fast.slope_ns_per_pf > 0)) {
                 data[s].failed = true;
                 data[s].reason = "output transition does not grow with load";
                 continue;
             }
+            data[s].fast_estimate = fast;
             data[s].estimate = {std::max(intercept, 0.0), slope};
             data[s].max_load_pf = (limit - intercept) / slope;
             requests[s].push_back({slowest, data[s].max_load_pf, stop_ns(slowest, data[s].max_load_pf, data[s].estimate)});
@@ -416,12 +450,10 @@ int run_characterise(const CharacteriseOptions& options) {
         if (data[s].failed) fail_group_of_series(s, data[s].reason, data[s].run_folder);
 
     // BASE GRID
-    std::map<std::string, double> max_load;
-    for (size_t s = 0; s < series.size(); ++s) {
-        if (data[s].failed) continue;
-        auto found = max_load.find(series[s].pin);
-        if (found == max_load.end() || data[s].max_load_pf < found->second) max_load[series[s].pin] = data[s].max_load_pf;
-    }
+    std::vector<std::pair<std::string, double>> table_loads;
+    for (size_t s = 0; s < series.size(); ++s)
+        if (!data[s].failed) table_loads.emplace_back(series[s].pin, data[s].max_load_pf);
+    std::map<std::string, double> max_load = output_max_loads(table_loads);
     std::vector<double> base_slews = geometric_axis(grid.slew_min_ns, grid.slew_max_ns, grid.base_points);
     for (auto& group : groups) {
         if (group.failed) continue;
@@ -448,8 +480,8 @@ int run_characterise(const CharacteriseOptions& options) {
                 for (const auto& key : needed)
                     if (!data[s].points.count(key)) {
                         const Estimate& estimate = data[s].estimate;
-                        requests[s].push_back({key.first, key.second, stop_ns(key.first, key.second, estimate),
-                                               estimate.intercept_ns + estimate.slope_ns_per_pf * key.second});
+                        double step_guess = std::min(estimate.at(key.second), data[s].fast_estimate.at(key.second));
+                        requests[s].push_back({key.first, key.second, stop_ns(key.first, key.second, estimate), step_guess});
                     }
         }
         if (requests.empty()) break;
@@ -577,28 +609,31 @@ int run_characterise(const CharacteriseOptions& options) {
     }
 
     // PIN CAPACITANCE
-    // Charge over the swing in the first sensitising state of an arc from the pin, with the output
-    // at the smallest index load. The ramp is the middle index of the slew axis.
+    // Charge over the swing in every sensitising state of the pin's arcs, with the output at the
+    // smallest index load and the middle slew index as ramp. The largest rise and the largest fall
+    // are written, because the Miller charge of a pin can differ between its states.
     json pins = json::object();
     double capacitance_slew = base_slews[base_slews.size() / 2];
     std::vector<Deck> capacitance_decks;
     std::vector<std::string> capacitance_pins;
     for (const auto& input : arcs.at("inputs")) {
         std::string name = input;
-        const json* state = nullptr;
-        std::string output;
-        for (const auto& arc : arc_list)
-            if (arc.at("related_pin") == name && !arc.at("states").empty()) {
-                state = &arc.at("states")[0];
-                output = arc.at("pin");
-                break;
+        size_t before = capacitance_decks.size();
+        for (const auto& arc : arc_list) {
+            if (arc.at("related_pin") != name || arc.at("timing_type") != "combinational") continue;
+            for (const auto& state : arc.at("states")) {
+                Deck deck = capacitance_deck(setup, name, arc.at("pin"), state.at("side").get<std::map<std::string, int>>(),
+                                             grid.load_min_pf, capacitance_slew);
+                deck.name += "_" + std::to_string(capacitance_decks.size() - before);
+                capacitance_decks.push_back(deck);
+                capacitance_pins.push_back(name);
             }
-        if (!state) throw RunError(setup.cell + ": input " + name + " has no arc, so its capacitance has no state");
-        capacitance_decks.push_back(capacitance_deck(setup, name, output, state->at("side").get<std::map<std::string, int>>(),
-                                                     grid.load_min_pf, capacitance_slew));
-        capacitance_pins.push_back(name);
+        }
+        if (capacitance_decks.size() == before)
+            throw RunError(setup.cell + ": input " + name + " has no combinational arc, so its capacitance has no state");
     }
     auto capacitance_results = runner.run(capacitance_decks, setup.cell + " pin capacitance");
+    std::map<std::string, std::vector<std::pair<double, double>>> by_pin;
     for (size_t k = 0; k < capacitance_decks.size(); ++k) {
         PointValues values = read_points(capacitance_results[k].lines, {0}, 2);
         if (!capacitance_results[k].ran || !values.values.count(0)) {
@@ -607,11 +642,14 @@ int run_characterise(const CharacteriseOptions& options) {
             throw RunError(setup.cell + ": capacitance of " + capacitance_pins[k] + " failed (" +
                            (values.failed.count(0) ? values.failed[0] : capacitance_results[k].message) + "), run kept in " + folder);
         }
-        auto [rise, fall] = capacitance_from_charges(values.values[0][0], values.values[0][1], corner.vdd);
-        pins[capacitance_pins[k]] = {{"direction", "input"},
-                                     {"capacitance", 0.5 * (rise + fall)},
-                                     {"rise_capacitance", rise},
-                                     {"fall_capacitance", fall}};
+        by_pin[capacitance_pins[k]].push_back(capacitance_from_charges(values.values[0][0], values.values[0][1], corner.vdd));
+    }
+    for (const auto& [name, states] : by_pin) {
+        auto value = largest_capacitance(states);
+        pins[name] = {{"direction", "input"},
+                      {"capacitance", 0.5 * (value.first + value.second)},
+                      {"rise_capacitance", value.first},
+                      {"fall_capacitance", value.second}};
     }
     for (const auto& output : arcs.at("outputs")) {
         std::string name = output.at("pin");

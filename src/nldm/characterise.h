@@ -47,6 +47,13 @@ Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<
 Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,
                       const std::map<std::string, int>& side, double load_pf, double slew_ns);
 
+// Largest rise and largest fall capacitance over a pin's states, each taken on its own
+std::pair<double, double> largest_capacitance(const std::vector<std::pair<double, double>>& states);
+
+// For each output pin, the smallest of its arcs' maximum loads, so that no arc's transition
+// passes the limit inside the grid
+std::map<std::string, double> output_max_loads(const std::vector<std::pair<std::string, double>>& per_table);
+
 // Pin capacitance in pF from the charges of a capacitance deck's point line (rise, fall)
 std::pair<double, double> capacitance_from_charges(double charge_rise, double charge_fall, double vdd);
 

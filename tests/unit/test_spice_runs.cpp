@@ -138,3 +138,26 @@ TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
     EXPECT_TRUE(values.values.empty());
     EXPECT_EQ(values.failed.count(0), 1u);
 }
+
+TEST(PinCapacitance, LargestRiseAndFallInBothOrders) {
+    for (bool swapped : {false, true}) {
+        std::vector<std::pair<double, double>> states = {{0.0040, 0.0038}, {0.0038, 0.0041}};
+        if (swapped) std::swap(states[0], states[1]);
+        auto largest = largest_capacitance(states);
+        EXPECT_DOUBLE_EQ(largest.first, 0.0040);
+        EXPECT_DOUBLE_EQ(largest.second, 0.0041);
+    }
+    EXPECT_THROW(largest_capacitance({}), RunError);
+}
+
+TEST(MaximumLoad, SmallestOfAnOutputsTablesInBothOrders) {
+    for (bool swapped : {false, true}) {
+        std::vector<std::pair<std::string, double>> tables = {{"X", 1.14}, {"X", 2.81}, {"Y", 0.07}};
+        if (swapped) std::swap(tables[0], tables[1]);
+        auto loads = output_max_loads(tables);
+        EXPECT_DOUBLE_EQ(loads.at("X"), 1.14);
+        EXPECT_DOUBLE_EQ(loads.at("Y"), 0.07);
+    }
+    EXPECT_THROW(output_max_loads({{"X", -0.1}}), RunError);
+    EXPECT_THROW(output_max_loads({{"X", NAN}}), RunError);
+}

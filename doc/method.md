@@ -26,11 +26,11 @@ Every figure is read from ngspice `.measure` output of decks generated from `tem
 | load | index_2 is the total output net capacitance |
 | side inputs | DC at the values of the state |
 | start | DC operating point with the input at its start level |
-| pin capacitance | charge drawn from the input source over the swing and until the output settles, rise and fall apart, with the output at 0.5 fF in the pin's first sensitising state and a ramp of 0.122 ns |
+| pin capacitance | charge drawn from the input source over the swing and until the output settles, rise and fall apart, with the output at 0.5 fF and a ramp of 0.122 ns, in every sensitising state of the pin; the largest rise and the largest fall are written |
 
 A point whose measure fails, or whose output is not within 10% of its final rail at the stop time, is run again with the stop time doubled, at most twice. A point that still fails fails its arc. The arc is left out of the library and listed in `build/cells/CORNER/CELL/failures.json`, with its deck and log kept under `failed/` beside it. No failed point is given a value.
 
-The stop time is the ramp plus 2.5 times the output transition that the maximum-load runs predict, plus 0.1 ns. The largest time step is an eighth of that transition, between 1 and 10 ps. The ramp's corners are breakpoints of the PWL source, so a fast ramp needs no small step of its own. On nand4_2 at the four corners of the grid this stayed within 0.3% and 0.2 ps of a 0.2 ps step.
+The maximum-load runs give two lines of output transition against load, one at the slowest and one at the fastest input. The stop time is the ramp plus 2.5 times the transition of the slow line, plus 0.1 ns. The largest time step is an eighth of the smaller of the two lines' transitions, between 1 and 10 ps. The ramp's corners are breakpoints of the PWL source, so a fast ramp needs no small step of its own. The slow line alone overstates a fast edge at small loads several times, and the step it gave moved buf_8's transition by about 1 ps. At buf_8's fastest grid corner (0.01 ns, 0.5 fF) the table now stays within 0.02 ps of delay and 0.08 ps of transition of a run with a 0.1 ps step.
 
 Each ngspice run gets one thread (`OMP_NUM_THREADS=1`) and `OMP_WAIT_POLICY=passive`. Without the latter, ngspice's libgomp thread spins. With 8 runs on 8 cores, each run then took 4.4 times as long (19.8 s against 4.5 s for a 40-point deck).
 
@@ -38,9 +38,9 @@ Each ngspice run gets one thread (`OMP_NUM_THREADS=1`) and `OMP_WAIT_POLICY=pass
 
 The input transition axis has 7 geometric points from 0.01 to 1.5 ns. The load axis has 7 geometric points from 0.5 fF to the output's maximum load. That maximum is found at the slowest input. Two loads (4 fF and 0.2 pF) give a line of output transition against load, and one more run at the load that the line predicts for 1.5 ns corrects it. The smallest of these loads over the output's arcs is the pin's `max_capacitance`.
 
-All states of one pin pair and input edge share a grid. Each round simulates the grid points and grid-cell centres not yet run. Where bilinear interpolation (the form OpenSTA applies, with linear extrapolation beyond the table) misses a centre by more than 2% and more than 1 ps, a row or a column is added through that cell. The axis is the one whose second difference, taken from the neighbouring grid points, predicts the larger interpolation error there. An axis stops at 14 points. An arc that still misses then is left out of the library with its error.
+All states of one pin pair and input edge share a grid, and the load axis of an output ends at the smallest maximum load over all its arcs, states and edges, which is also its `max_capacitance`. Each round simulates the grid points and grid-cell centres not yet run. Where bilinear interpolation (the form OpenSTA applies, with linear extrapolation beyond the table) misses a centre by more than 2% and more than 1 ps, a row or a column is added through that cell. The axis is the one whose second difference, taken from the neighbouring grid points, predicts the larger interpolation error there. An axis stops at 14 points. An arc that still misses then is left out of the library with its error.
 
-Decks hold at most 40 points, so that a table is spread over the cores. Parsed results are cached in `build/cache/` under a hash of the deck text, in which every include path is replaced by the hash of that file's content. A copy of the project in another folder, such as a fault's, is served from the same cache.
+Decks hold at most 40 points, so that a table is spread over the cores. A round's decks hold only the points that no earlier round ran, so the decks of earlier rounds keep their cache keys when a row or a column is added. Parsed results are cached in `build/cache/` under a hash of the deck text, in which every include path is replaced by the hash of that file's content. A copy of the project in another folder, such as a fault's, is served from the same cache.
 
 ## Three-state arcs
 
@@ -48,6 +48,6 @@ ebufn_2 is characterised in a later step. These rules are fixed now.
 
 - The pin that enables the driver gets `three_state_enable` arcs (the output leaves Z) and `three_state_disable` arcs (it returns to Z), with senses from the `three_state` condition.
 - A disable arc has no path that turns on in the output stage. Its stack is the path that turns off (for ebufn_2 with A at 1 and TE_B rising, the PMOS path through the enable device), with its depth and the enable input's position counted from the output.
-- The current-source model of a disable arc is played back like every other arc. The output is held at its driven level by a voltage source on both the model and the extracted netlist, and the figure is the time from 50% of the enable input to the output current falling to 10% of its starting value. It is held to |error| <= max(5% of |delay|, 2 ps). A model whose current never falls to 10% misses, with that reason.
+- The current-source model of a disable arc is played back like every other arc. The output is held at VDD/2 by a voltage source on both the model and the extracted netlist, and the figure is the time from 50% of the enable input to the output current falling to 10% of its value before the edge. It is held to |error| <= max(5% of |delay|, 2 ps). A model whose current never falls to 10% misses, with that reason.
 
-Holding the output removes the pull resistor and the load from the playback figure. With a resistor, the start level is a divider and the 10% threshold can lie on the wrong side of it, and a model that never releases the output can still cross the threshold. The design review records the runs that showed this.
+Holding the output removes the pull resistor and the load from the playback figure. With a resistor, the start level is a divider and the 10% threshold can lie on the wrong side of it, and a model that never releases the output can still cross the threshold. The output is held at mid-rail and not at its driven rail, because at the rail the enabled driver carries only leakage (pA), which the coupling of the enable edge swamps. At VDD/2 the enabled ebufn_2 carries 107 uA with A at 1 and 317 uA with A at 0. The design review records the runs that showed this.
