@@ -114,8 +114,8 @@ The choices made while building the first cells were reviewed in the same way: c
      - ``MaximumLoad.SmallestOfAnOutputsTablesInBothOrders``, and buf_8's ``max_capacitance`` of 1.131 pF in ``liberty/tt/stackarc_tt.lib``, set by its rising edge.
    * - The time step taken from the slow-input line is several times too coarse at a fast input and small load: buf_8 rise at 0.01 ns and 0.5 fF came out 1.08 ps (10.6%) high in transition, mux2i_1 S 1.68 ps.
      - medium
-     - The maximum-load runs also give a line at the fastest input, and the step is an eighth of the smaller of the two transitions.
-     - A run of the project's buf_8 at 0.01 ns and 0.5 fF against a 0.1 ps step: within 0.02 ps of delay and 0.08 ps of transition (``doc/method.md``).
+     - The maximum-load runs also give a line at the fastest input, and the step is an eighth of the transition taken between the two lines by the input transition.
+     - ``TimeStep.ExpectedTransitionBetweenTheLines``, and runs of six table entries of buf_8 and nand4_2 against a 0.1 ps step: within 0.18 ps of delay and 0.33 ps of transition (``doc/method.md``).
    * - nand4_2 D falling, transition, grid cell 0.651 to 1.5 ns by 27.2 to 73.8 fF: the two axes' curvatures cancel at the centre (-0.09%), while the midpoint of the 73.8 fF edge is off by 2.03% (10.4 ps), so the cell is never refined.
      - low
      - Not fixed. The error is inside the specification's 5% that signoff checks between grid points. Probing every edge midpoint would add about 84 points a table to the 1731 of nand4_2. The case stays open in the closing note of the first cells.

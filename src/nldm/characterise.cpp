@@ -47,19 +47,12 @@ std::string port_list(const CellSetup& setup) {
 }
 
 // Largest step: an eighth of the expected output edge, within 1 to 10 ps. The ramp's corners are
-// breakpoints of the PWL source, so a fast input needs no small step of its own. At buf_8's
-// fastest corner (0.01 ns, 0.5 fF) the entries stayed within 0.02 ps of delay and 0.08 ps of
-// transition of a run with a 0.1 ps step.
+// breakpoints of the PWL source, so a fast input needs no small step of its own. At six entries
+// of buf_8 and nand4_2 this stayed within 0.18 ps of delay and 0.33 ps of transition of a run with
+// a 0.1 ps step.
 double max_step_s(double transition_ns) {
     return std::clamp(std::max(transition_ns, 0.0) * 1e-9 / 8.0, 1e-12, 10e-12);
 }
-
-struct Estimate {
-    double intercept_ns = 0;  // output transition at zero load
-    double slope_ns_per_pf = 0;
-
-    double at(double load_pf) const { return std::max(intercept_ns + slope_ns_per_pf * load_pf, 0.0); }
-};
 
 double stop_ns(double slew_ns, double load_pf, const Estimate& estimate) {
     return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 2.5 * estimate.at(load_pf) + 0.1;
@@ -112,6 +105,12 @@ json table_json(const Table& table) {
 }
 
 }  // namespace
+
+double expected_transition_ns(const Estimate& fast, const Estimate& slow, double slew_ns, double load_pf, double fastest_ns,
+                              double slowest_ns) {
+    double share = std::clamp((slew_ns - fastest_ns) / (slowest_ns - fastest_ns), 0.0, 1.0);
+    return fast.at(load_pf) + share * (slow.at(load_pf) - fast.at(load_pf));
+}
 
 // DECKS
 Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
@@ -480,7 +479,8 @@ int run_characterise(const CharacteriseOptions& options) {
                 for (const auto& key : needed)
                     if (!data[s].points.count(key)) {
                         const Estimate& estimate = data[s].estimate;
-                        double step_guess = std::min(estimate.at(key.second), data[s].fast_estimate.at(key.second));
+                        double step_guess = expected_transition_ns(data[s].fast_estimate, estimate, key.first, key.second,
+                                                                   fastest, slowest);
                         requests[s].push_back({key.first, key.second, stop_ns(key.first, key.second, estimate), step_guess});
                     }
         }

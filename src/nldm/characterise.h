@@ -1,5 +1,6 @@
 #pragma once
 
+#include <algorithm>
 #include <map>
 #include <string>
 #include <vector>
@@ -28,6 +29,19 @@ struct PointResult {
     double delay_ns = 0;
     double transition_ns = 0;
 };
+
+// A line of output transition against load at one input transition
+struct Estimate {
+    double intercept_ns = 0;  // output transition at zero load
+    double slope_ns_per_pf = 0;
+
+    double at(double load_pf) const { return std::max(intercept_ns + slope_ns_per_pf * load_pf, 0.0); }
+};
+
+// Output transition expected between the fastest-input and the slowest-input lines, linear in the
+// input transition, which is clamped to the axis
+double expected_transition_ns(const Estimate& fast, const Estimate& slow, double slew_ns, double load_pf, double fastest_ns,
+                              double slowest_ns);
 
 struct CellSetup {
     std::string cell;

@@ -161,3 +161,18 @@ TEST(MaximumLoad, SmallestOfAnOutputsTablesInBothOrders) {
     EXPECT_THROW(output_max_loads({{"X", -0.1}}), RunError);
     EXPECT_THROW(output_max_loads({{"X", NAN}}), RunError);
 }
+
+TEST(TimeStep, ExpectedTransitionBetweenTheLines) {
+    Estimate fast{0.010, 1.0};  // 10 ps plus 1 ns/pF
+    Estimate slow{0.200, 1.3};
+    // at 0.5 fF: fast 10.5 ps, slow 200.65 ps
+    EXPECT_NEAR(expected_transition_ns(fast, slow, 0.01, 0.0005, 0.01, 1.5), 0.0105, 1e-12);
+    EXPECT_NEAR(expected_transition_ns(fast, slow, 1.5, 0.0005, 0.01, 1.5), 0.20065, 1e-12);
+    EXPECT_NEAR(expected_transition_ns(fast, slow, 0.755, 0.0005, 0.01, 1.5), 0.5 * (0.0105 + 0.20065), 1e-12);
+    // outside the axis the share is clamped; swapped lines swap the ends
+    EXPECT_NEAR(expected_transition_ns(fast, slow, 3.0, 0.0005, 0.01, 1.5), 0.20065, 1e-12);
+    EXPECT_NEAR(expected_transition_ns(slow, fast, 0.01, 0.0005, 0.01, 1.5), 0.20065, 1e-12);
+    EXPECT_NEAR(expected_transition_ns(slow, fast, 1.5, 0.0005, 0.01, 1.5), 0.0105, 1e-12);
+    // a line that falls below zero gives zero, not a negative edge
+    EXPECT_DOUBLE_EQ(Estimate({-0.05, 1.0}).at(0.001), 0.0);
+}

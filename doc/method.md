@@ -30,7 +30,7 @@ Every figure is read from ngspice `.measure` output of decks generated from `tem
 
 A point whose measure fails, or whose output is not within 10% of its final rail at the stop time, is run again with the stop time doubled, at most twice. A point that still fails fails its arc. The arc is left out of the library and listed in `build/cells/CORNER/CELL/failures.json`, with its deck and log kept under `failed/` beside it. No failed point is given a value.
 
-The maximum-load runs give two lines of output transition against load, one at the slowest and one at the fastest input. The stop time is the ramp plus 2.5 times the transition of the slow line, plus 0.1 ns. The largest time step is an eighth of the smaller of the two lines' transitions, between 1 and 10 ps. The ramp's corners are breakpoints of the PWL source, so a fast ramp needs no small step of its own. The slow line alone overstates a fast edge at small loads several times, and the step it gave moved buf_8's transition by about 1 ps. At buf_8's fastest grid corner (0.01 ns, 0.5 fF) the table now stays within 0.02 ps of delay and 0.08 ps of transition of a run with a 0.1 ps step.
+The maximum-load runs give two lines of output transition against load, one at the slowest and one at the fastest input. The stop time is the ramp plus 2.5 times the transition of the slow line, plus 0.1 ns. The largest time step is an eighth of the transition expected at the point, taken between the two lines linearly in the input transition, and kept between 1 and 10 ps. The ramp's corners are breakpoints of the PWL source, so a fast ramp needs no small step of its own. The slow line alone overstates a fast edge at small loads several times, and the step it gave moved buf_8's transition by about 1 ps. Against runs with a 0.1 ps step at six table entries of buf_8 and nand4_2 (fastest and slowest input at 0.5 fF, and one middle point each), the tables stayed within 0.18 ps of delay and 0.33 ps of transition.
 
 Each ngspice run gets one thread (`OMP_NUM_THREADS=1`) and `OMP_WAIT_POLICY=passive`. Without the latter, ngspice's libgomp thread spins. With 8 runs on 8 cores, each run then took 4.4 times as long (19.8 s against 4.5 s for a 40-point deck).
 
