@@ -34,9 +34,19 @@ struct CheckArcsOptions {
     std::string pending;              // signoff/pending
 };
 
+struct FitOptions {
+    std::string arcs;       // arcs.json of the cell
+    std::string config;
+    std::string corner;
+    std::string out;        // csm.json; csm_fitted.sp is written beside it
+    std::string work;       // run folders and cache root
+    int jobs = 0;           // 0: number of cores
+};
+
 int run_recognise(const RecogniseOptions& options);
 int run_characterise(const CharacteriseOptions& options);
 int run_liberty(const LibertyOptions& options);
 int run_check_arcs(const CheckArcsOptions& options);
+int run_fit(const FitOptions& options);
 
 }  // namespace stackarc

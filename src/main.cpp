@@ -43,6 +43,16 @@ int main(int argc, char** argv) {
     check_arcs_command->add_option("--pending", check_arcs.pending, "pending list")->required();
     check_arcs_command->add_option("arcs", check_arcs.arcs, "arcs.json files")->required();
 
+    // FIT
+    FitOptions fit;
+    auto* fit_command = app.add_subcommand("fit", "fit the current-source models of one cell");
+    fit_command->add_option("--arcs", fit.arcs, "arcs.json of the cell")->required();
+    fit_command->add_option("--config", fit.config, "kit and grid configuration")->required();
+    fit_command->add_option("--corner", fit.corner, "corner name")->required();
+    fit_command->add_option("--out", fit.out, "csm.json to write")->required();
+    fit_command->add_option("--work", fit.work, "run folders and cache")->default_val("build");
+    fit_command->add_option("-j,--jobs", fit.jobs, "parallel ngspice runs and fits (0: all cores)")->default_val(0);
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -50,6 +60,7 @@ int main(int argc, char** argv) {
         if (*characterise_command) return run_characterise(characterise);
         if (*liberty_command) return run_liberty(liberty);
         if (*check_arcs_command) return run_check_arcs(check_arcs);
+        if (*fit_command) return run_fit(fit);
     } catch (const std::exception& error) {
         std::cerr << "stackarc: error: " << error.what() << "\n";
         return 2;

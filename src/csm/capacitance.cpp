@@ -1,0 +1,80 @@
+#include "csm/capacitance.h"
+
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+
+#include "util/error.h"
+
+namespace stackarc::csm {
+
+namespace {
+
+std::string number(double value) {
+    char buffer[40];
+    std::snprintf(buffer, sizeof buffer, "%.8g", value);
+    return buffer;
+}
+
+// Interval of x on an axis and the share of the way through it, clamped to the axis
+std::pair<size_t, double> locate(const std::vector<double>& axis, double x) {
+    x = std::clamp(x, axis.front(), axis.back());
+    size_t k = std::upper_bound(axis.begin(), axis.end(), x) - axis.begin();
+    k = std::clamp<size_t>(k, 1, axis.size() - 1) - 1;
+    return {k, (x - axis[k]) / (axis[k + 1] - axis[k])};
+}
+
+std::string pwl(const std::string& argument, const std::vector<std::pair<double, double>>& points) {
+    std::string text = "pwl(" + argument;
+    for (const auto& [x, y] : points) text += "," + number(x) + "," + number(y);
+    return text + ")";
+}
+
+}  // namespace
+
+void check_table(const VoltageTable& table, const std::string& what) {
+    for (const auto* axis : {&table.vin, &table.vout}) {
+        if (axis->size() < 2) throw RunError(what + ": an axis has fewer than 2 points");
+        for (size_t k = 1; k < axis->size(); ++k)
+            if (!((*axis)[k] > (*axis)[k - 1])) throw RunError(what + ": an axis is not increasing");
+    }
+    if (table.values.size() != table.vin.size()) throw RunError(what + ": rows do not match the input axis");
+    for (const auto& row : table.values) {
+        if (row.size() != table.vout.size()) throw RunError(what + ": a row does not match the output axis");
+        for (double value : row)
+            if (!std::isfinite(value)) throw RunError(what + ": a value is not a number");
+    }
+}
+
+double interpolate(const VoltageTable& table, double vin, double vout) {
+    auto [i, s] = locate(table.vin, vin);
+    auto [j, t] = locate(table.vout, vout);
+    const auto& v = table.values;
+    return (1 - s) * ((1 - t) * v[i][j] + t * v[i][j + 1]) + s * ((1 - t) * v[i + 1][j] + t * v[i + 1][j + 1]);
+}
+
+std::string interpolation_expression(const VoltageTable& table, const std::string& vin, const std::string& vout) {
+    check_table(table, "capacitance table");
+    const auto& x = table.vin;
+    const auto& y = table.vout;
+    std::string in = "min(max(" + vin + "," + number(x.front()) + ")," + number(x.back()) + ")";
+    std::string out = "min(max(" + vout + "," + number(y.front()) + ")," + number(y.back()) + ")";
+
+    std::string text;
+    for (size_t i = 0; i < x.size(); ++i) {
+        // HAT OF GRID POINT i
+        std::vector<std::pair<double, double>> hat;
+        if (i > 1) hat.push_back({x.front(), 0});
+        if (i > 0) hat.push_back({x[i - 1], 0});
+        hat.push_back({x[i], 1});
+        if (i + 1 < x.size()) hat.push_back({x[i + 1], 0});
+        if (i + 2 < x.size()) hat.push_back({x.back(), 0});
+
+        std::vector<std::pair<double, double>> row;
+        for (size_t j = 0; j < y.size(); ++j) row.push_back({y[j], table.values[i][j]});
+        text += (text.empty() ? "" : "+") + pwl(in, hat) + "*" + pwl(out, row);
+    }
+    return text;
+}
+
+}  // namespace stackarc::csm

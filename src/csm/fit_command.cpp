@@ -1,0 +1,569 @@
+#include <algorithm>
+#include <atomic>
+#include <cmath>
+#include <filesystem>
+#include <functional>
+#include <iostream>
+#include <map>
+#include <mutex>
+#include <set>
+#include <thread>
+
+#include <nlohmann/json.hpp>
+
+#include "commands.h"
+#include "csm/capacitance.h"
+#include "csm/fit.h"
+#include "csm/form.h"
+#include "csm/model.h"
+#include "csm/sweeps.h"
+#include "logic/cell_logic.h"
+#include "netlist/spice_reader.h"
+#include "nldm/config.h"
+#include "spice/measure.h"
+#include "spice/runner.h"
+#include "util/error.h"
+#include "util/files.h"
+
+namespace stackarc {
+
+namespace fs = std::filesystem;
+using nlohmann::json;
+using namespace csm;
+
+namespace {
+
+constexpr int kFitEvaluations = 4000;     // Levenberg-Marquardt limit by count, per law
+// Floors of the relative error, as shares of the peak current. The device laws take a higher one
+// because their n serves the hand check and the study: at 1% the subthreshold points pulled the hd
+// NMOS n from 1.18 to 1.23, against 1.07 from the paper's two points.
+constexpr double kFloorShare = 0.01;
+constexpr double kDeviceFloorShare = 0.05;
+constexpr double kOffRegionWeight = 0.3;  // weight of sweep points that the model's edge never crosses
+const std::vector<double> kBottomSteps = {0, 0.3, 0.6, 0.9};  // V from the rail, for the body effect
+
+struct SweepKey {
+    int stage;
+    std::string input, output;
+    std::map<std::string, double> held;
+    bool operator<(const SweepKey& other) const {
+        return std::tie(stage, input, output, held) < std::tie(other.stage, other.input, other.output, other.held);
+    }
+};
+
+struct AcKey {
+    SweepKey sweep;
+    std::string next_output;
+    bool operator<(const AcKey& other) const { return std::tie(sweep, next_output) < std::tie(other.sweep, other.next_output); }
+};
+
+// One link of an edge's stage chain, with the sweep that its stage needs
+struct Link {
+    int stage = 0;
+    std::string input, output, network;
+    int depth = 0, position = 0;
+    SweepKey key;
+};
+
+struct Pending {
+    ArcModel model;
+    std::vector<Link> links;
+};
+
+VoltageTable table_of(const std::vector<double>& vin, const std::vector<double>& vout, const std::vector<std::vector<double>>& values) {
+    return VoltageTable{vin, vout, values};
+}
+
+std::string text_at(const json& object, const char* key, const std::string& source) {
+    if (!object.contains(key) || !object.at(key).is_string()) throw InputError(source, 0, std::string("missing '") + key + "'");
+    return object.at(key).get<std::string>();
+}
+
+// Runs `work` on `jobs` threads, one index at a time
+void parallel(size_t count, int jobs, const std::function<void(size_t)>& work) {
+    std::atomic<size_t> next{0};
+    std::vector<std::thread> threads;
+    for (int t = 0; t < std::max(1, std::min<int>(jobs, static_cast<int>(count))); ++t)
+        threads.emplace_back([&] {
+            for (size_t index; (index = next++) < count;) work(index);
+        });
+    for (auto& thread : threads) thread.join();
+}
+
+// A law's samples of one network, weighted toward the points that the model's edge crosses: the
+// pull-down wins while the output falls and the pull-up while it rises.
+std::vector<Sample> network_samples(const StageSweep& sweep, bool pulldown, bool output_falls, double vdd) {
+    std::vector<Sample> samples;
+    for (size_t i = 0; i < sweep.vin.size(); ++i)
+        for (size_t j = 0; j < sweep.vout.size(); ++j) {
+            double down = sweep.pulldown[i][j], up = sweep.pullup[i][j];
+            bool crossed = output_falls ? down >= up : up >= down;
+            Sample sample;
+            sample.vg = sweep.vin[i];
+            sample.vd = sweep.vout[j];
+            sample.vs = pulldown ? 0 : vdd;
+            sample.current = pulldown ? down : up;
+            sample.weight = crossed ? 1 : kOffRegionWeight;
+            samples.push_back(sample);
+        }
+    return samples;
+}
+
+CurveFunction network_curve(const StageSweep& sweep, bool pulldown, double vdd) {
+    VoltageTable table = table_of(sweep.vin, sweep.vout, pulldown ? sweep.pulldown : sweep.pullup);
+    if (pulldown) return [table](double vgs, double vds) { return interpolate(table, vgs, vds); };
+    return [table, vdd](double vsg, double vsd) { return interpolate(table, vdd - vsg, vdd - vsd); };
+}
+
+FittedLaw fit_network(const StageSweep& sweep, bool pulldown, bool output_falls, bool limit, const Bias& bias) {
+    Extraction start = extract_start(network_curve(sweep, pulldown, bias.vdd), bias);
+    Law law = start.law;
+    if (limit) {
+        law.i_limit = 2 * law.id0;
+        law.k_limit = 2;
+    }
+    auto samples = network_samples(sweep, pulldown, output_falls, bias.vdd);
+    Ranges ranges = network_ranges(bias.vdd, limit);
+    FitResult result = fit_law(samples, pulldown ? Channel::n : Channel::p, bias, law, ranges, kFitEvaluations, kFloorShare);
+    return {result.law, result.quality, result.evaluations, result.at_limit};
+}
+
+}  // namespace
+
+int run_fit(const FitOptions& options) {
+    Config config = read_config(options.config);
+    const Corner& corner = config.corner(options.corner);
+    Bias bias{corner.vdd, corner.temp};
+
+    // ARCS AND NETLIST
+    json arcs;
+    try {
+        arcs = json::parse(read_text(options.arcs));
+    } catch (const json::exception& error) {
+        throw InputError(options.arcs, 0, std::string("unreadable arcs file: ") + error.what());
+    } catch (const std::exception& error) {
+        throw InputError(options.arcs, 0, error.what());
+    }
+    std::string cell_name = text_at(arcs, "cell", options.arcs);
+    std::string netlist_path = fs::absolute(text_at(arcs, "netlist", options.arcs)).string();
+    if (!arcs.contains("arcs") || !arcs.at("arcs").is_array()) throw InputError(options.arcs, 0, "missing list 'arcs'");
+    netlist::Subcircuit subcircuit = netlist::read_subcircuit(netlist_path, cell_name);
+    logic::CellLogic cell = logic::analyse_cell(subcircuit);
+
+    fs::path work = fs::absolute(options.work);
+    std::string template_dir = (fs::path(options.config).parent_path().parent_path() / "templates").string();
+    if (template_dir.empty() || !fs::exists(template_dir)) template_dir = "templates";
+    SweepSetup setup;
+    setup.cell = cell_name;
+    setup.corner = corner;
+    setup.template_dir = template_dir;
+    setup.model_file = (work / "models" / (corner.name + ".spice")).string();
+    write_if_changed(setup.model_file, fill_template(read_template(template_dir, "models.sp"),
+                                                     {{"MODELS", config.models}, {"PROCESS", corner.process}}, "models.sp"));
+    setup.probe = probe_netlist(read_text(netlist_path), netlist_path, cell);
+    setup.probe_file = (work / "csm" / corner.name / cell_name / "probe.spice").string();
+    write_if_changed(setup.probe_file, setup.probe.text);
+
+    fs::path cell_dir = fs::path(options.out).parent_path();
+    fs::path failed_dir = cell_dir / "failed_csm";
+    fs::remove_all(failed_dir);
+    Runner runner((work / "runs" / corner.name / (cell_name + "_csm")).string(), (work / "cache").string(), options.jobs);
+    std::cerr << cell_name << " at " << corner.name << ": fitting current-source models with " << runner.jobs()
+              << " runs at a time\n";
+    json failures = json::array();
+
+    // MODELS AND THEIR FORMS
+    auto row_of = [&](const std::map<std::string, int>& levels) {
+        uint64_t row = 0;
+        for (size_t k = 0; k < cell.inputs.size(); ++k)
+            if (levels.at(cell.inputs[k])) row |= uint64_t(1) << k;
+        return row;
+    };
+    std::vector<Pending> models;
+    for (const auto& arc : arcs.at("arcs")) {
+        std::string related = text_at(arc, "related_pin", options.arcs), pin = text_at(arc, "pin", options.arcs);
+        std::string type = text_at(arc, "timing_type", options.arcs);
+        const json& states = arc.at("states");
+        for (size_t s = 0; s < states.size(); ++s) {
+            std::map<std::string, int> side = states[s].at("side").get<std::map<std::string, int>>();
+            std::string when = states[s].at("when").is_null() ? "" : states[s].at("when").get<std::string>();
+            for (const auto& edge : states[s].at("edges")) {
+                Pending entry;
+                ArcModel& model = entry.model;
+                model.related_pin = related;
+                model.pin = pin;
+                model.timing_type = type;
+                model.state = static_cast<int>(s);
+                model.side = side;
+                model.when = when;
+                model.input_edge = text_at(edge, "input", options.arcs);
+                model.output_edge = text_at(edge, "output", options.arcs);
+                model.name = model_name(cell_name, related, pin, model.state, model.input_edge);
+                model.key = model_key(cell_name, related, pin, when, model.input_edge);
+
+                std::map<std::string, int> start = side, end = side;
+                start[related] = model.input_edge == "rise" ? 0 : 1;
+                end[related] = 1 - start[related];
+                auto before = cell.simulate(row_of(start)), after = cell.simulate(row_of(end));
+                std::map<std::string, double> held;
+                for (const auto& [pin_name, level] : start) held[pin_name] = level ? corner.vdd : 0.0;
+
+                for (const auto& step : edge.at("chain")) {
+                    Link link;
+                    link.stage = step.at("stage").get<int>();
+                    link.input = step.at("switching_input").get<std::string>();
+                    link.output = step.at("output").get<std::string>();
+                    link.network = step.at("network").get<std::string>();
+                    link.depth = step.at("depth").get<int>();
+                    link.position = step.at("position").get<int>();
+                    link.key = {link.stage, link.input, link.output, held};
+                    link.key.held.erase(link.input);
+                    if (link.stage < 0 || link.stage >= static_cast<int>(cell.stages.size()))
+                        throw InputError(options.arcs, 0, "chain names stage " + std::to_string(link.stage) + ", which the netlist lacks");
+
+                    StageModel stage;
+                    stage.stage = link.stage;
+                    stage.input = link.input;
+                    stage.output = link.output;
+                    stage.network = link.network;
+                    stage.depth = link.depth;
+                    stage.position = link.position;
+                    stage.joined_inner_nets = joined_inner_nets(cell, cell.stages[link.stage], link.output, before, after);
+                    stage.form = stage.joined_inner_nets.empty() ? "single" : "chain";
+                    model.stages.push_back(stage);
+                    entry.links.push_back(link);
+                }
+                model.model_class = model_class(model.stages);
+                model.status = "fitted";
+                if (type != "combinational") {
+                    model.status = "not_built";
+                    model.reason = "current-source models of three-state arcs are not built yet";
+                } else if (model.model_class.rfind("chain", 0) == 0) {
+                    model.status = "not_built";
+                    for (const auto& stage : model.stages)
+                        if (stage.form == "chain") {
+                            std::string nets;
+                            for (const auto& net : stage.joined_inner_nets) nets += (nets.empty() ? "" : ", ") + net;
+                            model.reason = "the chain form is not built yet (stage " + std::to_string(stage.stage) +
+                                           " keeps " + nets + " joined to " + stage.output + ")";
+                            break;
+                        }
+                }
+                models.push_back(entry);
+            }
+        }
+    }
+
+    // STAGE SWEEPS
+    // Every combinational link is swept, chain ones too, because the per-position compound law of a
+    // stack is fitted from them.
+    std::map<SweepKey, size_t> sweep_index;
+    std::vector<SweepKey> sweep_keys;
+    for (const auto& entry : models) {
+        if (entry.model.timing_type != "combinational") continue;
+        for (const auto& link : entry.links)
+            if (!sweep_index.count(link.key)) {
+                sweep_index[link.key] = sweep_keys.size();
+                sweep_keys.push_back(link.key);
+            }
+    }
+    const int sweep_points = 91;
+    std::vector<Deck> decks;
+    for (size_t k = 0; k < sweep_keys.size(); ++k) {
+        const auto& key = sweep_keys[k];
+        decks.push_back(stage_dc_deck(setup, {key.stage, key.input, key.output, key.held, sweep_points},
+                                      "stage" + std::to_string(key.stage) + "_dc" + std::to_string(k)));
+    }
+    auto results = runner.run(decks, cell_name + " stage sweeps");
+    std::map<SweepKey, StageSweep> sweeps;
+    std::map<SweepKey, std::string> sweep_failure;
+    for (size_t k = 0; k < decks.size(); ++k) {
+        try {
+            if (!results[k].ran) throw RunError(results[k].message);
+            sweeps[sweep_keys[k]] = read_stage_sweep(results[k].lines, sweep_points, corner.vdd, decks[k].name);
+        } catch (const RunError& error) {
+            std::string folder = (failed_dir / decks[k].name).string();
+            runner.keep(decks[k], results[k], folder);
+            sweep_failure[sweep_keys[k]] = error.what();
+            failures.push_back({{"run", decks[k].name}, {"reason", error.what()}, {"run_folder", folder}});
+        }
+    }
+
+    // CAPACITANCE GRIDS
+    const int ac_points = 19;
+    std::map<AcKey, size_t> ac_index;
+    std::vector<AcKey> ac_keys;
+    for (const auto& entry : models) {
+        if (entry.model.status != "fitted") continue;
+        for (size_t l = 0; l < entry.links.size(); ++l) {
+            AcKey key{entry.links[l].key, l + 1 < entry.links.size() ? entry.links[l + 1].output : ""};
+            if (!ac_index.count(key)) {
+                ac_index[key] = ac_keys.size();
+                ac_keys.push_back(key);
+            }
+        }
+    }
+    decks.clear();
+    for (size_t k = 0; k < ac_keys.size(); ++k) {
+        const auto& key = ac_keys[k];
+        AcRequest request;
+        request.stage = key.sweep.stage;
+        request.input = key.sweep.input;
+        request.output = key.sweep.output;
+        request.next_output = key.next_output;
+        request.held = key.sweep.held;
+        request.points = ac_points;
+        decks.push_back(stage_ac_deck(setup, request, "stage" + std::to_string(key.sweep.stage) + "_ac" + std::to_string(k)));
+    }
+    results = runner.run(decks, cell_name + " capacitance grids");
+    std::map<AcKey, CapacitanceGrid> grids;
+    std::map<AcKey, std::string> grid_failure;
+    for (size_t k = 0; k < decks.size(); ++k) {
+        try {
+            if (!results[k].ran) throw RunError(results[k].message);
+            grids[ac_keys[k]] = read_capacitance_grid(results[k].lines, ac_points, corner.vdd, decks[k].name);
+        } catch (const RunError& error) {
+            std::string folder = (failed_dir / decks[k].name).string();
+            runner.keep(decks[k], results[k], folder);
+            grid_failure[ac_keys[k]] = error.what();
+            failures.push_back({{"run", decks[k].name}, {"reason", error.what()}, {"run_folder", folder}});
+        }
+    }
+
+    // DEVICE SWEEPS
+    // Each device group on a conduction path is swept in place, its gate and both channel ends
+    // forced, with every other gate of its stage holding that network off.
+    struct DeviceEntry {
+        DeviceRequest request;
+        int group = 0;
+        int position = 0;  // from the stage output along its path
+    };
+    std::vector<DeviceEntry> devices;
+    std::set<int> swept_groups;
+    for (const auto& stage : cell.stages) {
+        for (const auto* network : {&stage.pulldown, &stage.pullup}) {
+            for (const auto& [output, paths] : *network) {
+                for (const auto& path : paths) {
+                    std::string net = output;
+                    for (size_t i = 0; i < path.groups.size(); ++i) {
+                        const auto& group = cell.groups[path.groups[i]];
+                        std::string other = group.first == net ? group.second : group.first;
+                        if (!swept_groups.insert(path.groups[i]).second) {
+                            net = other;
+                            continue;
+                        }
+                        bool nmos = group.polarity == netlist::Polarity::nmos;
+                        DeviceEntry entry;
+                        entry.group = path.groups[i];
+                        entry.position = static_cast<int>(i) + 1;
+                        entry.request.stage = stage.id;
+                        entry.request.polarity = group.polarity;
+                        entry.request.gate = group.gate;
+                        entry.request.top = net;
+                        entry.request.bottom = other == cell.power ? "VPWR" : other == cell.ground ? "VGND" : other;
+                        for (double step : kBottomSteps) entry.request.bottom_levels.push_back(nmos ? step : corner.vdd - step);
+                        for (int index : stage.groups) {
+                            const std::string& gate = cell.groups[index].gate;
+                            if (gate != group.gate && !cell.is_rail(gate)) entry.request.held[gate] = nmos ? 0.0 : corner.vdd;
+                        }
+                        devices.push_back(entry);
+                        net = other;
+                    }
+                }
+            }
+        }
+    }
+    decks.clear();
+    for (size_t k = 0; k < devices.size(); ++k)
+        decks.push_back(device_dc_deck(setup, devices[k].request, "device" + std::to_string(devices[k].group) + "_dc"));
+    results = runner.run(decks, cell_name + " device sweeps");
+    std::vector<std::vector<DevicePoint>> device_points(devices.size());
+    std::vector<std::string> device_failure(devices.size());
+    for (size_t k = 0; k < decks.size(); ++k) {
+        try {
+            if (!results[k].ran) throw RunError(results[k].message);
+            device_points[k] = read_device_sweep(results[k].lines, devices[k].request, decks[k].name);
+        } catch (const RunError& error) {
+            std::string folder = (failed_dir / decks[k].name).string();
+            runner.keep(decks[k], results[k], folder);
+            device_failure[k] = error.what();
+            failures.push_back({{"run", decks[k].name}, {"reason", error.what()}, {"run_folder", folder}});
+        }
+    }
+
+    // FITS
+    // Stage laws of the fitted models, compound laws of every stacked position and device laws,
+    // each an independent Levenberg-Marquardt run, spread over the jobs.
+    std::mutex mutex;
+    parallel(models.size(), runner.jobs(), [&](size_t index) {
+        Pending& entry = models[index];
+        ArcModel& model = entry.model;
+        if (model.status != "fitted") return;
+        bool output_falls = model.output_edge == "fall";
+        try {
+            for (size_t l = 0; l < entry.links.size(); ++l) {
+                const Link& link = entry.links[l];
+                AcKey ac_key{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : ""};
+                if (sweep_failure.count(link.key)) throw RunError("stage sweep failed: " + sweep_failure.at(link.key));
+                if (grid_failure.count(ac_key)) throw RunError("capacitance grid failed: " + grid_failure.at(ac_key));
+                const StageSweep& sweep = sweeps.at(link.key);
+                const CapacitanceGrid& grid = grids.at(ac_key);
+                StageModel& stage = model.stages[l];
+                // a stage's own output edge sets its weights; stages alternate along an inverting chain
+                bool stage_falls = (entry.links.size() - 1 - l) % 2 == 0 ? output_falls : !output_falls;
+                stage.pulldown = fit_network(sweep, true, stage_falls, true, bias);
+                stage.pullup = fit_network(sweep, false, stage_falls, true, bias);
+                stage.cii = table_of(grid.vin, grid.vout, grid.cii);
+                stage.coi = table_of(grid.vin, grid.vout, grid.coi);
+                stage.cio = table_of(grid.vin, grid.vout, grid.cio);
+                stage.coo = table_of(grid.vin, grid.vout, grid.coo);
+            }
+        } catch (const RunError& error) {
+            std::lock_guard<std::mutex> lock(mutex);
+            model.status = "failed";
+            model.reason = error.what();
+        }
+    });
+
+    struct Compound {
+        SweepKey key;
+        std::string network, switching_input;
+        int depth = 0, position = 0;
+        FittedLaw fitted;
+        std::string failure;
+    };
+    std::vector<Compound> compounds;
+    std::set<std::pair<SweepKey, std::string>> compound_seen;
+    for (const auto& entry : models) {
+        if (entry.model.timing_type != "combinational" || entry.links.empty()) continue;
+        const Link& link = entry.links.back();
+        if (link.depth < 2 || !compound_seen.insert({link.key, link.network}).second) continue;
+        compounds.push_back({link.key, link.network, link.input, link.depth, link.position, {}, ""});
+    }
+    parallel(compounds.size(), runner.jobs(), [&](size_t index) {
+        Compound& compound = compounds[index];
+        try {
+            if (sweep_failure.count(compound.key)) throw RunError("stage sweep failed: " + sweep_failure.at(compound.key));
+            bool pulldown = compound.network == "pulldown";
+            compound.fitted = fit_network(sweeps.at(compound.key), pulldown, pulldown, false, bias);
+        } catch (const RunError& error) {
+            compound.failure = error.what();
+        }
+    });
+
+    std::vector<FittedLaw> device_laws(devices.size());
+    std::vector<double> two_point_n(devices.size(), 0);
+    parallel(devices.size(), runner.jobs(), [&](size_t k) {
+        if (!device_failure[k].empty()) return;
+        try {
+            const auto& request = devices[k].request;
+            bool nmos = request.polarity == netlist::Polarity::nmos;
+            std::vector<Sample> samples;
+            int n = request.points;
+            std::vector<double> grid_axis;
+            for (int i = 0; i < n; ++i) grid_axis.push_back(corner.vdd * i / (n - 1));
+            std::vector<std::vector<double>> at_rail(n, std::vector<double>(n, 0));
+            for (size_t p = 0; p < device_points[k].size(); ++p) {
+                const DevicePoint& point = device_points[k][p];
+                if (p < static_cast<size_t>(n * n)) at_rail[p % n][p / n] = point.current;
+                bool forward = nmos ? point.vtop > point.vbottom : point.vtop < point.vbottom;
+                if (!forward) continue;
+                samples.push_back({point.vg, point.vtop, point.vbottom, point.current, 1});
+            }
+            // the first bottom level is the rail, where the paper's extraction applies
+            VoltageTable table = table_of(grid_axis, grid_axis, at_rail);
+            double vdd = corner.vdd;
+            CurveFunction curve = nmos ? CurveFunction([table](double vgs, double vds) { return interpolate(table, vgs, vds); })
+                                       : CurveFunction([table, vdd](double vsg, double vsd) {
+                                             return interpolate(table, vdd - vsg, vdd - vsd);
+                                         });
+            Extraction start = extract_start(curve, bias);
+            start.law.gamma = 0.3;
+            FitResult result = fit_law(samples, nmos ? Channel::n : Channel::p, bias, start.law, device_ranges(vdd),
+                                       kFitEvaluations, kDeviceFloorShare);
+            device_laws[k] = {result.law, result.quality, result.evaluations, result.at_limit};
+            two_point_n[k] = start.two_point_n;
+        } catch (const RunError& error) {
+            device_failure[k] = std::string("fit failed: ") + error.what();
+        }
+    });
+
+    // WRITE
+    std::string subcircuits = "* stackarc current-source models of " + cell_name + " at " + corner.name +
+                              ", written by stackarc fit from the extracted netlist " + netlist_path + "\n";
+    json model_list = json::array();
+    int fitted = 0, not_built = 0, failed = 0;
+    for (const auto& entry : models) {
+        const ArcModel& model = entry.model;
+        model_list.push_back(model_json(model));
+        if (model.status == "fitted") {
+            subcircuits += "\n" + model_subcircuit(model, bias);
+            ++fitted;
+        } else if (model.status == "not_built") {
+            ++not_built;
+        } else {
+            ++failed;
+            failures.push_back({{"model", model.name}, {"reason", model.reason}, {"run_folder", nullptr}});
+        }
+    }
+    json compound_list = json::array();
+    for (const auto& compound : compounds) {
+        json item = {{"stage", compound.key.stage},
+                     {"network", compound.network},
+                     {"switching_input", compound.switching_input},
+                     {"depth", compound.depth},
+                     {"position", compound.position},
+                     {"held", compound.key.held}};
+        if (compound.failure.empty()) item.update(fitted_json(compound.fitted));
+        else {
+            item["failure"] = compound.failure;
+            failures.push_back({{"compound", compound.switching_input}, {"reason", compound.failure}, {"run_folder", nullptr}});
+        }
+        compound_list.push_back(item);
+    }
+    json device_list = json::array();
+    for (size_t k = 0; k < devices.size(); ++k) {
+        const auto& group = cell.groups[devices[k].group];
+        json item = {{"stage", devices[k].request.stage},
+                     {"polarity", group.polarity == netlist::Polarity::nmos ? "nmos" : "pmos"},
+                     {"gate", group.gate},
+                     {"top", devices[k].request.top},
+                     {"bottom", devices[k].request.bottom},
+                     {"position", devices[k].position},
+                     {"devices", group.devices},
+                     {"width", group.width},
+                     {"length", group.length}};
+        if (device_failure[k].empty()) {
+            item.update(fitted_json(device_laws[k]));
+            item["two_point_n"] = two_point_n[k];
+        } else {
+            item["failure"] = device_failure[k];
+            failures.push_back({{"device", group.gate}, {"reason", device_failure[k]}, {"run_folder", nullptr}});
+        }
+        device_list.push_back(item);
+    }
+
+    json out = {{"cell", cell_name},
+                {"corner", corner.name},
+                {"vdd", corner.vdd},
+                {"temp", corner.temp},
+                {"netlist", netlist_path},
+                {"ports", cell.ports},
+                {"power", cell.power},
+                {"ground", cell.ground},
+                {"nwell", cell.nwell},
+                {"pwell", cell.pwell},
+                {"models", model_list},
+                {"compound", compound_list},
+                {"device_laws", device_list},
+                {"failures", failures}};
+    write_if_changed((cell_dir / "csm_fitted.sp").string(), subcircuits);
+    write_if_changed(options.out, out.dump(1) + "\n");
+    std::cerr << cell_name << " at " << corner.name << ": " << fitted << " models fitted, " << not_built << " not built, "
+              << failed << " failed, " << compounds.size() << " compound and " << devices.size() << " device laws, "
+              << runner.simulated() << " decks run, " << runner.served() << " from cache\n";
+    for (const auto& failure : failures) std::cerr << "  failed: " << failure.dump() << "\n";
+    return 0;
+}
+
+}  // namespace stackarc

@@ -1,0 +1,43 @@
+#include "csm/form.h"
+
+#include <algorithm>
+#include <deque>
+#include <set>
+
+namespace stackarc::csm {
+
+std::vector<std::string> joined_inner_nets(const logic::CellLogic& cell, const logic::Stage& stage, const std::string& output,
+                                           const std::map<std::string, logic::Level>& before,
+                                           const std::map<std::string, logic::Level>& after) {
+    auto stays_on = [&](const logic::DeviceGroup& group) {
+        logic::Level on = group.polarity == netlist::Polarity::nmos ? logic::Level::one : logic::Level::zero;
+        return before.at(group.gate) == on && after.at(group.gate) == on;
+    };
+    std::set<std::string> outputs(stage.outputs.begin(), stage.outputs.end());
+
+    // WALK FROM THE OUTPUT
+    std::set<std::string> reached{output};
+    std::deque<std::string> queue{output};
+    while (!queue.empty()) {
+        std::string net = queue.front();
+        queue.pop_front();
+        for (int index : stage.groups) {
+            const auto& group = cell.groups[index];
+            if (!stays_on(group)) continue;
+            std::string other;
+            if (group.first == net) other = group.second;
+            else if (group.second == net) other = group.first;
+            else continue;
+            if (cell.is_rail(other) || reached.count(other)) continue;
+            reached.insert(other);
+            queue.push_back(other);
+        }
+    }
+
+    std::vector<std::string> inner;
+    for (const auto& net : reached)
+        if (!outputs.count(net)) inner.push_back(net);
+    return inner;
+}
+
+}  // namespace stackarc::csm

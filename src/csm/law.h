@@ -1,0 +1,49 @@
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace stackarc::csm {
+
+enum class Channel { n, p };
+
+// n-th power law of Sakurai and Newton with a smooth gate drive, body effect, DIBL and lambda in
+// both regions. ID0 is the current at Vgs = Vds = VDD with the source at its rail, and VD0 the
+// saturation voltage at Vgs = VDD, as the paper defines them.
+struct Law {
+    double vth0 = 0.45;    // V
+    double gamma = 0;      // V^0.5
+    double phi = 0.8;      // V, fixed
+    double eta = 0;        // DIBL, V/V
+    double n_s = 1.5;      // subthreshold slope factor of the gate drive
+    double n = 1.5;        // velocity-saturation index
+    double id0 = 1e-4;     // A
+    double vd0 = 0.5;      // V
+    double m = 0.8;
+    double lambda = 0;     // 1/V
+    double i_limit = 0;    // A; 0 when the law has no current-limit factor
+    double k_limit = 2;
+};
+
+struct Bias {
+    double vdd = 1.8;
+    double temp_c = 25;
+    double thermal_v() const;
+};
+
+// Current from drain to source for an NMOS, source to drain for a PMOS, with node voltages taken
+// against ground. The bulk is at the channel's own rail. A reversed device conducts backwards.
+double law_current(const Law& law, Channel channel, const Bias& bias, double vg, double vd, double vs);
+
+// The same law as an ngspice B-source expression of node voltages (such as "v(in)"); the bulk
+// rail is ground for NMOS and VDD for PMOS, given as numbers, and every voltage-dependent term is
+// clamped to the rails.
+std::string law_expression(const Law& law, Channel channel, const Bias& bias, const std::string& vg,
+                           const std::string& vd, const std::string& vs);
+
+// Parameters in a fixed order, for the fit and the JSON files
+std::vector<std::string> law_parameter_names();
+std::vector<double> law_parameters(const Law& law);
+Law law_from_parameters(const std::vector<double>& values);
+
+}  // namespace stackarc::csm

@@ -1,0 +1,66 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "csm/capacitance.h"
+#include "csm/fit.h"
+#include "csm/law.h"
+
+namespace stackarc::csm {
+
+struct FittedLaw {
+    Law law;
+    FitQuality quality;
+    int evaluations = 0;
+    bool at_limit = false;
+};
+
+// One stage of an arc's chain, between its input node and its output node
+struct StageModel {
+    int stage = 0;
+    std::string input, output;             // cell nets
+    std::string form;                      // single or chain
+    std::string network;                   // the path that turns on: pulldown or pullup
+    int depth = 0, position = 0;
+    std::vector<std::string> joined_inner_nets;
+    FittedLaw pulldown, pullup;            // single source: network currents seen from the input
+    VoltageTable cii, coi, cio, coo;   // capacitance matrix of the input and output nodes
+};
+
+struct ArcModel {
+    std::string name;                      // subcircuit name in csm.sp
+    std::string key;                       // pending key, csm:CELL/RELATED->PIN/WHEN/INPUT_EDGE
+    std::string related_pin, pin, timing_type;
+    int state = 0;
+    std::map<std::string, int> side;
+    std::string when;                      // empty when the arc has no condition
+    std::string input_edge, output_edge;
+    std::string model_class;               // form and position, such as single/1
+    std::string status;                    // fitted or not_built
+    std::string reason;
+    std::vector<StageModel> stages;
+};
+
+std::string model_name(const std::string& cell, const std::string& related_pin, const std::string& pin, int state,
+                       const std::string& input_edge);
+std::string model_key(const std::string& cell, const std::string& related_pin, const std::string& pin, const std::string& when,
+                      const std::string& input_edge);
+
+// Form and position of a model: chain when any stage takes the chain, and 2+ when the switching input
+// of any stage sits away from its output
+std::string model_class(const std::vector<StageModel>& stages);
+
+nlohmann::json law_json(const Law& law);
+Law law_of_json(const nlohmann::json& value, const std::string& where);
+nlohmann::json fitted_json(const FittedLaw& fitted);
+nlohmann::json model_json(const ArcModel& model);
+
+// The subcircuit of one fitted model: in, out, vpwr and vgnd ports, one pull-down and one pull-up
+// current source a stage, and the nodes' capacitance matrix built from copies of the nodes
+std::string model_subcircuit(const ArcModel& model, const Bias& bias);
+
+}  // namespace stackarc::csm

@@ -1,0 +1,425 @@
+#include "csm/sweeps.h"
+
+#include <algorithm>
+#include <cctype>
+#include <cmath>
+#include <set>
+#include <sstream>
+
+#include "netlist/spice_reader.h"
+#include "util/error.h"
+
+namespace stackarc::csm {
+
+namespace {
+
+std::string lower(std::string text) {
+    std::transform(text.begin(), text.end(), text.begin(), [](unsigned char c) { return std::tolower(c); });
+    return text;
+}
+
+std::vector<std::string> split(const std::string& text) {
+    std::istringstream in(text);
+    std::vector<std::string> tokens;
+    for (std::string token; in >> token;) tokens.push_back(token);
+    return tokens;
+}
+
+std::string joined(const std::vector<std::string>& tokens) {
+    std::string text;
+    for (const auto& token : tokens) text += (text.empty() ? "" : " ") + token;
+    return text;
+}
+
+std::string held_sources(const SweepSetup& setup, const std::map<std::string, double>& held) {
+    std::string text;
+    int index = 0;
+    for (const auto& [net, level] : held)
+        text += "Vheld" + std::to_string(index++) + " " + setup.probe.node_of(net) + " 0 " + spice_number(level) + "\n";
+    return text;
+}
+
+// Every stage rail gets its source; those of `stage` carry the names that the deck reads
+std::string rail_sources(const SweepSetup& setup, int stage) {
+    std::string text;
+    for (const auto& [port, node] : setup.probe.node) {
+        bool power = port.rfind("VPWR_S", 0) == 0, ground = port.rfind("VGND_S", 0) == 0;
+        if (!power && !ground) continue;
+        int id = std::stoi(port.substr(6));
+        std::string name = id == stage ? (power ? "Vpwr_stage" : "Vgnd_stage") : "V" + node;
+        text += name + " " + node + " 0 " + (power ? spice_number(setup.corner.vdd) : "0") + "\n";
+    }
+    return text;
+}
+
+bool parse_number(const std::string& token, double& value) {
+    char* end = nullptr;
+    value = std::strtod(token.c_str(), &end);
+    return !token.empty() && end == token.c_str() + token.size() && std::isfinite(value);
+}
+
+// Tagged lines "@TAG k v1 v2 ..." with exactly `count` numbers after the index, indexed by k
+std::map<int, std::vector<double>> tagged_values(const std::vector<std::string>& lines, const std::string& tag, size_t count,
+                                                 const std::string& source) {
+    std::map<int, std::vector<double>> rows;
+    for (const auto& line : lines) {
+        auto tokens = split(line);
+        if (tokens.empty() || tokens[0] != tag) continue;
+        double index = 0;
+        if (tokens.size() != count + 2 || !parse_number(tokens[1], index))
+            throw RunError(source + ": unreadable line '" + line + "'");
+        std::vector<double> values;
+        for (size_t k = 2; k < tokens.size(); ++k) {
+            double value = 0;
+            if (!parse_number(tokens[k], value)) throw RunError(source + ": unreadable value in '" + line + "'");
+            values.push_back(value);
+        }
+        if (!rows.emplace(static_cast<int>(index), values).second)
+            throw RunError(source + ": point " + tokens[1] + " appears twice");
+    }
+    return rows;
+}
+
+std::vector<double> axis(int points, double vdd) {
+    std::vector<double> values;
+    for (int k = 0; k < points; ++k) values.push_back(vdd * k / (points - 1));
+    return values;
+}
+
+void expect_on_axis(double value, double expected, const std::string& what, const std::string& source) {
+    if (std::fabs(value - expected) > 1e-6) throw RunError(source + ": " + what + " " + spice_number(value) +
+                                                           " V where the grid has " + spice_number(expected) + " V");
+}
+
+}  // namespace
+
+// PROBE NETLIST
+std::string ProbeNetlist::stage_power(int stage) const { return node_of("VPWR_S" + std::to_string(stage)); }
+std::string ProbeNetlist::stage_ground(int stage) const { return node_of("VGND_S" + std::to_string(stage)); }
+
+std::string ProbeNetlist::node_of(const std::string& net) const {
+    auto found = node.find(net);
+    if (found == node.end()) throw RunError("cell " + name + " has no net '" + net + "'");
+    return found->second;
+}
+
+std::string ProbeNetlist::instance_ports() const {
+    std::vector<std::string> nodes;
+    for (const auto& port : ports) nodes.push_back(node_of(port));
+    return joined(nodes);
+}
+
+ProbeNetlist probe_netlist(const std::string& netlist_text, const std::string& file, const logic::CellLogic& cell) {
+    std::map<std::string, int> stage_of_device;
+    for (const auto& stage : cell.stages)
+        for (int group : stage.groups)
+            for (const auto& name : cell.groups[group].names) stage_of_device[name] = stage.id;
+
+    // CARDS OF THE CELL
+    std::istringstream in(netlist_text);
+    std::vector<std::pair<std::string, int>> cards;
+    bool inside = false, found = false;
+    std::vector<std::string> ports;
+    int number = 0;
+    for (std::string line; std::getline(in, line);) {
+        ++number;
+        auto tokens = split(line);
+        if (tokens.empty() || tokens[0][0] == '*') continue;
+        std::string keyword = lower(tokens[0]);
+        if (keyword == ".subckt") {
+            inside = tokens.size() > 1 && tokens[1] == cell.cell;
+            if (inside) {
+                found = true;
+                ports.assign(tokens.begin() + 2, tokens.end());
+            }
+            continue;
+        }
+        if (!inside) continue;
+        if (keyword == ".ends") {
+            inside = false;
+            continue;
+        }
+        if (tokens[0][0] == '+') {
+            if (cards.empty()) throw InputError(file, number, "continuation line with no card before it");
+            cards.back().first += " " + line.substr(line.find('+') + 1);
+            continue;
+        }
+        cards.emplace_back(line, number);
+    }
+    if (!found) throw InputError(file, 0, "no subcircuit " + cell.cell);
+    if (ports != cell.ports) throw InputError(file, 0, "ports of " + cell.cell + " differ from the ones recognised");
+
+    ProbeNetlist probe;
+    probe.name = cell.cell + "__probe";
+    probe.ports = ports;
+    std::set<std::string> port_set(ports.begin(), ports.end()), internal;
+    std::set<int> power_stages, ground_stages;
+    std::string body;
+
+    // DEVICES ON THEIR STAGE'S RAILS
+    for (auto& [text, line] : cards) {
+        auto tokens = split(text);
+        char kind = static_cast<char>(std::toupper(static_cast<unsigned char>(tokens[0][0])));
+        if (kind == 'X' && tokens.size() >= 6 && netlist::is_fet_model(tokens[5])) {
+            auto stage = stage_of_device.find(tokens[0]);
+            if (stage == stage_of_device.end()) throw InputError(file, line, "FET " + tokens[0] + " belongs to no stage");
+            for (int end : {1, 3}) {
+                if (tokens[end] == cell.power) {
+                    tokens[end] = "VPWR_S" + std::to_string(stage->second);
+                    power_stages.insert(stage->second);
+                } else if (tokens[end] == cell.ground) {
+                    tokens[end] = "VGND_S" + std::to_string(stage->second);
+                    ground_stages.insert(stage->second);
+                }
+            }
+            for (int terminal = 1; terminal <= 4; ++terminal)
+                if (!port_set.count(tokens[terminal]) && tokens[terminal].rfind("VPWR_S", 0) && tokens[terminal].rfind("VGND_S", 0))
+                    internal.insert(tokens[terminal]);
+        } else if (kind == 'C' && tokens.size() >= 4) {
+            for (int terminal = 1; terminal <= 2; ++terminal)
+                if (!port_set.count(tokens[terminal]) && tokens[terminal] != "0") internal.insert(tokens[terminal]);
+        } else {
+            throw InputError(file, line, "card of a kind the probe netlist does not copy: " + tokens[0]);
+        }
+        body += joined(tokens) + "\n";
+    }
+
+    // PORTS AND NODE NAMES
+    for (const auto& port : ports) {
+        std::string node = port;
+        if (port == cell.power || port == cell.nwell) node = "vpwr";
+        if (port == cell.ground || port == cell.pwell) node = "vgnd";
+        probe.node[port] = node;
+    }
+    for (int stage : power_stages) {
+        std::string port = "VPWR_S" + std::to_string(stage);
+        probe.ports.push_back(port);
+        probe.node[port] = "vpwr_s" + std::to_string(stage);
+    }
+    for (int stage : ground_stages) {
+        std::string port = "VGND_S" + std::to_string(stage);
+        probe.ports.push_back(port);
+        probe.node[port] = "vgnd_s" + std::to_string(stage);
+    }
+    int index = 0;
+    for (const auto& net : internal) {
+        probe.ports.push_back(net);
+        probe.node[net] = "n" + std::to_string(index++);
+    }
+
+    probe.text = "* probe copy of " + cell.cell + " from " + file + ": stage rails split, internal nets as ports\n" +
+                 ".subckt " + probe.name + " " + joined(probe.ports) + "\n" + body + ".ends\n";
+    return probe;
+}
+
+// STAGE CURRENT
+Deck stage_dc_deck(const SweepSetup& setup, const StageRequest& request, const std::string& name) {
+    if (request.points < 2) throw RunError("a stage sweep needs at least 2 points an axis");
+    double vdd = setup.corner.vdd;
+    Deck deck;
+    deck.name = name;
+    deck.text = fill_template(read_template(setup.template_dir, "csm_stage_dc.sp"),
+                              {{"CELL", setup.cell},
+                               {"STAGE", std::to_string(request.stage)},
+                               {"MODEL_FILE", setup.model_file},
+                               {"PROBE_NETLIST", setup.probe_file},
+                               {"PROBE_CELL", setup.probe.name},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"PORTS", setup.probe.instance_ports()},
+                               {"VDD", spice_number(vdd)},
+                               {"RAIL_SOURCES", rail_sources(setup, request.stage)},
+                               {"HELD_SOURCES", held_sources(setup, request.held)},
+                               {"INPUT", setup.probe.node_of(request.input)},
+                               {"OUTPUT", setup.probe.node_of(request.output)},
+                               {"STEP", spice_number(vdd / (request.points - 1))}},
+                              "csm_stage_dc.sp");
+    deck.includes = {setup.model_file, setup.probe_file};
+    return deck;
+}
+
+StageSweep read_stage_sweep(const std::vector<std::string>& lines, int points, double vdd, const std::string& source) {
+    auto rows = tagged_values(lines, "@dc", 4, source);
+    size_t expected = static_cast<size_t>(points) * points;
+    if (rows.size() != expected)
+        throw RunError(source + ": " + std::to_string(rows.size()) + " sweep points, expected " + std::to_string(expected));
+    StageSweep sweep;
+    sweep.vin = axis(points, vdd);
+    sweep.vout = axis(points, vdd);
+    sweep.pulldown.assign(points, std::vector<double>(points, 0));
+    sweep.pullup = sweep.pulldown;
+    for (int k = 0; k < static_cast<int>(expected); ++k) {
+        auto row = rows.find(k);
+        if (row == rows.end()) throw RunError(source + ": sweep point " + std::to_string(k) + " is missing");
+        // the input is the inner sweep of ngspice's nested dc
+        int i = k % points, j = k / points;
+        const auto& values = row->second;
+        expect_on_axis(values[0], sweep.vin[i], "input", source);
+        expect_on_axis(values[1], sweep.vout[j], "output", source);
+        sweep.pulldown[i][j] = values[2];
+        sweep.pullup[i][j] = values[3];
+    }
+    return sweep;
+}
+
+// ONE DEVICE IN PLACE
+Deck device_dc_deck(const SweepSetup& setup, const DeviceRequest& request, const std::string& name) {
+    if (request.points < 2 || request.bottom_levels.empty()) throw RunError("a device sweep needs points and bottom levels");
+    double vdd = setup.corner.vdd;
+    bool rail_bottom = request.bottom == "VPWR" || request.bottom == "VGND";
+    std::string bottom_node = rail_bottom ? (request.bottom == "VPWR" ? setup.probe.stage_power(request.stage)
+                                                                       : setup.probe.stage_ground(request.stage))
+                                          : setup.probe.node_of(request.bottom);
+
+    // the stage's own rail source doubles as the bottom source when the device sits on the rail
+    std::string rails;
+    for (const auto& [port, node] : setup.probe.node) {
+        bool power = port.rfind("VPWR_S", 0) == 0, ground = port.rfind("VGND_S", 0) == 0;
+        if ((!power && !ground) || node == bottom_node) continue;
+        rails += "V" + node + " " + node + " 0 " + (power ? spice_number(vdd) : "0") + "\n";
+    }
+    // One dc run a bottom level, written out because each run's plot hides the last one's vectors
+    bool nmos = request.polarity == netlist::Polarity::nmos;
+    std::ostringstream levels;
+    size_t per_level = static_cast<size_t>(request.points) * request.points;
+    for (size_t l = 0; l < request.bottom_levels.size(); ++l) {
+        std::string level = spice_number(request.bottom_levels[l]);
+        levels << "alter Vbottom dc = " << level << "\n"
+               << "dc Vgate 0 " << spice_number(vdd) << " " << spice_number(vdd / (request.points - 1)) << " Vtop 0 "
+               << spice_number(vdd) << " " << spice_number(vdd / (request.points - 1)) << "\n"
+               << "let current = " << (nmos ? "" : "-") << "i(Vbottom)\n"
+               << "let gate = v(" << setup.probe.node_of(request.gate) << ")\n"
+               << "let top = v(" << setup.probe.node_of(request.top) << ")\n"
+               << "let j = 0\n"
+               << "while j < length(current)\n"
+               << "  let a = gate[j]\n  let b = top[j]\n  let c = current[j]\n  let index = j + " << l * per_level << "\n"
+               << "  echo \"@dev $&index $&a $&b " << level << " $&c\"\n"
+               << "  let j = j + 1\n"
+               << "end\n"
+               << "destroy all\n";
+    }
+
+    Deck deck;
+    deck.name = name;
+    deck.text = fill_template(read_template(setup.template_dir, "csm_device_dc.sp"),
+                              {{"CELL", setup.cell},
+                               {"DEVICE", request.gate + " " + request.top + " " + request.bottom},
+                               {"MODEL_FILE", setup.model_file},
+                               {"PROBE_NETLIST", setup.probe_file},
+                               {"PROBE_CELL", setup.probe.name},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"PORTS", setup.probe.instance_ports()},
+                               {"VDD", spice_number(vdd)},
+                               {"RAIL_SOURCES", rails},
+                               {"HELD_SOURCES", held_sources(setup, request.held)},
+                               {"GATE", setup.probe.node_of(request.gate)},
+                               {"TOP", setup.probe.node_of(request.top)},
+                               {"BOTTOM", bottom_node},
+                               {"LEVELS", levels.str()}},
+                              "csm_device_dc.sp");
+    deck.includes = {setup.model_file, setup.probe_file};
+    return deck;
+}
+
+std::vector<DevicePoint> read_device_sweep(const std::vector<std::string>& lines, const DeviceRequest& request,
+                                           const std::string& source) {
+    auto rows = tagged_values(lines, "@dev", 4, source);
+    size_t per_level = static_cast<size_t>(request.points) * request.points;
+    size_t expected = per_level * request.bottom_levels.size();
+    if (rows.size() != expected)
+        throw RunError(source + ": " + std::to_string(rows.size()) + " device points, expected " + std::to_string(expected));
+    std::vector<DevicePoint> points;
+    for (int k = 0; k < static_cast<int>(expected); ++k) {
+        auto row = rows.find(k);
+        if (row == rows.end()) throw RunError(source + ": device point " + std::to_string(k) + " is missing");
+        const auto& values = row->second;
+        expect_on_axis(values[2], request.bottom_levels[k / per_level], "bottom", source);
+        points.push_back({values[0], values[1], values[2], values[3]});
+    }
+    return points;
+}
+
+// SMALL-SIGNAL CAPACITANCE
+// The grid is written out point by point, because every ac run makes a plot that must be destroyed
+// before the next, and loop variables of the control language would go with it.
+Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std::string& name) {
+    if (request.points < 2) throw RunError("a capacitance grid needs at least 2 points an axis");
+    double vdd = setup.corner.vdd;
+    std::string omega = spice_number(2 * M_PI * request.frequency);
+    std::string frequency = spice_number(request.frequency);
+    std::ostringstream points;
+    int k = 0;
+    for (int j = 0; j < request.points; ++j) {
+        for (int i = 0; i < request.points; ++i, ++k) {
+            double vin = vdd * i / (request.points - 1), vout = vdd * j / (request.points - 1);
+            points << "alter Vin dc = " << spice_number(vin) << "\n"
+                   << "alter Vout dc = " << spice_number(vout) << "\n"
+                   << "alter Vin acmag = 1\nalter Vout acmag = 0\n"
+                   << "ac lin 1 " << frequency << " " << frequency << "\n"
+                   << "let c1 = imag(-i(Vin))/" << omega << "\nlet c2 = imag(-i(Vout))/" << omega << "\n"
+                   << "echo \"@acin " << k << " " << spice_number(vin) << " " << spice_number(vout) << " $&c1 $&c2\"\n"
+                   << "destroy all\n"
+                   << "alter Vin acmag = 0\nalter Vout acmag = 1\n"
+                   << "ac lin 1 " << frequency << " " << frequency << "\n"
+                   << "let c1 = imag(-i(Vin))/" << omega << "\nlet c2 = imag(-i(Vout))/" << omega << "\n"
+                   << "echo \"@acout " << k << " " << spice_number(vin) << " " << spice_number(vout) << " $&c1 $&c2\"\n"
+                   << "destroy all\n";
+        }
+    }
+    std::string next;
+    if (!request.next_output.empty())
+        next = "* The next stage's output floats at DC and sits at AC ground through a large capacitor.\n"
+               "Cnext " + setup.probe.node_of(request.next_output) + " 0 1\n";
+
+    Deck deck;
+    deck.name = name;
+    deck.text = fill_template(read_template(setup.template_dir, "csm_stage_ac.sp"),
+                              {{"CELL", setup.cell},
+                               {"STAGE", std::to_string(request.stage)},
+                               {"MODEL_FILE", setup.model_file},
+                               {"PROBE_NETLIST", setup.probe_file},
+                               {"PROBE_CELL", setup.probe.name},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"PORTS", setup.probe.instance_ports()},
+                               {"VDD", spice_number(vdd)},
+                               {"RAIL_SOURCES", rail_sources(setup, -1)},
+                               {"HELD_SOURCES", held_sources(setup, request.held)},
+                               {"INPUT", setup.probe.node_of(request.input)},
+                               {"OUTPUT", setup.probe.node_of(request.output)},
+                               {"NEXT", next},
+                               {"POINTS", points.str()}},
+                              "csm_stage_ac.sp");
+    deck.includes = {setup.model_file, setup.probe_file};
+    return deck;
+}
+
+CapacitanceGrid read_capacitance_grid(const std::vector<std::string>& lines, int points, double vdd,
+                                      const std::string& source) {
+    auto inputs = tagged_values(lines, "@acin", 4, source);
+    auto outputs = tagged_values(lines, "@acout", 4, source);
+    size_t expected = static_cast<size_t>(points) * points;
+    if (inputs.size() != expected || outputs.size() != expected)
+        throw RunError(source + ": " + std::to_string(inputs.size()) + " and " + std::to_string(outputs.size()) +
+                       " capacitance points, expected " + std::to_string(expected) + " of each");
+    CapacitanceGrid grid;
+    grid.vin = axis(points, vdd);
+    grid.vout = axis(points, vdd);
+    std::vector<std::vector<double>> empty(points, std::vector<double>(points, 0));
+    grid.cii = grid.coi = grid.cio = grid.coo = empty;
+    for (int k = 0; k < static_cast<int>(expected); ++k) {
+        auto in = inputs.find(k), out = outputs.find(k);
+        if (in == inputs.end() || out == outputs.end())
+            throw RunError(source + ": capacitance point " + std::to_string(k) + " is missing");
+        int i = k % points, j = k / points;
+        for (const auto* values : {&in->second, &out->second}) {
+            expect_on_axis((*values)[0], grid.vin[i], "input", source);
+            expect_on_axis((*values)[1], grid.vout[j], "output", source);
+        }
+        grid.cii[i][j] = in->second[2];
+        grid.coi[i][j] = in->second[3];
+        grid.cio[i][j] = out->second[2];
+        grid.coo[i][j] = out->second[3];
+    }
+    return grid;
+}
+
+}  // namespace stackarc::csm

@@ -1,0 +1,100 @@
+#pragma once
+
+#include <map>
+#include <string>
+#include <vector>
+
+#include "logic/cell_logic.h"
+#include "nldm/config.h"
+#include "spice/deck.h"
+
+namespace stackarc::csm {
+
+// A copy of the extracted subcircuit in which the FETs of every stage have rails of their own and
+// every internal net is a port, so that a deck can force any net and read each stage's currents.
+struct ProbeNetlist {
+    std::string name;                         // subcircuit name
+    std::string text;                         // .subckt ... .ends
+    std::vector<std::string> ports;           // in the subcircuit's order
+    std::map<std::string, std::string> node;  // cell net or stage rail port to the node name that decks use
+
+    std::string stage_power(int stage) const;
+    std::string stage_ground(int stage) const;
+    std::string node_of(const std::string& net) const;  // throws for a net the cell does not have
+    std::string instance_ports() const;                 // node names in port order
+};
+
+ProbeNetlist probe_netlist(const std::string& netlist_text, const std::string& file, const logic::CellLogic& cell);
+
+struct SweepSetup {
+    std::string cell;
+    std::string model_file;
+    std::string probe_file;  // the probe netlist, written where decks can include it
+    ProbeNetlist probe;
+    std::string template_dir;
+    Corner corner;
+};
+
+// STAGE CURRENT
+struct StageRequest {
+    int stage = 0;
+    std::string input;                   // switching gate net
+    std::string output;                  // stage output net
+    std::map<std::string, double> held;  // other nets at DC (V)
+    int points = 91;                     // on each axis, from 0 to VDD
+};
+
+// Currents on the grid, [i][j] at (vin[i], vout[j]): the pull-down current from the output to
+// ground and the pull-up current from the supply into the output, both in A
+struct StageSweep {
+    std::vector<double> vin, vout;
+    std::vector<std::vector<double>> pulldown, pullup;
+};
+
+Deck stage_dc_deck(const SweepSetup& setup, const StageRequest& request, const std::string& name);
+StageSweep read_stage_sweep(const std::vector<std::string>& lines, int points, double vdd, const std::string& source);
+
+// ONE DEVICE IN PLACE
+// Gate and top end swept from 0 to VDD, the bottom end (the end nearer the rail) stepped through
+// `bottom_levels`; the current is read at the bottom end, so the devices of the same network that
+// touch it must be held off.
+struct DeviceRequest {
+    int stage = 0;
+    netlist::Polarity polarity = netlist::Polarity::nmos;
+    std::string gate, top, bottom;       // nets; the bottom is the stage's rail when it names VPWR or VGND
+    std::map<std::string, double> held;  // other nets at DC (V)
+    std::vector<double> bottom_levels;   // V
+    int points = 37;
+};
+
+struct DevicePoint {
+    double vg = 0, vtop = 0, vbottom = 0;
+    double current = 0;  // A, drain to source (NMOS) or source to drain (PMOS)
+};
+
+Deck device_dc_deck(const SweepSetup& setup, const DeviceRequest& request, const std::string& name);
+std::vector<DevicePoint> read_device_sweep(const std::vector<std::string>& lines, const DeviceRequest& request,
+                                           const std::string& source);
+
+// SMALL-SIGNAL CAPACITANCE
+struct AcRequest {
+    int stage = 0;
+    std::string input, output;
+    std::string next_output;             // output of the next stage of the chain, held at AC ground, or empty
+    std::map<std::string, double> held;  // other nets at DC (V)
+    int points = 19;
+    double frequency = 1e8;              // Hz
+};
+
+// Capacitance matrix entries (F) on the grid, [i][j] at (vin[i], vout[j]): current into the input
+// and into the output for a voltage step at the input (cii, coi) and at the output (cio, coo)
+struct CapacitanceGrid {
+    std::vector<double> vin, vout;
+    std::vector<std::vector<double>> cii, coi, cio, coo;
+};
+
+Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std::string& name);
+CapacitanceGrid read_capacitance_grid(const std::vector<std::string>& lines, int points, double vdd,
+                                      const std::string& source);
+
+}  // namespace stackarc::csm

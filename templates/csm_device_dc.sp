@@ -1,0 +1,22 @@
+* stackarc {{CELL}} device {{DEVICE}} current against gate, top and bottom voltage
+.include {{MODEL_FILE}}
+.include {{PROBE_NETLIST}}
+.temp {{TEMP}}
+
+Xdut {{PORTS}} {{PROBE_CELL}}
+Vpwr vpwr 0 {{VDD}}
+Vgnd vgnd 0 0
+
+* STAGE RAILS
+{{RAIL_SOURCES}}
+* HELD NETS
+{{HELD_SOURCES}}
+Vgate {{GATE}} 0 0
+Vtop {{TOP}} 0 0
+Vbottom {{BOTTOM}} 0 0
+
+.control
+set noaskquit
+{{LEVELS}}
+.endc
+.end

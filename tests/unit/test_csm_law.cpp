@@ -1,0 +1,463 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+
+#include "csm/capacitance.h"
+#include "csm/fit.h"
+#include "csm/form.h"
+#include "csm/law.h"
+#include "csm/model.h"
+#include "csm/sweeps.h"
+#include "logic/cell_logic.h"
+#include "netlist/spice_reader.h"
+#include "util/error.h"
+#include "util/files.h"
+
+using namespace stackarc;
+using namespace stackarc::csm;
+
+namespace {
+
+const Bias kBias{1.8, 25};
+
+// A device law of the size of the hd NMOS, with every term switched on
+Law sample_law() {
+    Law law;
+    law.vth0 = 0.6;
+    law.gamma = 0.3;
+    law.eta = 0.04;
+    law.n_s = 2.5;
+    law.n = 1.3;
+    law.id0 = 3e-4;
+    law.vd0 = 0.6;
+    law.m = 0.5;
+    law.lambda = 0.15;
+    return law;
+}
+
+std::string cell_path(const std::string& cell) {
+    return std::string(STACKARC_SOURCE_DIR) + "/tests/cases/netlists/sky130_fd_sc_hd__" + cell + ".spice";
+}
+
+logic::CellLogic sample_cell(const std::string& cell) {
+    return logic::analyse_cell(netlist::read_subcircuit(cell_path(cell), "sky130_fd_sc_hd__" + cell));
+}
+
+// A 3 by 4 table whose corners all differ, with a kink in the last output interval
+VoltageTable corner_table() {
+    VoltageTable table;
+    table.vin = {0.0, 0.9, 1.8};
+    table.vout = {0.0, 0.6, 1.2, 1.8};
+    table.values = {{1.0, 2.0, 3.0, 5.0}, {2.0, 4.0, 6.0, 6.5}, {3.0, 5.0, 7.0, 11.0}};
+    return table;
+}
+
+}  // namespace
+
+// LAW
+TEST(Law, ZeroAtZeroDrainSourceVoltage) {
+    Law law = sample_law();
+    for (double vg : {0.0, 0.5, 1.0, 1.8}) {
+        EXPECT_EQ(law_current(law, Channel::n, kBias, vg, 0.0, 0.0), 0.0);
+        EXPECT_EQ(law_current(law, Channel::n, kBias, vg, 0.4, 0.4), 0.0);
+        EXPECT_EQ(law_current(law, Channel::p, kBias, vg, 1.8, 1.8), 0.0);
+    }
+}
+
+TEST(Law, CurrentAtFullDriveIsId0) {
+    Law law = sample_law();
+    EXPECT_NEAR(law_current(law, Channel::n, kBias, 1.8, 1.8, 0.0), law.id0, 1e-12);
+    EXPECT_NEAR(law_current(law, Channel::p, kBias, 0.0, 0.0, 1.8), law.id0, 1e-12);
+}
+
+TEST(Law, ContinuousAtSaturationVoltage) {
+    // below and above VDSAT by a microvolt the current differs only by the slope times the step
+    Law law = sample_law();
+    law.eta = 0;
+    law.lambda = 0;
+    double vt = kBias.thermal_v();
+    double vdsat = std::hypot(law.vd0, 2 * vt);
+    double below = law_current(law, Channel::n, kBias, 1.8, vdsat - 1e-6, 0);
+    double above = law_current(law, Channel::n, kBias, 1.8, vdsat + 1e-6, 0);
+    EXPECT_NEAR(below, above, 1e-9 * law.id0);
+    EXPECT_NEAR(above, law.id0, 1e-6 * law.id0);
+}
+
+TEST(Law, ContinuousAndSmoothThroughThreshold) {
+    Law law = sample_law();
+    double vth = law.vth0 - law.eta * 1.8;
+    double step = 1e-6;
+    double at = law_current(law, Channel::n, kBias, vth, 1.8, 0);
+    double before = law_current(law, Channel::n, kBias, vth - step, 1.8, 0);
+    double after = law_current(law, Channel::n, kBias, vth + step, 1.8, 0);
+    EXPECT_GT(at, 0);
+    EXPECT_NEAR(after - at, at - before, 1e-3 * (after - at));
+    // subthreshold current falls exponentially: 100 mV below is far less than at threshold
+    EXPECT_LT(law_current(law, Channel::n, kBias, vth - 0.1, 1.8, 0), 0.2 * at);
+}
+
+TEST(Law, ReversedDeviceConductsBackwards) {
+    Law law = sample_law();
+    law.gamma = 0;
+    double forward = law_current(law, Channel::n, kBias, 1.8, 0.3, 0.0);
+    double backward = law_current(law, Channel::n, kBias, 1.8, 0.0, 0.3);
+    // the lower end acts as the source, so swapping the ends with the gate fixed only flips the sign
+    EXPECT_GT(forward, 0);
+    EXPECT_DOUBLE_EQ(backward, -forward);
+}
+
+TEST(Law, BodyEffectLowersTheCurrent) {
+    Law law = sample_law();
+    double at_rail = law_current(law, Channel::n, kBias, 1.5, 1.5, 0.0);
+    double raised = law_current(law, Channel::n, kBias, 1.8, 1.8, 0.3);  // same Vgs and Vds, source 0.3 V up
+    EXPECT_LT(raised, at_rail);
+}
+
+TEST(Law, PmosIsTheMirrorOfNmos) {
+    Law law = sample_law();
+    for (double vg : {0.2, 0.9, 1.6})
+        for (double vd : {0.1, 1.0, 1.7})
+            EXPECT_NEAR(law_current(law, Channel::p, kBias, vg, vd, 1.8), law_current(law, Channel::n, kBias, 1.8 - vg, 1.8 - vd, 0),
+                        1e-15);
+}
+
+TEST(Law, LimitFactorCapsTheCurrent) {
+    Law law = sample_law();
+    law.i_limit = 1e-4;
+    law.k_limit = 4;
+    double full = law_current(law, Channel::n, kBias, 1.8, 1.8, 0);
+    EXPECT_LT(full, law.i_limit);
+    EXPECT_GT(full, 0.9 * law.i_limit);
+}
+
+TEST(Law, ParametersRoundTripAndCountIsChecked) {
+    Law law = sample_law();
+    auto values = law_parameters(law);
+    EXPECT_EQ(values.size(), law_parameter_names().size());
+    Law back = law_from_parameters(values);
+    EXPECT_EQ(back.n, law.n);
+    EXPECT_EQ(back.vd0, law.vd0);
+    values.pop_back();
+    EXPECT_THROW(law_from_parameters(values), std::invalid_argument);
+}
+
+// FIT
+namespace {
+
+std::vector<Sample> synthetic_samples(const Law& law, Channel channel, bool body) {
+    std::vector<Sample> samples;
+    for (double vs : body ? std::vector<double>{0.0, 0.3, 0.6} : std::vector<double>{0.0})
+        for (int i = 0; i <= 18; ++i)
+            for (int j = 0; j <= 18; ++j) {
+                double vg = 0.1 * i, vd = 0.1 * j;
+                if (vd <= vs) continue;
+                double source = channel == Channel::n ? vs : 1.8 - vs;
+                double gate = channel == Channel::n ? vg : 1.8 - vg, drain = channel == Channel::n ? vd : 1.8 - vd;
+                samples.push_back({gate, drain, source, law_current(law, channel, kBias, gate, drain, source), 1});
+            }
+    return samples;
+}
+
+}  // namespace
+
+TEST(Fit, RecoversKnownParametersFromSyntheticData) {
+    Law truth = sample_law();
+    auto samples = synthetic_samples(truth, Channel::n, true);
+    Law start = truth;
+    start.vth0 = 0.5;
+    start.n = 1.8;
+    start.id0 = 2e-4;
+    start.vd0 = 0.9;
+    start.m = 0.8;
+    start.lambda = 0.05;
+    start.gamma = 0.1;
+    start.eta = 0;
+    FitResult result = fit_law(samples, Channel::n, kBias, start, device_ranges(1.8), 4000, 0.01);
+    EXPECT_NEAR(result.law.n, truth.n, 0.01 * truth.n);
+    EXPECT_NEAR(result.law.id0, truth.id0, 0.01 * truth.id0);
+    EXPECT_NEAR(result.law.vd0, truth.vd0, 0.01 * truth.vd0);
+    EXPECT_NEAR(result.law.vth0, truth.vth0, 0.01);
+    EXPECT_NEAR(result.law.gamma, truth.gamma, 0.01);
+    EXPECT_LT(result.quality.rms_pct, 0.1);
+    EXPECT_FALSE(result.at_limit);
+}
+
+TEST(Fit, RecoversAPmosLaw) {
+    Law truth = sample_law();
+    truth.vth0 = 0.75;
+    truth.n = 1.6;
+    truth.id0 = 1.5e-4;
+    auto samples = synthetic_samples(truth, Channel::p, false);
+    Law start = truth;
+    start.n = 1.2;
+    start.id0 = 2e-4;
+    start.vth0 = 0.6;
+    Ranges ranges = device_ranges(1.8);
+    ranges[1] = {};  // no body data
+    start.gamma = truth.gamma;
+    FitResult result = fit_law(samples, Channel::p, kBias, start, ranges, 4000, 0.01);
+    EXPECT_NEAR(result.law.n, truth.n, 0.01 * truth.n);
+    EXPECT_NEAR(result.law.id0, truth.id0, 0.01 * truth.id0);
+}
+
+TEST(Fit, StopsAtItsEvaluationCount) {
+    Law truth = sample_law();
+    auto samples = synthetic_samples(truth, Channel::n, true);
+    Law start = truth;
+    start.n = 3;
+    start.vth0 = 0.2;
+    FitResult result = fit_law(samples, Channel::n, kBias, start, device_ranges(1.8), 30, 0.01);
+    EXPECT_TRUE(result.at_limit);
+    EXPECT_LE(result.evaluations, 30 + 12 + 2);
+}
+
+TEST(Fit, BoundedParametersStayInTheirRange) {
+    // data that pulls VD0 past VDD: a law whose saturation voltage is 3 V
+    Law truth = sample_law();
+    truth.vd0 = 3.0;
+    auto samples = synthetic_samples(truth, Channel::n, false);
+    Ranges ranges = network_ranges(1.8, false);
+    Law start = sample_law();
+    FitResult result = fit_law(samples, Channel::n, kBias, start, ranges, 2000, 0.01);
+    EXPECT_GT(result.law.vd0, 0);
+    EXPECT_LE(result.law.vd0, 1.8);
+    EXPECT_GE(result.law.lambda, 0);
+}
+
+TEST(Fit, TooFewOrEmptySamplesFail) {
+    std::vector<Sample> few(5, Sample{1.8, 1.8, 0, 1e-4, 1});
+    EXPECT_THROW(fit_law(few, Channel::n, kBias, sample_law(), device_ranges(1.8), 100, 0.01), RunError);
+    std::vector<Sample> dead(50, Sample{0, 0, 0, 0, 1});
+    EXPECT_THROW(fit_law(dead, Channel::n, kBias, sample_law(), device_ranges(1.8), 100, 0.01), RunError);
+    EXPECT_THROW(fit_quality(sample_law(), Channel::n, kBias, {}, 0.01), RunError);
+}
+
+TEST(FitQuality, WorstErrorKeepsItsSignInBothOrders) {
+    Law law = sample_law();
+    double i_high = law_current(law, Channel::n, kBias, 1.8, 1.8, 0);
+    double i_mid = law_current(law, Channel::n, kBias, 1.5, 1.8, 0);
+    // one sample 4% low and one 6% high against the law, then the same in the other order
+    std::vector<Sample> first{{1.8, 1.8, 0, i_high / 0.96, 1}, {1.5, 1.8, 0, i_mid / 1.06, 1}};
+    std::vector<Sample> second{first[1], first[0]};
+    for (const auto& samples : {first, second}) {
+        FitQuality quality = fit_quality(law, Channel::n, kBias, samples, 0.01);
+        EXPECT_NEAR(quality.worst_pct, (1.06 - 1) / 1 * 100, 0.01);
+    }
+}
+
+// PAPER'S EXTRACTION
+TEST(Extraction, TwoPointNOfAPureLawIsItsN) {
+    // without DIBL, lambda or a soft knee near the selected points, the paper's extraction is exact
+    Law law = sample_law();
+    law.eta = 0;
+    law.lambda = 0;
+    law.gamma = 0;
+    law.n_s = 0.3;
+    CurveFunction curve = [&](double vgs, double vds) { return law_current(law, Channel::n, kBias, vgs, vds, 0); };
+    Extraction start = extract_start(curve, kBias);
+    EXPECT_NEAR(start.two_point_n, law.n, 0.01);
+    EXPECT_NEAR(start.law.vth0, law.vth0, 0.01);
+    EXPECT_NEAR(start.law.id0, law.id0, 1e-9);
+    // a factor of 2 in n is far outside this
+    EXPECT_GT(std::fabs(start.two_point_n - 2 * law.n), 1.0);
+}
+
+TEST(Extraction, LambdaFromTwoSaturatedPoints) {
+    Law law = sample_law();
+    law.eta = 0;
+    law.lambda = 0.2;
+    CurveFunction curve = [&](double vgs, double vds) { return law_current(law, Channel::n, kBias, vgs, vds, 0); };
+    EXPECT_NEAR(extract_start(curve, kBias).law.lambda, 0.2, 1e-6);
+}
+
+TEST(Extraction, DeadCurveFails) {
+    CurveFunction dead = [](double, double) { return 0.0; };
+    EXPECT_THROW(extract_start(dead, kBias), RunError);
+}
+
+// CAPACITANCE TABLES
+TEST(VoltageTable, GridPointsAreExact) {
+    VoltageTable table = corner_table();
+    for (size_t i = 0; i < 3; ++i)
+        for (size_t j = 0; j < 4; ++j) EXPECT_DOUBLE_EQ(interpolate(table, table.vin[i], table.vout[j]), table.values[i][j]);
+}
+
+TEST(VoltageTable, OffGridInBothAxes) {
+    // vin 0.45 is halfway in the first interval, vout 0.3 halfway in the first:
+    // 0.5*0.5*(1+2) + 0.5*0.5*(2+4) = 0.75 + 1.5
+    EXPECT_NEAR(interpolate(corner_table(), 0.45, 0.3), 2.25, 1e-12);
+}
+
+TEST(VoltageTable, LastIntervalInBothAxes) {
+    // vin 1.35 halfway in the last interval, vout 1.5 halfway in the last:
+    // rows give 0.5*(6+6.5) = 6.25 and 0.5*(7+11) = 9, then 0.5*(6.25+9) = 7.625
+    EXPECT_NEAR(interpolate(corner_table(), 1.35, 1.5), 7.625, 1e-12);
+}
+
+TEST(VoltageTable, HeldFlatBeyondTheGrid) {
+    EXPECT_NEAR(interpolate(corner_table(), 2.5, 2.5), 11.0, 1e-12);
+    EXPECT_NEAR(interpolate(corner_table(), -1.0, -0.2), 1.0, 1e-12);
+}
+
+TEST(VoltageTable, BadTablesFail) {
+    VoltageTable table = corner_table();
+    table.vin = {0.0, 0.9, 0.9};
+    EXPECT_THROW(check_table(table, "test"), RunError);
+    table = corner_table();
+    table.values[1].pop_back();
+    EXPECT_THROW(check_table(table, "test"), RunError);
+    table = corner_table();
+    table.values[2][3] = NAN;
+    EXPECT_THROW(interpolation_expression(table, "v(a)", "v(b)"), RunError);
+}
+
+TEST(VoltageTable, ExpressionHasPointsAtBothRails) {
+    std::string text = interpolation_expression(corner_table(), "v(a)", "v(b)");
+    // three hats of pwl() over the input and three rows over the output
+    size_t count = 0;
+    for (size_t position = 0; (position = text.find("pwl(", position)) != std::string::npos; ++position) ++count;
+    EXPECT_EQ(count, 6u);
+    EXPECT_NE(text.find("min(max(v(a),0),1.8)"), std::string::npos);
+    EXPECT_NE(text.find(",1.8,11)"), std::string::npos);
+}
+
+// FORM RULE
+TEST(FormRule, Nand4InputAIsSingleInBothEdgesAndDIsChain) {
+    logic::CellLogic cell = sample_cell("nand4_2");
+    const logic::Stage& stage = cell.stages.at(0);
+    auto row = [&](int a, int b, int c, int d) { return cell.simulate(a | b << 1 | c << 2 | d << 3); };
+    // A rising and falling with B, C and D high
+    EXPECT_TRUE(joined_inner_nets(cell, stage, "Y", row(0, 1, 1, 1), row(1, 1, 1, 1)).empty());
+    EXPECT_TRUE(joined_inner_nets(cell, stage, "Y", row(1, 1, 1, 1), row(0, 1, 1, 1)).empty());
+    // D rising and falling with A, B and C high keeps the three inner nets on Y
+    EXPECT_EQ(joined_inner_nets(cell, stage, "Y", row(1, 1, 1, 0), row(1, 1, 1, 1)).size(), 3u);
+    EXPECT_EQ(joined_inner_nets(cell, stage, "Y", row(1, 1, 1, 1), row(1, 1, 1, 0)).size(), 3u);
+    // B keeps only the net between A and B
+    EXPECT_EQ(joined_inner_nets(cell, stage, "Y", row(1, 0, 1, 1), row(1, 1, 1, 1)),
+              std::vector<std::string>{"a_471_47#"});
+}
+
+TEST(FormRule, InverterAndBufferStagesAreSingle) {
+    logic::CellLogic inverter = sample_cell("inv_1");
+    EXPECT_TRUE(joined_inner_nets(inverter, inverter.stages[0], "Y", inverter.simulate(0), inverter.simulate(1)).empty());
+    logic::CellLogic buffer = sample_cell("buf_8");
+    for (const auto& stage : buffer.stages)
+        EXPECT_TRUE(joined_inner_nets(buffer, stage, stage.outputs[0], buffer.simulate(0), buffer.simulate(1)).empty());
+}
+
+// MODEL NAMES AND CLASSES
+TEST(ModelClass, FormAndPosition) {
+    StageModel near_single, far_single, chain;
+    near_single.form = far_single.form = "single";
+    near_single.position = 1;
+    far_single.position = 3;
+    chain.form = "chain";
+    chain.position = 1;
+    EXPECT_EQ(model_class({near_single}), "single/1");
+    EXPECT_EQ(model_class({near_single, far_single}), "single/2+");
+    EXPECT_EQ(model_class({near_single, chain}), "chain/1");
+    EXPECT_EQ(model_key("sky130_fd_sc_hd__nand4_2", "B", "Y", "", "rise"), "csm:sky130_fd_sc_hd__nand4_2/B->Y/always/rise");
+    EXPECT_EQ(model_key("c", "S", "Y", "A0&!A1", "fall"), "csm:c/S->Y/A0&!A1/fall");
+}
+
+TEST(ModelWriter, OnlyFittedSingleSourceModelsAreWritten) {
+    ArcModel model;
+    model.name = "m";
+    model.status = "not_built";
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    model.status = "fitted";
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    StageModel stage;
+    stage.form = "chain";
+    model.stages.push_back(stage);
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// PROBE NETLIST
+TEST(ProbeNetlist, SplitsStageRailsAndExposesInnerNets) {
+    logic::CellLogic cell = sample_cell("buf_8");
+    ProbeNetlist probe = probe_netlist(read_text(cell_path("buf_8")), cell_path("buf_8"), cell);
+    for (const char* port : {"VPWR_S0", "VGND_S0", "VPWR_S1", "VGND_S1", "a_27_47#"})
+        EXPECT_NE(std::find(probe.ports.begin(), probe.ports.end(), port), probe.ports.end()) << port;
+    EXPECT_EQ(probe.node_of("VPB"), "vpwr");
+    EXPECT_EQ(probe.node_of("VNB"), "vgnd");
+    EXPECT_EQ(probe.stage_ground(1), "vgnd_s1");
+    EXPECT_THROW(probe.node_of("nonet"), RunError);
+    // no FET keeps the shared rails on a channel end, and the capacitors keep them
+    for (const auto& line : {std::string(" VGND VNB sky130"), std::string(" VPWR VPB sky130")})
+        EXPECT_EQ(probe.text.find(line), std::string::npos) << line;
+}
+
+TEST(ProbeNetlist, MissingCellAndForeignCardsFail) {
+    logic::CellLogic cell = sample_cell("inv_1");
+    std::string text = read_text(cell_path("inv_1"));
+    std::string renamed = text;
+    renamed.replace(renamed.find(".subckt sky130_fd_sc_hd__inv_1"), 30, ".subckt sky130_fd_sc_hd__inv_9");
+    EXPECT_THROW(probe_netlist(renamed, "renamed.spice", cell), InputError);
+    std::string resistor = text;
+    resistor.replace(resistor.find("C0 Y A"), 6, "R0 Y A");
+    EXPECT_THROW(probe_netlist(resistor, "resistor.spice", cell), InputError);
+}
+
+// SWEEP READERS
+TEST(SweepReaders, StageSweepNeedsEveryPointOnItsGrid) {
+    std::vector<std::string> lines;
+    int k = 0;
+    for (int j = 0; j < 3; ++j)
+        for (int i = 0; i < 3; ++i, ++k)
+            lines.push_back("@dc " + std::to_string(k) + " " + std::to_string(0.9 * i) + " " + std::to_string(0.9 * j) + " 1e-4 2e-5");
+    StageSweep sweep = read_stage_sweep(lines, 3, 1.8, "good");
+    EXPECT_DOUBLE_EQ(sweep.pulldown[2][1], 1e-4);
+    EXPECT_DOUBLE_EQ(sweep.vout[2], 1.8);
+
+    auto missing = lines;
+    missing.pop_back();
+    EXPECT_THROW(read_stage_sweep(missing, 3, 1.8, "missing"), RunError);
+    auto garbled = lines;
+    garbled[4] = "@dc 4 0.9 0.9 1e-4 nan";
+    EXPECT_THROW(read_stage_sweep(garbled, 3, 1.8, "garbled"), RunError);
+    auto short_line = lines;
+    short_line[4] = "@dc 4 0.9 0.9 1e-4";
+    EXPECT_THROW(read_stage_sweep(short_line, 3, 1.8, "short"), RunError);
+    auto shifted = lines;
+    shifted[4] = "@dc 4 0.8 0.9 1e-4 2e-5";
+    EXPECT_THROW(read_stage_sweep(shifted, 3, 1.8, "shifted"), RunError);
+    auto twice = lines;
+    twice.push_back(lines[0]);
+    EXPECT_THROW(read_stage_sweep(twice, 3, 1.8, "twice"), RunError);
+    EXPECT_THROW(read_stage_sweep({}, 3, 1.8, "empty"), RunError);
+}
+
+TEST(SweepReaders, CapacitanceGridNeedsBothExcitations) {
+    std::vector<std::string> lines;
+    for (int k = 0; k < 4; ++k) {
+        std::string volts = std::to_string(1.8 * (k % 2)) + " " + std::to_string(1.8 * (k / 2));
+        lines.push_back("@acin " + std::to_string(k) + " " + volts + " 2e-15 -7e-16");
+        lines.push_back("@acout " + std::to_string(k) + " " + volts + " -3e-16 1.3e-15");
+    }
+    CapacitanceGrid grid = read_capacitance_grid(lines, 2, 1.8, "good");
+    EXPECT_DOUBLE_EQ(grid.coi[1][1], -7e-16);
+    EXPECT_DOUBLE_EQ(grid.coo[0][1], 1.3e-15);
+    auto half = lines;
+    half.pop_back();
+    EXPECT_THROW(read_capacitance_grid(half, 2, 1.8, "half"), RunError);
+    auto garbled = lines;
+    garbled[0] = "@acin 0 0 0 2e-15 x";
+    EXPECT_THROW(read_capacitance_grid(garbled, 2, 1.8, "garbled"), RunError);
+}
+
+TEST(SweepReaders, DeviceSweepChecksItsBottomLevels) {
+    DeviceRequest request;
+    request.points = 2;
+    request.bottom_levels = {0.0, 0.3};
+    std::vector<std::string> lines;
+    for (int k = 0; k < 8; ++k)
+        lines.push_back("@dev " + std::to_string(k) + " 1.8 1.8 " + (k < 4 ? "0" : "0.3") + " 1e-4");
+    EXPECT_EQ(read_device_sweep(lines, request, "good").size(), 8u);
+    auto wrong = lines;
+    wrong[5] = "@dev 5 1.8 1.8 0.6 1e-4";
+    EXPECT_THROW(read_device_sweep(wrong, request, "wrong"), RunError);
+    wrong = lines;
+    wrong.erase(wrong.begin() + 2);
+    EXPECT_THROW(read_device_sweep(wrong, request, "short"), RunError);
+}

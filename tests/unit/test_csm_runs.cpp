@@ -1,0 +1,279 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+
+#include <fcntl.h>
+#include <sys/file.h>
+#include <unistd.h>
+
+#include <nlohmann/json.hpp>
+
+#include "commands.h"
+#include "csm/capacitance.h"
+#include "csm/law.h"
+#include "csm/model.h"
+#include "nldm/characterise.h"
+#include "nldm/config.h"
+#include "spice/deck.h"
+#include "spice/measure.h"
+#include "spice/runner.h"
+#include "util/error.h"
+#include "util/files.h"
+
+using namespace stackarc;
+using namespace stackarc::csm;
+namespace fs = std::filesystem;
+using nlohmann::json;
+
+namespace {
+
+const std::string kSource = STACKARC_SOURCE_DIR;
+const Bias kBias{1.8, 25};
+
+fs::path scratch(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / ("stackarc_csm_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+// Runs one deck and returns the numbers of its "@point 0 ..." line
+std::vector<double> run_point(Runner& runner, const std::string& name, const std::string& text, size_t count) {
+    auto results = runner.run({Deck{name, text, {}}}, name);
+    EXPECT_TRUE(results[0].ran) << results[0].message;
+    PointValues values = read_points(results[0].lines, {0}, count);
+    if (!values.values.count(0)) {
+        ADD_FAILURE() << name << ": " << (values.failed.count(0) ? values.failed[0] : "no values");
+        return std::vector<double>(count, NAN);
+    }
+    return values.values[0];
+}
+
+// Fits inv_1 and buf_8 from the committed extracted netlists into a scratch build folder of this
+// process. ctest runs each test in a process of its own, so the fits take a lock and share one deck
+// cache, and a second process finds every deck there.
+struct Fitted {
+    fs::path folder;
+    json inverter, buffer;
+};
+
+const Fitted& fitted_cells() {
+    static Fitted fitted = [] {
+        if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
+        Fitted result;
+        result.folder = scratch("fit_" + std::to_string(getpid()));
+        fs::path shared = fs::temp_directory_path() / "stackarc_csm_shared";
+        fs::create_directories(shared / "cache");
+        int lock = open((shared / "lock").c_str(), O_CREAT | O_RDWR, 0644);
+        if (lock < 0 || flock(lock, LOCK_EX) != 0) throw std::runtime_error("cannot lock the shared fit cache");
+        fs::create_directory_symlink(shared / "cache", result.folder / "cache");
+        for (const char* cell : {"inv_1", "buf_8"}) {
+            std::string name = std::string("sky130_fd_sc_hd__") + cell;
+            std::string arcs = (result.folder / "cells" / name / "arcs.json").string();
+            RecogniseOptions recognise{kSource + "/tests/cases/netlists/" + name + ".spice", name, arcs};
+            if (run_recognise(recognise) != 0) throw std::runtime_error("recognise failed");
+            FitOptions options{arcs, kSource + "/config/sky130hd.toml", "tt",
+                               (result.folder / "cells" / "tt" / name / "csm.json").string(), result.folder.string(), 2};
+            if (run_fit(options) != 0) throw std::runtime_error("fit failed");
+        }
+        flock(lock, LOCK_UN);
+        close(lock);
+        result.inverter = json::parse(read_text((result.folder / "cells/tt/sky130_fd_sc_hd__inv_1/csm.json").string()));
+        result.buffer = json::parse(read_text((result.folder / "cells/tt/sky130_fd_sc_hd__buf_8/csm.json").string()));
+        return result;
+    }();
+    return fitted;
+}
+
+const json& device_law(const json& document, const std::string& polarity) {
+    for (const auto& device : document.at("device_laws"))
+        if (device.at("polarity") == polarity) return device;
+    throw std::runtime_error("no " + polarity + " device law");
+}
+
+}  // namespace
+
+// WRITTEN EXPRESSIONS AGAINST THE C++ LAW
+// ngspice evaluates the B-source text of the law at points on both sides of threshold and VDSAT,
+// reversed, with the body effect and with the limit factor; it must give the C++ value.
+TEST(LawExpression, NgspiceGivesTheSameCurrent) {
+    fs::path folder = scratch("law_expression");
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    Law law;
+    law.vth0 = 0.6;
+    law.gamma = 0.3;
+    law.eta = 0.04;
+    law.n_s = 2.5;
+    law.n = 1.3;
+    law.id0 = 3e-4;
+    law.vd0 = 0.6;
+    law.m = 0.5;
+    law.lambda = 0.15;
+    Law limited = law;
+    limited.i_limit = 2e-4;
+    limited.k_limit = 3;
+    struct Point {
+        double vg, vd, vs;
+    };
+    const std::vector<Point> points = {{1.8, 1.8, 0}, {0.7, 1.2, 0}, {0.4, 1.8, 0}, {1.5, 0.2, 0}, {1.8, 0.9, 0.4}, {1.2, 0.1, 0.5}};
+    int id = 0;
+    for (const Law& candidate : {law, limited}) {
+        for (Channel channel : {Channel::n, Channel::p}) {
+            for (const auto& point : points) {
+                double vg = point.vg, vd = point.vd, vs = point.vs;
+                if (channel == Channel::p) vg = 1.8 - vg, vd = 1.8 - vd, vs = 1.8 - vs;
+                std::string deck = "* law expression\nVg g 0 " + spice_number(vg) + "\nVd d 0 " + spice_number(vd) + "\nVs s 0 " +
+                                   spice_number(vs) + "\nBlaw x 0 I = " +
+                                   law_expression(candidate, channel, kBias, "v(g)", "v(d)", "v(s)") +
+                                   "\nRx x 0 1\n.control\nop\nlet value = -v(x)\necho \"@point 0 $&value\"\n.endc\n.end\n";
+                double simulated = run_point(runner, "law" + std::to_string(id++), deck, 1)[0];
+                double expected = law_current(candidate, channel, kBias, vg, vd, vs);
+                EXPECT_NEAR(simulated, expected, 1e-5 * std::fabs(expected) + 1e-15)
+                    << (channel == Channel::n ? "nmos" : "pmos") << " vg " << vg << " vd " << vd << " vs " << vs;
+            }
+        }
+    }
+}
+
+// The B-source interpolation of a capacitance table equals the C++ bilinear interpolation off the
+// grid in both axes, in the last interval of both and beyond the rails, on a table whose corners
+// all differ.
+TEST(CapacitanceExpression, NgspiceInterpolatesAsTheTable) {
+    fs::path folder = scratch("capacitance_expression");
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    VoltageTable table;
+    table.vin = {0.0, 0.9, 1.8};
+    table.vout = {0.0, 0.6, 1.2, 1.8};
+    table.values = {{1.0, 2.0, 3.0, 5.0}, {2.0, 4.0, 6.0, 6.5}, {3.0, 5.0, 7.0, 11.0}};
+    const std::vector<std::pair<double, double>> points = {{0.45, 0.3}, {1.35, 1.5}, {0.2, 1.7}, {1.7, 0.1}, {2.1, -0.2}, {0.9, 0.6}};
+    int id = 0;
+    for (const auto& [vin, vout] : points) {
+        std::string deck = "* capacitance expression\nVa a 0 " + spice_number(vin) + "\nVb b 0 " + spice_number(vout) +
+                           "\nBtable x 0 V = " + interpolation_expression(table, "v(a)", "v(b)") +
+                           "\nRx x 0 1\n.control\nop\nlet value = v(x)\necho \"@point 0 $&value\"\n.endc\n.end\n";
+        double simulated = run_point(runner, "table" + std::to_string(id++), deck, 1)[0];
+        // ngspice echoes six digits
+        EXPECT_NEAR(simulated, interpolate(table, vin, vout), 1e-5 * interpolate(table, vin, vout)) << "at " << vin << ", " << vout;
+    }
+    EXPECT_NEAR(interpolate(table, 1.35, 1.5), 7.625, 1e-12);
+}
+
+// REST STATE
+// The written models' own DC operating points put every node at its rail, with the input at
+// either level: the clamps keep the laws from running to a far voltage.
+TEST(FittedModels, RestAtTheRails) {
+    const Fitted& fitted = fitted_cells();
+    Runner runner((fitted.folder / "rest_runs").string(), (fitted.folder / "rest_cache").string(), 2);
+    int id = 0;
+    for (const char* cell : {"inv_1", "buf_8"}) {
+        std::string name = std::string("sky130_fd_sc_hd__") + cell;
+        fs::path file = fitted.folder / "cells/tt" / name / "csm_fitted.sp";
+        const json& document = cell == std::string("inv_1") ? fitted.inverter : fitted.buffer;
+        bool inverting = cell == std::string("inv_1");
+        for (const auto& model : document.at("models")) {
+            ASSERT_EQ(model.at("status"), "fitted") << model.at("name");
+            for (double input : {0.0, 1.8}) {
+                std::string deck = "* rest state\n.include " + file.string() + "\nVpwr vpwr 0 1.8\nVgnd vgnd 0 0\nVin in 0 " +
+                                   spice_number(input) + "\nXm in out vpwr vgnd " + model.at("name").get<std::string>() +
+                                   "\n.control\nop\nlet value = v(out)\necho \"@point 0 $&value\"\n.endc\n.end\n";
+                double out = run_point(runner, "rest" + std::to_string(id++), deck, 1)[0];
+                double rail = (input > 0.9) != inverting ? 1.8 : 0.0;
+                EXPECT_NEAR(out, rail, 0.01) << model.at("name") << " with the input at " << input << " V";
+            }
+        }
+    }
+}
+
+// HAND CHECKS
+// The fitted n of the hd devices against the paper's two-point extraction from the same sweep.
+// The law adds DIBL, lambda and a soft knee that the two points ignore, so they differ by a little.
+TEST(HandCheck, FittedNAgreesWithTheTwoPointExtraction) {
+    const Fitted& fitted = fitted_cells();
+    for (const char* polarity : {"nmos", "pmos"}) {
+        const json& device = device_law(fitted.inverter, polarity);
+        double fitted_n = device.at("law").at("n").get<double>();
+        double two_point = device.at("two_point_n").get<double>();
+        std::cerr << polarity << ": fitted n " << fitted_n << ", two-point n " << two_point << "\n";
+        EXPECT_NEAR(fitted_n, two_point, 0.15 * two_point) << polarity;
+        EXPECT_GT(std::fabs(2 * fitted_n - two_point), 0.15 * two_point) << "a factor of 2 must show";
+    }
+}
+
+// The paper's closed-form delay of an inverter driven by a ramp whose full swing takes tT, for the
+// falling output through the NMOS:
+//   td = (1/2 - (1 - vT) / (1 + n)) tT + C VDD / (2 ID0)
+// against ngspice on the extracted inv_1 at a slow input and a load large against the cell.
+TEST(HandCheck, ClosedFormInverterDelayAgainstSimulation) {
+    const Fitted& fitted = fitted_cells();
+    const double vdd = 1.8, ramp_ns = 0.6, load_pf = 0.05;
+
+    auto closed_form = [&](const json& device, double own_pf) {
+        Law law = law_of_json(device.at("law"), "csm.json");
+        double vt = (law.vth0 - law.eta * vdd) / vdd;
+        return (0.5 - (1 - vt) / (1 + law.n)) * ramp_ns + (load_pf + own_pf) * 1e-12 * vdd / (2 * law.id0) * 1e9;
+    };
+    // the cell's own output capacitance at mid-rail, from the fitted model of the falling output
+    double own_pf = 0;
+    for (const auto& model : fitted.inverter.at("models"))
+        if (model.at("output_edge") == "fall") {
+            VoltageTable coo;
+            const json& table = model.at("stages")[0].at("capacitance").at("coo");
+            coo.vin = table.at("vin").get<std::vector<double>>();
+            coo.vout = table.at("vout").get<std::vector<double>>();
+            coo.values = table.at("values").get<std::vector<std::vector<double>>>();
+            own_pf = interpolate(coo, vdd, vdd / 2) * 1e12;
+        }
+    ASSERT_GT(own_pf, 0.0005);
+    ASSERT_LT(own_pf, 0.005);
+
+    // simulated on the extracted netlist with the characterisation deck
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    CellSetup setup;
+    setup.cell = "sky130_fd_sc_hd__inv_1";
+    setup.netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__inv_1.spice";
+    setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    setup.power = "VPWR";
+    setup.ground = "VGND";
+    setup.nwell = "VPB";
+    setup.pwell = "VNB";
+    setup.template_dir = kSource + "/templates";
+    setup.corner = config.corner("tt");
+    setup.model_file = (fitted.folder / "models" / "tt.spice").string();
+    Series series;
+    series.related_pin = "A";
+    series.pin = "Y";
+    series.input_edge = "rise";
+    series.output_edge = "fall";
+    series.label = "A->Y/always/rise";
+    Runner runner((fitted.folder / "hand_runs").string(), (fitted.folder / "hand_cache").string(), 2);
+    Deck deck = table_deck(setup, series, {{0.6 * ramp_ns, load_pf, 3.0, 0.2}}, "hand_delay");
+    auto results = runner.run({deck}, "hand check");
+    ASSERT_TRUE(results[0].ran) << results[0].message;
+    PointValues values = read_points(results[0].lines, {0}, 3);
+    ASSERT_TRUE(values.values.count(0));
+    double simulated_ns = values.values[0][0] * 1e9;
+
+    double predicted_ns = closed_form(device_law(fitted.inverter, "nmos"), own_pf);
+    double swapped_ns = closed_form(device_law(fitted.inverter, "pmos"), own_pf);
+    std::cerr << "closed form " << predicted_ns << " ns, simulated " << simulated_ns << " ns, with the PMOS law "
+              << swapped_ns << " ns\n";
+    EXPECT_NEAR(predicted_ns, simulated_ns, 0.1 * simulated_ns);
+    EXPECT_GT(std::fabs(swapped_ns - simulated_ns), 0.2 * simulated_ns) << "a swapped edge must show";
+}
+
+// BAD INPUT
+TEST(FitCommand, MissingOrGarbledArcsFail) {
+    fs::path folder = scratch("fit_bad");
+    FitOptions options{(folder / "none.json").string(), kSource + "/config/sky130hd.toml", "tt",
+                       (folder / "out" / "csm.json").string(), folder.string(), 1};
+    EXPECT_THROW(run_fit(options), InputError);
+    write_if_changed((folder / "garbled.json").string(), "{\"cell\": \"sky130_fd_sc_hd__inv_1\", \"arcs\": [");
+    options.arcs = (folder / "garbled.json").string();
+    EXPECT_THROW(run_fit(options), InputError);
+    write_if_changed((folder / "no_netlist.json").string(), "{\"cell\": \"sky130_fd_sc_hd__inv_1\", \"arcs\": []}");
+    options.arcs = (folder / "no_netlist.json").string();
+    EXPECT_THROW(run_fit(options), InputError);
+    EXPECT_FALSE(fs::exists(folder / "out" / "csm.json"));
+}
