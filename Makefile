@@ -11,9 +11,11 @@ TOOL := build/cmake/stackarc
 LIB := build/lib/$(CORNER)/stackarc_$(CORNER).lib
 NLDM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/nldm.json)
 ARCS := $(foreach cell,$(CELLS),build/cells/$(cell)/arcs.json)
+CSM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/csm.json)
+PLAYBACK := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/playback.csv)
 TEMPLATES := $(wildcard templates/*.sp)
 
-.PHONY: all deps tool library test check check-arcs signoff report bench clean
+.PHONY: all deps tool library playback test check check-arcs check-csm signoff report bench clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -46,6 +48,15 @@ build/cells/%/arcs.json: build/extracted/%.spice $(TOOL)
 build/cells/$(CORNER)/%/nldm.json: build/cells/%/arcs.json $(TOOL) $(CONFIG) $(TEMPLATES)
 	$(TOOL) characterise --arcs $< --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
 
+build/cells/$(CORNER)/%/csm.json: build/cells/%/arcs.json $(TOOL) $(CONFIG) $(TEMPLATES)
+	$(TOOL) fit --arcs build/cells/$*/arcs.json --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
+
+# playback writes csm.sp beside csm.json as well
+build/cells/$(CORNER)/%/playback.csv: build/cells/$(CORNER)/%/csm.json build/cells/$(CORNER)/%/nldm.json $(TOOL) $(CONFIG) $(TEMPLATES)
+	$(TOOL) playback --csm $< --nldm build/cells/$(CORNER)/$*/nldm.json --config $(CONFIG) --corner $(CORNER) --work build -j $(JOBS)
+
+playback: tool $(PLAYBACK)
+
 $(LIB): $(NLDM) $(TOOL)
 	$(TOOL) liberty --config $(CONFIG) --corner $(CORNER) --out $@ $(NLDM)
 
@@ -59,15 +70,19 @@ test: tool
 check-arcs: library
 	$(TOOL) check-arcs --lib $(LIB) --kit-lib $(KIT_LIB) --pending signoff/pending $(ARCS)
 
+check-csm: playback
+	$(TOOL) check-csm --config $(CONFIG) --pending signoff/pending $(CSM)
+
 signoff: library
 	signoff run signoff/stackarc.toml
 
-# Histograms from the last signoff run
+# Histograms from the last signoff run and playback
 report:
 	python3 tools/nldm_report.py --reference build/signoff/stackarc/models/reference.$(CORNER).csv \
 	  --report build/signoff/stackarc/report.json
+	python3 tools/csm_report.py --playback $(PLAYBACK)
 
-check: test check-arcs signoff
+check: test check-arcs check-csm signoff
 	$(MAKE) --no-print-directory report
 
 bench: tool

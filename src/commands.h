@@ -34,9 +34,26 @@ struct CheckArcsOptions {
     std::string pending;              // signoff/pending
 };
 
+struct PlaybackOptions {
+    std::string csm;      // csm.json of the cell
+    std::string nldm;     // nldm.json of the cell, for the time step
+    std::string config;
+    std::string corner;
+    std::string work;     // run folders and cache root
+    int jobs = 0;         // 0: number of cores
+};
+
+struct CheckCsmOptions {
+    std::string config;             // playback points and wider bounds
+    std::string pending;            // signoff/pending
+    std::vector<std::string> csm;   // csm.json files
+};
+
 int run_recognise(const RecogniseOptions& options);
 int run_characterise(const CharacteriseOptions& options);
 int run_liberty(const LibertyOptions& options);
 int run_check_arcs(const CheckArcsOptions& options);
+int run_playback(const PlaybackOptions& options);
+int run_check_csm(const CheckCsmOptions& options);
 
 }  // namespace stackarc

@@ -43,6 +43,23 @@ int main(int argc, char** argv) {
     check_arcs_command->add_option("--pending", check_arcs.pending, "pending list")->required();
     check_arcs_command->add_option("arcs", check_arcs.arcs, "arcs.json files")->required();
 
+    // PLAYBACK
+    PlaybackOptions playback;
+    auto* playback_command = app.add_subcommand("playback", "play the current-source models back against the extracted netlist");
+    playback_command->add_option("--csm", playback.csm, "csm.json of the cell")->required();
+    playback_command->add_option("--nldm", playback.nldm, "nldm.json of the cell")->required();
+    playback_command->add_option("--config", playback.config, "kit, grid and playback configuration")->required();
+    playback_command->add_option("--corner", playback.corner, "corner name")->required();
+    playback_command->add_option("--work", playback.work, "run folders and cache")->default_val("build");
+    playback_command->add_option("-j,--jobs", playback.jobs, "parallel ngspice runs (0: all cores)")->default_val(0);
+
+    // CHECK-CSM
+    CheckCsmOptions check_csm;
+    auto* check_csm_command = app.add_subcommand("check-csm", "every written model passes playback, every other is pending");
+    check_csm_command->add_option("--config", check_csm.config, "playback configuration")->required();
+    check_csm_command->add_option("--pending", check_csm.pending, "pending list")->required();
+    check_csm_command->add_option("csm", check_csm.csm, "csm.json files")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -50,6 +67,8 @@ int main(int argc, char** argv) {
         if (*characterise_command) return run_characterise(characterise);
         if (*liberty_command) return run_liberty(liberty);
         if (*check_arcs_command) return run_check_arcs(check_arcs);
+        if (*playback_command) return run_playback(playback);
+        if (*check_csm_command) return run_check_csm(check_csm);
     } catch (const std::exception& error) {
         std::cerr << "stackarc: error: " << error.what() << "\n";
         return 2;

@@ -27,33 +27,6 @@ constexpr double kSettledShare = 0.1;      // output must end within 10% of VDD 
 
 double full_ramp_ns(double slew_ns) { return slew_ns / 0.6; }
 
-std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& side) {
-    std::ostringstream out;
-    for (const auto& entry : side)
-        out << "V_" << entry.first << " " << entry.first << " 0 " << (entry.second ? spice_number(setup.corner.vdd) : "0")
-            << "\n";
-    return out.str();
-}
-
-std::string port_list(const CellSetup& setup) {
-    std::string ports;
-    for (const auto& port : setup.ports) {
-        std::string net = port;
-        if (port == setup.power || port == setup.nwell) net = "vpwr";
-        if (port == setup.ground || port == setup.pwell) net = "vgnd";
-        ports += (ports.empty() ? "" : " ") + net;
-    }
-    return ports;
-}
-
-// Largest step: an eighth of the expected output edge, within 1 to 10 ps. The ramp's corners are
-// breakpoints of the PWL source, so a fast input needs no small step of its own. At six entries
-// of buf_8 and nand4_2 this stayed within 0.18 ps of delay and 0.33 ps of transition of a run with
-// a 0.1 ps step.
-double max_step_s(double transition_ns) {
-    return std::clamp(std::max(transition_ns, 0.0) * 1e-9 / 8.0, 1e-12, 10e-12);
-}
-
 double stop_ns(double slew_ns, double load_pf, const Estimate& estimate) {
     return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 2.5 * estimate.at(load_pf) + 0.1;
 }
@@ -110,6 +83,33 @@ double expected_transition_ns(const Estimate& fast, const Estimate& slow, double
                               double slowest_ns) {
     double share = std::clamp((slew_ns - fastest_ns) / (slowest_ns - fastest_ns), 0.0, 1.0);
     return fast.at(load_pf) + share * (slow.at(load_pf) - fast.at(load_pf));
+}
+
+// DECK PARTS
+std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& side) {
+    std::ostringstream out;
+    for (const auto& entry : side)
+        out << "V_" << entry.first << " " << entry.first << " 0 " << (entry.second ? spice_number(setup.corner.vdd) : "0")
+            << "\n";
+    return out.str();
+}
+
+std::string port_list(const CellSetup& setup) {
+    std::string ports;
+    for (const auto& port : setup.ports) {
+        std::string net = port;
+        if (port == setup.power || port == setup.nwell) net = "vpwr";
+        if (port == setup.ground || port == setup.pwell) net = "vgnd";
+        ports += (ports.empty() ? "" : " ") + net;
+    }
+    return ports;
+}
+
+// The ramp's corners are breakpoints of the PWL source, so a fast input needs no small step of
+// its own. At six entries of buf_8 and nand4_2 this stayed within 0.18 ps of delay and 0.33 ps of
+// transition of a run with a 0.1 ps step.
+double max_step_s(double transition_ns) {
+    return std::clamp(std::max(transition_ns, 0.0) * 1e-9 / 8.0, 1e-12, 10e-12);
 }
 
 // DECKS

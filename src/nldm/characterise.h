@@ -53,6 +53,15 @@ struct CellSetup {
     Corner corner;
 };
 
+// Port nets of the cell instance, with the wells tied to their rails
+std::string port_list(const CellSetup& setup);
+
+// DC sources that hold the side inputs at the state's levels
+std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& side);
+
+// Largest time step: an eighth of the expected output transition, within 1 to 10 ps
+double max_step_s(double transition_ns);
+
 // Builds the deck of a list of (slew ns, load pF, stop ns) points for one series
 Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
                 const std::string& name);

@@ -1,0 +1,134 @@
+#pragma once
+
+#include <map>
+#include <optional>
+#include <set>
+#include <string>
+#include <vector>
+
+#include <nlohmann/json.hpp>
+
+#include "csm/playback_config.h"
+#include "nldm/characterise.h"
+#include "nldm/table.h"
+#include "spice/deck.h"
+
+namespace stackarc::csm {
+
+// CSM.JSON
+struct CsmModel {
+    std::string name;  // subcircuit name in csm_fitted.sp
+    std::string related_pin;
+    std::string pin;
+    std::string timing_type;
+    size_t state = 0;
+    std::map<std::string, int> side;
+    std::optional<std::string> when;
+    std::string input_edge;   // rise or fall
+    std::string output_edge;
+    std::string model_class;  // single/1, chain/2+
+    std::string status;       // fitted or not_built
+    std::string reason;
+
+    std::string label() const;                                // A->Y/always/rise
+    std::string pending_key(const std::string& cell) const;  // csm:CELL/A->Y/always/rise
+    bool fitted() const { return status == "fitted"; }
+};
+
+struct CsmCell {
+    std::string cell;
+    std::string corner;
+    double vdd = 0;
+    std::string netlist;
+    std::vector<std::string> ports;
+    std::string power, ground, nwell, pwell;
+    std::vector<CsmModel> models;
+};
+
+CsmCell read_csm_text(const std::string& text, const std::string& source);
+CsmCell read_csm_file(const std::string& path);
+
+// MODEL FILES
+// A subcircuit with the comment lines just above it
+struct Subcircuit {
+    std::string name;
+    std::string text;
+};
+
+// Lines outside the subcircuits and their comments (a title, .include or .param lines) form the
+// preamble, which every model needs
+struct ModelFile {
+    std::string preamble;
+    std::vector<Subcircuit> subcircuits;
+
+    const Subcircuit* find(const std::string& name) const;
+};
+
+ModelFile read_model_file_text(const std::string& text, const std::string& source);
+ModelFile read_model_file(const std::string& path);
+
+// The preamble and the named subcircuits, in the file's order
+std::string model_file_text(const ModelFile& file, const std::set<std::string>& names);
+
+// POINTS
+enum class Side { netlist, model };
+
+struct PlaybackPoint {
+    std::string model;
+    std::string key;
+    std::string model_class;
+    std::string shape;
+    std::string load;
+    std::optional<double> netlist_delay_ps, model_delay_ps;
+    std::optional<double> netlist_slew_ps, model_slew_ps;
+    double bound_pct = kBoundPct;
+    double bound_ps = kBoundFloorPs;
+    std::string status;  // pass, miss, no_crossing, not_settled
+    std::string reason;
+
+    bool measured() const { return netlist_delay_ps && model_delay_ps && netlist_slew_ps && model_slew_ps; }
+};
+
+// |model - netlist| <= max(pct % of |netlist|, floor_ps), in ps
+double bound_of(double netlist_ps, double pct, double floor_ps);
+bool within_bound(double model_ps, double netlist_ps, double pct, double floor_ps);
+
+// Sets pass or miss, with the reason of a miss, for a point whose four values were measured
+void judge(PlaybackPoint& point);
+
+// Largest error of a point over its bound (above 1 misses); a point without values is infinite
+double excess(const PlaybackPoint& point);
+
+// Index of the point with the largest excess, the first of equals
+size_t worst_point(const std::vector<PlaybackPoint>& points);
+
+// One line on a point's worst error, for the console and check-csm
+std::string describe_worst(const PlaybackPoint& point);
+
+// PLAYBACK.CSV
+extern const std::vector<std::string> kPlaybackColumns;
+std::string playback_csv(const std::vector<PlaybackPoint>& points);
+std::vector<PlaybackPoint> read_playback_csv_text(const std::string& text, const std::string& source);
+std::vector<PlaybackPoint> read_playback_csv(const std::string& path);
+
+// DECKS
+struct PointRequest {
+    OutputLoad load;
+    double stop_ns = 0;
+    double transition_ns = 0;  // expected output transition, for the time step
+};
+
+// Stop time: the input's settling plus 2.5 expected output transitions plus 0.1 ns
+double playback_stop_ns(const InputShape& shape, double transition_ns);
+
+// The netlist side holds the extracted cell with its side inputs at the state's levels; the model
+// side holds the model's subcircuit from `model_path`. Input source and loads are the same.
+Deck playback_deck(const CellSetup& setup, const CsmModel& model, const InputShape& shape,
+                   const std::vector<PointRequest>& points, Side side, const std::string& model_path,
+                   const std::string& name);
+
+// The output transition table of a model's arc in nldm.json: the arc with the model's condition,
+// else the arc without one of the same sense
+std::optional<Table> transition_table(const nlohmann::json& nldm, const CsmModel& model, const std::string& source);
+
+}  // namespace stackarc::csm

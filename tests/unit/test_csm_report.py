@@ -1,0 +1,79 @@
+import io
+import os
+import sys
+import tempfile
+import unittest
+
+ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
+sys.path.insert(0, os.path.join(ROOT, "tools"))
+import csm_report  # noqa: E402
+
+CASE = os.path.join(ROOT, "tests", "cases", "csm_report", "playback.csv")
+
+
+class CsmReport(unittest.TestCase):
+    def run_report(self, *paths):
+        out = io.StringIO()
+        status = csm_report.main(["--playback", *paths], out=out)
+        return status, out.getvalue()
+
+    # Hand calculation: delay errors +3, -6, +7.5 (1.5 ps, inside the 2 ps floor) and +10% (inside
+    # its class's 10%); slew errors -2, +5 (4 ps, exactly 5% of 80 ps), 0 and -3%.
+    def test_counts_and_worst_points_match_hand_calculation(self):
+        status, text = self.run_report(CASE)
+        self.assertEqual(status, 0)
+        self.assertIn("5 points of 2 models from 1 files", text)
+        self.assertIn("3 of 5 points within the bound, 1 without a measure", text)
+        self.assertIn("4 of 5 points within the bound, 1 without a measure", text)
+        self.assertIn("worst delay error +10.00% (+30.00 ps) at m2, shape exp_80p, load pi_1k", text)
+        self.assertIn("worst slew error +5.00% (+4.00 ps) at m1, shape exp_20p, load c10f", text)
+        self.assertIn("| single/1 | 3 | 2 | +7.50 | +5.00 |", text)
+        self.assertIn("| chain/2+ | 2 | 1 | +10.00 | -3.00 |", text)
+
+    def test_histogram_bins_are_those_of_the_nldm_report(self):
+        _, text = self.run_report(CASE)
+        delay = text.split("Delay,")[1].split("Slew,")[0]
+        self.assertIn("    -5 .. -2   %      0", delay)
+        self.assertIn("   -10 .. -5   %      1", delay)
+        self.assertIn("     2 .. 5    %      1", delay)
+        self.assertIn("     5 .. 10   %      1", delay)
+        self.assertIn("    10 .. 20   %      1", delay)
+
+    def test_worst_is_found_in_both_orders(self):
+        small = {"netlist_delay_ps": 100.0, "model_delay_ps": 104.0}
+        large = {"netlist_delay_ps": 100.0, "model_delay_ps": 93.0}
+        for order in ([small, large], [large, small]):
+            self.assertIs(csm_report.worst(order, "delay"), large)
+
+    def test_bound_just_inside_and_just_past(self):
+        point = {"netlist_delay_ps": 100.0, "model_delay_ps": 104.99, "bound_pct": 5.0, "bound_ps": 2.0}
+        self.assertTrue(csm_report.within_bound(point, "delay"))
+        point["model_delay_ps"] = 105.01
+        self.assertFalse(csm_report.within_bound(point, "delay"))
+        point = {"netlist_delay_ps": 20.0, "model_delay_ps": 21.99, "bound_pct": 5.0, "bound_ps": 2.0}
+        self.assertTrue(csm_report.within_bound(point, "delay"))
+        point["model_delay_ps"] = 22.01
+        self.assertFalse(csm_report.within_bound(point, "delay"))
+
+    def test_missing_empty_or_garbled_input_fails(self):
+        with open(CASE) as handle:
+            header, first = handle.readlines()[:2]
+        with tempfile.TemporaryDirectory() as folder:
+            cases = {
+                "empty.csv": "",
+                "header_only.csv": header,
+                "bad_number.csv": header + first.replace("103.0000", "1O3"),
+                "bad_status.csv": header + first.replace(",pass,", ",fine,"),
+                "short_row.csv": header + "m1,csm:cell_a/A->Y/always/rise,single/1\n",
+                "other_header.csv": header.replace("model,", "name,") + first,
+            }
+            for name, text in cases.items():
+                path = os.path.join(folder, name)
+                with open(path, "w") as handle:
+                    handle.write(text)
+                self.assertEqual(self.run_report(path)[0], 2, name)
+            self.assertEqual(self.run_report(CASE, os.path.join(folder, "absent.csv"))[0], 2)
+
+
+if __name__ == "__main__":
+    unittest.main()

@@ -1,0 +1,130 @@
+#!/usr/bin/env python3
+"""Error histograms of the current-source models from their playback against the extracted netlist."""
+import argparse
+import csv
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from nldm_report import print_histogram  # noqa: E402
+
+COLUMNS = ["model", "pending_key", "class", "shape", "load", "netlist_delay_ps", "model_delay_ps",
+           "netlist_slew_ps", "model_slew_ps", "delay_error_pct", "delay_error_ps", "slew_error_pct",
+           "slew_error_ps", "bound_pct", "bound_ps", "status", "reason"]
+STATUSES = {"pass", "miss", "no_crossing", "not_settled"}
+
+
+class ReportError(Exception):
+    pass
+
+
+# READER
+def number(text):
+    return float(text) if text != "" else None
+
+
+def read_playback(path):
+    try:
+        with open(path, newline="") as handle:
+            reader = csv.DictReader(handle)
+            if reader.fieldnames is None:
+                raise ReportError(f"{path}: empty file")
+            if reader.fieldnames != COLUMNS:
+                raise ReportError(f"{path}:1: header is not the playback header")
+            rows = list(reader)
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}")
+    if not rows:
+        raise ReportError(f"{path}: no rows")
+    points = []
+    for line, row in enumerate(rows, start=2):
+        try:
+            if None in row or any(row[key] is None for key in COLUMNS):
+                raise ValueError
+            point = {key: row[key] for key in ("model", "pending_key", "class", "shape", "load", "status")}
+            for key in ("netlist_delay_ps", "model_delay_ps", "netlist_slew_ps", "model_slew_ps"):
+                point[key] = number(row[key])
+            point["bound_pct"] = float(row["bound_pct"])
+            point["bound_ps"] = float(row["bound_ps"])
+        except (TypeError, ValueError):
+            raise ReportError(f"{path}:{line}: unreadable row")
+        if point["status"] not in STATUSES or not point["model"]:
+            raise ReportError(f"{path}:{line}: unreadable row")
+        points.append(point)
+    return points
+
+
+# FIGURES
+def error(point, quantity):
+    """Error of one quantity as (percent, ps), or None when either side has no value."""
+    netlist, model = point[f"netlist_{quantity}_ps"], point[f"model_{quantity}_ps"]
+    if netlist is None or model is None or netlist == 0:
+        return None
+    return (model - netlist) / abs(netlist) * 100.0, model - netlist
+
+
+def within_bound(point, quantity):
+    netlist, model = point[f"netlist_{quantity}_ps"], point[f"model_{quantity}_ps"]
+    if netlist is None or model is None:
+        return False
+    return abs(model - netlist) <= max(point["bound_pct"] / 100.0 * abs(netlist), point["bound_ps"])
+
+
+def worst(points, quantity):
+    measured = [point for point in points if error(point, quantity) is not None]
+    if not measured:
+        return None
+    return max(measured, key=lambda point: abs(error(point, quantity)[0]))
+
+
+def worst_text(points, quantity):
+    point = worst(points, quantity)
+    if point is None:
+        return "-"
+    return f"{error(point, quantity)[0]:+.2f}"
+
+
+def print_quantity(title, quantity, points, out):
+    errors = [error(point, quantity)[0] for point in points if error(point, quantity) is not None]
+    print_histogram(title, errors, out)
+    inside = sum(1 for point in points if within_bound(point, quantity))
+    print(f"  {inside} of {len(points)} points within the bound, {len(points) - len(errors)} without a measure", file=out)
+    point = worst(points, quantity)
+    if point is None:
+        print("  no point has a measure", file=out)
+        return
+    percent, ps = error(point, quantity)
+    print(f"  worst {quantity} error {percent:+.2f}% ({ps:+.2f} ps) at {point['model']}, shape {point['shape']}, "
+          f"load {point['load']}", file=out)
+
+
+def main(argv=None, out=sys.stdout):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--playback", nargs="+", required=True, help="playback.csv files")
+    args = parser.parse_args(argv)
+    try:
+        points = [point for path in args.playback for point in read_playback(path)]
+    except ReportError as problem:
+        print(f"csm_report: {problem}", file=sys.stderr)
+        return 2
+
+    models = len({point["pending_key"] for point in points})
+    print(f"Playback against the extracted netlist: {len(points)} points of {models} models "
+          f"from {len(args.playback)} files", file=out)
+    print(file=out)
+    print_quantity("Delay, (model - netlist) / netlist:", "delay", points, out)
+    print(file=out)
+    print_quantity("Slew, (model - netlist) / netlist:", "slew", points, out)
+    print(file=out)
+    print("| class | points | passed | worst delay error (%) | worst slew error (%) |", file=out)
+    print("|---|---|---|---|---|", file=out)
+    for name in sorted({point["class"] for point in points}):
+        members = [point for point in points if point["class"] == name]
+        passed = sum(1 for point in members if point["status"] == "pass")
+        print(f"| {name} | {len(members)} | {passed} | {worst_text(members, 'delay')} | {worst_text(members, 'slew')} |",
+              file=out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

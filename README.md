@@ -22,5 +22,7 @@ The Debian packages for the build (Eigen, GoogleTest, CLI11, nlohmann-json, toml
 | characterise | `stackarc characterise` | `build/cells/CORNER/CELL/nldm.json` |
 | liberty | `stackarc liberty` | `build/lib/CORNER/stackarc_CORNER.lib` |
 | check-arcs | `stackarc check-arcs` | missing arcs, exit 1 if any |
+| playback | `stackarc playback` | `build/cells/CORNER/CELL/playback.csv`, `csm.sp` |
+| check-csm | `stackarc check-csm` | failing or unlisted models, exit 1 if any |
 
 `doc/method.md` describes the method and `doc/formats.md` the intermediate files. `liberty/tt/stackarc_tt.lib` is a committed copy of the generated library, which signoff holds against the fresh build.

@@ -58,3 +58,21 @@ Written by `stackarc characterise` for one cell and corner.
 | `tables`, `simulated_points` | state-edge tables and points simulated in this run (cached decks not counted) |
 
 A timing group holds `related_pin`, `pin`, `timing_type`, `timing_sense`, `when` and `sdf_cond` (both null for the arc without a condition), and the tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` where they exist. A table is `{index_1, index_2, values}`, with index_1 the input transition (ns), index_2 the total output load (pF) and values[i][j] at (index_1[i], index_2[j]). A bare number is a scalar table (the disable arcs' transitions).
+
+## playback.csv
+
+Written by `stackarc playback` beside `csm.json`, one row a point of every fitted model. Times are in ps here, and a field without a measured value is empty.
+
+| column | contents |
+|---|---|
+| `model`, `pending_key`, `class` | subcircuit name, key `csm:CELL/RELATED->PIN/WHEN/EDGE` and class of the model |
+| `shape`, `load` | names of the point in `[playback]` |
+| `netlist_delay_ps`, `model_delay_ps`, `netlist_slew_ps`, `model_slew_ps` | measured delay and 20 to 80% transition on both sides |
+| `delay_error_pct`, `delay_error_ps`, `slew_error_pct`, `slew_error_ps` | model less netlist, in percent of the netlist value and in ps |
+| `bound_pct`, `bound_ps` | bound used: the larger of `bound_pct` percent of the netlist value and `bound_ps` |
+| `status` | `pass`, `miss`, `no_crossing` or `not_settled` |
+| `reason` | why a point did not pass |
+
+## csm.sp
+
+Written by `stackarc playback` beside `csm.json`. It holds the lines of `csm_fitted.sp` outside any subcircuit, then the subcircuits of the models whose every point passed, each with the comment lines just above it.

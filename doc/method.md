@@ -51,3 +51,43 @@ ebufn_2 is characterised in a later step. These rules are fixed now.
 - The current-source model of a disable arc is played back like every other arc. The output is held at VDD/2 by a voltage source on both the model and the extracted netlist, and the figure is the time from 50% of the enable input to the output current falling to 10% of its value before the edge. It is held to |error| <= max(5% of |delay|, 2 ps). A model whose current never falls to 10% misses, with that reason.
 
 Holding the output removes the pull resistor and the load from the playback figure. With a resistor, the start level is a divider and the 10% threshold can lie on the wrong side of it, and a model that never releases the output can still cross the threshold. The output is held at mid-rail and not at its driven rail, because at the rail the enabled driver carries only leakage (pA), which the coupling of the enable edge swamps. At VDD/2 the enabled ebufn_2 carries 107 uA with A at 1 and 317 uA with A at 0. The design review records the runs that showed this.
+
+## Current-source playback
+
+Every fitted current-source model is played back in ngspice against the extracted netlist, with input waveforms that neither the fit nor the tables use. Both sides get the same input source, the same load elements and the same measures, and both start from the DC operating point with the input at its start level. The netlist side holds the extracted cell with its side inputs at the state's levels. The model side holds only the model's subcircuit (`in out vpwr vgnd`), which carries its side inputs inside.
+
+The points are a fixed list in the `[playback]` section of `config/sky130hd.toml`. Every shape is played with every load, which gives 20 points a model. Each edge starts after a flat part of 20 ps (t0).
+
+| shape | input |
+|---|---|
+| `exp_20p`, `exp_80p`, `exp_300p` | VDD (1 - exp(-(t - t0)/tau)) rising and VDD exp(-(t - t0)/tau) falling, tau 0.02, 0.08 and 0.3 ns |
+| `fast_slow` | 40% of the swing in 0.03 ns, the rest in 1.2 ns |
+| `slow_fast` | 60% of the swing in 1.0 ns, the rest in 0.03 ns |
+
+| load | elements |
+|---|---|
+| `c2f`, `c10f`, `c40f` | 0.002, 0.010 and 0.040 pF at the output |
+| `pi_1k` | 0.015 pF at the output, 1000 ohm, 0.015 pF at the far end |
+
+Delay and transition are measured as for the tables, at the output pin also behind the pi section. The largest time step follows the table rule. The expected output transition is read from the cell's `nldm.json` at the shape's 20 to 80% time and the total load, from the arc with the model's `when`, or else from the arc without one of the same sense. The stop time is the input's settling (7 tau, or the end of the two-slope ramp) plus 2.5 expected transitions plus 0.1 ns. A point whose measure fails or whose output has not settled is run again as in the tables. After two doublings it misses as `no_crossing` or `not_settled` and has no value.
+
+A point passes when |model - netlist| <= max(5% of |netlist|, 2 ps), for delay and for slew apart. A class of models (the `class` of `csm.json`, such as `chain/2+`) can take one wider bound from `[[playback.wider]]`, with its reason and at most the specification's 10%. `stackarc playback` writes `csm.sp` with exactly the models whose every point passed and prints every other with its worst point. Such a model must stand on `signoff/pending` under its key `csm:CELL/RELATED->PIN/WHEN/EDGE` (WHEN is `always` for a model without a condition).
+
+Three-state arcs are not played back yet. Their models miss with that reason.
+
+### Runs
+
+One deck holds the four loads of a model, shape and side as points of a `.control` loop, and the decks run through the worker pool and its cache. The netlist decks do not name the model, so a refit runs only the model decks. A model deck includes its model from a file of its own under `build/runs/CORNER/CELL/playback/models/`, so a change to one model reruns only the decks of that model. The points simulated and the wall time of each side are printed as points a second.
+
+With the extracted inv_1 as its own model (the test models of `tests/cases/csm/inv_1`), all 20 points of the rise model agreed to the 0.1 fs that `playback.csv` holds, and the same cell with 10 fF more at its output missed all 20 points of the fall model. Three runs of `stackarc playback` on these models at tt, with three ngspice runs at a time on a shared 8-core machine, simulated 29 to 32 netlist points a second. The model side ran at about the same rate, because these models are the netlist itself.
+
+### check-csm
+
+`stackarc check-csm` reads `csm.json`, `playback.csv` and `csm.sp` of every cell and judges the numbers again with the bound of the configuration. It fails on:
+
+- a model in `csm.sp` with a point over its bound, without a crossing or not played back
+- a model of `csm.json` that is not in `csm.sp` and whose exact key is not a row of the pending list (a wildcard row excuses nothing)
+- a fitted model that has no row in `playback.csv`
+- a `csm:CELL/` row of a cell it reads that names a written model, or no model at all
+
+A missing or unreadable input file stops the check with exit status 2.
