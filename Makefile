@@ -80,7 +80,7 @@ signoff: library
 report:
 	python3 tools/nldm_report.py --reference build/signoff/stackarc/models/reference.$(CORNER).csv \
 	  --report build/signoff/stackarc/report.json
-	python3 tools/csm_report.py --playback $(PLAYBACK)
+	python3 tools/csm_report.py --playback $(PLAYBACK) --csm $(CSM)
 
 check: test check-arcs check-csm signoff
 	$(MAKE) --no-print-directory report

@@ -2,6 +2,7 @@
 """Error histograms of the current-source models from their playback against the extracted netlist."""
 import argparse
 import csv
+import json
 import os
 import sys
 
@@ -98,12 +99,80 @@ def print_quantity(title, quantity, points, out):
           f"load {point['load']}", file=out)
 
 
+# FITS
+def read_fits(path):
+    try:
+        with open(path) as handle:
+            document = json.load(handle)
+    except OSError as error:
+        raise ReportError(f"{path}: {error.strerror}")
+    except json.JSONDecodeError as error:
+        raise ReportError(f"{path}: {error}")
+    try:
+        cell = document["cell"]
+        stages = []
+        for model in document["models"]:
+            if model["status"] != "fitted":
+                continue
+            for stage in model["stages"]:
+                for network in ("pulldown", "pullup"):
+                    stages.append((model["name"], stage["stage"], network, stage[network]["law"], stage[network]["fit"]))
+        devices = [(cell, device["polarity"], device["gate"], device["position"], device["law"], device["fit"],
+                    device["two_point_n"]) for device in document["device_laws"] if "law" in device]
+        compounds = [(cell, item["switching_input"], item["network"], item["position"], item["depth"], item["law"],
+                      item["fit"]) for item in document["compound"] if "law" in item]
+        for law, fit in [(entry[3], entry[4]) for entry in stages] + [(entry[4], entry[5]) for entry in devices] + \
+                [(entry[5], entry[6]) for entry in compounds]:
+            for key in ("n", "id0", "vd0", "vth0", "lambda"):
+                float(law[key])
+            for key in ("rms_pct", "worst_pct"):
+                float(fit[key])
+    except (KeyError, TypeError, ValueError):
+        raise ReportError(f"{path}: not a csm.json written by stackarc fit")
+    return stages, devices, compounds
+
+
+def print_fits(paths, out):
+    stages, devices, compounds = [], [], []
+    for path in paths:
+        more = read_fits(path)
+        stages += more[0]
+        devices += more[1]
+        compounds += more[2]
+    print("Single-source laws against their stage sweeps (worst over points above 30% of the peak current):", file=out)
+    print("| model | stage | network | n | ID0 (uA) | rms (%) | worst (%) |", file=out)
+    print("|---|---|---|---|---|---|---|", file=out)
+    for model, stage, network, law, fit in stages:
+        print(f"| {model} | {stage} | {network} | {law['n']:.2f} | {law['id0'] * 1e6:.1f} | {fit['rms_pct']:.2f} | "
+              f"{fit['worst_pct']:+.2f} |", file=out)
+    print(file=out)
+    print("Device laws against their in-place sweeps, with the paper's two-point n from the same sweep:", file=out)
+    print("| cell | device | gate | position | n | two-point n | ID0 (uA) | VTH0 (V) | gamma | rms (%) | worst (%) |",
+          file=out)
+    print("|---|---|---|---|---|---|---|---|---|---|---|", file=out)
+    for cell, polarity, gate, position, law, fit, two_point in devices:
+        print(f"| {cell} | {polarity} | {gate} | {position} | {law['n']:.2f} | {two_point:.2f} | {law['id0'] * 1e6:.1f} | "
+              f"{law['vth0']:.3f} | {law['gamma']:.3f} | {fit['rms_pct']:.2f} | {fit['worst_pct']:+.2f} |", file=out)
+    print(file=out)
+    print("Compound law of each stacked position, bounded (VD0 <= VDD, lambda >= 0):", file=out)
+    print("| cell | input | network | position | depth | n | VD0 (V) | ID0 (uA) | lambda (1/V) | rms (%) | worst (%) |",
+          file=out)
+    print("|---|---|---|---|---|---|---|---|---|---|---|", file=out)
+    for cell, switching, network, position, depth, law, fit in compounds:
+        print(f"| {cell} | {switching} | {network} | {position} | {depth} | {law['n']:.2f} | {law['vd0']:.3f} | "
+              f"{law['id0'] * 1e6:.1f} | {law['lambda']:.3f} | {fit['rms_pct']:.2f} | {fit['worst_pct']:+.2f} |", file=out)
+    print(file=out)
+
+
 def main(argv=None, out=sys.stdout):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--playback", nargs="+", required=True, help="playback.csv files")
+    parser.add_argument("--csm", nargs="+", default=[], help="csm.json files, for the fit tables")
     args = parser.parse_args(argv)
     try:
         points = [point for path in args.playback for point in read_playback(path)]
+        if args.csm:
+            print_fits(args.csm, out)
     except ReportError as problem:
         print(f"csm_report: {problem}", file=sys.stderr)
         return 2

@@ -119,14 +119,14 @@ CsmCell read_csm_text(const std::string& text, const std::string& source) {
         model.model_class = text_of(entry, "class", where);
         if (!plain_word(model.model_class)) throw InputError(source, 0, where + ": class '" + model.model_class + "' holds a blank or comma");
         model.status = text_of(entry, "status", where);
-        if (model.status != "fitted" && model.status != "not_built")
-            throw InputError(source, 0, where + ": status '" + model.status + "' is neither fitted nor not_built");
-        if (entry.contains("reason")) {
+        if (model.status != "fitted" && model.status != "not_built" && model.status != "failed")
+            throw InputError(source, 0, where + ": status '" + model.status + "' is not fitted, not_built or failed");
+        if (entry.contains("reason") && !entry.at("reason").is_null()) {
             if (!entry.at("reason").is_string()) throw InputError(source, 0, where + ": 'reason' is not a string");
             model.reason = entry.at("reason").get<std::string>();
         }
-        if (model.status == "not_built" && model.reason.empty())
-            throw InputError(source, 0, where + ": a model that is not built needs its reason");
+        if (model.status != "fitted" && model.reason.empty())
+            throw InputError(source, 0, where + ": a model that is " + model.status + " needs its reason");
         if (!names.insert(model.name).second) throw InputError(source, 0, where + ": name given twice");
         if (!keys.insert(model.pending_key(cell.cell)).second)
             throw InputError(source, 0, where + ": " + model.pending_key(cell.cell) + " has a second model");

@@ -9,6 +9,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import csm_report  # noqa: E402
 
 CASE = os.path.join(ROOT, "tests", "cases", "csm_report", "playback.csv")
+FITS = os.path.join(ROOT, "tests", "cases", "csm_report", "csm.json")
 
 
 class CsmReport(unittest.TestCase):
@@ -29,6 +30,33 @@ class CsmReport(unittest.TestCase):
         self.assertIn("worst slew error +5.00% (+4.00 ps) at m1, shape exp_20p, load c10f", text)
         self.assertIn("| single/1 | 3 | 2 | +7.50 | +5.00 |", text)
         self.assertIn("| chain/2+ | 2 | 1 | +10.00 | -3.00 |", text)
+
+    def test_fit_tables_from_csm_json(self):
+        out = io.StringIO()
+        status = csm_report.main(["--playback", CASE, "--csm", FITS], out=out)
+        text = out.getvalue()
+        self.assertEqual(status, 0)
+        self.assertIn("| m1 | 0 | pulldown | 2.00 | 1000.0 | 1.50 | +3.25 |", text)
+        self.assertIn("| m1 | 0 | pullup | 1.50 | 400.0 | 1.25 | -4.50 |", text)
+        self.assertNotIn("| m2 |", text)
+        self.assertIn("| cell_a | nmos | A | 1 | 1.18 | 1.07 | 600.0 | 0.850 | 0.000 | 1.00 | +3.50 |", text)
+        self.assertNotIn("| cell_a | pmos |", text)
+        self.assertIn("| cell_a | B | pulldown | 2 | 4 | 0.90 | 1.070 | 200.0 | 0.000 | 4.40 | +11.20 |", text)
+
+    def test_missing_or_garbled_csm_json_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            garbled = os.path.join(folder, "csm.json")
+            with open(garbled, "w") as handle:
+                handle.write('{"cell": "cell_a", "models": [{"name": "m1", "status": "fitted", "stages": [{}]}]')
+            for path in (garbled, os.path.join(folder, "none.json")):
+                err = io.StringIO()
+                sys_stderr, sys.stderr = sys.stderr, err
+                try:
+                    status = csm_report.main(["--playback", CASE, "--csm", path], out=io.StringIO())
+                finally:
+                    sys.stderr = sys_stderr
+                self.assertEqual(status, 2)
+                self.assertIn(path, err.getvalue())
 
     def test_histogram_bins_are_those_of_the_nldm_report(self):
         _, text = self.run_report(CASE)

@@ -1,11 +1,12 @@
 # stackarc
 
-stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It extracts each cell from the kit's layout with Magic, finds the cell's stages, logic, series stacks and timing arcs from the devices alone, and writes a Liberty NLDM library from its own ngspice runs. The current-source model that follows the n-th power law of Sakurai and Newton is the next step of the flow and is not built yet (see `signoff/pending`).
+stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It extracts each cell from the kit's layout with Magic, finds the cell's stages, logic, series stacks and timing arcs from the devices alone, and writes two models from its own ngspice runs: a Liberty NLDM library, and a current-source model of every arc, state and edge whose stage currents follow the n-th power law of Sakurai and Newton. The current-source model is built for stages that take a single source. The chain form for stacks whose inner nodes stay on the output is not built yet, and its arcs stand on `signoff/pending`.
 
 ## Use
 
     make          # installs what is missing, builds the tool and writes build/lib/tt/stackarc_tt.lib
-    make check    # unit tests, the flow, the arc completeness check and signoff run
+    make check    # unit tests, the flow, the arc completeness check, current-source playback, signoff run
+    make bench    # characterisation, fit and playback times from an empty cache on 2 and 8 cores
 
 ## Tools it needs
 
@@ -21,6 +22,7 @@ The Debian packages for the build (Eigen, GoogleTest, CLI11, nlohmann-json, toml
 | recognise | `stackarc recognise` | `build/cells/CELL/arcs.json` |
 | characterise | `stackarc characterise` | `build/cells/CORNER/CELL/nldm.json` |
 | liberty | `stackarc liberty` | `build/lib/CORNER/stackarc_CORNER.lib` |
+| fit | `stackarc fit` | `build/cells/CORNER/CELL/csm.json`, `csm_fitted.sp` |
 | check-arcs | `stackarc check-arcs` | missing arcs, exit 1 if any |
 | playback | `stackarc playback` | `build/cells/CORNER/CELL/playback.csv`, `csm.sp` |
 | check-csm | `stackarc check-csm` | failing or unlisted models, exit 1 if any |

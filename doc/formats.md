@@ -59,6 +59,36 @@ Written by `stackarc characterise` for one cell and corner.
 
 A timing group holds `related_pin`, `pin`, `timing_type`, `timing_sense`, `when` and `sdf_cond` (both null for the arc without a condition), and the tables `cell_rise`, `rise_transition`, `cell_fall`, `fall_transition` where they exist. A table is `{index_1, index_2, values}`, with index_1 the input transition (ns), index_2 the total output load (pF) and values[i][j] at (index_1[i], index_2[j]). A bare number is a scalar table (the disable arcs' transitions).
 
+## csm.json
+
+Written by `stackarc fit` for one cell and corner, beside `csm_fitted.sp`. Voltages are in V, currents in A and capacitances in F here.
+
+| key | contents |
+|---|---|
+| `cell`, `corner`, `vdd`, `temp`, `netlist`, `ports`, `power`, `ground`, `nwell`, `pwell` | as in `arcs.json`, with the corner's supply and temperature |
+| `models` | one model for each arc, state and input edge, below |
+| `device_laws` | for each device group on a conduction path: `stage`, `polarity`, `gate`, `top`, `bottom`, `position`, `devices`, `width`, `length`, its `law` and `fit`, and `two_point_n`, the paper's two-point n from the same sweep; or `failure` |
+| `compound` | for each stacked position of a combinational arc: `stage`, `network`, `switching_input`, `depth`, `position`, `held` (the levels of the sweep), its `law` and `fit`; or `failure` |
+| `failures` | runs and fits that gave no value, with the reason and the kept run folder |
+
+A model:
+
+| key | contents |
+|---|---|
+| `name` | subcircuit name in `csm_fitted.sp` and `csm.sp`, CELL__csm__RELATED__PIN__sSTATE__EDGE |
+| `key` | pending key, `csm:CELL/RELATED->PIN/WHEN/EDGE`, with WHEN `always` for a state without a condition and EDGE the input edge |
+| `related_pin`, `pin`, `timing_type`, `state`, `side`, `when` | as in `arcs.json` |
+| `input_edge`, `output_edge` | `rise` or `fall` |
+| `class` | form and position: `single/1`, `single/2+`, `chain/1` or `chain/2+` |
+| `status`, `reason` | `fitted`; `not_built` with the reason (the chain form, three-state arcs); or `failed` with the run or fit that failed |
+| `stages` | the chain from the input to the pin: `stage`, `input`, `output`, `form`, `network`, `depth`, `position`, `joined_inner_nets`, and for a fitted model `pulldown` and `pullup` (each `{law, fit}`) and `capacitance` with the tables `cii`, `coi`, `cio` and `coo` |
+
+A `law` holds `vth0`, `gamma`, `phi`, `eta`, `n_s`, `n`, `id0`, `vd0`, `m`, `lambda`, `i_limit` and `k_limit` (0 when the law has no limit factor). A `fit` holds `rms_pct`, `worst_pct` (signed, over sweep points above 30% of the peak current), `worst_of_peak_pct`, `samples`, `evaluations` and `at_limit`. A capacitance table is `{vin, vout, values}`, with values[i][j] at (vin[i], vout[j]). `cii` and `coi` are the currents into the input and into the output for a voltage change at the input, `cio` and `coo` for one at the output.
+
+## csm_fitted.sp
+
+Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME in out vpwr vgnd`, with comment lines above it that name the arc, the state, the edges and each stage's form and n. It holds only B-, E- and V-sources and capacitors, so it needs no device models.
+
 ## playback.csv
 
 Written by `stackarc playback` beside `csm.json`, one row a point of every fitted model. Times are in ps here, and a field without a measured value is empty.

@@ -52,6 +52,66 @@ ebufn_2 is characterised in a later step. These rules are fixed now.
 
 Holding the output removes the pull resistor and the load from the playback figure. With a resistor, the start level is a divider and the 10% threshold can lie on the wrong side of it, and a model that never releases the output can still cross the threshold. The output is held at mid-rail and not at its driven rail, because at the rail the enabled driver carries only leakage (pA), which the coupling of the enable edge swamps. At VDD/2 the enabled ebufn_2 carries 107 uA with A at 1 and 317 uA with A at 0. The design review records the runs that showed this.
 
+## Current-source model
+
+Every arc, state and input edge gets a current-source model, one subcircuit with ports `in`, `out`, `vpwr` and `vgnd` whose side inputs are built in. Each stage of the edge's chain is modelled between its input and its output node.
+
+### Form of a stage
+
+A stage takes the single source when none of its inner nets stays joined to its output through devices that conduct both before and after the edge, in either network. Any other stage takes the chain form, because its inner nets charge and discharge through those devices with a lag that one source cannot give. inv_1, both stages of buf_8 and nand4_2 A in both edges take the single source. nand4_2 B, C and D take the chain in both edges (D keeps all three inner nets on Y). The chain form is not built yet, so those six models are not written and stand on `signoff/pending` under their keys.
+
+A model's class is its form and its position: `single/1` when every stage takes the single source with its switching input next to the output, `chain/...` when any stage takes the chain, and `/2+` when a switching input sits further down.
+
+### Law
+
+The currents follow the n-th power law of Sakurai and Newton (A Simple MOSFET Model for Circuit Analysis and its Application to CMOS Gate Delay Analysis and Series-Connected MOSFET Structure, Section 2 of both parts), with its square-root body effect. The DIBL term and the subthreshold slope factor n_s are those of Sharroush and Abdalla (Parameter extraction and modelling of the MOS transistor by an equivalent resistance, Section II.A), and n_s is fitted. For an NMOS, with the lower channel end as the source and the bulk at ground:
+
+- VTH = VTH0 + gamma (sqrt(phi + Vsb) - sqrt(phi)) - eta Vds, with phi = 0.8 V
+- Vov = n_s vT ln(1 + exp((Vgs - VTH) / (n_s vT))), so the gate drive joins subthreshold and strong inversion smoothly at VTH, and x = Vov / Vov_ref, with Vov_ref taken at Vgs = Vds = VDD and Vsb = 0
+- Isat = ID0 x^n and VDSAT = sqrt((VD0 x^m)^2 + (2 vT)^2)
+- I = Isat (2 - r) r (1 + lambda Vds) / (1 + lambda VDD), with r = min(Vds / VDSAT, 1), negative for a reversed device
+
+ID0 is then exactly the current at Vgs = Vds = VDD with the source at its rail, and VD0 the saturation voltage at Vgs = VDD, as the paper defines them. The current is zero at Vds = 0, continuous at VDSAT and smooth through VTH. A PMOS is the mirror image about VDD. The floor of two thermal voltages on VDSAT keeps a subthreshold device from saturating at a few millivolts.
+
+A single source carries two such laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. Both take a current-limit factor, Isat / (1 + (Isat / Ilim)^k)^(1/k), which stands for the devices that stay on below or beside the switching one. Its n is therefore a fitting figure (2.09 and 2.25 for nand4_2 A), not the device's.
+
+In the written B-sources, Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and x to at least 1e-30, and the exp() argument stops at 40. The Vds clamp ends half a supply past the rail because a clamp that ends at the rail has no slope there. With it at the rail, ngspice's first Newton step from 0 V met a singular matrix on buf_8's model, fell back to a pseudo-transient operating point and left the output 61 mV off its rail. `FittedModels.RestAtTheRails` holds every written inv_1 and buf_8 model within 10 mV of its rail with the input at either level. `LawExpression.NgspiceGivesTheSameCurrent` holds the written expression equal to the C++ law, reversed, with body effect and with the limit factor.
+
+### Runs for the fits
+
+`stackarc fit` writes a probe copy of the extracted netlist in which the FETs of every stage have rails of their own and every internal net is a port. The capacitors keep the shared rails. A deck can then force any net and read each stage's pull-down and pull-up currents apart. The decks come from `templates/csm_*.sp` and run through the worker pool and its cache.
+
+| run | grid | gives |
+|---|---|---|
+| stage sweep | 91 by 91 DC points of the stage's input and output, 0 to VDD, the cell's inputs at the state's levels before the edge | pull-down and pull-up current of the stage |
+| device sweep | gate and top end 0 to VDD in 37 steps, bottom end 0, 0.3, 0.6 and 0.9 V from its rail, every other gate of the stage holding that network off | current of one device group in place, with body effect |
+| capacitance grid | 19 by 19 DC points of the stage's input and output, and at each an AC run at 100 MHz with the input excited and one with the output excited | C_in,in, C_out,in, C_in,out and C_out,out of the two nodes |
+
+Every combinational link is swept, chain links too, because the compound laws of the stacked positions are fitted from them. Every device group on a conduction path gets its own device sweep, so the stack of nand4_2 gives one law for each of its four NMOS positions. The bottom-k stack sweeps of the plan are not run, because the in-place sweep gives every device of a stack directly. A run that fails, or whose output has a missing, repeated, unreadable or off-grid point, fails the models that need it. They are listed in `csm.json` with the reason and are never given a value.
+
+In the capacitance grid, the output of the next stage of the chain floats at DC and sits at AC ground through a 1 F capacitor, so a node's own entry includes the next stage's input. The matrix is not reciprocal in the device models (inv_1 at 0.9 V in and out: C_out,in = -0.70 fF, C_in,out = -0.28 fF), so all four entries are kept.
+
+### Fits
+
+The paper's extraction from selected points (Section 3 of the first part) gives the start: lambda from two saturated points at Vgs = VDD, VTH by bisection so that three points at Vds = VDD (Vgs = VDD, 0.8 VDD and 0.6 VDD) give one n, n from the first two, VD0 and m from points at Vds = 0.1 VDD through r = 1 - sqrt(1 - I / Isat), and n_s from the subthreshold slope. Levenberg-Marquardt (Eigen) then refines every free parameter inside its range, limited to 4000 evaluations. The residual is the error relative to |I| plus a floor, weighted 1 on the sweep points where the network of the stage's own edge wins (the pull-down while its output falls) and 0.3 elsewhere, because an edge never crosses the other points.
+
+| law | fitted to | floor | free |
+|---|---|---|---|
+| single source, pull-down and pull-up | the stage sweep of its link | 1% of the peak | all but gamma, with the limit factor |
+| device | its device sweep, forward points | 5% of the peak | all, gamma too |
+| compound, per stacked position | the stage sweep with the input at that position, the network that turns on | 1% of the peak | all but gamma, no limit factor, 0.01 V <= VD0 <= VDD, lambda >= 0, n from 0.8 to 12 |
+
+The device laws give the physical n that the hand check, the study and the PMOS-exponent fault use. A 1% floor let the subthreshold points pull the hd NMOS n from 1.18 to 1.23, against 1.07 from the paper's two points, so the device laws take 5%. The compound law is for the study only and is written with its worst error. Unbounded, it ran away at nand4_2 D in the runs made for the plan.
+
+### Capacitance in the model
+
+Each node of a model (the input, each node between stages and the output) has one B-source that injects its row of the capacitance matrix times the time derivatives of its own voltage and its neighbours'. A derivative is the current of a fixed 1 fF capacitor on a copy of the node, made by an E-source and a 0 V sensing source, so no ddt() is needed. Each entry is a bilinear interpolation over the stage's input and output voltage, written as a sum over the input axis of hat functions in pwl() times a pwl() row over the output axis. Every pwl() has points at both rails and its argument is clamped to them, because ngspice extrapolates past a table's ends. For a node between stages, its own entry comes from the grid of the stage that drives it and its coupling to the next node from the next stage's grid. `CapacitanceExpression.NgspiceInterpolatesAsTheTable` holds the written interpolation equal to the C++ one off the grid in both axes, in the last interval and past the rails, on a table whose corners all differ.
+
+### Hand checks
+
+- `HandCheck.FittedNAgreesWithTheTwoPointExtraction`: the fitted n of the hd NMOS and PMOS device laws lies within 15% of the paper's two-point n from the same sweep. A factor of 2 fails.
+- `HandCheck.ClosedFormInverterDelayAgainstSimulation`: the paper's closed-form delay for a ramp input whose full swing takes tT (Section 3 of the second part), td = (1/2 - (1 - vT) / (1 + n)) tT + C VDD / (2 ID0), with inv_1's NMOS device law, C the 50 fF load plus the cell's own output capacitance at mid-rail from its grid, and tT = 0.6 ns, lies within 10% of ngspice on the extracted inv_1. The same formula with the PMOS law, a swapped edge, is more than 20% off.
+
 ## Current-source playback
 
 Every fitted current-source model is played back in ngspice against the extracted netlist, with input waveforms that neither the fit nor the tables use. Both sides get the same input source, the same load elements and the same measures, and both start from the DC operating point with the input at its start level. The netlist side holds the extracted cell with its side inputs at the state's levels. The model side holds only the model's subcircuit (`in out vpwr vgnd`), which carries its side inputs inside.
