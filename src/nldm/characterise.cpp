@@ -194,6 +194,18 @@ Deck capacitance_deck(const CellSetup& setup, const std::string& input, const st
     return deck;
 }
 
+// A slow input with a small load lets the output pass 50% before the input does, so the cell
+// delay may be negative. The transition may not.
+std::string point_failure(const std::vector<double>& measures, double final_level_v, double vdd) {
+    if (measures.size() != 3) return std::to_string(measures.size()) + " measures where 3 are read";
+    double delay = measures[0], transition = measures[1], level = measures[2];
+    if (!(std::fabs(level - final_level_v) <= kSettledShare * vdd))
+        return "output at " + spice_number(level) + " V at the stop time";
+    if (!std::isfinite(delay)) return "cell delay is not a number";
+    if (!(transition > 0) || !std::isfinite(transition)) return "non-positive transition";
+    return "";
+}
+
 std::pair<double, double> largest_capacitance(const std::vector<std::pair<double, double>>& states) {
     if (states.empty()) throw RunError("no state to take a pin capacitance from");
     std::pair<double, double> largest = states.front();
@@ -367,12 +379,8 @@ int run_characterise(const CharacteriseOptions& options) {
                     if (values.values.count(id)) {
                         const auto& v = values.values[id];
                         double final_level = series[index].output_edge == "rise" ? corner.vdd : 0.0;
-                        if (std::fabs(v[2] - final_level) > kSettledShare * corner.vdd)
-                            why = "output at " + spice_number(v[2]) + " V at the stop time";
-                        else if (!(v[0] > 0) || !(v[1] > 0))
-                            why = "non-positive delay or transition";
-                        else
-                            data[index].points[{chunk[k][0], chunk[k][1]}] = {v[0] * 1e9, v[1] * 1e9};
+                        why = point_failure(v, final_level, corner.vdd);
+                        if (why.empty()) data[index].points[{chunk[k][0], chunk[k][1]}] = {v[0] * 1e9, v[1] * 1e9};
                     } else {
                         why = values.failed.count(id) ? values.failed[id] : "no result";
                     }

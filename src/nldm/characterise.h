@@ -61,6 +61,10 @@ Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<
 Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,
                       const std::map<std::string, int>& side, double load_pf, double slew_ns);
 
+// Why a table point's measures (cell delay s, transition s, output level V at the stop time) are
+// not taken, or an empty string
+std::string point_failure(const std::vector<double>& measures, double final_level_v, double vdd);
+
 // Largest rise and largest fall capacitance over a pin's states, each taken on its own
 std::pair<double, double> largest_capacitance(const std::vector<std::pair<double, double>>& states);
 

@@ -1,7 +1,10 @@
 #include <gtest/gtest.h>
 
+#include <cstdlib>
 #include <filesystem>
 #include <fstream>
+
+#include <nlohmann/json.hpp>
 
 #include "commands.h"
 #include "nldm/config.h"
@@ -354,4 +357,63 @@ TEST(Characterise, GarbledOrIncompleteArcsFileFailsAndWritesNothing) {
         EXPECT_THROW(run_characterise(options), InputError) << name;
         EXPECT_FALSE(fs::exists(options.out)) << name;
     }
+}
+
+// FAILED SERIES
+// Both B edges of the held case fail after their last stop doubling, one failure each. The run
+// uses a 2 by 2 grid with a probe bound that is never missed, to keep the A arc from failing.
+TEST(Characterise, SeriesThatFailsAfterItsLastDoublingFailsOnlyItsArc) {
+    if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set";
+    const std::string source = STACKARC_SOURCE_DIR;
+    const std::string cell = "sky130_fd_sc_hd__nand4_2";
+    fs::path folder = scratch("characterise_held");
+
+    fs::create_directories(folder / "netlist");
+    fs::copy_file(source + "/tests/cases/netlists/" + cell + ".spice", folder / "netlist" / (cell + ".spice"));
+    std::ofstream(folder / "netlist" / (cell + ".json")) << "{\"area_um2\": 11.26}\n";
+    nlohmann::json arcs = nlohmann::json::parse(read_text(source + "/tests/cases/characterise/nand4_2_held_b.arcs.json"));
+    arcs["netlist"] = (folder / "netlist" / (cell + ".spice")).string();
+    std::ofstream(folder / "arcs.json") << arcs.dump(1);
+
+    std::string config = read_text(source + "/config/sky130hd.toml");
+    for (auto [from, to] : std::vector<std::pair<std::string, std::string>>{{"base_points = 7", "base_points = 2"},
+                                                                            {"max_points = 14", "max_points = 2"},
+                                                                            {"probe_pct = 2.0", "probe_pct = 1000.0"},
+                                                                            {"probe_ps = 1.0", "probe_ps = 1000.0"}}) {
+        size_t at = config.find(from);
+        ASSERT_NE(at, std::string::npos) << from;
+        config.replace(at, from.size(), to);
+    }
+    fs::create_directories(folder / "config");
+    std::ofstream(folder / "config" / "coarse.toml") << config;
+    fs::create_directory_symlink(source + "/templates", folder / "templates");
+
+    CharacteriseOptions options;
+    options.arcs = (folder / "arcs.json").string();
+    options.config = (folder / "config" / "coarse.toml").string();
+    options.corner = "tt";
+    options.out = (folder / "out" / "nldm.json").string();
+    options.work = (folder / "work").string();
+    options.jobs = 2;
+    ASSERT_EQ(run_characterise(options), 0);
+
+    auto failures = nlohmann::json::parse(read_text((folder / "out" / "failures.json").string()));
+    ASSERT_EQ(failures.size(), 2u) << failures.dump(1);
+    for (const auto& failure : failures) {
+        EXPECT_EQ(failure.at("related_pin"), "B");
+        EXPECT_EQ(failure.at("pin"), "Y");
+        std::string reason = failure.at("reason");
+        EXPECT_NE(reason.find("after 2 stop doublings"), std::string::npos) << reason;
+        ASSERT_TRUE(failure.at("run_folder").is_string());
+        EXPECT_TRUE(fs::exists(failure.at("run_folder").get<std::string>()));
+    }
+
+    auto nldm = nlohmann::json::parse(read_text(options.out));
+    ASSERT_EQ(nldm.at("arcs").size(), 1u);
+    const auto& group = nldm.at("arcs")[0];
+    EXPECT_EQ(group.at("related_pin"), "A");
+    EXPECT_EQ(group.at("pin"), "Y");
+    for (const char* table : {"cell_rise", "rise_transition", "cell_fall", "fall_transition"})
+        EXPECT_TRUE(group.contains(table)) << table;
+    EXPECT_EQ(nldm.at("failures"), failures);
 }

@@ -26,8 +26,11 @@ struct Bench {
     std::string models;
 };
 
-// The extracted nand4_2 of tests/cases with the tt model file that characterise writes
-Bench make_bench(const std::string& name) {
+const std::vector<std::string> kNand4Ports = {"A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"};
+
+// An extracted cell of tests/cases with the tt model file that characterise writes
+Bench make_bench(const std::string& name, const std::string& cell = kCell,
+                 const std::vector<std::string>& ports = kNand4Ports) {
     if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
     Bench bench;
     bench.folder = fs::temp_directory_path() / ("stackarc_spice_" + name);
@@ -35,9 +38,9 @@ Bench make_bench(const std::string& name) {
     fs::create_directories(bench.folder);
     Config config = read_config(kSource + "/config/sky130hd.toml");
     bench.models = config.models;
-    bench.setup.cell = kCell;
-    bench.setup.netlist = kSource + "/tests/cases/netlists/" + kCell + ".spice";
-    bench.setup.ports = {"A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"};
+    bench.setup.cell = cell;
+    bench.setup.netlist = kSource + "/tests/cases/netlists/" + cell + ".spice";
+    bench.setup.ports = ports;
     bench.setup.power = "VPWR";
     bench.setup.ground = "VGND";
     bench.setup.nwell = "VPB";
@@ -137,6 +140,61 @@ TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
     PointValues values = read_points(results[0].lines, {0}, 3);
     EXPECT_TRUE(values.values.empty());
     EXPECT_EQ(values.failed.count(0), 1u);
+}
+
+// inv_1 at the slowest input and the smallest load: Y falls through 50% about 20 ps before A
+// rises through it. The trigger and the target are found on their own, so the delay comes out
+// negative, and it does not move when the stop time is doubled.
+TEST(SpiceRuns, SlowInputAndSmallLoadGiveANegativeDelay) {
+    Bench bench = make_bench("negative", "sky130_fd_sc_hd__inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
+    Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 1);
+    Series series;
+    series.related_pin = "A";
+    series.pin = "Y";
+    series.input_edge = "rise";
+    series.output_edge = "fall";
+    series.label = "A->Y/always/rise";
+    Deck deck = table_deck(bench.setup, series, {{1.5, 0.0005, 3.2, 0.15}, {1.5, 0.0005, 6.4, 0.15}}, "negative");
+    auto results = runner.run({deck}, "negative");
+    ASSERT_TRUE(results[0].ran) << results[0].message;
+    PointValues values = read_points(results[0].lines, {0, 1}, 3);
+    ASSERT_EQ(values.values.size(), 2u) << (values.failed.count(0) ? values.failed[0] : "");
+
+    const auto& first = values.values[0];
+    EXPECT_LT(first[0], -5e-12);
+    EXPECT_GT(first[0], -100e-12);
+    EXPECT_GT(first[1], 0.0);
+    EXPECT_EQ(point_failure(first, 0.0, 1.8), "");
+    EXPECT_NEAR(values.values[1][0], first[0], 0.1e-12);
+    EXPECT_NEAR(values.values[1][1], first[1], 0.1e-12);
+}
+
+// POINT ACCEPTANCE
+TEST(PointFailure, NegativeDelayIsKept) {
+    EXPECT_EQ(point_failure({-22e-12, 140e-12, 0.0}, 0.0, 1.8), "");
+    EXPECT_EQ(point_failure({0.0, 140e-12, 1.8}, 1.8, 1.8), "");
+}
+
+TEST(PointFailure, NonPositiveTransitionFails) {
+    EXPECT_EQ(point_failure({30e-12, 0.0, 0.0}, 0.0, 1.8), "non-positive transition");
+    EXPECT_EQ(point_failure({30e-12, -1e-15, 0.0}, 0.0, 1.8), "non-positive transition");
+    EXPECT_EQ(point_failure({-22e-12, -140e-12, 0.0}, 0.0, 1.8), "non-positive transition");
+    EXPECT_EQ(point_failure({30e-12, 1e-15, 0.0}, 0.0, 1.8), "");
+}
+
+TEST(PointFailure, OutputMustEndWithinTenPercentOfItsRail) {
+    EXPECT_EQ(point_failure({30e-12, 50e-12, 0.179}, 0.0, 1.8), "");
+    EXPECT_NE(point_failure({30e-12, 50e-12, 0.181}, 0.0, 1.8), "");
+    EXPECT_EQ(point_failure({30e-12, 50e-12, 1.621}, 1.8, 1.8), "");
+    EXPECT_NE(point_failure({30e-12, 50e-12, 1.619}, 1.8, 1.8), "");
+}
+
+TEST(PointFailure, MissingOrGarbledMeasuresFail) {
+    EXPECT_NE(point_failure({NAN, 50e-12, 0.0}, 0.0, 1.8), "");
+    EXPECT_NE(point_failure({30e-12, NAN, 0.0}, 0.0, 1.8), "");
+    EXPECT_NE(point_failure({30e-12, INFINITY, 0.0}, 0.0, 1.8), "");
+    EXPECT_NE(point_failure({30e-12, 50e-12, NAN}, 0.0, 1.8), "");
+    EXPECT_NE(point_failure({30e-12, 50e-12}, 0.0, 1.8), "");
 }
 
 TEST(PinCapacitance, LargestRiseAndFallInBothOrders) {

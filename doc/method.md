@@ -30,6 +30,8 @@ Every figure is read from ngspice `.measure` output of decks generated from `tem
 
 A point whose measure fails, or whose output is not within 10% of its final rail at the stop time, is run again with the stop time doubled, at most twice. A point that still fails fails its arc. The arc is left out of the library and listed in `build/cells/CORNER/CELL/failures.json`, with its deck and log kept under `failed/` beside it. No failed point is given a value.
 
+The cell delay may be negative, and the transition may not. With a slow input and a small load the output can pass 50% before the input does. On commit 552f202, with inv_1 added to the library, `stackarc characterise` at tt lost the whole A to Y arc at exactly such a point (A rising at 1.5 ns, 0.5 fF), because any delay of zero or less then failed its point. ngspice finds the trigger and the target of the delay measure each on its own, so the measure returns the negative value. In the build that added inv_1, Y falls through 50% 22.4 ps before A rises through it at that point, and a run with twice the stop time gives the same delay. A transition of zero or less fails its point like a failed measure.
+
 The maximum-load runs give two lines of output transition against load, one at the slowest and one at the fastest input. The stop time is the ramp plus 2.5 times the transition of the slow line, plus 0.1 ns. The largest time step is an eighth of the transition expected at the point, taken between the two lines linearly in the input transition, and kept between 1 and 10 ps. The ramp's corners are breakpoints of the PWL source, so a fast ramp needs no small step of its own. The slow line alone overstates a fast edge at small loads several times, and the step it gave moved buf_8's transition by about 1 ps. Against runs with a 0.1 ps step at six table entries of buf_8 and nand4_2 (fastest and slowest input at 0.5 fF, and one middle point each), the tables stayed within 0.18 ps of delay and 0.33 ps of transition.
 
 Each ngspice run gets one thread (`OMP_NUM_THREADS=1`) and `OMP_WAIT_POLICY=passive`. Without the latter, ngspice's libgomp thread spins. With 8 runs on 8 cores, each run then took 4.4 times as long (19.8 s against 4.5 s for a 40-point deck).
