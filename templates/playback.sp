@@ -1,14 +1,17 @@
 * stackarc {{CELL}} {{ARC}} playback on the {{SIDE}}, {{SHAPE}} input
 {{INCLUDES}}
 .temp {{TEMP}}
-.param cnear=1f rwire=1 cfar=0
+.param rdrive=1m cnear=1f rwire=1 cfar=0
 
 {{DUT}}
 Vpwr vpwr 0 {{VDD}}
 Vgnd vgnd 0 0
 
 * SWITCHING INPUT
-Vin {{INPUT}} 0 {{INPUT_SOURCE}}
+* The source drives the pin through rdrive, a milliohm unless the point drives through a route, and
+* the delay is taken from the source.
+Vin input_source 0 {{INPUT_SOURCE}}
+Rdrive input_source {{INPUT}} {rdrive}
 
 * SIDE INPUTS
 {{SIDE_SOURCES}}

@@ -154,13 +154,19 @@ def print_fits(paths, out):
         print(f"| {cell} | {polarity} | {gate} | {position} | {law['n']:.2f} | {two_point:.2f} | {law['id0'] * 1e6:.1f} | "
               f"{law['vth0']:.3f} | {law['gamma']:.3f} | {fit['rms_pct']:.2f} | {fit['worst_pct']:+.2f} |", file=out)
     print(file=out)
-    print("Compound law of each stacked position, bounded (VD0 <= VDD, lambda >= 0):", file=out)
+    print("Compound law of each stacked position, bounded (VD0 <= VDD, lambda >= 0), ID0 held at the measured current:",
+          file=out)
     print("| cell | input | network | position | depth | n | VD0 (V) | ID0 (uA) | lambda (1/V) | rms (%) | worst (%) |",
           file=out)
     print("|---|---|---|---|---|---|---|---|---|---|---|", file=out)
     for cell, switching, network, position, depth, law, fit in compounds:
-        print(f"| {cell} | {switching} | {network} | {position} | {depth} | {law['n']:.2f} | {law['vd0']:.3f} | "
-              f"{law['id0'] * 1e6:.1f} | {law['lambda']:.3f} | {fit['rms_pct']:.2f} | {fit['worst_pct']:+.2f} |", file=out)
+        # a parameter that ended on its bound is no measurement, so it is marked
+        def value(name, digits):
+            text = f"{law[name]:.{digits}f}"
+            return text + " (at bound)" if name in fit.get("at_bound", []) else text
+        print(f"| {cell} | {switching} | {network} | {position} | {depth} | {value('n', 2)} | {value('vd0', 3)} | "
+              f"{law['id0'] * 1e6:.1f} | {value('lambda', 3)} | {fit['rms_pct']:.2f} | {fit['worst_pct']:+.2f} |",
+              file=out)
     print(file=out)
 
 

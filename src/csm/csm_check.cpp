@@ -22,6 +22,7 @@ struct CellFiles {
     CsmCell cell;
     std::vector<PlaybackPoint> rows;
     ModelFile written;
+    ModelFile fitted;  // what playback ran
 };
 
 CellFiles read_cell_files(const std::string& path) {
@@ -32,6 +33,7 @@ CellFiles read_cell_files(const std::string& path) {
     std::string csv = (folder / "playback.csv").string();
     files.rows = read_playback_csv(csv);
     files.written = read_model_file((folder / "csm.sp").string());
+    files.fitted = read_model_file((folder / "csm_fitted.sp").string());
 
     // rows that do not match csm.json mean the two files are out of step
     std::map<std::string, const CsmModel*> models;
@@ -64,7 +66,7 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
     }
 
     int models = 0, written_models = 0, pending_models = 0, missing_models = 0;
-    int failing_points = 0, unplayed = 0, stale_rows = 0, foreign = 0;
+    int failing_points = 0, unplayed = 0, stale_rows = 0, foreign = 0, changed = 0;
     for (const auto& files : cells) {
         const CsmCell& cell = files.cell;
         std::map<std::string, const CsmModel*> by_name;
@@ -89,6 +91,14 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
             }
             const CsmModel& model = *found->second;
             std::string key = model.pending_key(cell.cell);
+            // a written model must be exactly the text that playback ran, so that nothing between
+            // the two can change a model unseen
+            const Subcircuit* played_text = files.fitted.find(subcircuit.name);
+            if (!played_text || played_text->text != subcircuit.text) {
+                report << "written model differs from the one played back: " << key << "\n";
+                ++changed;
+                continue;
+            }
             double pct = playback.bound_pct(model.model_class);
             std::set<std::string> played;
             for (const PlaybackPoint* row : rows[model.name]) {
@@ -160,9 +170,9 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
 
     report << "check-csm: " << cells.size() << " cells, " << models << " models: " << written_models << " written, "
            << pending_models << " pending, " << missing_models << " missing; " << failing_points
-           << " written points over their bound, " << unplayed << " not played back, " << foreign << " foreign, "
+           << " written points over their bound, " << unplayed << " not played back, " << foreign << " foreign, " << changed << " changed since playback, "
            << stale_rows << " stale pending rows\n";
-    int findings = missing_models + failing_points + unplayed + foreign + stale_rows;
+    int findings = missing_models + failing_points + unplayed + foreign + changed + stale_rows;
     return findings ? 1 : 0;
 }
 

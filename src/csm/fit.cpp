@@ -77,7 +77,7 @@ Ranges device_ranges(double vdd) {
     ranges[0] = {true, 0.05, 1.2};      // vth0
     ranges[1] = {true, 0.0, 1.5};       // gamma
     ranges[3] = {true, -0.1, 0.3};      // eta
-    ranges[4] = {true, 0.3, 12};        // n_s
+    ranges[4] = {true, 1.0, 12};        // n_s; below 1 the subthreshold slope beats the thermal limit
     ranges[5] = {true, 0.8, 4};         // n
     ranges[6] = {true, 1e-8, 1};        // id0
     ranges[7] = {true, 0.01, vdd};      // vd0
@@ -155,6 +155,12 @@ FitResult fit_law(const std::vector<Sample>& samples, Channel channel, const Bia
                       status == Eigen::LevenbergMarquardtSpace::UserAsked;
     result.law = differentiated.law_of(u);
     result.quality = fit_quality(result.law, channel, bias, samples, floor_share);
+    std::vector<double> values = law_parameters(result.law);
+    for (size_t k : free) {
+        double margin = 1e-3 * (ranges[k].high - ranges[k].low);
+        if (values[k] < ranges[k].low + margin || values[k] > ranges[k].high - margin)
+            result.at_bound.push_back(law_parameter_names()[k]);
+    }
     return result;
 }
 

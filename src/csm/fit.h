@@ -38,7 +38,8 @@ struct FitResult {
     Law law;
     FitQuality quality;
     int evaluations = 0;
-    bool at_limit = false;  // stopped by the evaluation count
+    bool at_limit = false;              // stopped by the evaluation count
+    std::vector<std::string> at_bound;  // free parameters within 0.1% of the span from an end of their range
 };
 
 // Errors of a law against samples; the floor is a share of the peak current that keeps leakage

@@ -115,17 +115,43 @@ CurveFunction network_curve(const StageSweep& sweep, bool pulldown, double vdd) 
     return [table, vdd](double vsg, double vsd) { return interpolate(table, vdd - vsg, vdd - vsd); };
 }
 
-FittedLaw fit_network(const StageSweep& sweep, bool pulldown, bool output_falls, bool limit, const Bias& bias) {
+// A stage's network law. The single source takes the limit factor. The compound law of a stacked
+// position takes none and keeps ID0 at the network's current at Vgs = Vds = VDD, as the paper
+// defines it, so that only n, VD0 and the rest move.
+FittedLaw fit_network(const StageSweep& sweep, bool pulldown, bool output_falls, bool compound, const Bias& bias) {
     Extraction start = extract_start(network_curve(sweep, pulldown, bias.vdd), bias);
     Law law = start.law;
-    if (limit) {
+    Ranges ranges = network_ranges(bias.vdd, !compound);
+    if (compound) {
+        ranges[6] = {};
+    } else {
         law.i_limit = 2 * law.id0;
         law.k_limit = 2;
     }
     auto samples = network_samples(sweep, pulldown, output_falls, bias.vdd);
-    Ranges ranges = network_ranges(bias.vdd, limit);
     FitResult result = fit_law(samples, pulldown ? Channel::n : Channel::p, bias, law, ranges, kFitEvaluations, kFloorShare);
-    return {result.law, result.quality, result.evaluations, result.at_limit};
+    return {result.law, result.quality, result.evaluations, result.at_limit, result.at_bound};
+}
+
+// Runs the decks and hands each good result to `read`, which throws RunError for a result it cannot
+// use. A deck that fails either way is kept with its log, listed, and its failure returned.
+std::vector<std::string> run_and_read(Runner& runner, const std::vector<Deck>& decks, const std::string& label,
+                                      const fs::path& failed_dir, json& failures,
+                                      const std::function<void(size_t, const DeckResult&)>& read) {
+    auto results = runner.run(decks, label);
+    std::vector<std::string> failure(decks.size());
+    for (size_t k = 0; k < decks.size(); ++k) {
+        try {
+            if (!results[k].ran) throw RunError(results[k].message);
+            read(k, results[k]);
+        } catch (const RunError& error) {
+            std::string folder = (failed_dir / decks[k].name).string();
+            runner.keep(decks[k], results[k], folder);
+            failure[k] = error.what();
+            failures.push_back({{"run", decks[k].name}, {"reason", error.what()}, {"run_folder", folder}});
+        }
+    }
+    return failure;
 }
 
 }  // namespace
@@ -274,20 +300,13 @@ int run_fit(const FitOptions& options) {
         decks.push_back(stage_dc_deck(setup, {key.stage, key.input, key.output, key.held, sweep_points},
                                       "stage" + std::to_string(key.stage) + "_dc" + std::to_string(k)));
     }
-    auto results = runner.run(decks, cell_name + " stage sweeps");
     std::map<SweepKey, StageSweep> sweeps;
     std::map<SweepKey, std::string> sweep_failure;
-    for (size_t k = 0; k < decks.size(); ++k) {
-        try {
-            if (!results[k].ran) throw RunError(results[k].message);
-            sweeps[sweep_keys[k]] = read_stage_sweep(results[k].lines, sweep_points, corner.vdd, decks[k].name);
-        } catch (const RunError& error) {
-            std::string folder = (failed_dir / decks[k].name).string();
-            runner.keep(decks[k], results[k], folder);
-            sweep_failure[sweep_keys[k]] = error.what();
-            failures.push_back({{"run", decks[k].name}, {"reason", error.what()}, {"run_folder", folder}});
-        }
-    }
+    auto run_failures = run_and_read(runner, decks, cell_name + " stage sweeps", failed_dir, failures, [&](size_t k, const DeckResult& result) {
+        sweeps[sweep_keys[k]] = read_stage_sweep(result.lines, sweep_points, corner.vdd, decks[k].name);
+    });
+    for (size_t k = 0; k < decks.size(); ++k)
+        if (!run_failures[k].empty()) sweep_failure[sweep_keys[k]] = run_failures[k];
 
     // CAPACITANCE GRIDS
     const int ac_points = 19;
@@ -315,20 +334,13 @@ int run_fit(const FitOptions& options) {
         request.points = ac_points;
         decks.push_back(stage_ac_deck(setup, request, "stage" + std::to_string(key.sweep.stage) + "_ac" + std::to_string(k)));
     }
-    results = runner.run(decks, cell_name + " capacitance grids");
     std::map<AcKey, CapacitanceGrid> grids;
     std::map<AcKey, std::string> grid_failure;
-    for (size_t k = 0; k < decks.size(); ++k) {
-        try {
-            if (!results[k].ran) throw RunError(results[k].message);
-            grids[ac_keys[k]] = read_capacitance_grid(results[k].lines, ac_points, corner.vdd, decks[k].name);
-        } catch (const RunError& error) {
-            std::string folder = (failed_dir / decks[k].name).string();
-            runner.keep(decks[k], results[k], folder);
-            grid_failure[ac_keys[k]] = error.what();
-            failures.push_back({{"run", decks[k].name}, {"reason", error.what()}, {"run_folder", folder}});
-        }
-    }
+    run_failures = run_and_read(runner, decks, cell_name + " capacitance grids", failed_dir, failures, [&](size_t k, const DeckResult& result) {
+        grids[ac_keys[k]] = read_capacitance_grid(result.lines, ac_points, corner.vdd, decks[k].name);
+    });
+    for (size_t k = 0; k < decks.size(); ++k)
+        if (!run_failures[k].empty()) grid_failure[ac_keys[k]] = run_failures[k];
 
     // DEVICE SWEEPS
     // Each device group on a conduction path is swept in place, its gate and both channel ends
@@ -376,20 +388,11 @@ int run_fit(const FitOptions& options) {
     decks.clear();
     for (size_t k = 0; k < devices.size(); ++k)
         decks.push_back(device_dc_deck(setup, devices[k].request, "device" + std::to_string(devices[k].group) + "_dc"));
-    results = runner.run(decks, cell_name + " device sweeps");
     std::vector<std::vector<DevicePoint>> device_points(devices.size());
-    std::vector<std::string> device_failure(devices.size());
-    for (size_t k = 0; k < decks.size(); ++k) {
-        try {
-            if (!results[k].ran) throw RunError(results[k].message);
-            device_points[k] = read_device_sweep(results[k].lines, devices[k].request, decks[k].name);
-        } catch (const RunError& error) {
-            std::string folder = (failed_dir / decks[k].name).string();
-            runner.keep(decks[k], results[k], folder);
-            device_failure[k] = error.what();
-            failures.push_back({{"run", decks[k].name}, {"reason", error.what()}, {"run_folder", folder}});
-        }
-    }
+    std::vector<std::string> device_failure =
+        run_and_read(runner, decks, cell_name + " device sweeps", failed_dir, failures, [&](size_t k, const DeckResult& result) {
+            device_points[k] = read_device_sweep(result.lines, devices[k].request, decks[k].name);
+        });
 
     // FITS
     // Stage laws of the fitted models, compound laws of every stacked position and device laws,
@@ -411,8 +414,8 @@ int run_fit(const FitOptions& options) {
                 StageModel& stage = model.stages[l];
                 // a stage's own output edge sets its weights; stages alternate along an inverting chain
                 bool stage_falls = (entry.links.size() - 1 - l) % 2 == 0 ? output_falls : !output_falls;
-                stage.pulldown = fit_network(sweep, true, stage_falls, true, bias);
-                stage.pullup = fit_network(sweep, false, stage_falls, true, bias);
+                stage.pulldown = fit_network(sweep, true, stage_falls, false, bias);
+                stage.pullup = fit_network(sweep, false, stage_falls, false, bias);
                 stage.cii = table_of(grid.vin, grid.vout, grid.cii);
                 stage.coi = table_of(grid.vin, grid.vout, grid.coi);
                 stage.cio = table_of(grid.vin, grid.vout, grid.cio);
@@ -445,7 +448,7 @@ int run_fit(const FitOptions& options) {
         try {
             if (sweep_failure.count(compound.key)) throw RunError("stage sweep failed: " + sweep_failure.at(compound.key));
             bool pulldown = compound.network == "pulldown";
-            compound.fitted = fit_network(sweeps.at(compound.key), pulldown, pulldown, false, bias);
+            compound.fitted = fit_network(sweeps.at(compound.key), pulldown, pulldown, true, bias);
         } catch (const RunError& error) {
             compound.failure = error.what();
         }
@@ -481,7 +484,7 @@ int run_fit(const FitOptions& options) {
             start.law.gamma = 0.3;
             FitResult result = fit_law(samples, nmos ? Channel::n : Channel::p, bias, start.law, device_ranges(vdd),
                                        kFitEvaluations, kDeviceFloorShare);
-            device_laws[k] = {result.law, result.quality, result.evaluations, result.at_limit};
+            device_laws[k] = {result.law, result.quality, result.evaluations, result.at_limit, result.at_bound};
             two_point_n[k] = start.two_point_n;
         } catch (const RunError& error) {
             device_failure[k] = std::string("fit failed: ") + error.what();

@@ -64,13 +64,14 @@ double law_current(const Law& law, Channel channel, const Bias& bias, double vg,
 }
 
 std::string law_expression(const Law& law, Channel channel, const Bias& bias, const std::string& vg_node,
-                           const std::string& vd_node, const std::string& vs_node) {
+                           const std::string& vd_node, const std::string& vs_node, const std::string& supply) {
     const double vdd = bias.vdd;
     std::string vg = vg_node, vd = vd_node, vs = vs_node;
     if (channel == Channel::p) {
-        vg = "(" + number(vdd) + "-" + vg_node + ")";
-        vd = "(" + number(vdd) + "-" + vd_node + ")";
-        vs = "(" + number(vdd) + "-" + vs_node + ")";
+        std::string top = supply.empty() ? number(vdd) : supply;
+        vg = "(" + top + "-" + vg_node + ")";
+        vd = "(" + top + "-" + vd_node + ")";
+        vs = "(" + top + "-" + vs_node + ")";
     }
     std::string low = "min(" + vd + "," + vs + ")";
     std::string vgs = "(" + vg + "-" + low + ")";
@@ -82,6 +83,7 @@ std::string law_expression(const Law& law, Channel channel, const Bias& bias, co
     std::string vth = "(" + number(law.vth0) + "+" + number(law.gamma) + "*(sqrt(" + number(law.phi) + "+" + vsb +
                       ")-" + number(std::sqrt(law.phi)) + ")-" + number(law.eta) + "*" + vds + ")";
     std::string u = "((" + vgs + "-" + vth + ")/" + number(slope) + ")";
+    // beyond the knee, softplus goes on as its asymptote u, so the clamp of exp() caps nothing
     std::string drive = "(" + number(slope) + "*(ln(1+exp(min(" + u + "," + number(kSoftplusKnee) + ")))+max(" + u + "-" +
                         number(kSoftplusKnee) + ",0)))";
     double drive_ref = slope * softplus((vdd - law.vth0 + law.eta * vdd) / slope);

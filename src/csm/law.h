@@ -35,11 +35,11 @@ struct Bias {
 // against ground. The bulk is at the channel's own rail. A reversed device conducts backwards.
 double law_current(const Law& law, Channel channel, const Bias& bias, double vg, double vd, double vs);
 
-// The same law as an ngspice B-source expression of node voltages (such as "v(in)"); the bulk
-// rail is ground for NMOS and VDD for PMOS, given as numbers, and every voltage-dependent term is
-// clamped to the rails.
+// The same law as an ngspice B-source expression of node voltages (such as "v(in)"). A PMOS is
+// mirrored about `supply`, an expression of the supply node (VDD as a number when empty), while its
+// normalisation stays at the corner's VDD. Every voltage-dependent term is clamped.
 std::string law_expression(const Law& law, Channel channel, const Bias& bias, const std::string& vg,
-                           const std::string& vd, const std::string& vs);
+                           const std::string& vd, const std::string& vs, const std::string& supply = "");
 
 // Parameters in a fixed order, for the fit and the JSON files
 std::vector<std::string> law_parameter_names();

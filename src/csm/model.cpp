@@ -72,7 +72,8 @@ json fitted_json(const FittedLaw& fitted) {
                   {"worst_of_peak_pct", fitted.quality.worst_of_peak_pct},
                   {"samples", fitted.quality.samples},
                   {"evaluations", fitted.evaluations},
-                  {"at_limit", fitted.at_limit}}}};
+                  {"at_limit", fitted.at_limit},
+                  {"at_bound", fitted.at_bound}}}};
 }
 
 json model_json(const ArcModel& model) {
@@ -140,7 +141,7 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         out << "Bdown" << k << " " << nodes[k + 1] << " vgnd I = "
             << law_expression(stage.pulldown.law, Channel::n, bias, vin, vout, "0") << "\n";
         out << "Bup" << k << " vpwr " << nodes[k + 1] << " I = "
-            << law_expression(stage.pullup.law, Channel::p, bias, vin, vout, number(bias.vdd)) << "\n";
+            << law_expression(stage.pullup.law, Channel::p, bias, vin, vout, "v(vpwr,vgnd)", "v(vpwr,vgnd)") << "\n";
     }
 
     // NODE COPIES

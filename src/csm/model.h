@@ -17,6 +17,7 @@ struct FittedLaw {
     FitQuality quality;
     int evaluations = 0;
     bool at_limit = false;
+    std::vector<std::string> at_bound;  // free parameters that ended on an end of their range
 };
 
 // One stage of an arc's chain, between its input node and its output node

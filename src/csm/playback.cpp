@@ -475,14 +475,14 @@ Deck playback_deck(const CellSetup& setup, const CsmModel& model, const InputSha
         bool pi = point.load.kind == LoadKind::rc_pi;
         double step = max_step_s(point.transition_ns);
         lines += fill_template(point_template,
-                               {{"C_NEAR", spice_number(point.load.near_pf * 1e-12)},
+                               {{"R_DRIVE", point.load.drive_ohm > 0 ? spice_number(point.load.drive_ohm) : "1e-3"},
+                                {"C_NEAR", spice_number(point.load.near_pf * 1e-12)},
                                 {"R_WIRE", pi ? spice_number(point.load.resistance_ohm) : "1"},
                                 {"C_FAR", pi ? spice_number(point.load.far_pf * 1e-12) : "0"},
                                 {"TSTEP", spice_number(step)},
                                 {"TSTOP", spice_number(point.stop_ns * 1e-9)},
                                 {"TMAX", spice_number(step)},
                                 {"T_SETTLED", spice_number(point.stop_ns * 0.999e-9)},
-                                {"INPUT", model.related_pin},
                                 {"OUTPUT", model.pin},
                                 {"INPUT_EDGE", input_rises ? "rise" : "fall"},
                                 {"OUTPUT_EDGE", output_rises ? "rise" : "fall"},

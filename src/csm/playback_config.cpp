@@ -47,6 +47,8 @@ public:
         return value;
     }
 
+    bool has(const std::string& key) const { return table_.contains(key); }
+
     // Every key of the table must have been read
     void no_other_keys() {
         for (const auto& entry : table_) {
@@ -154,6 +156,7 @@ PlaybackConfig read_playback_text(const std::string& text, const std::string& so
         } else {
             reader.fail("kind", "'" + kind + "' is unknown (capacitor, rc_pi)");
         }
+        if (reader.has("drive_ohm")) load.drive_ohm = reader.positive("drive_ohm");
         reader.no_other_keys();
         if (!names.insert("load " + load.name).second) reader.fail("name", "'" + load.name + "' is given twice");
         config.loads.push_back(load);

@@ -26,13 +26,16 @@ struct InputShape {
 
 enum class LoadKind { capacitor, rc_pi };
 
-// A capacitor is the near capacitance alone; the pi section adds a resistor and a far capacitance
+// A capacitor is the near capacitance alone; the pi section adds a resistor and a far capacitance.
+// A load with a drive resistance also drives the input through it, so that the model's input row
+// of capacitance shows in the delay, which is then taken from the source before the resistor.
 struct OutputLoad {
     std::string name;
     LoadKind kind = LoadKind::capacitor;
     double near_pf = 0;
     double resistance_ohm = 0;
     double far_pf = 0;
+    double drive_ohm = 0;  // 0: the input is the ideal source itself
 
     double total_pf() const { return near_pf + far_pf; }
 };

@@ -52,6 +52,23 @@ std::string rail_sources(const SweepSetup& setup, int stage) {
     return text;
 }
 
+// A deck on the probe netlist: the fields that every such template shares, and the deck's own
+Deck probe_deck(const SweepSetup& setup, const std::string& template_name, const std::string& name,
+                std::map<std::string, std::string> fields) {
+    fields["CELL"] = setup.cell;
+    fields["MODEL_FILE"] = setup.model_file;
+    fields["PROBE_NETLIST"] = setup.probe_file;
+    fields["PROBE_CELL"] = setup.probe.name;
+    fields["TEMP"] = spice_number(setup.corner.temp);
+    fields["PORTS"] = setup.probe.instance_ports();
+    fields["VDD"] = spice_number(setup.corner.vdd);
+    Deck deck;
+    deck.name = name;
+    deck.text = fill_template(read_template(setup.template_dir, template_name), fields, template_name);
+    deck.includes = {setup.model_file, setup.probe_file};
+    return deck;
+}
+
 bool parse_number(const std::string& token, double& value) {
     char* end = nullptr;
     value = std::strtod(token.c_str(), &end);
@@ -215,26 +232,13 @@ ProbeNetlist probe_netlist(const std::string& netlist_text, const std::string& f
 // STAGE CURRENT
 Deck stage_dc_deck(const SweepSetup& setup, const StageRequest& request, const std::string& name) {
     if (request.points < 2) throw RunError("a stage sweep needs at least 2 points an axis");
-    double vdd = setup.corner.vdd;
-    Deck deck;
-    deck.name = name;
-    deck.text = fill_template(read_template(setup.template_dir, "csm_stage_dc.sp"),
-                              {{"CELL", setup.cell},
-                               {"STAGE", std::to_string(request.stage)},
-                               {"MODEL_FILE", setup.model_file},
-                               {"PROBE_NETLIST", setup.probe_file},
-                               {"PROBE_CELL", setup.probe.name},
-                               {"TEMP", spice_number(setup.corner.temp)},
-                               {"PORTS", setup.probe.instance_ports()},
-                               {"VDD", spice_number(vdd)},
-                               {"RAIL_SOURCES", rail_sources(setup, request.stage)},
-                               {"HELD_SOURCES", held_sources(setup, request.held)},
-                               {"INPUT", setup.probe.node_of(request.input)},
-                               {"OUTPUT", setup.probe.node_of(request.output)},
-                               {"STEP", spice_number(vdd / (request.points - 1))}},
-                              "csm_stage_dc.sp");
-    deck.includes = {setup.model_file, setup.probe_file};
-    return deck;
+    return probe_deck(setup, "csm_stage_dc.sp", name,
+                      {{"STAGE", std::to_string(request.stage)},
+                       {"RAIL_SOURCES", rail_sources(setup, request.stage)},
+                       {"HELD_SOURCES", held_sources(setup, request.held)},
+                       {"INPUT", setup.probe.node_of(request.input)},
+                       {"OUTPUT", setup.probe.node_of(request.output)},
+                       {"STEP", spice_number(setup.corner.vdd / (request.points - 1))}});
 }
 
 StageSweep read_stage_sweep(const std::vector<std::string>& lines, int points, double vdd, const std::string& source) {
@@ -298,26 +302,14 @@ Deck device_dc_deck(const SweepSetup& setup, const DeviceRequest& request, const
                << "destroy all\n";
     }
 
-    Deck deck;
-    deck.name = name;
-    deck.text = fill_template(read_template(setup.template_dir, "csm_device_dc.sp"),
-                              {{"CELL", setup.cell},
-                               {"DEVICE", request.gate + " " + request.top + " " + request.bottom},
-                               {"MODEL_FILE", setup.model_file},
-                               {"PROBE_NETLIST", setup.probe_file},
-                               {"PROBE_CELL", setup.probe.name},
-                               {"TEMP", spice_number(setup.corner.temp)},
-                               {"PORTS", setup.probe.instance_ports()},
-                               {"VDD", spice_number(vdd)},
-                               {"RAIL_SOURCES", rails},
-                               {"HELD_SOURCES", held_sources(setup, request.held)},
-                               {"GATE", setup.probe.node_of(request.gate)},
-                               {"TOP", setup.probe.node_of(request.top)},
-                               {"BOTTOM", bottom_node},
-                               {"LEVELS", levels.str()}},
-                              "csm_device_dc.sp");
-    deck.includes = {setup.model_file, setup.probe_file};
-    return deck;
+    return probe_deck(setup, "csm_device_dc.sp", name,
+                      {{"DEVICE", request.gate + " " + request.top + " " + request.bottom},
+                       {"RAIL_SOURCES", rails},
+                       {"HELD_SOURCES", held_sources(setup, request.held)},
+                       {"GATE", setup.probe.node_of(request.gate)},
+                       {"TOP", setup.probe.node_of(request.top)},
+                       {"BOTTOM", bottom_node},
+                       {"LEVELS", levels.str()}});
 }
 
 std::vector<DevicePoint> read_device_sweep(const std::vector<std::string>& lines, const DeviceRequest& request,
@@ -370,26 +362,14 @@ Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std:
         next = "* The next stage's output floats at DC and sits at AC ground through a large capacitor.\n"
                "Cnext " + setup.probe.node_of(request.next_output) + " 0 1\n";
 
-    Deck deck;
-    deck.name = name;
-    deck.text = fill_template(read_template(setup.template_dir, "csm_stage_ac.sp"),
-                              {{"CELL", setup.cell},
-                               {"STAGE", std::to_string(request.stage)},
-                               {"MODEL_FILE", setup.model_file},
-                               {"PROBE_NETLIST", setup.probe_file},
-                               {"PROBE_CELL", setup.probe.name},
-                               {"TEMP", spice_number(setup.corner.temp)},
-                               {"PORTS", setup.probe.instance_ports()},
-                               {"VDD", spice_number(vdd)},
-                               {"RAIL_SOURCES", rail_sources(setup, -1)},
-                               {"HELD_SOURCES", held_sources(setup, request.held)},
-                               {"INPUT", setup.probe.node_of(request.input)},
-                               {"OUTPUT", setup.probe.node_of(request.output)},
-                               {"NEXT", next},
-                               {"POINTS", points.str()}},
-                              "csm_stage_ac.sp");
-    deck.includes = {setup.model_file, setup.probe_file};
-    return deck;
+    return probe_deck(setup, "csm_stage_ac.sp", name,
+                      {{"STAGE", std::to_string(request.stage)},
+                       {"RAIL_SOURCES", rail_sources(setup, -1)},
+                       {"HELD_SOURCES", held_sources(setup, request.held)},
+                       {"INPUT", setup.probe.node_of(request.input)},
+                       {"OUTPUT", setup.probe.node_of(request.output)},
+                       {"NEXT", next},
+                       {"POINTS", points.str()}});
 }
 
 CapacitanceGrid read_capacitance_grid(const std::vector<std::string>& lines, int points, double vdd,

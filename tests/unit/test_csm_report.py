@@ -42,6 +42,7 @@ class CsmReport(unittest.TestCase):
         self.assertIn("| cell_a | nmos | A | 1 | 1.18 | 1.07 | 600.0 | 0.850 | 0.000 | 1.00 | +3.50 |", text)
         self.assertNotIn("| cell_a | pmos |", text)
         self.assertIn("| cell_a | B | pulldown | 2 | 4 | 0.90 | 1.070 | 200.0 | 0.000 | 4.40 | +11.20 |", text)
+        self.assertIn("| cell_a | C | pulldown | 3 | 4 | 0.80 | 1.180 | 200.0 | 0.000 (at bound) | 4.40 | +11.20 |", text)
 
     def test_missing_or_garbled_csm_json_fails(self):
         with tempfile.TemporaryDirectory() as folder:

@@ -14,6 +14,9 @@
 #include "csm/capacitance.h"
 #include "csm/law.h"
 #include "csm/model.h"
+#include "csm/sweeps.h"
+#include "logic/cell_logic.h"
+#include "netlist/spice_reader.h"
 #include "nldm/characterise.h"
 #include "nldm/config.h"
 #include "spice/deck.h"
@@ -51,12 +54,12 @@ std::vector<double> run_point(Runner& runner, const std::string& name, const std
     return values.values[0];
 }
 
-// Fits inv_1 and buf_8 from the committed extracted netlists into a scratch build folder of this
+// Fits inv_1, buf_8 and nand4_2 from the committed extracted netlists into a scratch build folder of this
 // process. ctest runs each test in a process of its own, so the fits take a lock and share one deck
 // cache, and a second process finds every deck there.
 struct Fitted {
     fs::path folder;
-    json inverter, buffer;
+    json inverter, buffer, nand;
 };
 
 const Fitted& fitted_cells() {
@@ -69,7 +72,7 @@ const Fitted& fitted_cells() {
         int lock = open((shared / "lock").c_str(), O_CREAT | O_RDWR, 0644);
         if (lock < 0 || flock(lock, LOCK_EX) != 0) throw std::runtime_error("cannot lock the shared fit cache");
         fs::create_directory_symlink(shared / "cache", result.folder / "cache");
-        for (const char* cell : {"inv_1", "buf_8"}) {
+        for (const char* cell : {"inv_1", "buf_8", "nand4_2"}) {
             std::string name = std::string("sky130_fd_sc_hd__") + cell;
             std::string arcs = (result.folder / "cells" / name / "arcs.json").string();
             RecogniseOptions recognise{kSource + "/tests/cases/netlists/" + name + ".spice", name, arcs};
@@ -82,6 +85,7 @@ const Fitted& fitted_cells() {
         close(lock);
         result.inverter = json::parse(read_text((result.folder / "cells/tt/sky130_fd_sc_hd__inv_1/csm.json").string()));
         result.buffer = json::parse(read_text((result.folder / "cells/tt/sky130_fd_sc_hd__buf_8/csm.json").string()));
+        result.nand = json::parse(read_text((result.folder / "cells/tt/sky130_fd_sc_hd__nand4_2/csm.json").string()));
         return result;
     }();
     return fitted;
@@ -124,9 +128,10 @@ TEST(LawExpression, NgspiceGivesTheSameCurrent) {
             for (const auto& point : points) {
                 double vg = point.vg, vd = point.vd, vs = point.vs;
                 if (channel == Channel::p) vg = 1.8 - vg, vd = 1.8 - vd, vs = 1.8 - vs;
-                std::string deck = "* law expression\nVg g 0 " + spice_number(vg) + "\nVd d 0 " + spice_number(vd) + "\nVs s 0 " +
-                                   spice_number(vs) + "\nBlaw x 0 I = " +
-                                   law_expression(candidate, channel, kBias, "v(g)", "v(d)", "v(s)") +
+                // the PMOS is mirrored about a supply node, as in a written model
+                std::string deck = "* law expression\nVp p 0 1.8\nVg g 0 " + spice_number(vg) + "\nVd d 0 " + spice_number(vd) +
+                                   "\nVs s 0 " + spice_number(vs) + "\nBlaw x 0 I = " +
+                                   law_expression(candidate, channel, kBias, "v(g)", "v(d)", "v(s)", "v(p)") +
                                    "\nRx x 0 1\n.control\nop\nlet value = -v(x)\necho \"@point 0 $&value\"\n.endc\n.end\n";
                 double simulated = run_point(runner, "law" + std::to_string(id++), deck, 1)[0];
                 double expected = law_current(candidate, channel, kBias, vg, vd, vs);
@@ -160,30 +165,80 @@ TEST(CapacitanceExpression, NgspiceInterpolatesAsTheTable) {
     EXPECT_NEAR(interpolate(table, 1.35, 1.5), 7.625, 1e-12);
 }
 
+// CAPACITANCE GRID
+// The inner nets of a single-source stage are left free in the AC runs, so their charge shows in
+// the output's own capacitance. At nand4_2 A with the input high and the output at 0.3 V, holding
+// them would hide a large part of it.
+TEST(CapacitanceGrid, InnerNetsOfASingleSourceStageStayFree) {
+    fs::path folder = scratch("inner_nets");
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__nand4_2.spice";
+    logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__nand4_2"));
+    SweepSetup setup;
+    setup.cell = cell.cell;
+    setup.corner = config.corner("tt");
+    setup.template_dir = kSource + "/templates";
+    setup.model_file = (folder / "tt.spice").string();
+    write_if_changed(setup.model_file, fill_template(read_template(setup.template_dir, "models.sp"),
+                                                     {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
+    setup.probe = probe_netlist(read_text(netlist), netlist, cell);
+    setup.probe_file = (folder / "probe.spice").string();
+    write_if_changed(setup.probe_file, setup.probe.text);
+
+    AcRequest free_nets;
+    free_nets.input = "A";
+    free_nets.output = "Y";
+    free_nets.held = {{"B", 1.8}, {"C", 1.8}, {"D", 1.8}};
+    free_nets.points = 7;  // 0.3 V steps
+    AcRequest held_nets = free_nets;
+    for (const char* net : {"a_471_47#", "a_277_47#", "a_27_47#"}) held_nets.held[net] = 0.0;
+
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    auto results = runner.run({stage_ac_deck(setup, free_nets, "free"), stage_ac_deck(setup, held_nets, "held")}, "inner nets");
+    ASSERT_TRUE(results[0].ran && results[1].ran);
+    CapacitanceGrid free_grid = read_capacitance_grid(results[0].lines, 7, 1.8, "free");
+    CapacitanceGrid held_grid = read_capacitance_grid(results[1].lines, 7, 1.8, "held");
+    double free_ff = free_grid.coo[6][1] * 1e15, held_ff = held_grid.coo[6][1] * 1e15;
+    std::cerr << "C_out,out at 1.8 V in, 0.3 V out: " << free_ff << " fF with the inner nets free, " << held_ff << " fF held\n";
+    EXPECT_GT(free_ff, held_ff + 2.0);
+}
+
 // REST STATE
-// The written models' own DC operating points put every node at its rail, with the input at
-// either level: the clamps keep the laws from running to a far voltage.
+// Every written model's own DC operating point puts its output and the node between its stages at
+// their rails, with the input at either level, at the corner's supply and at 1.6 V: the clamps keep
+// the laws from running to a far voltage, and the pull-up follows the supply node.
 TEST(FittedModels, RestAtTheRails) {
     const Fitted& fitted = fitted_cells();
     Runner runner((fitted.folder / "rest_runs").string(), (fitted.folder / "rest_cache").string(), 2);
-    int id = 0;
-    for (const char* cell : {"inv_1", "buf_8"}) {
-        std::string name = std::string("sky130_fd_sc_hd__") + cell;
+    int id = 0, checked = 0;
+    for (const json* document : {&fitted.inverter, &fitted.buffer, &fitted.nand}) {
+        std::string name = document->at("cell");
         fs::path file = fitted.folder / "cells/tt" / name / "csm_fitted.sp";
-        const json& document = cell == std::string("inv_1") ? fitted.inverter : fitted.buffer;
-        bool inverting = cell == std::string("inv_1");
-        for (const auto& model : document.at("models")) {
-            ASSERT_EQ(model.at("status"), "fitted") << model.at("name");
-            for (double input : {0.0, 1.8}) {
-                std::string deck = "* rest state\n.include " + file.string() + "\nVpwr vpwr 0 1.8\nVgnd vgnd 0 0\nVin in 0 " +
-                                   spice_number(input) + "\nXm in out vpwr vgnd " + model.at("name").get<std::string>() +
-                                   "\n.control\nop\nlet value = v(out)\necho \"@point 0 $&value\"\n.endc\n.end\n";
-                double out = run_point(runner, "rest" + std::to_string(id++), deck, 1)[0];
-                double rail = (input > 0.9) != inverting ? 1.8 : 0.0;
-                EXPECT_NEAR(out, rail, 0.01) << model.at("name") << " with the input at " << input << " V";
+        for (const auto& model : document->at("models")) {
+            if (model.at("status") != "fitted") continue;
+            size_t stages = model.at("stages").size();
+            for (double supply : {1.8, 1.6}) {
+                for (double input : {0.0, supply}) {
+                    std::string deck = "* rest state\n.include " + file.string() + "\nVpwr vpwr 0 " + spice_number(supply) +
+                                       "\nVgnd vgnd 0 0\nVin in 0 " + spice_number(input) + "\nXm in out vpwr vgnd " +
+                                       model.at("name").get<std::string>() + "\n.control\nop\nlet out = v(out)\nlet inner = " +
+                                       (stages > 1 ? "v(xm.s1)" : "v(out)") + "\necho \"@point 0 $&out $&inner\"\n.endc\n.end\n";
+                    auto values = run_point(runner, "rest" + std::to_string(id++), deck, 2);
+                    // every stage inverts
+                    bool out_high = (input > 0) == (stages % 2 == 0);
+                    bool inner_high = input == 0;
+                    std::string where = model.at("name").get<std::string>() + " at " + spice_number(supply) +
+                                        " V with the input at " + spice_number(input) + " V";
+                    EXPECT_NEAR(values[0], out_high ? supply : 0.0, 0.01) << where;
+                    if (stages > 1) {
+                        EXPECT_NEAR(values[1], inner_high ? supply : 0.0, 0.01) << where << ", inner node";
+                    }
+                    ++checked;
+                }
             }
         }
     }
+    EXPECT_EQ(checked, 6 * 4);
 }
 
 // HAND CHECKS

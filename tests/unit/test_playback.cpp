@@ -130,10 +130,10 @@ PlaybackPoint measured_point(double netlist_delay, double model_delay, double ne
 
 // POINT LIST
 
-TEST(PlaybackConfig, CommittedListHasFiveShapesByFourLoads) {
+TEST(PlaybackConfig, CommittedListHasFiveShapesByFiveLoads) {
     PlaybackConfig config = read_playback_config(kConfig);
     ASSERT_EQ(config.shapes.size(), 5u);
-    ASSERT_EQ(config.loads.size(), 4u);
+    ASSERT_EQ(config.loads.size(), 5u);
     EXPECT_TRUE(config.wider.empty());
     EXPECT_DOUBLE_EQ(config.shapes[0].tau_ns, 0.02);
     EXPECT_DOUBLE_EQ(config.shapes[1].tau_ns, 0.08);
@@ -150,6 +150,9 @@ TEST(PlaybackConfig, CommittedListHasFiveShapesByFourLoads) {
     EXPECT_EQ(config.loads[3].kind, LoadKind::rc_pi);
     EXPECT_DOUBLE_EQ(config.loads[3].resistance_ohm, 1000);
     EXPECT_DOUBLE_EQ(config.loads[3].total_pf(), 0.030);
+    EXPECT_DOUBLE_EQ(config.loads[3].drive_ohm, 0);
+    EXPECT_DOUBLE_EQ(config.loads[4].total_pf(), 0.010);
+    EXPECT_DOUBLE_EQ(config.loads[4].drive_ohm, 10000);
     EXPECT_DOUBLE_EQ(config.bound_pct("chain/2+"), 5.0);
 }
 
@@ -175,6 +178,20 @@ TEST(PlaybackConfig, ZeroLoadFails) { expect_bad_points(replaced(kGoodPoints, "c
 
 TEST(PlaybackConfig, NegativeWireResistanceFails) {
     expect_bad_points(replaced(kGoodPoints, "r_ohm = 1000", "r_ohm = -1000"), "r_ohm");
+}
+
+TEST(PlaybackConfig, DriveResistanceIsRead) {
+    PlaybackConfig config = read_point_list(replaced(kGoodPoints, "c_pf = 0.010", "c_pf = 0.010\ndrive_ohm = 5000"));
+    EXPECT_DOUBLE_EQ(config.loads[0].drive_ohm, 5000);
+    EXPECT_DOUBLE_EQ(config.loads[1].drive_ohm, 0);
+}
+
+TEST(PlaybackConfig, ZeroDriveResistanceFails) {
+    expect_bad_points(replaced(kGoodPoints, "c_pf = 0.010", "c_pf = 0.010\ndrive_ohm = 0"), "drive_ohm");
+}
+
+TEST(PlaybackConfig, NegativeDriveResistanceFails) {
+    expect_bad_points(replaced(kGoodPoints, "c_pf = 0.010", "c_pf = 0.010\ndrive_ohm = -10"), "drive_ohm");
 }
 
 TEST(PlaybackConfig, KneeAtZeroFails) { expect_bad_points(replaced(kGoodPoints, "knee = 0.4", "knee = 0.0"), "knee"); }
@@ -480,6 +497,7 @@ protected:
         std::string models = "* stackarc models of test_nand2\n";
         for (const auto& name : written_) models += "\n* " + name + "\n.subckt " + name + " in out vpwr vgnd\nR1 in out 1k\n.ends\n";
         write_if_changed((cell_dir_ / "csm.sp").string(), models);
+        write_if_changed((cell_dir_ / "csm_fitted.sp").string(), fitted_.empty() ? models : fitted_);
         write_if_changed(options_.pending, pending_);
     }
 
@@ -496,6 +514,7 @@ protected:
     json csm_;
     std::vector<PlaybackPoint> rows_;
     std::vector<std::string> written_;
+    std::string fitted_;  // csm_fitted.sp when it differs from csm.sp
     std::string pending_;
 };
 
@@ -681,6 +700,22 @@ TEST_F(CheckCsm, PlaybackCsvOfAnotherModelListFails) {
     expect_input_error([&] { check_csm(options_, report); }, (cell_dir_ / "playback.csv").string(), "nand2_c_rise");
 }
 
+TEST_F(CheckCsm, WrittenModelThatDiffersFromThePlayedOneFails) {
+    fitted_ = "* stackarc models of test_nand2\n";
+    for (const auto& name : written_) fitted_ += "\n* " + name + "\n.subckt " + name + " in out vpwr vgnd\nR1 in out 2k\n.ends\n";
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_TRUE(contains(outcome.report, "written model differs from the one played back: csm:test_nand2/A->Y/B/rise"))
+        << outcome.report;
+}
+
+TEST_F(CheckCsm, MissingFittedModelFileFails) {
+    write_files();
+    fs::remove(cell_dir_ / "csm_fitted.sp");
+    std::ostringstream report;
+    expect_input_error([&] { check_csm(options_, report); }, (cell_dir_ / "csm_fitted.sp").string());
+}
+
 TEST_F(CheckCsm, MissingCsmSpFails) {
     write_files();
     fs::remove(cell_dir_ / "csm.sp");
@@ -801,6 +836,30 @@ TEST(PlaybackRuns, ModelThatNeverSwitchesHasNoCrossing) {
     EXPECT_FALSE(rows[1].model_delay_ps.has_value());
     EXPECT_TRUE(contains(rows[1].reason, "model: no crossing")) << rows[1].reason;
     EXPECT_TRUE(contains(rows[1].reason, "after 2 stop doublings")) << rows[1].reason;
+}
+
+// A model whose error sits in its input row (10 fF too much at its input) is unseen with the ideal
+// source and caught when the input is driven through 10 kOhm, because the delay is taken from the
+// source.
+TEST(PlaybackRuns, InputCapacitanceShowsThroughTheDriveResistance) {
+    Bench bench = make_bench("[[playback.shape]]\nname = \"exp_80p\"\nkind = \"exponential\"\ntau_ns = 0.08\n\n"
+                             "[[playback.load]]\nname = \"c10f\"\nkind = \"capacitor\"\nc_pf = 0.010\n\n"
+                             "[[playback.load]]\nname = \"c10f_drive10k\"\nkind = \"capacitor\"\nc_pf = 0.010\n"
+                             "drive_ohm = 10000\n");
+    std::string fitted = read_text((bench.cell_dir / "csm_fitted.sp").string());
+    write_if_changed((bench.cell_dir / "csm_fitted.sp").string(), replaced(fitted, "Cslow out vgnd 10f", "Cslow in vgnd 10f"));
+    ASSERT_EQ(run_playback(bench.options), 0);
+
+    auto rows = read_playback_csv((bench.cell_dir / "playback.csv").string());
+    ASSERT_EQ(rows.size(), 4u);
+    for (const auto& row : rows) {
+        ASSERT_TRUE(row.measured()) << row.model << " " << row.load << ": " << row.reason;
+        bool caught = row.model == "inv_1_a_fall" && row.load == "c10f_drive10k";
+        EXPECT_EQ(row.status, caught ? "miss" : "pass") << row.model << " " << row.load;
+        if (row.load == "c10f_drive10k" && row.model == "inv_1_a_rise") {
+            EXPECT_GT(*row.netlist_delay_ps, 20.0);  // the drive resistance is in the delay
+        }
+    }
 }
 
 // Without a transition table the time step is unknown, so the model misses and nothing is run

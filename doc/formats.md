@@ -83,7 +83,7 @@ A model:
 | `status`, `reason` | `fitted`; `not_built` with the reason (the chain form, three-state arcs); or `failed` with the run or fit that failed |
 | `stages` | the chain from the input to the pin: `stage`, `input`, `output`, `form`, `network`, `depth`, `position`, `joined_inner_nets`, and for a fitted model `pulldown` and `pullup` (each `{law, fit}`) and `capacitance` with the tables `cii`, `coi`, `cio` and `coo` |
 
-A `law` holds `vth0`, `gamma`, `phi`, `eta`, `n_s`, `n`, `id0`, `vd0`, `m`, `lambda`, `i_limit` and `k_limit` (0 when the law has no limit factor). A `fit` holds `rms_pct`, `worst_pct` (signed, over sweep points above 30% of the peak current), `worst_of_peak_pct`, `samples`, `evaluations` and `at_limit`. A capacitance table is `{vin, vout, values}`, with values[i][j] at (vin[i], vout[j]). `cii` and `coi` are the currents into the input and into the output for a voltage change at the input, `cio` and `coo` for one at the output.
+A `law` holds `vth0`, `gamma`, `phi`, `eta`, `n_s`, `n`, `id0`, `vd0`, `m`, `lambda`, `i_limit` and `k_limit` (0 when the law has no limit factor). A `fit` holds `rms_pct`, `worst_pct` (signed, over sweep points above 30% of the peak current), `worst_of_peak_pct`, `samples`, `evaluations`, `at_limit` (stopped by the evaluation count) and `at_bound` (free parameters that ended on an end of their range). A capacitance table is `{vin, vout, values}`, with values[i][j] at (vin[i], vout[j]). `cii` and `coi` are the currents into the input and into the output for a voltage change at the input, `cio` and `coo` for one at the output.
 
 ## csm_fitted.sp
 

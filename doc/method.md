@@ -73,11 +73,11 @@ The currents follow the n-th power law of Sakurai and Newton (A Simple MOSFET Mo
 - Isat = ID0 x^n and VDSAT = sqrt((VD0 x^m)^2 + (2 vT)^2)
 - I = Isat (2 - r) r (1 + lambda Vds) / (1 + lambda VDD), with r = min(Vds / VDSAT, 1), negative for a reversed device
 
-ID0 is then exactly the current at Vgs = Vds = VDD with the source at its rail, and VD0 the saturation voltage at Vgs = VDD, as the paper defines them. The current is zero at Vds = 0, continuous at VDSAT and smooth through VTH. A PMOS is the mirror image about VDD. The floor of two thermal voltages on VDSAT keeps a subthreshold device from saturating at a few millivolts.
+Here vT is the thermal voltage. ID0 is then exactly the current at Vgs = Vds = VDD with the source at its rail, and VD0 the saturation voltage at Vgs = VDD, as the paper defines them. The current is zero at Vds = 0, continuous at VDSAT and smooth through VTH. A PMOS is the mirror image about the supply. In a written model the mirror is the model's own `vpwr` node, while the normalisation (Vov_ref, lambda VDD) stays at the corner's VDD, so a model placed in a deck at another supply rests at that supply's rail. The floor of two thermal voltages on VDSAT keeps a subthreshold device from saturating at a few millivolts.
 
 A single source carries two such laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. Both take a current-limit factor, Isat / (1 + (Isat / Ilim)^k)^(1/k), which stands for the devices that stay on below or beside the switching one. Its n is therefore a fitting figure (2.09 and 2.25 for nand4_2 A), not the device's.
 
-In the written B-sources, Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and x to at least 1e-30, and the exp() argument stops at 40. The Vds clamp ends half a supply past the rail because a clamp that ends at the rail has no slope there. With it at the rail, ngspice's first Newton step from 0 V met a singular matrix on buf_8's model, fell back to a pseudo-transient operating point and left the output 61 mV off its rail. `FittedModels.RestAtTheRails` holds every written inv_1 and buf_8 model within 10 mV of its rail with the input at either level. `LawExpression.NgspiceGivesTheSameCurrent` holds the written expression equal to the C++ law, reversed, with body effect and with the limit factor.
+In the written B-sources, Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and x to at least 1e-30. The exp() of the gate drive stops at an argument of 40, past which the drive goes on as its asymptote, so the clamp caps nothing. The Vds clamp ends half a supply past the rail because a clamp that ends at the rail has no slope there. With it at the rail, ngspice's first Newton step from 0 V met a singular matrix on buf_8's model, fell back to a pseudo-transient operating point and left the output 61 mV off its rail. `FittedModels.RestAtTheRails` holds the output and the node between the stages of every written inv_1, buf_8 and nand4_2 model within 10 mV of its rail, with the input at either level, at 1.8 V and at 1.6 V. `LawExpression.NgspiceGivesTheSameCurrent` holds the written expression equal to the C++ law, reversed, with body effect and with the limit factor.
 
 ### Runs for the fits
 
@@ -91,7 +91,7 @@ In the written B-sources, Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and x 
 
 Every combinational link is swept, chain links too, because the compound laws of the stacked positions are fitted from them. Every device group on a conduction path gets its own device sweep, so the stack of nand4_2 gives one law for each of its four NMOS positions. The bottom-k stack sweeps of the plan are not run, because the in-place sweep gives every device of a stack directly. A run that fails, or whose output has a missing, repeated, unreadable or off-grid point, fails the models that need it. They are listed in `csm.json` with the reason and are never given a value.
 
-In the capacitance grid, the output of the next stage of the chain floats at DC and sits at AC ground through a 1 F capacitor, so a node's own entry includes the next stage's input. The matrix is not reciprocal in the device models (inv_1 at 0.9 V in and out: C_out,in = -0.70 fF, C_in,out = -0.28 fF), so all four entries are kept.
+In the capacitance grid, the inner nets of the stage are left free, so their charge counts in the output's own entry: at nand4_2 A with the input high and the output at 0.3 V it is 8.32 fF with them free against 5.17 fF with them held (`CapacitanceGrid.InnerNetsOfASingleSourceStageStayFree`). The output of the next stage of the chain floats at DC and sits at AC ground through a 1 F capacitor, so a node's own entry includes the next stage's input. The matrix is not reciprocal in the device models (inv_1 at 0.9 V in and out: C_out,in = -0.70 fF, C_in,out = -0.28 fF), so all four entries are kept.
 
 ### Fits
 
@@ -101,9 +101,9 @@ The paper's extraction from selected points (Section 3 of the first part) gives 
 |---|---|---|---|
 | single source, pull-down and pull-up | the stage sweep of its link | 1% of the peak | all but gamma, with the limit factor |
 | device | its device sweep, forward points | 5% of the peak | all, gamma too |
-| compound, per stacked position | the stage sweep with the input at that position, the network that turns on | 1% of the peak | all but gamma, no limit factor, 0.01 V <= VD0 <= VDD, lambda >= 0, n from 0.8 to 12 |
+| compound, per stacked position | the stage sweep with the input at that position, the network that turns on | 1% of the peak | all but gamma and ID0, no limit factor, 0.01 V <= VD0 <= VDD, lambda >= 0, n from 0.8 to 12 |
 
-The device laws give the physical n that the hand check, the study and the PMOS-exponent fault use. A 1% floor let the subthreshold points pull the hd NMOS n from 1.18 to 1.23, against 1.07 from the paper's two points, so the device laws take 5%. The compound law is for the study only and is written with its worst error. Unbounded, it ran away at nand4_2 D in the runs made for the plan.
+n_s is kept at 1 or more in every fit, because below that the subthreshold slope would beat the thermal limit. The device laws give the physical n that the hand check, the study and the PMOS-exponent fault use. A 1% floor let the subthreshold points pull the hd NMOS n from 1.18 to 1.23, against 1.07 from the paper's two points, so the device laws take 5%. The compound law is for the study only. Its ID0 is held at the network's measured current at Vgs = Vds = VDD, as the paper defines it, and it is written with its worst error and the names of the parameters that ended on a bound, which the report marks and which are no measurement. Unbounded, it ran away at nand4_2 D in the runs made for the plan.
 
 ### Capacitance in the model
 
@@ -112,13 +112,13 @@ Each node of a model (the input, each node between stages and the output) has on
 ### Hand checks
 
 - `HandCheck.FittedNAgreesWithTheTwoPointExtraction`: the fitted n of the hd NMOS and PMOS device laws lies within 15% of the paper's two-point n from the same sweep. A factor of 2 fails.
-- `HandCheck.ClosedFormInverterDelayAgainstSimulation`: the paper's closed-form delay for a ramp input whose full swing takes tT (Section 3 of the second part), td = (1/2 - (1 - vT) / (1 + n)) tT + C VDD / (2 ID0), with inv_1's NMOS device law, C the 50 fF load plus the cell's own output capacitance at mid-rail from its grid, and tT = 0.6 ns, lies within 10% of ngspice on the extracted inv_1. The same formula with the PMOS law, a swapped edge, is more than 20% off.
+- `HandCheck.ClosedFormInverterDelayAgainstSimulation`: the paper's closed-form delay for a ramp input whose full swing takes tT (Section 3 of the second part), td = (1/2 - (1 - VTH / VDD) / (1 + n)) tT + C VDD / (2 ID0), with VTH taken at Vds = VDD from inv_1's NMOS device law, C the 50 fF load plus the cell's own output capacitance at mid-rail from its grid, and tT = 0.6 ns, lies within 10% of ngspice on the extracted inv_1. The same formula with the PMOS law, a swapped edge, is more than 20% off.
 
 ## Current-source playback
 
 Every fitted current-source model is played back in ngspice against the extracted netlist, with input waveforms that neither the fit nor the tables use. Both sides get the same input source, the same load elements and the same measures, and both start from the DC operating point with the input at its start level. The netlist side holds the extracted cell with its side inputs at the state's levels. The model side holds only the model's subcircuit (`in out vpwr vgnd`), which carries its side inputs inside.
 
-The points are a fixed list in the `[playback]` section of `config/sky130hd.toml`. Every shape is played with every load, which gives 20 points a model. Each edge starts after a flat part of 20 ps (t0).
+The points are a fixed list in the `[playback]` section of `config/sky130hd.toml`. Every shape is played with every load, which gives 25 points a model. Each edge starts after a flat part of 20 ps (t0).
 
 | shape | input |
 |---|---|
@@ -130,8 +130,9 @@ The points are a fixed list in the `[playback]` section of `config/sky130hd.toml
 |---|---|
 | `c2f`, `c10f`, `c40f` | 0.002, 0.010 and 0.040 pF at the output |
 | `pi_1k` | 0.015 pF at the output, 1000 ohm, 0.015 pF at the far end |
+| `c10f_drive10k` | 0.010 pF at the output, with the input driven through 10 kohm from the source |
 
-Delay and transition are measured as for the tables, at the output pin also behind the pi section. The largest time step follows the table rule. The expected output transition is read from the cell's `nldm.json` at the shape's 20 to 80% time and the total load, from the arc with the model's `when`, or else from the arc without one of the same sense. The stop time is the input's settling (7 tau, or the end of the two-slope ramp) plus 2.5 expected transitions plus 0.1 ns. A point whose measure fails or whose output has not settled is run again as in the tables. After two doublings it misses as `no_crossing` or `not_settled` and has no value.
+Delay and transition are measured as for the tables, at the output pin also behind the pi section. The delay is taken from the source, which drives the input pin through a milliohm, or through the load's drive resistance. With the ideal source the model's input row of capacitance never shows, so the driven load puts it into the delay: a copy of inv_1 with 10 fF more at its input passes the ideal points and misses the driven one (`PlaybackRuns.InputCapacitanceShowsThroughTheDriveResistance`). The largest time step follows the table rule. The expected output transition is read from the cell's `nldm.json` at the shape's 20 to 80% time and the total load, from the arc with the model's `when`, or else from the arc without one of the same sense. The stop time is the input's settling (7 tau, or the end of the two-slope ramp) plus 2.5 expected transitions plus 0.1 ns. A point whose measure fails or whose output has not settled is run again as in the tables. After two doublings it misses as `no_crossing` or `not_settled` and has no value.
 
 A point passes when |model - netlist| <= max(5% of |netlist|, 2 ps), for delay and for slew apart. A class of models (the `class` of `csm.json`, such as `chain/2+`) can take one wider bound from `[[playback.wider]]`, with its reason and at most the specification's 10%. `stackarc playback` writes `csm.sp` with exactly the models whose every point passed and prints every other with its worst point. Such a model must stand on `signoff/pending` under its key `csm:CELL/RELATED->PIN/WHEN/EDGE` (WHEN is `always` for a model without a condition).
 
@@ -141,7 +142,7 @@ Three-state arcs are not played back yet. Their models miss with that reason.
 
 One deck holds the four loads of a model, shape and side as points of a `.control` loop, and the decks run through the worker pool and its cache. The netlist decks do not name the model, so a refit runs only the model decks. A model deck includes its model from a file of its own under `build/runs/CORNER/CELL/playback/models/`, so a change to one model reruns only the decks of that model. The points simulated and the wall time of each side are printed as points a second.
 
-With the extracted inv_1 as its own model (the test models of `tests/cases/csm/inv_1`), all 20 points of the rise model agreed to the 0.1 fs that `playback.csv` holds, and the same cell with 10 fF more at its output missed all 20 points of the fall model. Three runs of `stackarc playback` on these models at tt, with three ngspice runs at a time on a shared 8-core machine, simulated 29 to 32 netlist points a second. The model side ran at about the same rate, because these models are the netlist itself.
+With the extracted inv_1 as its own model (the test models of `tests/cases/csm/inv_1`), all 20 points of the rise model (the list before the driven load joined it) agreed to the 0.1 fs that `playback.csv` holds, and the same cell with 10 fF more at its output missed all 20 points of the fall model. Three runs of `stackarc playback` on these models at tt, with three ngspice runs at a time on a shared 8-core machine, simulated 29 to 32 netlist points a second. The model side ran at about the same rate, because these models are the netlist itself.
 
 ### check-csm
 
