@@ -154,3 +154,69 @@ Runs of nand4_2 made for the plan showed that one current source per arc misses 
      - medium
      - Playback runs in ``.control`` loops, four loads a deck, at the table step rule, and the netlist decks are cached. CI time is measured on two cores with the first cells.
      - The CI time and the playback's share on two cores in ``reports/tt_csm.md``, and ``make bench``.
+
+Review of the single-source model as built
+------------------------------------------
+
+The current-source model as built changed the plan's section on it: in-place device sweeps instead of bottom-k stack sweeps, a probe netlist with split stage rails, a capacitance matrix of four non-reciprocal entries from two AC excitations, the law's clamps and normalisation, the fit weights and floors, and 20 playback points a model with an RC pi load. One reviewer who had only the requirements and the changed plan reviewed it, with Magic extractions and ngspice runs of its own and a fitter of its own, made for the review and not kept in the project. The fixes are in this step unless the row says otherwise. A run named "in a copy" was made for this table and not kept.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The plan put the PMOS-exponent patch in "the csm.sp writer", while playback runs ``csm_fitted.sp`` and ``csm.sp`` is written after it. A patch there would ship inv_1 with the PMOS n (delay +23% at the 300 ps exponential, +77% fast-then-slow, both at 2 fF) behind passing points.
+     - high
+     - The subcircuit writer of ``stackarc fit`` writes ``csm_fitted.sp``, which playback runs, and ``csm.sp`` is a copy of the passing subcircuits. ``check-csm`` now fails on a subcircuit of ``csm.sp`` that differs from the one played back. The fault's patch goes into that writer.
+     - ``CheckCsm.WrittenModelThatDiffersFromThePlayedOneFails``, ``CheckCsm.MissingFittedModelFileFails``. The fault itself comes with the chain step, open as ``faults:pmos_exponent_for_nmos``.
+   * - The form rule sends a stage to the chain for inner nodes hanging on the output in either network, but the plan's chain keeps only the stack that carries the edge, so for nand4_2 B, C and D with Y rising the nodes that forced the chain are in neither form. By the reviewer's count, 68 of the 88 tables take the chain, every mux2i_1 and ebufn_2 table among them. The reviewer proposed the single source with the hanging nodes in its output capacitance.
+     - medium
+     - The rule stays, and the chain form must keep every inner node joined to the output through devices that stay on, with their devices' laws, not only the carrying stack. With the form forced to the single source in a copy, and the inner nodes free in the AC grids as proposed, nand4_2 B falling met all 25 points, C falling missed by +7.9% and D falling by +14.4% (exponential 20 ps, 2 fF), and B, C and D rising by up to -19.3% in delay and +32.6% in slew.
+     - ``FormRule.Nand4InputAIsSingleInBothEdgesAndDIsChain``, and the run in a copy above. The chain form is open as ``csm:fit`` and the six ``csm:sky130_fd_sc_hd__nand4_2/...`` rows.
+   * - The playback budget took 15 points a model and a chain share near 26%. At 20 points and 68 chain tables of 88, with the plan's per-run times, playback alone takes about 67 minutes on two cores.
+     - medium
+     - The count is 25 points a model now (5 shapes by 5 loads). The single-source models run in ``.control`` loops from the cache, and their time on two cores is measured. The fixed list of arcs that CI plays back is set in the chain step, from measured chain times.
+     - The CI time and playback's share on two cores in ``reports/tt_csm.md``.
+   * - With an ideal source at the input, the model's input row (C_in,in, C_in,out) shows in no playback figure. Through 10 kOhm, stand-in models with 0.70 fF and 2.11 fF at the input were -8.7% and +3.9% against the netlist.
+     - medium
+     - A load of the playback list drives the input through 10 kOhm, and every delay is taken from the source before the drive resistance.
+     - ``PlaybackRuns.InputCapacitanceShowsThroughTheDriveResistance`` (10 fF too much at the input passes the ideal point and misses the driven one), and the ``c10f_drive10k`` points of every model in ``reports/tt_csm.md``.
+   * - The plan did not say whether the inner nets are free or held in the capacitance grids. At nand4_2 A, 1.8 V in and 0.3 V out, C_out,out is 8.32 fF free and 5.17 fF held.
+     - medium
+     - Already so in the build: the grid decks force only the stage's input and output, the held pins and the next output's AC ground. The method note says so.
+     - ``CapacitanceGrid.InnerNetsOfASingleSourceStageStayFree`` (8.32 fF against 5.17 fF).
+   * - The bounded compound law rails at its n bound at nand4_2 C and D, and its ID0 (197.7 to 234.6 uA) is not the network's 188.7 uA at Vgs = Vds = VDD, so the study would report a bound as a measurement.
+     - medium
+     - ID0 is held at the measured network current, and a parameter that ends on its bound is written in ``at_bound`` and printed "(at bound)" without standing as a figure.
+     - ``CsmReport.test_fit_tables_from_csm_json``, and the compound table of ``reports/tt_csm.md``.
+   * - The hand check's formula wrote vT for VTH / VDD while the law uses vT for the thermal voltage. Read as the thermal voltage, the formula gives 183.1 ps against 307.6 ps simulated.
+     - medium
+     - The method note writes VTH / VDD, with VTH taken at Vds = VDD. The code used VTH / VDD already.
+     - ``HandCheck.ClosedFormInverterDelayAgainstSimulation``.
+   * - A model mirrored about a constant 1.8 V rests 200 mV above the rail of a deck at 1.6 V, and the rest-state test covered neither nand4_2 A nor buf_8's inner node.
+     - low
+     - The pull-up is mirrored about the model's ``vpwr`` node, with the normalisation at the corner's VDD. The rest-state test covers every written model, its inner node, and a second supply.
+     - ``FittedModels.RestAtTheRails`` (24 operating points at 1.8 V and 1.6 V) and ``LawExpression.NgspiceGivesTheSameCurrent``.
+   * - At the later corners the n hand check loses margin (ff PMOS +14.8% against the 15% tolerance) and the PMOS-exponent fault may escape at ff, where the NMOS and PMOS n are 1.069 and 1.090.
+     - low
+     - Not fixed here. The fault's build stays at tt, and the corners step sets its tolerances from its own runs.
+     - Open as ``stackarc:liberty:ss/present`` and ``stackarc:liberty:ff/present``.
+   * - The own entry of a node between stages is taken with the next stage's output at its static value. At buf_8's inner node it is 20.3 fF with the output free against 18.5 fF with it held at 0 V or 0.9 V.
+     - low
+     - Not fixed. buf_8's models meet the bound on every point (``reports/tt_csm.md``). A multi-stage model that misses will take the entry from both stages' grids.
+     - Playback of buf_8, 50 points.
+   * - n_s had no lower bound, and from a poor start a fit settled at its floor with a worst error of 31%, where the reviewer read the exp() clamp as capping the gate drive.
+     - low
+     - n_s is kept at 1 or more. Past the clamp the gate drive goes on as its asymptote, so the clamp caps nothing, and the method note says so.
+     - ``LawExpression.NgspiceGivesTheSameCurrent`` at a full drive, ``Fit.RecoversKnownParametersFromSyntheticData``.
+   * - The plan's sentence that exactly one gate of mux2i_1's output stage switches is false, and a model's input row could leave out the other gate loads of the pin.
+     - low
+     - The input row is excited at the cell pin with the whole cell present, so it holds every gate that the pin drives. The sentence is the plan's. The recognition already builds each state's own chain.
+     - The mux2i_1 step, open as ``stackarc:liberty:sky130_fd_sc_hd__mux2i_1/tt/present``.
+   * - The plan's budget row counted 15 points a model and its playback section 20.
+     - low
+     - Folded into the budget finding above: 25 points a model.
+     - As above.
