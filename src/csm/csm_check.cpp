@@ -170,8 +170,8 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
 
     report << "check-csm: " << cells.size() << " cells, " << models << " models: " << written_models << " written, "
            << pending_models << " pending, " << missing_models << " missing; " << failing_points
-           << " written points over their bound, " << unplayed << " not played back, " << foreign << " foreign, " << changed << " changed since playback, "
-           << stale_rows << " stale pending rows\n";
+           << " written points over their bound, " << unplayed << " not played back, " << foreign << " foreign, " << changed
+           << " changed since playback, " << stale_rows << " stale pending rows\n";
     int findings = missing_models + failing_points + unplayed + foreign + changed + stale_rows;
     return findings ? 1 : 0;
 }

@@ -70,7 +70,8 @@ struct Pending {
     std::vector<Link> links;
 };
 
-VoltageTable table_of(const std::vector<double>& vin, const std::vector<double>& vout, const std::vector<std::vector<double>>& values) {
+VoltageTable table_of(const std::vector<double>& vin, const std::vector<double>& vout,
+                      const std::vector<std::vector<double>>& values) {
     return VoltageTable{vin, vout, values};
 }
 
@@ -245,7 +246,8 @@ int run_fit(const FitOptions& options) {
                     link.key = {link.stage, link.input, link.output, held};
                     link.key.held.erase(link.input);
                     if (link.stage < 0 || link.stage >= static_cast<int>(cell.stages.size()))
-                        throw InputError(options.arcs, 0, "chain names stage " + std::to_string(link.stage) + ", which the netlist lacks");
+                        throw InputError(options.arcs, 0,
+                                         "chain names stage " + std::to_string(link.stage) + ", which the netlist lacks");
 
                     StageModel stage;
                     stage.stage = link.stage;
@@ -302,7 +304,8 @@ int run_fit(const FitOptions& options) {
     }
     std::map<SweepKey, StageSweep> sweeps;
     std::map<SweepKey, std::string> sweep_failure;
-    auto run_failures = run_and_read(runner, decks, cell_name + " stage sweeps", failed_dir, failures, [&](size_t k, const DeckResult& result) {
+    auto run_failures = run_and_read(runner, decks, cell_name + " stage sweeps", failed_dir, failures,
+                                     [&](size_t k, const DeckResult& result) {
         sweeps[sweep_keys[k]] = read_stage_sweep(result.lines, sweep_points, corner.vdd, decks[k].name);
     });
     for (size_t k = 0; k < decks.size(); ++k)
@@ -336,7 +339,8 @@ int run_fit(const FitOptions& options) {
     }
     std::map<AcKey, CapacitanceGrid> grids;
     std::map<AcKey, std::string> grid_failure;
-    run_failures = run_and_read(runner, decks, cell_name + " capacitance grids", failed_dir, failures, [&](size_t k, const DeckResult& result) {
+    run_failures = run_and_read(runner, decks, cell_name + " capacitance grids", failed_dir, failures,
+                                [&](size_t k, const DeckResult& result) {
         grids[ac_keys[k]] = read_capacitance_grid(result.lines, ac_points, corner.vdd, decks[k].name);
     });
     for (size_t k = 0; k < decks.size(); ++k)
