@@ -7,4 +7,4 @@
 | `inv_1_a_rise` | `csm:sky130_fd_sc_hd__inv_1/A->Y/always/rise` | the extracted cell | every point equal to the netlist |
 | `inv_1_a_fall` | `csm:sky130_fd_sc_hd__inv_1/A->Y/always/fall` | the extracted cell with 10 fF more at its output | every point a miss |
 
-`inv_1/nldm.json` gives playback its time step and stop time. It was written by `stackarc characterise` for the extracted inv_1 at tt with `slew_max_ns = 1.0`. With the committed 1.5 ns the rise arc fails at 1.5 ns and 0.5 fF, where the cell's delay is negative (-22 ps), so that run leaves the cell without tables.
+`inv_1/nldm.json` gives playback its time step and stop time. It was written by `stackarc characterise` for the extracted inv_1 at tt with `slew_max_ns = 1.0`, at a time when a negative cell delay failed its point, because with 1.5 ns the rise arc then failed at 1.5 ns and 0.5 fF (-22 ps). Playback reads only its transition tables, which cover every playback point with either grid.
