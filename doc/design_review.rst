@@ -145,11 +145,11 @@ Runs of nand4_2 made for the plan showed that one current source per arc misses 
    * - The figures for the single source (inv_1 and nand4_2 A, 30 of 30) came from a law with a current-limit factor that the plan did not contain. Without it nand4_2 A met 29 of 30 on delay and 23 of 30 on slew (6.1%), and with it the fitted n is 6.5 at A against a device n near 1, so a hand check or fault on that n would mean nothing.
      - high
      - The single source carries the limit factor in both networks. The n of the hand check, the study and the fault is the device law's, fitted to in-place sweeps of each device group.
-     - ``HandCheck.FittedNAgreesWithTheTwoPointExtraction`` (hd NMOS 1.18 against 1.07, PMOS 1.34 against 1.32), and playback of inv_1, nand4_2 A and buf_8 on 20 unseen points each, every point within the bound (``reports/tt_csm.md``).
+     - ``HandCheck.FittedNAgreesWithTheTwoPointExtraction`` (hd NMOS 1.18 against 1.07, PMOS 1.34 against 1.32), and playback of inv_1, nand4_2 A and buf_8 on 25 unseen points each, every point within the bound (``reports/tt_csm.md``).
    * - The unbounded per-position compound fit ran away at nand4_2 D (n = 3.77, VD0 = 9.34 V, lambda = -0.385), because the stack current rises only from 157 to 189 uA between Vgs = 1.3 and 1.8 V.
      - medium
      - The compound fit is bounded (0.01 V <= VD0 <= VDD, lambda >= 0, n from 0.8 to 12) and written with its worst error. The study reads delays and device n, and the compound figures only with their errors.
-     - ``Fit.BoundedParametersStayInTheirRange``, and the compound table of ``reports/tt_csm.md``, where C and D sit at the lower bound of n with worst errors of 18.8% and 27.5%.
+     - ``Fit.BoundedParametersStayInTheirRange``, and the compound table of ``reports/tt_csm.md``, where B, C and D end on the lower bound of n, marked so, with worst errors of 7.8%, 19.5% and 31.0%.
    * - Playback run one process a point at a 1 ps step would take about 29 minutes on two cores for the whole tt set, which with characterisation and signoff breaks the 45 minutes of CI.
      - medium
      - Playback runs in ``.control`` loops, four loads a deck, at the table step rule, and the netlist decks are cached. CI time is measured on two cores with the first cells.
