@@ -2,19 +2,13 @@
 
 #include <algorithm>
 #include <cmath>
-#include <cstdio>
 
+#include "spice/deck.h"
 #include "util/error.h"
 
 namespace stackarc::csm {
 
 namespace {
-
-std::string number(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.8g", value);
-    return buffer;
-}
 
 // Interval of x on an axis and the share of the way through it, clamped to the axis
 std::pair<size_t, double> locate(const std::vector<double>& axis, double x) {
@@ -26,7 +20,7 @@ std::pair<size_t, double> locate(const std::vector<double>& axis, double x) {
 
 std::string pwl(const std::string& argument, const std::vector<std::pair<double, double>>& points) {
     std::string text = "pwl(" + argument;
-    for (const auto& [x, y] : points) text += "," + number(x) + "," + number(y);
+    for (const auto& [x, y] : points) text += "," + spice_number(x) + "," + spice_number(y);
     return text + ")";
 }
 
@@ -57,8 +51,8 @@ std::string interpolation_expression(const VoltageTable& table, const std::strin
     check_table(table, "capacitance table");
     const auto& x = table.vin;
     const auto& y = table.vout;
-    std::string in = "min(max(" + vin + "," + number(x.front()) + ")," + number(x.back()) + ")";
-    std::string out = "min(max(" + vout + "," + number(y.front()) + ")," + number(y.back()) + ")";
+    std::string in = "min(max(" + vin + "," + spice_number(x.front()) + ")," + spice_number(x.back()) + ")";
+    std::string out = "min(max(" + vout + "," + spice_number(y.front()) + ")," + spice_number(y.back()) + ")";
 
     std::string text;
     for (size_t i = 0; i < x.size(); ++i) {

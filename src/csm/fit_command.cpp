@@ -163,14 +163,7 @@ int run_fit(const FitOptions& options) {
     Bias bias{corner.vdd, corner.temp};
 
     // ARCS AND NETLIST
-    json arcs;
-    try {
-        arcs = json::parse(read_text(options.arcs));
-    } catch (const json::exception& error) {
-        throw InputError(options.arcs, 0, std::string("unreadable arcs file: ") + error.what());
-    } catch (const std::exception& error) {
-        throw InputError(options.arcs, 0, error.what());
-    }
+    json arcs = read_json_file(options.arcs, "arcs file");
     std::string cell_name = text_at(arcs, "cell", options.arcs);
     std::string netlist_path = fs::absolute(text_at(arcs, "netlist", options.arcs)).string();
     if (!arcs.contains("arcs") || !arcs.at("arcs").is_array()) throw InputError(options.arcs, 0, "missing list 'arcs'");
@@ -178,15 +171,11 @@ int run_fit(const FitOptions& options) {
     logic::CellLogic cell = logic::analyse_cell(subcircuit);
 
     fs::path work = fs::absolute(options.work);
-    std::string template_dir = (fs::path(options.config).parent_path().parent_path() / "templates").string();
-    if (template_dir.empty() || !fs::exists(template_dir)) template_dir = "templates";
     SweepSetup setup;
     setup.cell = cell_name;
     setup.corner = corner;
-    setup.template_dir = template_dir;
-    setup.model_file = (work / "models" / (corner.name + ".spice")).string();
-    write_if_changed(setup.model_file, fill_template(read_template(template_dir, "models.sp"),
-                                                     {{"MODELS", config.models}, {"PROCESS", corner.process}}, "models.sp"));
+    setup.template_dir = template_folder(options.config);
+    setup.model_file = write_model_file(config, corner, setup.template_dir, work.string());
     setup.probe = probe_netlist(read_text(netlist_path), netlist_path, cell);
     setup.probe_file = (work / "csm" / corner.name / cell_name / "probe.spice").string();
     write_if_changed(setup.probe_file, setup.probe.text);
@@ -496,8 +485,10 @@ int run_fit(const FitOptions& options) {
     });
 
     // WRITE
+    // the header names no folder, because playback's deck cache keys on this text
     std::string subcircuits = "* stackarc current-source models of " + cell_name + " at " + corner.name +
-                              ", written by stackarc fit from the extracted netlist " + netlist_path + "\n";
+                              ", written by stackarc fit from the extracted netlist " +
+                              fs::path(netlist_path).filename().string() + "\n";
     json model_list = json::array();
     int fitted = 0, not_built = 0, failed = 0;
     for (const auto& entry : models) {

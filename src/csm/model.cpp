@@ -1,9 +1,9 @@
 #include "csm/model.h"
 
 #include <algorithm>
-#include <cstdio>
 #include <sstream>
 
+#include "spice/deck.h"
 #include "util/error.h"
 
 namespace stackarc::csm {
@@ -13,12 +13,6 @@ using nlohmann::json;
 namespace {
 
 constexpr double kCopyFarad = 1e-15;  // fixed capacitor on each node copy
-
-std::string number(double value) {
-    char buffer[40];
-    std::snprintf(buffer, sizeof buffer, "%.10g", value);
-    return buffer;
-}
 
 json table_json(const VoltageTable& table) {
     return json{{"vin", table.vin}, {"vout", table.vout}, {"values", table.values}};
@@ -129,7 +123,7 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
     for (const auto& stage : model.stages)
         out << "* stage " << stage.stage << " " << stage.input << " to " << stage.output << ": " << stage.form << " source, "
             << stage.network << " depth " << stage.depth << " position " << stage.position << ", n pull-down "
-            << number(stage.pulldown.law.n) << " pull-up " << number(stage.pullup.law.n) << "\n";
+            << spice_number(stage.pulldown.law.n) << " pull-up " << spice_number(stage.pullup.law.n) << "\n";
     out << ".subckt " << model.name << " in out vpwr vgnd\n";
 
     // STAGE CURRENTS
@@ -150,7 +144,7 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
     for (const auto& node : nodes)
         out << "Ecopy_" << node << " copy_" << node << " 0 " << node << " vgnd 1\n"
             << "Vdot_" << node << " copy_" << node << " dot_" << node << " 0\n"
-            << "Cdot_" << node << " dot_" << node << " 0 " << number(kCopyFarad) << "\n";
+            << "Cdot_" << node << " dot_" << node << " 0 " << spice_number(kCopyFarad) << "\n";
 
     // CAPACITANCE
     for (size_t k = 0; k <= count; ++k) {
@@ -169,7 +163,7 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         }
         out << "Bcap_" << nodes[k] << " " << nodes[k] << " vgnd I = (";
         for (size_t t = 0; t < terms.size(); ++t) out << (t ? "+" : "") << terms[t];
-        out << ")/" << number(kCopyFarad) << "\n";
+        out << ")/" << spice_number(kCopyFarad) << "\n";
     }
     out << ".ends " << model.name << "\n";
     return out.str();

@@ -474,23 +474,17 @@ Deck playback_deck(const CellSetup& setup, const CsmModel& model, const InputSha
         const auto& point = points[k];
         bool pi = point.load.kind == LoadKind::rc_pi;
         double step = max_step_s(point.transition_ns);
-        lines += fill_template(point_template,
-                               {{"R_DRIVE", point.load.drive_ohm > 0 ? spice_number(point.load.drive_ohm) : "1e-3"},
-                                {"C_NEAR", spice_number(point.load.near_pf * 1e-12)},
-                                {"R_WIRE", pi ? spice_number(point.load.resistance_ohm) : "1"},
-                                {"C_FAR", pi ? spice_number(point.load.far_pf * 1e-12) : "0"},
-                                {"TSTEP", spice_number(step)},
-                                {"TSTOP", spice_number(point.stop_ns * 1e-9)},
-                                {"TMAX", spice_number(step)},
-                                {"T_SETTLED", spice_number(point.stop_ns * 0.999e-9)},
-                                {"OUTPUT", model.pin},
-                                {"INPUT_EDGE", input_rises ? "rise" : "fall"},
-                                {"OUTPUT_EDGE", output_rises ? "rise" : "fall"},
-                                {"V_HALF", spice_number(vdd * 0.5)},
-                                {"V_FROM", spice_number(vdd * (output_rises ? 0.2 : 0.8))},
-                                {"V_TO", spice_number(vdd * (output_rises ? 0.8 : 0.2))},
-                                {"ID", std::to_string(k)}},
-                               "playback_point.sp");
+        auto fields = edge_measure_fields(model.pin, input_rises, output_rises, vdd);
+        fields.insert({{"R_DRIVE", point.load.drive_ohm > 0 ? spice_number(point.load.drive_ohm) : "1e-3"},
+                       {"C_NEAR", spice_number(point.load.near_pf * 1e-12)},
+                       {"R_WIRE", pi ? spice_number(point.load.resistance_ohm) : "1"},
+                       {"C_FAR", pi ? spice_number(point.load.far_pf * 1e-12) : "0"},
+                       {"TSTEP", spice_number(step)},
+                       {"TSTOP", spice_number(point.stop_ns * 1e-9)},
+                       {"TMAX", spice_number(step)},
+                       {"T_SETTLED", spice_number(point.stop_ns * 0.999e-9)},
+                       {"ID", std::to_string(k)}});
+        lines += fill_template(point_template, fields, "playback_point.sp");
     }
 
     Deck deck;

@@ -85,14 +85,7 @@ int run_playback(const PlaybackOptions& options) {
         if (model.fitted() && !fitted.find(model.name))
             throw InputError(fitted_path, 0, "has no subcircuit " + model.name + " of the fitted model " + model.pending_key(cell.cell));
 
-    json nldm;
-    try {
-        nldm = json::parse(read_text(options.nldm));
-    } catch (const json::exception& error) {
-        throw InputError(options.nldm, 0, std::string("not valid JSON: ") + error.what());
-    } catch (const std::exception&) {
-        throw InputError(options.nldm, 0, "cannot read the NLDM tables");
-    }
+    json nldm = read_json_file(options.nldm, "NLDM tables");
     if (!nldm.is_object() || nldm.value("cell", "") != cell.cell)
         throw InputError(options.nldm, 0, "is not the NLDM file of " + cell.cell);
 
@@ -106,14 +99,10 @@ int run_playback(const PlaybackOptions& options) {
     setup.nwell = cell.nwell;
     setup.pwell = cell.pwell;
     setup.corner = corner;
-    setup.template_dir = (fs::path(options.config).parent_path().parent_path() / "templates").string();
-    if (setup.template_dir.empty() || !fs::exists(setup.template_dir)) setup.template_dir = "templates";
+    setup.template_dir = template_folder(options.config);
 
     fs::path work = fs::absolute(options.work);
-    setup.model_file = (work / "models" / (corner.name + ".spice")).string();
-    write_if_changed(setup.model_file,
-                     fill_template(read_template(setup.template_dir, "models.sp"),
-                                   {{"MODELS", config.models}, {"PROCESS", corner.process}}, "models.sp"));
+    setup.model_file = write_model_file(config, corner, setup.template_dir, work.string());
 
     fs::path run_dir = work / "runs" / corner.name / cell.cell / "playback";
     fs::path failed_dir = cell_dir / "playback_failed";

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cctype>
 #include <cmath>
+#include <filesystem>
 #include <set>
 #include <sstream>
 
@@ -224,7 +225,9 @@ ProbeNetlist probe_netlist(const std::string& netlist_text, const std::string& f
         probe.node[net] = "n" + std::to_string(index++);
     }
 
-    probe.text = "* probe copy of " + cell.cell + " from " + file + ": stage rails split, internal nets as ports\n" +
+    // the text names no folder, because the deck cache keys on it
+    probe.text = "* probe copy of " + cell.cell + " from " + std::filesystem::path(file).filename().string() +
+                 ": stage rails split, internal nets as ports\n" +
                  ".subckt " + probe.name + " " + joined(probe.ports) + "\n" + body + ".ends\n";
     return probe;
 }

@@ -125,22 +125,16 @@ Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<
         double slew = points[k][0], load = points[k][1], stop = points[k][2];
         double transition_guess = points[k].size() > 3 ? points[k][3] : 0.05;
         double step = max_step_s(transition_guess);
-        lines += fill_template(point_template,
-                               {{"SLEW", spice_number(slew * 1e-9)},
-                                {"LOAD", spice_number(load * 1e-12)},
-                                {"TSTEP", spice_number(step)},
-                                {"TSTOP", spice_number(stop * 1e-9)},
-                                {"T_SETTLED", spice_number(stop * 0.999e-9)},
-                                {"TMAX", spice_number(step)},
-                                {"INPUT", series.related_pin},
-                                {"OUTPUT", series.pin},
-                                {"INPUT_EDGE", input_rises ? "rise" : "fall"},
-                                {"OUTPUT_EDGE", output_rises ? "rise" : "fall"},
-                                {"V_HALF", spice_number(vdd * 0.5)},
-                                {"V_FROM", spice_number(vdd * (output_rises ? 0.2 : 0.8))},
-                                {"V_TO", spice_number(vdd * (output_rises ? 0.8 : 0.2))},
-                                {"ID", std::to_string(k)}},
-                               "table_point.sp");
+        auto fields = edge_measure_fields(series.pin, input_rises, output_rises, vdd);
+        fields.insert({{"SLEW", spice_number(slew * 1e-9)},
+                       {"LOAD", spice_number(load * 1e-12)},
+                       {"TSTEP", spice_number(step)},
+                       {"TSTOP", spice_number(stop * 1e-9)},
+                       {"T_SETTLED", spice_number(stop * 0.999e-9)},
+                       {"TMAX", spice_number(step)},
+                       {"INPUT", series.related_pin},
+                       {"ID", std::to_string(k)}});
+        lines += fill_template(point_template, fields, "table_point.sp");
     }
 
     Deck deck;
@@ -242,14 +236,7 @@ int run_characterise(const CharacteriseOptions& options) {
     const Grid& grid = config.grid;
 
     // ARCS
-    json arcs;
-    try {
-        arcs = json::parse(read_text(options.arcs));
-    } catch (const json::exception& error) {
-        throw InputError(options.arcs, 0, std::string("unreadable arcs file: ") + error.what());
-    } catch (const std::exception& error) {
-        throw InputError(options.arcs, 0, error.what());
-    }
+    json arcs = read_json_file(options.arcs, "arcs file");
     CellSetup setup;
     try {
         setup.cell = arcs.at("cell").get<std::string>();
@@ -264,8 +251,7 @@ int run_characterise(const CharacteriseOptions& options) {
     }
     if (!fs::exists(setup.netlist)) throw InputError(options.arcs, 0, "netlist " + setup.netlist + " is missing");
     setup.corner = corner;
-    setup.template_dir = (fs::path(options.config).parent_path().parent_path() / "templates").string();
-    if (setup.template_dir.empty() || !fs::exists(setup.template_dir)) setup.template_dir = "templates";
+    setup.template_dir = template_folder(options.config);
 
     std::string geometry_path = fs::path(setup.netlist).replace_extension(".json").string();
     double area = 0;
@@ -277,10 +263,7 @@ int run_characterise(const CharacteriseOptions& options) {
 
     // MODELS
     fs::path work = fs::absolute(options.work);
-    setup.model_file = (work / "models" / (corner.name + ".spice")).string();
-    write_if_changed(setup.model_file,
-                     fill_template(read_template(setup.template_dir, "models.sp"),
-                                   {{"MODELS", config.models}, {"PROCESS", corner.process}}, "models.sp"));
+    setup.model_file = write_model_file(config, corner, setup.template_dir, work.string());
 
     fs::path cell_dir = fs::path(options.out).parent_path();
     fs::path failed_dir = cell_dir / "failed";

@@ -4,7 +4,9 @@
 #include <filesystem>
 #include <toml++/toml.hpp>
 
+#include "spice/deck.h"
 #include "util/error.h"
+#include "util/files.h"
 
 namespace stackarc {
 
@@ -114,6 +116,20 @@ Config read_config(const std::string& path) {
     if (config.grid.base_points < 2 || config.grid.max_points < config.grid.base_points)
         throw InputError(path, 0, "grid point counts must satisfy 2 <= base_points <= max_points");
     return config;
+}
+
+std::string template_folder(const std::string& config_path) {
+    std::string folder = (std::filesystem::path(config_path).parent_path().parent_path() / "templates").string();
+    if (folder.empty() || !std::filesystem::exists(folder)) folder = "templates";
+    return folder;
+}
+
+std::string write_model_file(const Config& config, const Corner& corner, const std::string& template_dir,
+                             const std::string& work) {
+    std::string path = (std::filesystem::path(work) / "models" / (corner.name + ".spice")).string();
+    write_if_changed(path, fill_template(read_template(template_dir, "models.sp"),
+                                         {{"MODELS", config.models}, {"PROCESS", corner.process}}, "models.sp"));
+    return path;
 }
 
 }  // namespace stackarc

@@ -43,4 +43,12 @@ Config read_config(const std::string& path);
 
 std::string expand_variables(const std::string& text);
 
+// The deck templates of the project whose config/ holds `config_path`, else ./templates
+std::string template_folder(const std::string& config_path);
+
+// Writes the corner's model file, which loads the kit's continuous FET sections, under
+// WORK/models/ and returns its path; it is rewritten only when its text changes
+std::string write_model_file(const Config& config, const Corner& corner, const std::string& template_dir,
+                             const std::string& work);
+
 }  // namespace stackarc

@@ -53,4 +53,14 @@ std::string spice_number(double value) {
     return buffer;
 }
 
+std::map<std::string, std::string> edge_measure_fields(const std::string& output, bool input_rises, bool output_rises,
+                                                       double vdd) {
+    return {{"OUTPUT", output},
+            {"INPUT_EDGE", input_rises ? "rise" : "fall"},
+            {"OUTPUT_EDGE", output_rises ? "rise" : "fall"},
+            {"V_HALF", spice_number(vdd * 0.5)},
+            {"V_FROM", spice_number(vdd * (output_rises ? 0.2 : 0.8))},
+            {"V_TO", spice_number(vdd * (output_rises ? 0.8 : 0.2))}};
+}
+
 }  // namespace stackarc

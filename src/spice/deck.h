@@ -20,4 +20,9 @@ struct Deck {
 
 std::string spice_number(double value);
 
+// Fields of the 50% delay and 20 to 80% transition measures of one edge: OUTPUT, INPUT_EDGE,
+// OUTPUT_EDGE, V_HALF, V_FROM and V_TO
+std::map<std::string, std::string> edge_measure_fields(const std::string& output, bool input_rises, bool output_rises,
+                                                       double vdd);
+
 }  // namespace stackarc

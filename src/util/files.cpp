@@ -9,6 +9,8 @@
 #include <stdexcept>
 #include <unistd.h>
 
+#include "util/error.h"
+
 namespace stackarc {
 
 std::string read_text(const std::string& path) {
@@ -90,6 +92,20 @@ std::string sha256_hex(const std::string& data) {
     char out[65];
     for (int i = 0; i < 8; ++i) std::snprintf(out + 8 * i, 9, "%08x", h[i]);
     return std::string(out, 64);
+}
+
+nlohmann::json read_json_file(const std::string& path, const std::string& what) {
+    std::string text;
+    try {
+        text = read_text(path);
+    } catch (const std::exception&) {
+        throw InputError(path, 0, "cannot read the " + what);
+    }
+    try {
+        return nlohmann::json::parse(text);
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError(path, 0, "unreadable " + what + ": " + error.what());
+    }
 }
 
 }  // namespace stackarc

@@ -2,6 +2,8 @@
 
 #include <string>
 
+#include <nlohmann/json.hpp>
+
 namespace stackarc {
 
 std::string read_text(const std::string& path);
@@ -11,5 +13,8 @@ std::string read_text(const std::string& path);
 bool write_if_changed(const std::string& path, const std::string& text);
 
 std::string sha256_hex(const std::string& data);
+
+// Parses a JSON file; a missing or unreadable file throws InputError naming it and `what` it is
+nlohmann::json read_json_file(const std::string& path, const std::string& what);
 
 }  // namespace stackarc

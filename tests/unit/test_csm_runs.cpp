@@ -178,9 +178,7 @@ TEST(CapacitanceGrid, InnerNetsOfASingleSourceStageStayFree) {
     setup.cell = cell.cell;
     setup.corner = config.corner("tt");
     setup.template_dir = kSource + "/templates";
-    setup.model_file = (folder / "tt.spice").string();
-    write_if_changed(setup.model_file, fill_template(read_template(setup.template_dir, "models.sp"),
-                                                     {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
+    setup.model_file = write_model_file(config, setup.corner, setup.template_dir, folder.string());
     setup.probe = probe_netlist(read_text(netlist), netlist, cell);
     setup.probe_file = (folder / "probe.spice").string();
     write_if_changed(setup.probe_file, setup.probe.text);
