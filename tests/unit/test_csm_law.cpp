@@ -8,6 +8,7 @@
 #include "csm/law.h"
 #include "csm/model.h"
 #include "csm/sweeps.h"
+#include "csm_sample.h"
 #include "logic/cell_logic.h"
 #include "netlist/spice_reader.h"
 #include "util/error.h"
@@ -19,21 +20,6 @@ using namespace stackarc::csm;
 namespace {
 
 const Bias kBias{1.8, 25};
-
-// A device law of the size of the hd NMOS, with every term switched on
-Law sample_law() {
-    Law law;
-    law.vth0 = 0.6;
-    law.gamma = 0.3;
-    law.eta = 0.04;
-    law.n_s = 2.5;
-    law.n = 1.3;
-    law.id0 = 3e-4;
-    law.vd0 = 0.6;
-    law.m = 0.5;
-    law.lambda = 0.15;
-    return law;
-}
 
 std::string cell_path(const std::string& cell) {
     return std::string(STACKARC_SOURCE_DIR) + "/tests/cases/netlists/sky130_fd_sc_hd__" + cell + ".spice";

@@ -15,6 +15,7 @@
 #include "csm/law.h"
 #include "csm/model.h"
 #include "csm/sweeps.h"
+#include "csm_sample.h"
 #include "logic/cell_logic.h"
 #include "netlist/spice_reader.h"
 #include "nldm/characterise.h"
@@ -105,16 +106,7 @@ const json& device_law(const json& document, const std::string& polarity) {
 TEST(LawExpression, NgspiceGivesTheSameCurrent) {
     fs::path folder = scratch("law_expression");
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
-    Law law;
-    law.vth0 = 0.6;
-    law.gamma = 0.3;
-    law.eta = 0.04;
-    law.n_s = 2.5;
-    law.n = 1.3;
-    law.id0 = 3e-4;
-    law.vd0 = 0.6;
-    law.m = 0.5;
-    law.lambda = 0.15;
+    Law law = sample_law();
     Law limited = law;
     limited.i_limit = 2e-4;
     limited.k_limit = 3;
