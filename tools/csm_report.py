@@ -115,6 +115,11 @@ def read_fits(path):
             if model["status"] != "fitted":
                 continue
             for stage in model["stages"]:
+                # a chain stage has no network laws; its devices' laws are listed below
+                if stage["form"] == "chain":
+                    if not stage["devices"]:
+                        raise KeyError("devices")
+                    continue
                 for network in ("pulldown", "pullup"):
                     stages.append((model["name"], stage["stage"], network, stage[network]["law"], stage[network]["fit"]))
         devices = [(cell, device["polarity"], device["gate"], device["position"], device["law"], device["fit"],
@@ -146,13 +151,15 @@ def print_fits(paths, out):
         print(f"| {model} | {stage} | {network} | {law['n']:.2f} | {law['id0'] * 1e6:.1f} | {fit['rms_pct']:.2f} | "
               f"{fit['worst_pct']:+.2f} |", file=out)
     print(file=out)
-    print("Device laws against their in-place sweeps, with the paper's two-point n from the same sweep:", file=out)
-    print("| cell | device | gate | position | n | two-point n | ID0 (uA) | VTH0 (V) | gamma | rms (%) | worst (%) |",
-          file=out)
-    print("|---|---|---|---|---|---|---|---|---|---|---|", file=out)
+    print("Device laws against their in-place sweeps, with the paper's two-point n from the same sweep; the chain "
+          "models use these laws, and their subthreshold points are judged in decades:", file=out)
+    print("| cell | device | gate | position | n | two-point n | ID0 (uA) | VTH0 (V) | gamma | n_s | rms (%) | worst (%) | "
+          "subthreshold rms (decades) |", file=out)
+    print("|---|---|---|---|---|---|---|---|---|---|---|---|---|", file=out)
     for cell, polarity, gate, position, law, fit, two_point in devices:
         print(f"| {cell} | {polarity} | {gate} | {position} | {law['n']:.2f} | {two_point:.2f} | {law['id0'] * 1e6:.1f} | "
-              f"{law['vth0']:.3f} | {law['gamma']:.3f} | {fit['rms_pct']:.2f} | {fit['worst_pct']:+.2f} |", file=out)
+              f"{law['vth0']:.3f} | {law['gamma']:.3f} | {law['n_s']:.2f} | {fit['rms_pct']:.2f} | {fit['worst_pct']:+.2f} | "
+              f"{fit.get('log_rms_decades', 0):.2f} |", file=out)
     print(file=out)
     print("Compound law of each stacked position, bounded (VD0 <= VDD, lambda >= 0), ID0 held at the measured current:",
           file=out)

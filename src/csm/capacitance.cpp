@@ -71,4 +71,16 @@ std::string interpolation_expression(const VoltageTable& table, const std::strin
     return text;
 }
 
+std::string curve_expression(const std::vector<double>& x, const std::vector<double>& y, const std::string& argument) {
+    if (x.size() < 2 || x.size() != y.size()) throw RunError("a curve needs as many values as points, and 2 at least");
+    for (size_t k = 1; k < x.size(); ++k)
+        if (!(x[k] > x[k - 1])) throw RunError("a curve's axis is not increasing");
+    std::vector<std::pair<double, double>> points;
+    for (size_t k = 0; k < x.size(); ++k) {
+        if (!std::isfinite(y[k])) throw RunError("a curve value is not a number");
+        points.push_back({x[k], y[k]});
+    }
+    return pwl("min(max(" + argument + "," + spice_number(x.front()) + ")," + spice_number(x.back()) + ")", points);
+}
+
 }  // namespace stackarc::csm

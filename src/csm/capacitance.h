@@ -19,6 +19,9 @@ double interpolate(const VoltageTable& table, double vin, double vout);
 // and its argument is clamped to them, because ngspice extrapolates past a table's ends.
 std::string interpolation_expression(const VoltageTable& table, const std::string& vin, const std::string& vout);
 
+// Piecewise-linear curve y(x) as an ngspice expression of `argument`, clamped to the ends of x
+std::string curve_expression(const std::vector<double>& x, const std::vector<double>& y, const std::string& argument);
+
 // Throws RunError for an axis that is not increasing, has fewer than 2 points or does not match the values
 void check_table(const VoltageTable& table, const std::string& what);
 

@@ -27,6 +27,14 @@ double to_unbounded(double p, const Range& range) {
     return std::atanh(2 * share - 1);
 }
 
+// Natural log of the model's current over the measured one; a model current of the other sign
+// counts as the smallest one
+double log_error(double model, double measured) {
+    constexpr double kSmallest = 1e-30;
+    double sign = measured < 0 ? -1 : 1;
+    return std::log(std::max(sign * model, kSmallest)) - std::log(std::max(std::fabs(measured), kSmallest));
+}
+
 struct Residuals : Eigen::DenseFunctor<double> {
     const std::vector<Sample>& samples;
     Channel channel;
@@ -57,7 +65,9 @@ struct Residuals : Eigen::DenseFunctor<double> {
         for (size_t i = 0; i < samples.size(); ++i) {
             const Sample& sample = samples[i];
             double model = law_current(law, channel, bias, sample.vg, sample.vd, sample.vs);
-            residual[static_cast<Eigen::Index>(i)] = sample.weight * (model - sample.current) / (std::fabs(sample.current) + floor);
+            residual[static_cast<Eigen::Index>(i)] = sample.logarithmic ? sample.weight * log_error(model, sample.current)
+                                                                        : sample.weight * (model - sample.current) /
+                                                                              (std::fabs(sample.current) + floor);
         }
         return 0;
     }
@@ -104,10 +114,16 @@ FitQuality fit_quality(const Law& law, Channel channel, const Bias& bias, const 
     if (!(peak > 0)) throw RunError("the samples carry no current");
     double floor = floor_share * peak;
     FitQuality quality;
-    quality.samples = static_cast<int>(samples.size());
-    double sum = 0, weights = 0;
+    double sum = 0, weights = 0, log_sum = 0;
     for (const auto& sample : samples) {
         double model = law_current(law, channel, bias, sample.vg, sample.vd, sample.vs);
+        if (sample.logarithmic) {
+            double decades = log_error(model, sample.current) / std::log(10.0);
+            log_sum += decades * decades;
+            ++quality.log_samples;
+            continue;
+        }
+        ++quality.samples;
         double error = model - sample.current;
         double relative = error / (std::fabs(sample.current) + floor);
         sum += sample.weight * relative * relative;
@@ -119,6 +135,8 @@ FitQuality fit_quality(const Law& law, Channel channel, const Bias& bias, const 
         double of_peak = error / peak * 100;
         if (std::fabs(of_peak) > std::fabs(quality.worst_of_peak_pct)) quality.worst_of_peak_pct = of_peak;
     }
+    if (quality.samples == 0) throw RunError("no samples above the subthreshold region to judge a fit on");
+    if (quality.log_samples) quality.log_rms_decades = std::sqrt(log_sum / quality.log_samples);
     quality.rms_pct = std::sqrt(sum / weights) * 100;
     return quality;
 }

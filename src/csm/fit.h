@@ -13,6 +13,7 @@ struct Sample {
     double vg = 0, vd = 0, vs = 0;
     double current = 0;  // A, in the law's sense
     double weight = 1;
+    bool logarithmic = false;  // judged by the natural log of the current: a subthreshold point
 };
 
 // Free or fixed, and the range of a free parameter
@@ -32,6 +33,8 @@ struct FitQuality {
     double worst_pct = 0;          // signed, over samples above 30% of the peak current
     double worst_of_peak_pct = 0;  // signed, worst error over every sample, in % of the peak current
     int samples = 0;
+    double log_rms_decades = 0;    // over the logarithmic samples, 0 when there are none
+    int log_samples = 0;
 };
 
 struct FitResult {
@@ -43,7 +46,7 @@ struct FitResult {
 };
 
 // Errors of a law against samples; the floor is a share of the peak current that keeps leakage
-// points from dominating a relative error
+// points from dominating a relative error. Logarithmic samples are judged apart, in decades.
 FitQuality fit_quality(const Law& law, Channel channel, const Bias& bias, const std::vector<Sample>& samples,
                        double floor_share);
 

@@ -40,7 +40,16 @@ constexpr int kFitEvaluations = 4000;     // Levenberg-Marquardt limit by count,
 constexpr double kFloorShare = 0.01;
 constexpr double kDeviceFloorShare = 0.05;
 constexpr double kOffRegionWeight = 0.3;  // weight of sweep points that the model's edge never crosses
-const std::vector<double> kBottomSteps = {0, 0.3, 0.6, 0.9};  // V from the rail, for the body effect
+// V from the rail, for the body effect; the upper ones reach the levels at which a chain's inner
+// nets rest, about 1.35 V from ground in nand4_2
+const std::vector<double> kBottomSteps = {0, 0.3, 0.6, 0.9, 1.2, 1.5};
+// A device law's points below this share of the peak current are judged by the log of the current,
+// down to kLeakageShare, so that the subthreshold region and the leakage that set the rest state of
+// a chain's inner nets weigh in the fit; kSubthresholdWeight scales their log error against the
+// relative error of the others.
+constexpr double kSubthresholdShare = 0.01;
+constexpr double kLeakageShare = 1e-9;
+constexpr double kSubthresholdWeight = 0.1;
 
 struct SweepKey {
     int stage;
@@ -54,7 +63,10 @@ struct SweepKey {
 struct AcKey {
     SweepKey sweep;
     std::string next_output;
-    bool operator<(const AcKey& other) const { return std::tie(sweep, next_output) < std::tie(other.sweep, other.next_output); }
+    std::vector<std::string> kept;  // inner nets of a chain stage, driven at AC
+    bool operator<(const AcKey& other) const {
+        return std::tie(sweep, next_output, kept) < std::tie(other.sweep, other.next_output, other.kept);
+    }
 };
 
 // One link of an edge's stage chain, with the sweep that its stage needs
@@ -63,11 +75,13 @@ struct Link {
     std::string input, output, network;
     int depth = 0, position = 0;
     SweepKey key;
+    std::vector<std::string> kept;  // empty for a single-source stage
 };
 
 struct Pending {
     ArcModel model;
     std::vector<Link> links;
+    std::map<std::string, logic::Level> before;  // levels of the cell's nets before the edge
 };
 
 VoltageTable table_of(const std::vector<double>& vin, const std::vector<double>& vout,
@@ -132,6 +146,31 @@ FittedLaw fit_network(const StageSweep& sweep, bool pulldown, bool output_falls,
     auto samples = network_samples(sweep, pulldown, output_falls, bias.vdd);
     FitResult result = fit_law(samples, pulldown ? Channel::n : Channel::p, bias, law, ranges, kFitEvaluations, kFloorShare);
     return {result.law, result.quality, result.evaluations, result.at_limit, result.at_bound};
+}
+
+// The written entries of a stage's capacitance matrix: every node's own, the input's and output's
+// with each other, and each pair of nodes that a device of the stage or an extracted capacitor joins
+std::vector<CapacitanceEntry> capacitance_entries(const CapacitanceGrid& grid, const logic::CellLogic& cell,
+                                                  const logic::Stage& stage, const netlist::Subcircuit& subcircuit) {
+    std::set<std::pair<std::string, std::string>> joined;
+    auto join = [&](const std::string& a, const std::string& b) {
+        joined.insert({a, b});
+        joined.insert({b, a});
+    };
+    join(grid.nodes[0], grid.nodes[1]);
+    for (int index : stage.groups) {
+        const auto& group = cell.groups[index];
+        join(group.gate, group.first);
+        join(group.gate, group.second);
+        join(group.first, group.second);
+    }
+    for (const auto& capacitor : subcircuit.capacitors) join(capacitor.first, capacitor.second);
+    std::vector<CapacitanceEntry> entries;
+    for (const auto& node : grid.nodes)
+        for (const auto& from : grid.nodes)
+            if (node == from || joined.count({node, from}))
+                entries.push_back({node, from, table_of(grid.vin, grid.vout, grid.entry(node, from))});
+    return entries;
 }
 
 // Runs the decks and hands each good result to `read`, which throws RunError for a result it cannot
@@ -221,6 +260,7 @@ int run_fit(const FitOptions& options) {
                 start[related] = model.input_edge == "rise" ? 0 : 1;
                 end[related] = 1 - start[related];
                 auto before = cell.simulate(row_of(start)), after = cell.simulate(row_of(end));
+                entry.before = before;
                 std::map<std::string, double> held;
                 for (const auto& [pin_name, level] : start) held[pin_name] = level ? corner.vdd : 0.0;
 
@@ -251,20 +291,30 @@ int run_fit(const FitOptions& options) {
                     entry.links.push_back(link);
                 }
                 model.model_class = model_class(model.stages);
+                model.power = cell.power;
+                model.ground = cell.ground;
                 model.status = "fitted";
                 if (type != "combinational") {
                     model.status = "not_built";
                     model.reason = "current-source models of three-state arcs are not built yet";
-                } else if (model.model_class.rfind("chain", 0) == 0) {
-                    model.status = "not_built";
-                    for (const auto& stage : model.stages)
-                        if (stage.form == "chain") {
-                            std::string nets;
-                            for (const auto& net : stage.joined_inner_nets) nets += (nets.empty() ? "" : ", ") + net;
-                            model.reason = "the chain form is not built yet (stage " + std::to_string(stage.stage) +
-                                           " keeps " + nets + " joined to " + stage.output + ")";
-                            break;
-                        }
+                }
+                // a chain stage keeps every inner net of its stage as a node, and each gate other than
+                // its input must hold its level through the edge
+                for (size_t l = 0; l < model.stages.size(); ++l) {
+                    StageModel& stage = model.stages[l];
+                    if (stage.form != "chain") continue;
+                    const logic::Stage& logic_stage = cell.stages[stage.stage];
+                    for (const auto& net : logic_stage.nets)
+                        if (net != stage.output && !cell.is_rail(net)) stage.kept.push_back(net);
+                    entry.links[l].kept = stage.kept;
+                    for (int index : logic_stage.groups) {
+                        const auto& group = cell.groups[index];
+                        if (group.gate == stage.input || cell.is_rail(group.gate)) continue;
+                        auto level = before.at(group.gate);
+                        if (level != after.at(group.gate) || level == logic::Level::floating)
+                            throw InputError(options.arcs, 0, model.name + ": gate " + group.gate + " of chain stage " +
+                                                                  std::to_string(stage.stage) + " does not hold its level");
+                    }
                 }
                 models.push_back(entry);
             }
@@ -307,7 +357,7 @@ int run_fit(const FitOptions& options) {
     for (const auto& entry : models) {
         if (entry.model.status != "fitted") continue;
         for (size_t l = 0; l < entry.links.size(); ++l) {
-            AcKey key{entry.links[l].key, l + 1 < entry.links.size() ? entry.links[l + 1].output : ""};
+            AcKey key{entry.links[l].key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", entry.links[l].kept};
             if (!ac_index.count(key)) {
                 ac_index[key] = ac_keys.size();
                 ac_keys.push_back(key);
@@ -322,6 +372,7 @@ int run_fit(const FitOptions& options) {
         request.input = key.sweep.input;
         request.output = key.sweep.output;
         request.next_output = key.next_output;
+        request.kept = key.kept;
         request.held = key.sweep.held;
         request.points = ac_points;
         decks.push_back(stage_ac_deck(setup, request, "stage" + std::to_string(key.sweep.stage) + "_ac" + std::to_string(k)));
@@ -330,10 +381,65 @@ int run_fit(const FitOptions& options) {
     std::map<AcKey, std::string> grid_failure;
     run_failures = run_and_read(runner, decks, cell_name + " capacitance grids", failed_dir, failures,
                                 [&](size_t k, const DeckResult& result) {
-        grids[ac_keys[k]] = read_capacitance_grid(result.lines, ac_points, corner.vdd, decks[k].name);
+        std::vector<std::string> nodes{ac_keys[k].sweep.input, ac_keys[k].sweep.output};
+        nodes.insert(nodes.end(), ac_keys[k].kept.begin(), ac_keys[k].kept.end());
+        grids[ac_keys[k]] = read_capacitance_grid(result.lines, ac_points, corner.vdd, nodes, decks[k].name);
     });
     for (size_t k = 0; k < decks.size(); ++k)
         if (!run_failures[k].empty()) grid_failure[ac_keys[k]] = run_failures[k];
+
+    // LEAKAGE OF KEPT NETS
+    // One sweep a chain stage: the output and its kept nets forced together, every device from a
+    // kept net to a rail held off, and the other input pins at 0
+    const int leak_points = 19;
+    struct LeakKey {
+        int stage;
+        std::string output;
+        std::vector<std::string> kept;
+        bool operator<(const LeakKey& other) const {
+            return std::tie(stage, output, kept) < std::tie(other.stage, other.output, other.kept);
+        }
+    };
+    std::map<LeakKey, size_t> leak_index;
+    std::vector<LeakRequest> leak_requests;
+    for (const auto& entry : models) {
+        if (entry.model.status != "fitted") continue;
+        for (const auto& link : entry.links) {
+            if (link.kept.empty()) continue;
+            LeakKey key{link.stage, link.output, link.kept};
+            if (leak_index.count(key)) continue;
+            LeakRequest request;
+            request.stage = link.stage;
+            request.output = link.output;
+            request.kept = link.kept;
+            request.points = leak_points;
+            for (const auto& pin : cell.inputs) request.held[pin] = 0.0;
+            std::set<std::string> kept_set(link.kept.begin(), link.kept.end()), fixed;
+            for (int index : cell.stages[link.stage].groups) {
+                const auto& group = cell.groups[index];
+                bool to_rail = (kept_set.count(group.first) && cell.is_rail(group.second)) ||
+                               (kept_set.count(group.second) && cell.is_rail(group.first));
+                if (!to_rail || cell.is_rail(group.gate)) continue;
+                double off = group.polarity == netlist::Polarity::nmos ? 0.0 : corner.vdd;
+                if (fixed.count(group.gate) && request.held[group.gate] != off)
+                    throw InputError(options.arcs, 0, "stage " + std::to_string(link.stage) + ": gate " + group.gate +
+                                                          " cannot hold every device from a kept net to a rail off");
+                request.held[group.gate] = off;
+                fixed.insert(group.gate);
+            }
+            leak_index[key] = leak_requests.size();
+            leak_requests.push_back(request);
+        }
+    }
+    decks.clear();
+    for (size_t k = 0; k < leak_requests.size(); ++k)
+        decks.push_back(stage_leak_deck(setup, leak_requests[k], "stage" + std::to_string(leak_requests[k].stage) + "_leak" +
+                                                                     std::to_string(k)));
+    std::vector<LeakSweep> leak_sweeps(leak_requests.size());
+    std::vector<std::string> leak_failure =
+        run_and_read(runner, decks, cell_name + " leakage sweeps", failed_dir, failures, [&](size_t k, const DeckResult& result) {
+            leak_sweeps[k] = read_leak_sweep(result.lines, leak_points, corner.vdd, leak_requests[k].kept.size(), decks[k].name);
+        });
 
     // DEVICE SWEEPS
     // Each device group on a conduction path is swept in place, its gate and both channel ends
@@ -388,39 +494,8 @@ int run_fit(const FitOptions& options) {
         });
 
     // FITS
-    // Stage laws of the fitted models, compound laws of every stacked position and device laws,
-    // each an independent Levenberg-Marquardt run, spread over the jobs.
-    std::mutex mutex;
-    parallel(models.size(), runner.jobs(), [&](size_t index) {
-        Pending& entry = models[index];
-        ArcModel& model = entry.model;
-        if (model.status != "fitted") return;
-        bool output_falls = model.output_edge == "fall";
-        try {
-            for (size_t l = 0; l < entry.links.size(); ++l) {
-                const Link& link = entry.links[l];
-                AcKey ac_key{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : ""};
-                if (sweep_failure.count(link.key)) throw RunError("stage sweep failed: " + sweep_failure.at(link.key));
-                if (grid_failure.count(ac_key)) throw RunError("capacitance grid failed: " + grid_failure.at(ac_key));
-                const StageSweep& sweep = sweeps.at(link.key);
-                const CapacitanceGrid& grid = grids.at(ac_key);
-                StageModel& stage = model.stages[l];
-                // a stage's own output edge sets its weights; stages alternate along an inverting chain
-                bool stage_falls = (entry.links.size() - 1 - l) % 2 == 0 ? output_falls : !output_falls;
-                stage.pulldown = fit_network(sweep, true, stage_falls, false, bias);
-                stage.pullup = fit_network(sweep, false, stage_falls, false, bias);
-                stage.cii = table_of(grid.vin, grid.vout, grid.cii);
-                stage.coi = table_of(grid.vin, grid.vout, grid.coi);
-                stage.cio = table_of(grid.vin, grid.vout, grid.cio);
-                stage.coo = table_of(grid.vin, grid.vout, grid.coo);
-            }
-        } catch (const RunError& error) {
-            std::lock_guard<std::mutex> lock(mutex);
-            model.status = "failed";
-            model.reason = error.what();
-        }
-    });
-
+    // Compound laws of every stacked position, device laws and then the models that use them, each
+    // law an independent Levenberg-Marquardt run, spread over the jobs.
     struct Compound {
         SweepKey key;
         std::string network, switching_input;
@@ -459,12 +534,18 @@ int run_fit(const FitOptions& options) {
             std::vector<double> grid_axis;
             for (int i = 0; i < n; ++i) grid_axis.push_back(corner.vdd * i / (n - 1));
             std::vector<std::vector<double>> at_rail(n, std::vector<double>(n, 0));
+            double peak = 0;
+            for (const auto& point : device_points[k]) peak = std::max(peak, std::fabs(point.current));
             for (size_t p = 0; p < device_points[k].size(); ++p) {
                 const DevicePoint& point = device_points[k][p];
                 if (p < static_cast<size_t>(n * n)) at_rail[p % n][p / n] = point.current;
                 bool forward = nmos ? point.vtop > point.vbottom : point.vtop < point.vbottom;
                 if (!forward) continue;
-                samples.push_back({point.vg, point.vtop, point.vbottom, point.current, 1});
+                double size = std::fabs(point.current);
+                if (size >= kSubthresholdShare * peak)
+                    samples.push_back({point.vg, point.vtop, point.vbottom, point.current, 1});
+                else if (size >= kLeakageShare * peak && point.current > 0)
+                    samples.push_back({point.vg, point.vtop, point.vbottom, point.current, kSubthresholdWeight, true});
             }
             // the first bottom level is the rail, where the paper's extraction applies
             VoltageTable table = table_of(grid_axis, grid_axis, at_rail);
@@ -481,6 +562,86 @@ int run_fit(const FitOptions& options) {
             two_point_n[k] = start.two_point_n;
         } catch (const RunError& error) {
             device_failure[k] = std::string("fit failed: ") + error.what();
+        }
+    });
+
+    // MODELS
+    std::map<int, size_t> device_of_group;
+    for (size_t k = 0; k < devices.size(); ++k) device_of_group[devices[k].group] = k;
+    std::mutex mutex;
+    parallel(models.size(), runner.jobs(), [&](size_t index) {
+        Pending& entry = models[index];
+        ArcModel& model = entry.model;
+        if (model.status != "fitted") return;
+        bool output_falls = model.output_edge == "fall";
+        try {
+            for (size_t l = 0; l < entry.links.size(); ++l) {
+                const Link& link = entry.links[l];
+                AcKey ac_key{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept};
+                if (grid_failure.count(ac_key)) throw RunError("capacitance grid failed: " + grid_failure.at(ac_key));
+                const CapacitanceGrid& grid = grids.at(ac_key);
+                StageModel& stage = model.stages[l];
+                const logic::Stage& logic_stage = cell.stages[link.stage];
+                stage.capacitance = capacitance_entries(grid, cell, logic_stage, subcircuit);
+                if (stage.form == "chain") {
+                    // every device group of the stage with its own law
+                    const auto& levels = entry.before;
+                    for (int group_index : logic_stage.groups) {
+                        const auto& group = cell.groups[group_index];
+                        auto found = device_of_group.find(group_index);
+                        if (found == device_of_group.end())
+                            throw RunError("device " + group.gate + " " + group.first + " " + group.second + " has no law");
+                        if (!device_failure[found->second].empty())
+                            throw RunError("device law of " + group.gate + " failed: " + device_failure[found->second]);
+                        const DeviceRequest& request = devices[found->second].request;
+                        ChainDevice device;
+                        device.channel = group.polarity == netlist::Polarity::nmos ? Channel::n : Channel::p;
+                        device.gate = group.gate;
+                        device.top = request.top;
+                        device.bottom = request.bottom == "VPWR" ? cell.power : request.bottom == "VGND" ? cell.ground : request.bottom;
+                        device.gate_level = group.gate == stage.input ? -1
+                                          : cell.is_rail(group.gate) ? (group.gate == cell.power ? 1 : 0)
+                                          : levels.at(group.gate) == logic::Level::one ? 1 : 0;
+                        device.law = device_laws[found->second];
+                        stage.devices.push_back(device);
+                    }
+                    // the leakage beside the laws: measured less what the laws of the devices to a
+                    // rail carry in the same sweep
+                    size_t leak_at = leak_index.at(LeakKey{link.stage, link.output, link.kept});
+                    if (!leak_failure[leak_at].empty()) throw RunError("leakage sweep failed: " + leak_failure[leak_at]);
+                    const LeakSweep& sweep = leak_sweeps[leak_at];
+                    const LeakRequest& request = leak_requests[leak_at];
+                    stage.leak_volts = sweep.volts;
+                    stage.leak = sweep.current;
+                    for (size_t n = 0; n < stage.kept.size(); ++n)
+                        for (const auto& device : stage.devices) {
+                            bool top = device.top == stage.kept[n], bottom = device.bottom == stage.kept[n];
+                            const std::string& other = top ? device.bottom : device.top;
+                            if ((!top && !bottom) || !cell.is_rail(other)) continue;
+                            double rail = other == cell.power ? corner.vdd : 0.0;
+                            double gate = request.held.at(device.gate);
+                            for (size_t p = 0; p < sweep.volts.size(); ++p) {
+                                double v = sweep.volts[p];
+                                double top_to_bottom =
+                                    device.channel == Channel::n
+                                        ? law_current(device.law.law, Channel::n, bias, gate, top ? v : rail, top ? rail : v)
+                                        : -law_current(device.law.law, Channel::p, bias, gate, top ? v : rail, top ? rail : v);
+                                stage.leak[n][p] -= top ? top_to_bottom : -top_to_bottom;
+                            }
+                        }
+                    continue;
+                }
+                if (sweep_failure.count(link.key)) throw RunError("stage sweep failed: " + sweep_failure.at(link.key));
+                const StageSweep& sweep = sweeps.at(link.key);
+                // a stage's own output edge sets its weights; stages alternate along an inverting chain
+                bool stage_falls = (entry.links.size() - 1 - l) % 2 == 0 ? output_falls : !output_falls;
+                stage.pulldown = fit_network(sweep, true, stage_falls, false, bias);
+                stage.pullup = fit_network(sweep, false, stage_falls, false, bias);
+            }
+        } catch (const RunError& error) {
+            std::lock_guard<std::mutex> lock(mutex);
+            model.status = "failed";
+            model.reason = error.what();
         }
     });
 

@@ -1,6 +1,7 @@
 #include "csm/model.h"
 
 #include <algorithm>
+#include <map>
 #include <sstream>
 
 #include "spice/deck.h"
@@ -65,6 +66,8 @@ json fitted_json(const FittedLaw& fitted) {
                   {"worst_pct", fitted.quality.worst_pct},
                   {"worst_of_peak_pct", fitted.quality.worst_of_peak_pct},
                   {"samples", fitted.quality.samples},
+                  {"log_rms_decades", fitted.quality.log_rms_decades},
+                  {"log_samples", fitted.quality.log_samples},
                   {"evaluations", fitted.evaluations},
                   {"at_limit", fitted.at_limit},
                   {"at_bound", fitted.at_bound}}}};
@@ -72,7 +75,8 @@ json fitted_json(const FittedLaw& fitted) {
 
 json model_json(const ArcModel& model) {
     json stages = json::array();
-    for (const auto& stage : model.stages) {
+    for (size_t k = 0; k < model.stages.size(); ++k) {
+        const auto& stage = model.stages[k];
         json entry = {{"stage", stage.stage},
                       {"input", stage.input},
                       {"output", stage.output},
@@ -82,12 +86,30 @@ json model_json(const ArcModel& model) {
                       {"position", stage.position},
                       {"joined_inner_nets", stage.joined_inner_nets}};
         if (model.status == "fitted") {
-            entry["pulldown"] = fitted_json(stage.pulldown);
-            entry["pullup"] = fitted_json(stage.pullup);
-            entry["capacitance"] = {{"cii", table_json(stage.cii)},
-                                    {"coi", table_json(stage.coi)},
-                                    {"cio", table_json(stage.cio)},
-                                    {"coo", table_json(stage.coo)}};
+            if (stage.form == "single") {
+                entry["pulldown"] = fitted_json(stage.pulldown);
+                entry["pullup"] = fitted_json(stage.pullup);
+            } else {
+                json kept = json::array(), devices = json::array();
+                for (size_t n = 0; n < stage.kept.size(); ++n)
+                    kept.push_back({{"net", stage.kept[n]}, {"node", chain_node(k, n)}});
+                for (const auto& device : stage.devices) {
+                    json item = {{"polarity", device.channel == Channel::n ? "nmos" : "pmos"},
+                                 {"gate", device.gate},
+                                 {"top", device.top},
+                                 {"bottom", device.bottom},
+                                 {"gate_level", device.gate_level < 0 ? json(nullptr) : json(device.gate_level)}};
+                    item.update(fitted_json(device.law));
+                    devices.push_back(item);
+                }
+                entry["kept"] = kept;
+                entry["devices"] = devices;
+                entry["leakage"] = {{"volts", stage.leak_volts}, {"current", stage.leak}};
+            }
+            json capacitance = json::array();
+            for (const auto& item : stage.capacitance)
+                capacitance.push_back({{"node", item.node}, {"from", item.from}, {"table", table_json(item.table)}});
+            entry["capacitance"] = capacitance;
         }
         stages.push_back(entry);
     }
@@ -107,6 +129,8 @@ json model_json(const ArcModel& model) {
                 {"stages", stages}};
 }
 
+std::string chain_node(size_t stage, size_t kept) { return "k" + std::to_string(stage) + "_" + std::to_string(kept); }
+
 // SUBCIRCUIT
 std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
     if (model.status != "fitted") throw RunError(model.name + ": only a fitted model is written");
@@ -115,54 +139,101 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
     std::vector<std::string> nodes{"in"};
     for (size_t k = 1; k < count; ++k) nodes.push_back("s" + std::to_string(k));
     nodes.push_back("out");
-    auto volts = [](const std::string& node) { return "v(" + node + ",vgnd)"; };
+    auto volts = [](const std::string& node) { return node == "vgnd" ? std::string("0") : "v(" + node + ",vgnd)"; };
+    const std::string supply = "v(vpwr,vgnd)";
+
+    // subcircuit node of a cell net as stage k sees it
+    auto node_of = [&](size_t k, const std::string& net) -> std::string {
+        const auto& stage = model.stages[k];
+        if (net == stage.input) return nodes[k];
+        if (net == stage.output) return nodes[k + 1];
+        for (size_t n = 0; n < stage.kept.size(); ++n)
+            if (stage.kept[n] == net) return chain_node(k, n);
+        if (net == model.power) return "vpwr";
+        if (net == model.ground) return "vgnd";
+        throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has no node for net " + net);
+    };
 
     std::ostringstream out;
     out << "* " << model.related_pin << " to " << model.pin << ", " << (model.when.empty() ? "no condition" : model.when)
         << ", input " << model.input_edge << ", output " << model.output_edge << ", " << model.model_class << "\n";
-    for (const auto& stage : model.stages)
-        out << "* stage " << stage.stage << " " << stage.input << " to " << stage.output << ": " << stage.form << " source, "
-            << stage.network << " depth " << stage.depth << " position " << stage.position << ", n pull-down "
-            << spice_number(stage.pulldown.law.n) << " pull-up " << spice_number(stage.pullup.law.n) << "\n";
+    for (size_t k = 0; k < count; ++k) {
+        const auto& stage = model.stages[k];
+        out << "* stage " << stage.stage << " " << stage.input << " to " << stage.output << ": " << stage.form << ", "
+            << stage.network << " depth " << stage.depth << " position " << stage.position;
+        if (stage.form == "single")
+            out << ", n pull-down " << spice_number(stage.pulldown.law.n) << " pull-up " << spice_number(stage.pullup.law.n);
+        out << "\n";
+        for (size_t n = 0; n < stage.kept.size(); ++n) out << "*   node " << chain_node(k, n) << " is net " << stage.kept[n] << "\n";
+    }
     out << ".subckt " << model.name << " in out vpwr vgnd\n";
 
     // STAGE CURRENTS
+    std::vector<std::string> copied = nodes;
     for (size_t k = 0; k < count; ++k) {
         const auto& stage = model.stages[k];
-        if (stage.form != "single") throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " takes the " +
-                                                   stage.form + " form, which is not written yet");
         std::string vin = volts(nodes[k]), vout = volts(nodes[k + 1]);
-        out << "Bdown" << k << " " << nodes[k + 1] << " vgnd I = "
-            << law_expression(stage.pulldown.law, Channel::n, bias, vin, vout, "0") << "\n";
-        out << "Bup" << k << " vpwr " << nodes[k + 1] << " I = "
-            << law_expression(stage.pullup.law, Channel::p, bias, vin, vout, "v(vpwr,vgnd)", "v(vpwr,vgnd)") << "\n";
+        if (stage.form == "single") {
+            out << "Bdown" << k << " " << nodes[k + 1] << " vgnd I = "
+                << law_expression(stage.pulldown.law, Channel::n, bias, vin, vout, "0") << "\n";
+            out << "Bup" << k << " vpwr " << nodes[k + 1] << " I = "
+                << law_expression(stage.pullup.law, Channel::p, bias, vin, vout, supply, supply) << "\n";
+        } else if (stage.form == "chain") {
+            if (stage.devices.empty()) throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " has no devices");
+            for (size_t n = 0; n < stage.kept.size(); ++n) copied.push_back(chain_node(k, n));
+            // an NMOS source runs from its top to its bottom end, a PMOS one from its bottom to its top
+            for (size_t d = 0; d < stage.devices.size(); ++d) {
+                const auto& device = stage.devices[d];
+                std::string top = node_of(k, device.top), bottom = node_of(k, device.bottom);
+                std::string gate = device.gate_level < 0 ? volts(node_of(k, device.gate)) : device.gate_level ? supply : "0";
+                if (device.gate_level < 0 && device.gate != stage.input)
+                    throw RunError(model.name + ": device gate " + device.gate + " switches but is not the stage input");
+                bool nmos = device.channel == Channel::n;
+                out << "Bdev" << k << "_" << d << " " << (nmos ? top : bottom) << " " << (nmos ? bottom : top) << " I = "
+                    << law_expression(device.law.law, device.channel, bias, gate, volts(top), volts(bottom),
+                                      nmos ? "" : supply)
+                    << "\n";
+            }
+            if (stage.leak.size() != stage.kept.size())
+                throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " lacks the leakage of its kept nets");
+            for (size_t n = 0; n < stage.kept.size(); ++n)
+                out << "Bleak" << k << "_" << n << " " << chain_node(k, n) << " vgnd I = "
+                    << curve_expression(stage.leak_volts, stage.leak[n], volts(chain_node(k, n))) << "\n";
+        } else {
+            throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has an unknown form " + stage.form);
+        }
     }
 
     // NODE COPIES
     // The current of a fixed capacitor on a copy of each node is dV/dt times its value; the node's
     // own capacitance rows scale those currents, so no ddt() is needed.
-    for (const auto& node : nodes)
+    for (const auto& node : copied)
         out << "Ecopy_" << node << " copy_" << node << " 0 " << node << " vgnd 1\n"
             << "Vdot_" << node << " copy_" << node << " dot_" << node << " 0\n"
             << "Cdot_" << node << " dot_" << node << " 0 " << spice_number(kCopyFarad) << "\n";
 
     // CAPACITANCE
-    for (size_t k = 0; k <= count; ++k) {
-        std::vector<std::string> terms;
-        auto term = [&](const VoltageTable& table, size_t stage, const std::string& node) {
-            terms.push_back("(" + interpolation_expression(table, volts(nodes[stage]), volts(nodes[stage + 1])) + ")*i(Vdot_" +
-                            node + ")");
-        };
-        if (k == 0) {
-            term(model.stages[0].cii, 0, nodes[0]);
-            term(model.stages[0].cio, 0, nodes[1]);
-        } else {
-            term(model.stages[k - 1].coo, k - 1, nodes[k]);
-            term(model.stages[k - 1].coi, k - 1, nodes[k - 1]);
-            if (k < count) term(model.stages[k].cio, k, nodes[k + 1]);
+    // Each stage's entries are tables over its own input and output voltage. A later stage's input
+    // is the earlier stage's output, whose own entry already holds everything on that node at AC
+    // ground, so the later stage adds only its input's coupling to its other nodes.
+    std::map<std::string, std::vector<std::string>> terms;
+    for (size_t k = 0; k < count; ++k) {
+        const auto& stage = model.stages[k];
+        if (stage.capacitance.empty()) throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has no capacitance");
+        for (const auto& entry : stage.capacitance) {
+            std::string node = node_of(k, entry.node), from = node_of(k, entry.from);
+            if (node == "vpwr" || node == "vgnd" || from == "vpwr" || from == "vgnd")
+                throw RunError(model.name + ": capacitance entry on a rail");
+            if (k > 0 && entry.node == stage.input && entry.from == stage.input) continue;
+            terms[node].push_back("(" + interpolation_expression(entry.table, volts(nodes[k]), volts(nodes[k + 1])) + ")*i(Vdot_" +
+                                  from + ")");
         }
-        out << "Bcap_" << nodes[k] << " " << nodes[k] << " vgnd I = (";
-        for (size_t t = 0; t < terms.size(); ++t) out << (t ? "+" : "") << terms[t];
+    }
+    for (const auto& node : copied) {
+        auto found = terms.find(node);
+        if (found == terms.end()) throw RunError(model.name + ": node " + node + " has no capacitance");
+        out << "Bcap_" << node << " " << node << " vgnd I = (";
+        for (size_t t = 0; t < found->second.size(); ++t) out << (t ? "+" : "") << found->second[t];
         out << ")/" << spice_number(kCopyFarad) << "\n";
     }
     out << ".ends " << model.name << "\n";

@@ -20,6 +20,22 @@ struct FittedLaw {
     std::vector<std::string> at_bound;  // free parameters that ended on an end of their range
 };
 
+// One device group of a chain stage, with its own law. The gate is the stage input or a net that
+// holds its level through the edge.
+struct ChainDevice {
+    Channel channel = Channel::n;
+    std::string gate, top, bottom;  // cell nets; the bottom is the end nearer the rail of its network
+    int gate_level = -1;            // -1 for the stage input, else the held level, 0 or 1
+    FittedLaw law;                  // the device law of the group, fitted in place
+};
+
+// One entry of a stage's capacitance matrix: the current into `node` per volt a second at `from`,
+// over the stage's input and output voltages (F)
+struct CapacitanceEntry {
+    std::string node, from;  // cell nets
+    VoltageTable table;
+};
+
 // One stage of an arc's chain, between its input node and its output node
 struct StageModel {
     int stage = 0;
@@ -29,7 +45,13 @@ struct StageModel {
     int depth = 0, position = 0;
     std::vector<std::string> joined_inner_nets;
     FittedLaw pulldown, pullup;            // single source: network currents seen from the input
-    VoltageTable cii, coi, cio, coo;   // capacitance matrix of the input and output nodes
+    std::vector<std::string> kept;         // chain: the inner nets that the model keeps as nodes
+    std::vector<ChainDevice> devices;      // chain: every device group of the stage
+    // chain: the current that each kept net draws beside its devices' laws, mostly junction leakage,
+    // leak[k][p] at leak_volts[p] (A); it sets where the inner nets rest
+    std::vector<double> leak_volts;
+    std::vector<std::vector<double>> leak;
+    std::vector<CapacitanceEntry> capacitance;  // the input, the output and the kept nets
 };
 
 struct ArcModel {
@@ -40,6 +62,7 @@ struct ArcModel {
     std::map<std::string, int> side;
     std::string when;                      // empty when the arc has no condition
     std::string input_edge, output_edge;
+    std::string power, ground;             // the cell's rail nets
     std::string model_class;               // form and position, such as single/1
     std::string status;                    // fitted or not_built
     std::string reason;
@@ -60,8 +83,12 @@ Law law_of_json(const nlohmann::json& value, const std::string& where);
 nlohmann::json fitted_json(const FittedLaw& fitted);
 nlohmann::json model_json(const ArcModel& model);
 
-// The subcircuit of one fitted model: in, out, vpwr and vgnd ports, one pull-down and one pull-up
-// current source a stage, and the nodes' capacitance matrix built from copies of the nodes
+// Subcircuit node of a stage's kept net, by the stage's place in the chain and the net's in `kept`
+std::string chain_node(size_t stage, size_t kept);
+
+// The subcircuit of one fitted model: in, out, vpwr and vgnd ports; a single-source stage has one
+// pull-down and one pull-up current source, a chain stage one source a device group and a node for
+// each kept net; the nodes' capacitance matrix is built from copies of the nodes
 std::string model_subcircuit(const ArcModel& model, const Bias& bias);
 
 }  // namespace stackarc::csm

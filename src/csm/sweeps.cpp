@@ -333,31 +333,99 @@ std::vector<DevicePoint> read_device_sweep(const std::vector<std::string>& lines
     return points;
 }
 
+// LEAKAGE OF KEPT NETS
+Deck stage_leak_deck(const SweepSetup& setup, const LeakRequest& request, const std::string& name) {
+    if (request.points < 2 || request.kept.empty()) throw RunError("a leakage sweep needs points and kept nets");
+    double vdd = setup.corner.vdd;
+    std::string sources, points;
+    for (size_t k = 0; k < request.kept.size(); ++k) {
+        if (request.kept[k] == request.output || request.held.count(request.kept[k]))
+            throw RunError("kept net " + request.kept[k] + " of a leakage sweep is also forced otherwise");
+        sources += "Vkept" + std::to_string(k) + " " + setup.probe.node_of(request.kept[k]) + " 0 0\n";
+    }
+    for (int p = 0; p < request.points; ++p) {
+        std::string level = spice_number(vdd * p / (request.points - 1));
+        points += "alter Vout dc = " + level + "\n";
+        std::string values;
+        for (size_t k = 0; k < request.kept.size(); ++k) {
+            points += "alter Vkept" + std::to_string(k) + " dc = " + level + "\n";
+            values += " $&c" + std::to_string(k);
+        }
+        points += "op\n";
+        for (size_t k = 0; k < request.kept.size(); ++k)
+            points += "let c" + std::to_string(k) + " = -i(Vkept" + std::to_string(k) + ")\n";
+        points += "echo \"@leak " + std::to_string(p) + " " + level + values + "\"\ndestroy all\n";
+    }
+    return probe_deck(setup, "csm_stage_leak.sp", name,
+                      {{"STAGE", std::to_string(request.stage)},
+                       {"RAIL_SOURCES", rail_sources(setup, -1)},
+                       {"HELD_SOURCES", held_sources(setup, request.held)},
+                       {"OUTPUT", setup.probe.node_of(request.output)},
+                       {"KEPT_SOURCES", sources},
+                       {"POINTS", points}});
+}
+
+LeakSweep read_leak_sweep(const std::vector<std::string>& lines, int points, double vdd, size_t kept,
+                          const std::string& source) {
+    auto rows = tagged_values(lines, "@leak", kept + 1, source);
+    if (rows.size() != static_cast<size_t>(points))
+        throw RunError(source + ": " + std::to_string(rows.size()) + " leakage points, expected " + std::to_string(points));
+    LeakSweep sweep;
+    sweep.volts = axis(points, vdd);
+    sweep.current.assign(kept, std::vector<double>(points, 0));
+    for (int p = 0; p < points; ++p) {
+        auto row = rows.find(p);
+        if (row == rows.end()) throw RunError(source + ": leakage point " + std::to_string(p) + " is missing");
+        expect_on_axis(row->second[0], sweep.volts[p], "level", source);
+        for (size_t k = 0; k < kept; ++k) sweep.current[k][p] = row->second[1 + k];
+    }
+    return sweep;
+}
+
 // SMALL-SIGNAL CAPACITANCE
 // The grid is written out point by point, because every ac run makes a plot that must be destroyed
-// before the next, and loop variables of the control language would go with it.
+// before the next, and loop variables of the control language would go with it. Each point takes
+// one ac run a node of the list, with that node's source at 1 and the others at 0.
 Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std::string& name) {
     if (request.points < 2) throw RunError("a capacitance grid needs at least 2 points an axis");
     double vdd = setup.corner.vdd;
     std::string omega = spice_number(2 * M_PI * request.frequency);
     std::string frequency = spice_number(request.frequency);
+
+    // one source a node: Vin and Vout force theirs, Vkept<k> reaches a kept net through 1 F
+    std::vector<std::string> sources{"Vin", "Vout"};
+    std::string kept;
+    for (size_t k = 0; k < request.kept.size(); ++k) {
+        const std::string& net = request.kept[k];
+        if (net == request.input || net == request.output || request.held.count(net))
+            throw RunError("kept net " + net + " of a capacitance grid is also forced");
+        std::string source = "Vkept" + std::to_string(k);
+        kept += source + " kept" + std::to_string(k) + " 0 dc 0 ac 0\nCkept" + std::to_string(k) + " kept" +
+                std::to_string(k) + " " + setup.probe.node_of(net) + " 1\n";
+        sources.push_back(source);
+    }
+    if (!kept.empty()) kept = "* Kept inner nets float at DC and are driven at AC through a large capacitor.\n" + kept;
+
     std::ostringstream points;
     int k = 0;
     for (int j = 0; j < request.points; ++j) {
         for (int i = 0; i < request.points; ++i, ++k) {
             double vin = vdd * i / (request.points - 1), vout = vdd * j / (request.points - 1);
             points << "alter Vin dc = " << spice_number(vin) << "\n"
-                   << "alter Vout dc = " << spice_number(vout) << "\n"
-                   << "alter Vin acmag = 1\nalter Vout acmag = 0\n"
-                   << "ac lin 1 " << frequency << " " << frequency << "\n"
-                   << "let c1 = imag(-i(Vin))/" << omega << "\nlet c2 = imag(-i(Vout))/" << omega << "\n"
-                   << "echo \"@acin " << k << " " << spice_number(vin) << " " << spice_number(vout) << " $&c1 $&c2\"\n"
-                   << "destroy all\n"
-                   << "alter Vin acmag = 0\nalter Vout acmag = 1\n"
-                   << "ac lin 1 " << frequency << " " << frequency << "\n"
-                   << "let c1 = imag(-i(Vin))/" << omega << "\nlet c2 = imag(-i(Vout))/" << omega << "\n"
-                   << "echo \"@acout " << k << " " << spice_number(vin) << " " << spice_number(vout) << " $&c1 $&c2\"\n"
-                   << "destroy all\n";
+                   << "alter Vout dc = " << spice_number(vout) << "\n";
+            for (size_t excited = 0; excited < sources.size(); ++excited) {
+                for (size_t s = 0; s < sources.size(); ++s)
+                    points << "alter " << sources[s] << " acmag = " << (s == excited ? 1 : 0) << "\n";
+                points << "ac lin 1 " << frequency << " " << frequency << "\n";
+                std::string values;
+                for (size_t s = 0; s < sources.size(); ++s) {
+                    points << "let c" << s << " = imag(-i(" << sources[s] << "))/" << omega << "\n";
+                    values += " $&c" + std::to_string(s);
+                }
+                points << "echo \"@ac" << excited << " " << k << " " << spice_number(vin) << " " << spice_number(vout)
+                       << values << "\"\n"
+                       << "destroy all\n";
+            }
         }
     }
     std::string next;
@@ -371,38 +439,52 @@ Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std:
                        {"HELD_SOURCES", held_sources(setup, request.held)},
                        {"INPUT", setup.probe.node_of(request.input)},
                        {"OUTPUT", setup.probe.node_of(request.output)},
-                       {"NEXT", next},
+                       {"NEXT", next + kept},
                        {"POINTS", points.str()}});
 }
 
 CapacitanceGrid read_capacitance_grid(const std::vector<std::string>& lines, int points, double vdd,
-                                      const std::string& source) {
-    auto inputs = tagged_values(lines, "@acin", 4, source);
-    auto outputs = tagged_values(lines, "@acout", 4, source);
+                                      const std::vector<std::string>& nodes, const std::string& source) {
+    if (nodes.size() < 2) throw RunError(source + ": a capacitance grid needs the input and the output");
+    size_t count = nodes.size();
     size_t expected = static_cast<size_t>(points) * points;
-    if (inputs.size() != expected || outputs.size() != expected)
-        throw RunError(source + ": " + std::to_string(inputs.size()) + " and " + std::to_string(outputs.size()) +
-                       " capacitance points, expected " + std::to_string(expected) + " of each");
     CapacitanceGrid grid;
     grid.vin = axis(points, vdd);
     grid.vout = axis(points, vdd);
-    std::vector<std::vector<double>> empty(points, std::vector<double>(points, 0));
-    grid.cii = grid.coi = grid.cio = grid.coo = empty;
-    for (int k = 0; k < static_cast<int>(expected); ++k) {
-        auto in = inputs.find(k), out = outputs.find(k);
-        if (in == inputs.end() || out == outputs.end())
-            throw RunError(source + ": capacitance point " + std::to_string(k) + " is missing");
-        int i = k % points, j = k / points;
-        for (const auto* values : {&in->second, &out->second}) {
-            expect_on_axis((*values)[0], grid.vin[i], "input", source);
-            expect_on_axis((*values)[1], grid.vout[j], "output", source);
+    grid.nodes = nodes;
+    grid.values.assign(count, std::vector<std::vector<std::vector<double>>>(
+                                  count, std::vector<std::vector<double>>(points, std::vector<double>(points, 0))));
+    for (size_t b = 0; b < count; ++b) {
+        std::string tag = "@ac" + std::to_string(b);
+        auto rows = tagged_values(lines, tag, count + 2, source);
+        if (rows.size() != expected)
+            throw RunError(source + ": " + std::to_string(rows.size()) + " capacitance points with " + nodes[b] +
+                           " excited, expected " + std::to_string(expected));
+        for (int k = 0; k < static_cast<int>(expected); ++k) {
+            auto row = rows.find(k);
+            if (row == rows.end()) throw RunError(source + ": capacitance point " + std::to_string(k) + " is missing");
+            int i = k % points, j = k / points;
+            expect_on_axis(row->second[0], grid.vin[i], "input", source);
+            expect_on_axis(row->second[1], grid.vout[j], "output", source);
+            for (size_t a = 0; a < count; ++a) grid.values[a][b][i][j] = row->second[2 + a];
         }
-        grid.cii[i][j] = in->second[2];
-        grid.coi[i][j] = in->second[3];
-        grid.cio[i][j] = out->second[2];
-        grid.coo[i][j] = out->second[3];
+    }
+    // a tag for a node the list does not have means the deck was made for other nodes
+    for (const auto& line : lines) {
+        auto tokens = split(line);
+        if (tokens.empty() || tokens[0].rfind("@ac", 0) != 0) continue;
+        double index = 0;
+        if (!parse_number(tokens[0].substr(3), index) || index < 0 || index >= static_cast<double>(count))
+            throw RunError(source + ": line '" + line + "' excites a node the grid does not have");
     }
     return grid;
+}
+
+std::vector<std::vector<double>> CapacitanceGrid::entry(const std::string& node, const std::string& from) const {
+    auto a = std::find(nodes.begin(), nodes.end(), node), b = std::find(nodes.begin(), nodes.end(), from);
+    if (a == nodes.end() || b == nodes.end())
+        throw RunError("capacitance grid has no entry for " + node + " from " + from);
+    return values[static_cast<size_t>(a - nodes.begin())][static_cast<size_t>(b - nodes.begin())];
 }
 
 }  // namespace stackarc::csm

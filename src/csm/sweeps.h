@@ -76,25 +76,57 @@ Deck device_dc_deck(const SweepSetup& setup, const DeviceRequest& request, const
 std::vector<DevicePoint> read_device_sweep(const std::vector<std::string>& lines, const DeviceRequest& request,
                                            const std::string& source);
 
+// LEAKAGE OF KEPT NETS
+// The output and every kept net of a chain stage forced together from 0 to VDD, so that no device
+// between two of them carries current; the gates in `held` hold each device from a kept net to a
+// rail off. Each kept net's current is then its junctions' leakage and that of those off devices.
+struct LeakRequest {
+    int stage = 0;
+    std::string output;
+    std::vector<std::string> kept;
+    std::map<std::string, double> held;  // gate nets at DC (V)
+    int points = 19;
+};
+
+// current[k][p]: the current that kept net k draws at volts[p] (A)
+struct LeakSweep {
+    std::vector<double> volts;
+    std::vector<std::vector<double>> current;
+};
+
+Deck stage_leak_deck(const SweepSetup& setup, const LeakRequest& request, const std::string& name);
+LeakSweep read_leak_sweep(const std::vector<std::string>& lines, int points, double vdd, size_t kept,
+                          const std::string& source);
+
 // SMALL-SIGNAL CAPACITANCE
+// The input and the output are forced at each grid point. Inner nets named in `kept` float at DC
+// and are driven at AC through a large capacitor, so that their rows and columns of the matrix are
+// measured at the DC levels the netlist gives them; other inner nets float at DC and at AC.
 struct AcRequest {
     int stage = 0;
     std::string input, output;
+    std::vector<std::string> kept;       // inner nets of a chain stage, in the order of the grid's nodes
     std::string next_output;             // output of the next stage of the chain, held at AC ground, or empty
     std::map<std::string, double> held;  // other nets at DC (V)
     int points = 19;
     double frequency = 1e8;              // Hz
 };
 
-// Capacitance matrix entries (F) on the grid, [i][j] at (vin[i], vout[j]): current into the input
-// and into the output for a voltage step at the input (cii, coi) and at the output (cio, coo)
+// Short-circuit capacitance matrix on the grid. nodes are the input, the output, then the kept nets;
+// values[a][b][i][j] at (vin[i], vout[j]) is the current into node a per volt a second at node b (F),
+// with every other node of the list held at AC ground.
 struct CapacitanceGrid {
     std::vector<double> vin, vout;
-    std::vector<std::vector<double>> cii, coi, cio, coo;
+    std::vector<std::string> nodes;
+    std::vector<std::vector<std::vector<std::vector<double>>>> values;
+
+    // values[a][b] over the grid; throws RunError for a node outside the list
+    std::vector<std::vector<double>> entry(const std::string& node, const std::string& from) const;
 };
 
 Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std::string& name);
+// `nodes` as in the request: input, output, kept nets
 CapacitanceGrid read_capacitance_grid(const std::vector<std::string>& lines, int points, double vdd,
-                                      const std::string& source);
+                                      const std::vector<std::string>& nodes, const std::string& source);
 
 }  // namespace stackarc::csm

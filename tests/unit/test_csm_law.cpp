@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cmath>
 
 #include "csm/capacitance.h"
@@ -346,7 +347,7 @@ TEST(ModelClass, FormAndPosition) {
     EXPECT_EQ(model_key("c", "S", "Y", "A0&!A1", "fall"), "csm:c/S->Y/A0&!A1/fall");
 }
 
-TEST(ModelWriter, OnlyFittedSingleSourceModelsAreWritten) {
+TEST(ModelWriter, OnlyFittedModelsWithStagesAreWritten) {
     ArcModel model;
     model.name = "m";
     model.status = "not_built";
@@ -357,6 +358,89 @@ TEST(ModelWriter, OnlyFittedSingleSourceModelsAreWritten) {
     stage.form = "chain";
     model.stages.push_back(stage);
     EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// A two-high NMOS stack under a PMOS, D switching at the bottom and A held high above it
+ArcModel chain_model() {
+    ArcModel model;
+    model.name = "chain";
+    model.status = "fitted";
+    model.power = "VPWR";
+    model.ground = "VGND";
+    StageModel stage;
+    stage.form = "chain";
+    stage.input = "D";
+    stage.output = "Y";
+    stage.kept = {"n1"};
+    FittedLaw law{sample_law(), {}, 0, false, {}};
+    stage.devices.push_back({Channel::n, "D", "n1", "VGND", -1, law});
+    stage.devices.push_back({Channel::n, "A", "Y", "n1", 1, law});
+    stage.devices.push_back({Channel::p, "D", "Y", "VPWR", -1, law});
+    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
+    for (const char* node : {"D", "Y", "n1"})
+        for (const char* from : {"D", "Y", "n1"}) stage.capacitance.push_back({node, from, table});
+    stage.leak_volts = {0.0, 1.8};
+    stage.leak = {{0.0, 1e-11}};
+    model.stages.push_back(stage);
+    return model;
+}
+
+TEST(ModelWriter, ChainKeepsItsInnerNetWithDevicesLeakageAndCapacitance) {
+    std::string text = model_subcircuit(chain_model(), kBias);
+    for (const char* card : {"Bdev0_0 k0_0 vgnd", "Bdev0_1 out k0_0", "Bdev0_2 vpwr out", "Bleak0_0 k0_0 vgnd", "Bcap_k0_0 k0_0 vgnd"})
+        EXPECT_NE(text.find(card), std::string::npos) << card;
+    EXPECT_NE(text.find("node k0_0 is net n1"), std::string::npos);
+}
+
+// An inner net whose capacitance the AC runs did not give stops the writer with its name
+TEST(ModelWriter, ChainWithoutInnerNetCapacitanceFails) {
+    ArcModel model = chain_model();
+    auto& entries = model.stages[0].capacitance;
+    entries.erase(std::remove_if(entries.begin(), entries.end(), [](const CapacitanceEntry& entry) { return entry.node == "n1"; }),
+                  entries.end());
+    try {
+        model_subcircuit(model, kBias);
+        ADD_FAILURE() << "a kept net without capacitance was written";
+    } catch (const RunError& error) {
+        EXPECT_NE(std::string(error.what()).find("node k0_0 has no capacitance"), std::string::npos) << error.what();
+    }
+}
+
+TEST(ModelWriter, ChainWithoutLeakageOrWithAFloatingGateFails) {
+    ArcModel model = chain_model();
+    model.stages[0].leak.clear();
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    model = chain_model();
+    model.stages[0].devices[1].gate_level = -1;  // A would switch but is not the stage input
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    model = chain_model();
+    model.stages[0].devices[0].bottom = "n9";  // a net the stage does not keep
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// A neighbour-coupling table of a chain grid, read from the AC lines of three nodes, interpolates
+// bilinearly off the grid in both axes and in the last interval; its corners all differ.
+TEST(CouplingTable, InterpolatesOffTheGridAndInTheLastInterval) {
+    std::vector<std::string> lines;
+    for (int k = 0; k < 9; ++k) {
+        int i = k % 3, j = k / 3;
+        std::string volts = std::to_string(0.9 * i) + " " + std::to_string(0.9 * j);
+        // the entry of n1 from Y is -(1 + i + 3 j^2) fF
+        std::string coupling = std::to_string(-(1 + i + 3 * j * j)) + "e-15";
+        lines.push_back("@ac0 " + std::to_string(k) + " " + volts + " 1e-15 0 0");
+        lines.push_back("@ac1 " + std::to_string(k) + " " + volts + " 0 2e-15 " + coupling);
+        lines.push_back("@ac2 " + std::to_string(k) + " " + volts + " 0 " + coupling + " 3e-15");
+    }
+    CapacitanceGrid grid = read_capacitance_grid(lines, 3, 1.8, {"D", "Y", "n1"}, "coupling");
+    VoltageTable table{grid.vin, grid.vout, grid.entry("n1", "Y")};
+    EXPECT_NEAR(interpolate(table, 0.0, 0.0), -1e-15, 1e-21);
+    EXPECT_NEAR(interpolate(table, 1.8, 1.8), -15e-15, 1e-21);
+    // off the grid in both axes, the mean of corners 1, 2, 4 and 5 fF
+    EXPECT_NEAR(interpolate(table, 0.45, 0.45), -3e-15, 1e-21);
+    // last interval of both, the mean of corners 5, 6, 14 and 15 fF
+    EXPECT_NEAR(interpolate(table, 1.35, 1.35), -10e-15, 1e-21);
+    // a quarter into the first interval of the input and three quarters into the last of the output
+    EXPECT_NEAR(interpolate(table, 0.225, 1.575), -(0.75 * (0.25 * 4 + 0.75 * 13) + 0.25 * (0.25 * 5 + 0.75 * 14)) * 1e-15, 1e-21);
 }
 
 // PROBE NETLIST
@@ -414,22 +498,46 @@ TEST(SweepReaders, StageSweepNeedsEveryPointOnItsGrid) {
     EXPECT_THROW(read_stage_sweep({}, 3, 1.8, "empty"), RunError);
 }
 
-TEST(SweepReaders, CapacitanceGridNeedsBothExcitations) {
+TEST(SweepReaders, CapacitanceGridNeedsEveryExcitation) {
     std::vector<std::string> lines;
     for (int k = 0; k < 4; ++k) {
         std::string volts = std::to_string(1.8 * (k % 2)) + " " + std::to_string(1.8 * (k / 2));
-        lines.push_back("@acin " + std::to_string(k) + " " + volts + " 2e-15 -7e-16");
-        lines.push_back("@acout " + std::to_string(k) + " " + volts + " -3e-16 1.3e-15");
+        lines.push_back("@ac0 " + std::to_string(k) + " " + volts + " 2e-15 -7e-16");
+        lines.push_back("@ac1 " + std::to_string(k) + " " + volts + " -3e-16 1.3e-15");
     }
-    CapacitanceGrid grid = read_capacitance_grid(lines, 2, 1.8, "good");
-    EXPECT_DOUBLE_EQ(grid.coi[1][1], -7e-16);
-    EXPECT_DOUBLE_EQ(grid.coo[0][1], 1.3e-15);
+    CapacitanceGrid grid = read_capacitance_grid(lines, 2, 1.8, {"A", "Y"}, "good");
+    EXPECT_DOUBLE_EQ(grid.entry("Y", "A")[1][1], -7e-16);
+    EXPECT_DOUBLE_EQ(grid.entry("Y", "Y")[0][1], 1.3e-15);
+    EXPECT_THROW(grid.entry("Y", "n1"), RunError);
     auto half = lines;
     half.pop_back();
-    EXPECT_THROW(read_capacitance_grid(half, 2, 1.8, "half"), RunError);
+    EXPECT_THROW(read_capacitance_grid(half, 2, 1.8, {"A", "Y"}, "half"), RunError);
     auto garbled = lines;
-    garbled[0] = "@acin 0 0 0 2e-15 x";
-    EXPECT_THROW(read_capacitance_grid(garbled, 2, 1.8, "garbled"), RunError);
+    garbled[0] = "@ac0 0 0 0 2e-15 x";
+    EXPECT_THROW(read_capacitance_grid(garbled, 2, 1.8, {"A", "Y"}, "garbled"), RunError);
+    // a chain stage whose kept net was not excited in the AC runs: its rows and column are missing
+    EXPECT_THROW(read_capacitance_grid(lines, 2, 1.8, {"A", "Y", "n1"}, "no kept net"), RunError);
+    // and a grid read for fewer nodes than the deck excited
+    auto extra = lines;
+    extra.push_back("@ac2 0 0 0 1e-16 1e-16");
+    EXPECT_THROW(read_capacitance_grid(extra, 2, 1.8, {"A", "Y"}, "extra"), RunError);
+}
+
+TEST(SweepReaders, LeakSweepNeedsEveryLevel) {
+    std::vector<std::string> lines{"@leak 0 0 0 0", "@leak 1 0.9 1e-12 2e-12", "@leak 2 1.8 2e-12 4e-12"};
+    LeakSweep sweep = read_leak_sweep(lines, 3, 1.8, 2, "good");
+    EXPECT_DOUBLE_EQ(sweep.current[1][2], 4e-12);
+    EXPECT_DOUBLE_EQ(sweep.volts[1], 0.9);
+    auto missing = lines;
+    missing.pop_back();
+    EXPECT_THROW(read_leak_sweep(missing, 3, 1.8, 2, "missing"), RunError);
+    auto garbled = lines;
+    garbled[1] = "@leak 1 0.9 1e-12 nan";
+    EXPECT_THROW(read_leak_sweep(garbled, 3, 1.8, 2, "garbled"), RunError);
+    auto shifted = lines;
+    shifted[1] = "@leak 1 0.8 1e-12 2e-12";
+    EXPECT_THROW(read_leak_sweep(shifted, 3, 1.8, 2, "shifted"), RunError);
+    EXPECT_THROW(read_leak_sweep(lines, 3, 1.8, 3, "too few nets"), RunError);
 }
 
 TEST(SweepReaders, DeviceSweepChecksItsBottomLevels) {

@@ -39,7 +39,8 @@ class CsmReport(unittest.TestCase):
         self.assertIn("| m1 | 0 | pulldown | 2.00 | 1000.0 | 1.50 | +3.25 |", text)
         self.assertIn("| m1 | 0 | pullup | 1.50 | 400.0 | 1.25 | -4.50 |", text)
         self.assertNotIn("| m2 |", text)
-        self.assertIn("| cell_a | nmos | A | 1 | 1.18 | 1.07 | 600.0 | 0.850 | 0.000 | 1.00 | +3.50 |", text)
+        self.assertIn("| cell_a | nmos | A | 1 | 1.18 | 1.07 | 600.0 | 0.850 | 0.000 | 2.00 | 1.00 | +3.50 | 0.00 |", text)
+        self.assertNotIn("| m_chain |", text)  # a chain stage has device laws only
         self.assertNotIn("| cell_a | pmos |", text)
         self.assertIn("| cell_a | B | pulldown | 2 | 4 | 0.90 | 1.070 | 200.0 | 0.000 | 4.40 | +11.20 |", text)
         self.assertIn("| cell_a | C | pulldown | 3 | 4 | 0.80 | 1.180 | 200.0 | 0.000 (at bound) | 4.40 | +11.20 |", text)
