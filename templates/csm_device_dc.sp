@@ -2,6 +2,9 @@
 .include {{MODEL_FILE}}
 .include {{PROBE_NETLIST}}
 .temp {{TEMP}}
+* The sweep reads the channel current at the bottom end, where the gmin that ngspice puts across
+* each junction would add picoamps with no gate dependence; the kept nets' leakage carries it instead.
+.option gmin=1e-15
 
 Xdut {{PORTS}} {{PROBE_CELL}}
 Vpwr vpwr 0 {{VDD}}

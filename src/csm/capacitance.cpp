@@ -3,6 +3,8 @@
 #include <algorithm>
 #include <cmath>
 
+#include <Eigen/SVD>
+
 #include "spice/deck.h"
 #include "util/error.h"
 
@@ -47,26 +49,53 @@ double interpolate(const VoltageTable& table, double vin, double vout) {
     return (1 - s) * ((1 - t) * v[i][j] + t * v[i][j + 1]) + s * ((1 - t) * v[i + 1][j] + t * v[i + 1][j + 1]);
 }
 
-std::string interpolation_expression(const VoltageTable& table, const std::string& vin, const std::string& vout) {
+namespace {
+
+struct Factors {
+    std::vector<std::vector<double>> in, out;  // f_r at the input points and g_r at the output points
+};
+
+Factors factor_table(const VoltageTable& table, double tolerance) {
     check_table(table, "capacitance table");
+    Eigen::MatrixXd values(table.vin.size(), table.vout.size());
+    for (size_t i = 0; i < table.vin.size(); ++i)
+        for (size_t j = 0; j < table.vout.size(); ++j) values(i, j) = table.values[i][j];
+    Eigen::JacobiSVD<Eigen::MatrixXd> svd(values, Eigen::ComputeThinU | Eigen::ComputeThinV);
+    const auto& sigma = svd.singularValues();
+    Factors factors;
+    if (sigma.size() == 0 || sigma(0) == 0) return factors;
+    // a term below 1e-12 of the largest carries only roundoff
+    double floor = std::max(tolerance, 1e-12) * sigma(0);
+    for (Eigen::Index r = 0; r < sigma.size() && sigma(r) > floor; ++r) {
+        std::vector<double> in, out;
+        for (Eigen::Index i = 0; i < values.rows(); ++i) in.push_back(svd.matrixU()(i, r) * sigma(r));
+        for (Eigen::Index j = 0; j < values.cols(); ++j) out.push_back(svd.matrixV()(j, r));
+        factors.in.push_back(in);
+        factors.out.push_back(out);
+    }
+    return factors;
+}
+
+}  // namespace
+
+int interpolation_terms(const VoltageTable& table, double tolerance) {
+    return static_cast<int>(factor_table(table, tolerance).in.size());
+}
+
+std::string interpolation_expression(const VoltageTable& table, const std::string& vin, const std::string& vout,
+                                     double tolerance) {
+    Factors factors = factor_table(table, tolerance);
+    if (factors.in.empty()) return "0";
     const auto& x = table.vin;
     const auto& y = table.vout;
     std::string in = "min(max(" + vin + "," + spice_number(x.front()) + ")," + spice_number(x.back()) + ")";
     std::string out = "min(max(" + vout + "," + spice_number(y.front()) + ")," + spice_number(y.back()) + ")";
-
     std::string text;
-    for (size_t i = 0; i < x.size(); ++i) {
-        // HAT OF GRID POINT i
-        std::vector<std::pair<double, double>> hat;
-        if (i > 1) hat.push_back({x.front(), 0});
-        if (i > 0) hat.push_back({x[i - 1], 0});
-        hat.push_back({x[i], 1});
-        if (i + 1 < x.size()) hat.push_back({x[i + 1], 0});
-        if (i + 2 < x.size()) hat.push_back({x.back(), 0});
-
-        std::vector<std::pair<double, double>> row;
-        for (size_t j = 0; j < y.size(); ++j) row.push_back({y[j], table.values[i][j]});
-        text += (text.empty() ? "" : "+") + pwl(in, hat) + "*" + pwl(out, row);
+    for (size_t r = 0; r < factors.in.size(); ++r) {
+        std::vector<std::pair<double, double>> first, second;
+        for (size_t i = 0; i < x.size(); ++i) first.push_back({x[i], factors.in[r][i]});
+        for (size_t j = 0; j < y.size(); ++j) second.push_back({y[j], factors.out[r][j]});
+        text += (text.empty() ? "" : "+") + pwl(in, first) + "*" + pwl(out, second);
     }
     return text;
 }

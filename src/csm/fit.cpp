@@ -13,7 +13,7 @@ namespace stackarc::csm {
 
 namespace {
 
-constexpr size_t kParameters = 12;
+constexpr size_t kParameters = 17;
 
 // CHANGE OF VARIABLES
 // A free parameter p in [low, high] is reached from an unbounded u by p = low + (high - low) (1 + tanh u) / 2
@@ -87,6 +87,7 @@ Ranges device_ranges(double vdd) {
     ranges[0] = {true, 0.05, 1.2};      // vth0
     ranges[1] = {true, 0.0, 1.5};       // gamma
     ranges[3] = {true, -0.1, 0.3};      // eta
+    ranges[16] = {true, -0.2, 0.5};     // eta_b
     ranges[4] = {true, 1.0, 12};        // n_s; below 1 the subthreshold slope beats the thermal limit
     ranges[5] = {true, 0.8, 4};         // n
     ranges[6] = {true, 1e-8, 1};        // id0
@@ -96,9 +97,19 @@ Ranges device_ranges(double vdd) {
     return ranges;
 }
 
+Ranges subthreshold_ranges(double vdd) {
+    Ranges ranges(kParameters);
+    ranges[12] = {true, -14, -3};       // sub_log_i0
+    ranges[13] = {true, 0.0, vdd};      // sub_vth
+    ranges[14] = {true, 1.0, 4};        // sub_n
+    ranges[15] = {true, -10, 40};       // sub_cut
+    return ranges;
+}
+
 Ranges network_ranges(double vdd, bool limit) {
     Ranges ranges = device_ranges(vdd);
     ranges[1] = {};
+    ranges[16] = {};
     ranges[5] = {true, 0.8, 12};
     if (limit) {
         ranges[10] = {true, 1e-8, 1};   // i_limit
@@ -143,7 +154,7 @@ FitQuality fit_quality(const Law& law, Channel channel, const Bias& bias, const 
 
 FitResult fit_law(const std::vector<Sample>& samples, Channel channel, const Bias& bias, const Law& start,
                   const Ranges& ranges, int max_evaluations, double floor_share) {
-    if (ranges.size() != kParameters) throw RunError("a fit needs a range for each of the 12 law parameters");
+    if (ranges.size() != kParameters) throw RunError("a fit needs a range for each of the 17 law parameters");
     if (samples.size() < kParameters) throw RunError("too few samples to fit a law (" + std::to_string(samples.size()) + ")");
     double peak = peak_current(samples);
     if (!(peak > 0)) throw RunError("the samples carry no current");

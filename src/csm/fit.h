@@ -26,6 +26,8 @@ using Ranges = std::vector<Range>;  // in the order of law_parameter_names()
 // Ranges of a device law (gamma free) or of a network seen from one input (gamma fixed at 0),
 // with or without the current-limit factor
 Ranges device_ranges(double vdd);
+// The subthreshold term's parameters alone, the rest held
+Ranges subthreshold_ranges(double vdd);
 Ranges network_ranges(double vdd, bool limit);
 
 struct FitQuality {

@@ -38,7 +38,7 @@ constexpr int kFitEvaluations = 4000;     // Levenberg-Marquardt limit by count,
 // because their n serves the hand check and the study: at 1% the subthreshold points pulled the hd
 // NMOS n from 1.18 to 1.23, against 1.07 from the paper's two points.
 constexpr double kFloorShare = 0.01;
-constexpr double kDeviceFloorShare = 0.05;
+constexpr double kDeviceFloorShare = 0.01;
 constexpr double kOffRegionWeight = 0.3;  // weight of sweep points that the model's edge never crosses
 // V from the rail, for the body effect; the upper ones reach the levels at which a chain's inner
 // nets rest, about 1.35 V from ground in nand4_2
@@ -49,7 +49,7 @@ const std::vector<double> kBottomSteps = {0, 0.3, 0.6, 0.9, 1.2, 1.5};
 // relative error of the others.
 constexpr double kSubthresholdShare = 0.01;
 constexpr double kLeakageShare = 1e-9;
-constexpr double kSubthresholdWeight = 0.1;
+constexpr double kSubthresholdWeight = 0.3;
 
 struct SweepKey {
     int stage;
@@ -64,8 +64,11 @@ struct AcKey {
     SweepKey sweep;
     std::string next_output;
     std::vector<std::string> kept;  // inner nets of a chain stage, driven at AC
+    bool kept_on_axis = false;      // the kept nets forced together on the second axis
+    double output_level = 0;        // V, the output's level then
     bool operator<(const AcKey& other) const {
-        return std::tie(sweep, next_output, kept) < std::tie(other.sweep, other.next_output, other.kept);
+        return std::tie(sweep, next_output, kept, kept_on_axis, output_level) <
+               std::tie(other.sweep, other.next_output, other.kept, other.kept_on_axis, other.output_level);
     }
 };
 
@@ -169,7 +172,7 @@ std::vector<CapacitanceEntry> capacitance_entries(const CapacitanceGrid& grid, c
     for (const auto& node : grid.nodes)
         for (const auto& from : grid.nodes)
             if (node == from || joined.count({node, from}))
-                entries.push_back({node, from, table_of(grid.vin, grid.vout, grid.entry(node, from))});
+                entries.push_back({node, from, table_of(grid.vin, grid.vout, grid.entry(node, from)), grid.nodes[0], grid.nodes[1]});
     return entries;
 }
 
@@ -354,15 +357,28 @@ int run_fit(const FitOptions& options) {
     const int ac_points = 19;
     std::map<AcKey, size_t> ac_index;
     std::vector<AcKey> ac_keys;
+    // a chain link also takes a grid over the input and its kept nets together, with the output at
+    // its level before the edge
+    auto ac_keys_of = [&](const Pending& entry, size_t l) {
+        const Link& link = entry.links[l];
+        AcKey main{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept, false, 0};
+        std::vector<AcKey> keys{main};
+        if (!link.kept.empty()) {
+            AcKey key = main;
+            key.kept_on_axis = true;
+            key.output_level = entry.before.at(link.output) == logic::Level::one ? corner.vdd : 0.0;
+            keys.push_back(key);
+        }
+        return keys;
+    };
     for (const auto& entry : models) {
         if (entry.model.status != "fitted") continue;
-        for (size_t l = 0; l < entry.links.size(); ++l) {
-            AcKey key{entry.links[l].key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", entry.links[l].kept};
-            if (!ac_index.count(key)) {
-                ac_index[key] = ac_keys.size();
-                ac_keys.push_back(key);
-            }
-        }
+        for (size_t l = 0; l < entry.links.size(); ++l)
+            for (const auto& key : ac_keys_of(entry, l))
+                if (!ac_index.count(key)) {
+                    ac_index[key] = ac_keys.size();
+                    ac_keys.push_back(key);
+                }
     }
     decks.clear();
     for (size_t k = 0; k < ac_keys.size(); ++k) {
@@ -373,6 +389,8 @@ int run_fit(const FitOptions& options) {
         request.output = key.sweep.output;
         request.next_output = key.next_output;
         request.kept = key.kept;
+        request.kept_on_axis = key.kept_on_axis;
+        request.output_level = key.output_level;
         request.held = key.sweep.held;
         request.points = ac_points;
         decks.push_back(stage_ac_deck(setup, request, "stage" + std::to_string(key.sweep.stage) + "_ac" + std::to_string(k)));
@@ -556,8 +574,22 @@ int run_fit(const FitOptions& options) {
                                          });
             Extraction start = extract_start(curve, bias);
             start.law.gamma = 0.3;
-            FitResult result = fit_law(samples, nmos ? Channel::n : Channel::p, bias, start.law, device_ranges(vdd),
-                                       kFitEvaluations, kDeviceFloorShare);
+            // The law above threshold is fitted to the points above the subthreshold region alone, so
+            // that those points set n; then the subthreshold term alone, with the rest held, to all.
+            std::vector<Sample> strong;
+            for (const auto& sample : samples)
+                if (!sample.logarithmic) strong.push_back(sample);
+            Channel channel = nmos ? Channel::n : Channel::p;
+            FitResult first = fit_law(strong, channel, bias, start.law, device_ranges(vdd), kFitEvaluations, kDeviceFloorShare);
+            Law weak = first.law;
+            weak.sub_n = 1.5;
+            weak.sub_vth = std::max(weak.vth0 - 0.35, 0.05);
+            weak.sub_log_i0 = -8;
+            weak.sub_cut = 4;
+            FitResult result = fit_law(samples, channel, bias, weak, subthreshold_ranges(vdd), kFitEvaluations, kDeviceFloorShare);
+            result.evaluations += first.evaluations;
+            result.at_limit = result.at_limit || first.at_limit;
+            for (const auto& name : first.at_bound) result.at_bound.push_back(name);
             device_laws[k] = {result.law, result.quality, result.evaluations, result.at_limit, result.at_bound};
             two_point_n[k] = start.two_point_n;
         } catch (const RunError& error) {
@@ -577,12 +609,21 @@ int run_fit(const FitOptions& options) {
         try {
             for (size_t l = 0; l < entry.links.size(); ++l) {
                 const Link& link = entry.links[l];
-                AcKey ac_key{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept};
-                if (grid_failure.count(ac_key)) throw RunError("capacitance grid failed: " + grid_failure.at(ac_key));
-                const CapacitanceGrid& grid = grids.at(ac_key);
+                auto keys = ac_keys_of(entry, l);
+                for (const auto& key : keys)
+                    if (grid_failure.count(key)) throw RunError("capacitance grid failed: " + grid_failure.at(key));
                 StageModel& stage = model.stages[l];
                 const logic::Stage& logic_stage = cell.stages[link.stage];
-                stage.capacitance = capacitance_entries(grid, cell, logic_stage, subcircuit);
+                stage.capacitance = capacitance_entries(grids.at(keys[0]), cell, logic_stage, subcircuit);
+                // a kept net's row comes from the grid over the kept nets, indexed by its own voltage
+                if (keys.size() > 1) {
+                    const CapacitanceGrid& grid = grids.at(keys[1]);
+                    for (auto& item : stage.capacitance)
+                        if (std::find(link.kept.begin(), link.kept.end(), item.node) != link.kept.end()) {
+                            item.table = table_of(grid.vin, grid.vout, grid.entry(item.node, item.from));
+                            item.y = item.node;
+                        }
+                }
                 if (stage.form == "chain") {
                     // every device group of the stage with its own law
                     const auto& levels = entry.before;

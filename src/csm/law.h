@@ -15,6 +15,7 @@ struct Law {
     double gamma = 0;      // V^0.5
     double phi = 0.8;      // V, fixed
     double eta = 0;        // DIBL, V/V
+    double eta_b = 0;      // growth of DIBL with the source's rise over the bulk, 1/V
     double n_s = 1.5;      // subthreshold slope factor of the gate drive
     double n = 1.5;        // velocity-saturation index
     double id0 = 1e-4;     // A
@@ -23,6 +24,14 @@ struct Law {
     double lambda = 0;     // 1/V
     double i_limit = 0;    // A; 0 when the law has no current-limit factor
     double k_limit = 2;
+    // Subthreshold term of a device law, after the second reference: a current that grows as
+    // exp((Vgs - VTHw) / (sub_n vT)) below VTHw and levels off at 10^sub_log_i0 above it, while the
+    // strong-inversion current is cut sub_cut slopes below VTHw. VTHw takes the same body effect and
+    // DIBL as VTH. sub_n = 0 leaves the law without it.
+    double sub_log_i0 = -9;
+    double sub_vth = 0.4;   // V
+    double sub_n = 0;
+    double sub_cut = 4;
 };
 
 struct Bias {
@@ -35,11 +44,17 @@ struct Bias {
 // against ground. The bulk is at the channel's own rail. A reversed device conducts backwards.
 double law_current(const Law& law, Channel channel, const Bias& bias, double vg, double vd, double vs);
 
-// The same law as an ngspice B-source expression of node voltages (such as "v(in)"). A PMOS is
+// The same law for ngspice: B voltage sources on helper nodes named from `prefix` (the drain-source
+// and source-bulk voltages, the gate drive and the log of x, against node 0) and the expression of
+// the current in terms of them. Node voltages come as expressions (such as "v(in)"). A PMOS is
 // mirrored about `supply`, an expression of the supply node (VDD as a number when empty), while its
 // normalisation stays at the corner's VDD. Every voltage-dependent term is clamped.
-std::string law_expression(const Law& law, Channel channel, const Bias& bias, const std::string& vg,
-                           const std::string& vd, const std::string& vs, const std::string& supply = "");
+struct LawText {
+    std::string helpers;  // B-source cards, one a line
+    std::string current;  // expression of the current in the law's sense
+};
+LawText law_text(const Law& law, Channel channel, const Bias& bias, const std::string& vg, const std::string& vd,
+                 const std::string& vs, const std::string& supply, const std::string& prefix);
 
 // Parameters in a fixed order, for the fit and the JSON files
 std::vector<std::string> law_parameter_names();

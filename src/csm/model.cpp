@@ -13,7 +13,11 @@ using nlohmann::json;
 
 namespace {
 
-constexpr double kCopyFarad = 1e-15;  // fixed capacitor on each node copy
+constexpr double kCopyFarad = 1e-15;         // fixed capacitor on each node copy
+constexpr double kCapacitanceScale = 1e-15;  // F a volt on the table nodes
+// Share of a table's largest singular value below which its terms are left out of the model; at
+// 1e-3 a 19 by 19 table keeps 3 to 6 terms of 19 and runs several times faster.
+constexpr double kTableTolerance = 1e-3;
 
 json table_json(const VoltageTable& table) {
     return json{{"vin", table.vin}, {"vout", table.vout}, {"values", table.values}};
@@ -108,7 +112,11 @@ json model_json(const ArcModel& model) {
             }
             json capacitance = json::array();
             for (const auto& item : stage.capacitance)
-                capacitance.push_back({{"node", item.node}, {"from", item.from}, {"table", table_json(item.table)}});
+                capacitance.push_back({{"node", item.node},
+                                       {"from", item.from},
+                                       {"x", item.x},
+                                       {"y", item.y},
+                                       {"table", table_json(item.table)}});
             entry["capacitance"] = capacitance;
         }
         stages.push_back(entry);
@@ -174,10 +182,10 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         const auto& stage = model.stages[k];
         std::string vin = volts(nodes[k]), vout = volts(nodes[k + 1]);
         if (stage.form == "single") {
-            out << "Bdown" << k << " " << nodes[k + 1] << " vgnd I = "
-                << law_expression(stage.pulldown.law, Channel::n, bias, vin, vout, "0") << "\n";
-            out << "Bup" << k << " vpwr " << nodes[k + 1] << " I = "
-                << law_expression(stage.pullup.law, Channel::p, bias, vin, vout, supply, supply) << "\n";
+            LawText down = law_text(stage.pulldown.law, Channel::n, bias, vin, vout, "0", "", "down" + std::to_string(k));
+            LawText up = law_text(stage.pullup.law, Channel::p, bias, vin, vout, supply, supply, "up" + std::to_string(k));
+            out << down.helpers << "Bdown" << k << " " << nodes[k + 1] << " vgnd I = " << down.current << "\n";
+            out << up.helpers << "Bup" << k << " vpwr " << nodes[k + 1] << " I = " << up.current << "\n";
         } else if (stage.form == "chain") {
             if (stage.devices.empty()) throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " has no devices");
             for (size_t n = 0; n < stage.kept.size(); ++n) copied.push_back(chain_node(k, n));
@@ -189,10 +197,10 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
                 if (device.gate_level < 0 && device.gate != stage.input)
                     throw RunError(model.name + ": device gate " + device.gate + " switches but is not the stage input");
                 bool nmos = device.channel == Channel::n;
-                out << "Bdev" << k << "_" << d << " " << (nmos ? top : bottom) << " " << (nmos ? bottom : top) << " I = "
-                    << law_expression(device.law.law, device.channel, bias, gate, volts(top), volts(bottom),
-                                      nmos ? "" : supply)
-                    << "\n";
+                std::string name = "dev" + std::to_string(k) + "_" + std::to_string(d);
+                LawText law = law_text(device.law.law, device.channel, bias, gate, volts(top), volts(bottom), nmos ? "" : supply, name);
+                out << law.helpers << "B" << name << " " << (nmos ? top : bottom) << " " << (nmos ? bottom : top) << " I = "
+                    << law.current << "\n";
             }
             if (stage.leak.size() != stage.kept.size())
                 throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " lacks the leakage of its kept nets");
@@ -213,10 +221,11 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
             << "Cdot_" << node << " dot_" << node << " 0 " << spice_number(kCopyFarad) << "\n";
 
     // CAPACITANCE
-    // Each stage's entries are tables over its own input and output voltage. A later stage's input
+    // Each entry is a table over two of the stage's node voltages. A later stage's input
     // is the earlier stage's output, whose own entry already holds everything on that node at AC
     // ground, so the later stage adds only its input's coupling to its other nodes.
     std::map<std::string, std::vector<std::string>> terms;
+    int tables = 0;
     for (size_t k = 0; k < count; ++k) {
         const auto& stage = model.stages[k];
         if (stage.capacitance.empty()) throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has no capacitance");
@@ -225,8 +234,13 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
             if (node == "vpwr" || node == "vgnd" || from == "vpwr" || from == "vgnd")
                 throw RunError(model.name + ": capacitance entry on a rail");
             if (k > 0 && entry.node == stage.input && entry.from == stage.input) continue;
-            terms[node].push_back("(" + interpolation_expression(entry.table, volts(nodes[k]), volts(nodes[k + 1])) + ")*i(Vdot_" +
-                                  from + ")");
+            std::string x = volts(node_of(k, entry.x)), y = volts(node_of(k, entry.y));
+            // each table is a voltage in fF on a node of its own, so that ngspice differentiates the
+            // table and the product apart; one expression for both ran about ten times slower
+            std::string value = "cap" + std::to_string(tables++);
+            std::string table = interpolation_expression(entry.table, x, y, kTableTolerance);
+            out << "B" << value << " " << value << " 0 V = (" << table << ")*" << spice_number(1 / kCapacitanceScale) << "\n";
+            terms[node].push_back("v(" + value + ")*i(Vdot_" + from + ")");
         }
     }
     for (const auto& node : copied) {
@@ -234,7 +248,7 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         if (found == terms.end()) throw RunError(model.name + ": node " + node + " has no capacitance");
         out << "Bcap_" << node << " " << node << " vgnd I = (";
         for (size_t t = 0; t < found->second.size(); ++t) out << (t ? "+" : "") << found->second[t];
-        out << ")/" << spice_number(kCopyFarad) << "\n";
+        out << ")*" << spice_number(kCapacitanceScale / kCopyFarad) << "\n";
     }
     out << ".ends " << model.name << "\n";
     return out.str();

@@ -29,11 +29,13 @@ struct ChainDevice {
     FittedLaw law;                  // the device law of the group, fitted in place
 };
 
-// One entry of a stage's capacitance matrix: the current into `node` per volt a second at `from`,
-// over the stage's input and output voltages (F)
+// One entry of a stage's capacitance matrix: the current into `node` per volt a second at `from` (F),
+// over the voltages of the nets `x` and `y`: the stage's input and output, or for a kept net's row
+// the input and that net
 struct CapacitanceEntry {
     std::string node, from;  // cell nets
     VoltageTable table;
+    std::string x, y;        // cell nets of the table's axes
 };
 
 // One stage of an arc's chain, between its input node and its output node

@@ -392,27 +392,38 @@ Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std:
     std::string omega = spice_number(2 * M_PI * request.frequency);
     std::string frequency = spice_number(request.frequency);
 
-    // one source a node: Vin and Vout force theirs, Vkept<k> reaches a kept net through 1 F
-    std::vector<std::string> sources{"Vin", "Vout"};
+    // one source a node: Vin and Vout force theirs, Vkept<k> reaches a kept net through 1 mF, or
+    // forces it when the kept nets take the axis
+    std::vector<std::string> sources{"Vin", "Vout"}, axis_sources{"Vout"};
     std::string kept;
+    if (request.kept_on_axis && request.kept.empty()) throw RunError("a capacitance grid on its kept nets needs kept nets");
+    if (request.kept_on_axis) axis_sources.clear();
     for (size_t k = 0; k < request.kept.size(); ++k) {
         const std::string& net = request.kept[k];
         if (net == request.input || net == request.output || request.held.count(net))
             throw RunError("kept net " + net + " of a capacitance grid is also forced");
         std::string source = "Vkept" + std::to_string(k);
-        kept += source + " kept" + std::to_string(k) + " 0 dc 0 ac 0\nCkept" + std::to_string(k) + " kept" +
-                std::to_string(k) + " " + setup.probe.node_of(net) + " 1\n";
+        if (request.kept_on_axis) {
+            kept += source + " " + setup.probe.node_of(net) + " 0 dc 0 ac 0\n";
+            axis_sources.push_back(source);
+        } else {
+            kept += source + " kept" + std::to_string(k) + " 0 dc 0 ac 0\nCkept" + std::to_string(k) + " kept" +
+                    std::to_string(k) + " " + setup.probe.node_of(net) + " 1m\n";
+        }
         sources.push_back(source);
     }
-    if (!kept.empty()) kept = "* Kept inner nets float at DC and are driven at AC through a large capacitor.\n" + kept;
+    if (!kept.empty() && !request.kept_on_axis)
+        kept = "* Kept inner nets float at DC and are driven at AC through 1 mF. A 1 F capacitor left about\n"
+               "* 0.2 fF of roundoff in their own entries.\n" + kept;
 
     std::ostringstream points;
+    if (request.kept_on_axis) points << "alter Vout dc = " << spice_number(request.output_level) << "\n";
     int k = 0;
     for (int j = 0; j < request.points; ++j) {
         for (int i = 0; i < request.points; ++i, ++k) {
             double vin = vdd * i / (request.points - 1), vout = vdd * j / (request.points - 1);
-            points << "alter Vin dc = " << spice_number(vin) << "\n"
-                   << "alter Vout dc = " << spice_number(vout) << "\n";
+            points << "alter Vin dc = " << spice_number(vin) << "\n";
+            for (const auto& source : axis_sources) points << "alter " << source << " dc = " << spice_number(vout) << "\n";
             for (size_t excited = 0; excited < sources.size(); ++excited) {
                 for (size_t s = 0; s < sources.size(); ++s)
                     points << "alter " << sources[s] << " acmag = " << (s == excited ? 1 : 0) << "\n";

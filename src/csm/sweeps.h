@@ -102,10 +102,16 @@ LeakSweep read_leak_sweep(const std::vector<std::string>& lines, int points, dou
 // The input and the output are forced at each grid point. Inner nets named in `kept` float at DC
 // and are driven at AC through a large capacitor, so that their rows and columns of the matrix are
 // measured at the DC levels the netlist gives them; other inner nets float at DC and at AC.
+// With `kept_on_axis`, every kept net is forced together on the grid's second axis in place of the
+// output, which is then held at `output_level`. The rows of the kept nets come from such a grid,
+// because the DC levels that free kept nets take on the input and output grid can lie far from
+// where the edge finds them.
 struct AcRequest {
     int stage = 0;
     std::string input, output;
     std::vector<std::string> kept;       // inner nets of a chain stage, in the order of the grid's nodes
+    bool kept_on_axis = false;
+    double output_level = 0;             // V, the output's level when the kept nets take the axis
     std::string next_output;             // output of the next stage of the chain, held at AC ground, or empty
     std::map<std::string, double> held;  // other nets at DC (V)
     int points = 19;
@@ -113,7 +119,7 @@ struct AcRequest {
 };
 
 // Short-circuit capacitance matrix on the grid. nodes are the input, the output, then the kept nets;
-// values[a][b][i][j] at (vin[i], vout[j]) is the current into node a per volt a second at node b (F),
+// values[a][b][i][j] at (vin[i], vout[j]) (vout standing for the kept nets' voltage where they take the axis) is the current into node a per volt a second at node b (F),
 // with every other node of the list held at AC ground.
 struct CapacitanceGrid {
     std::vector<double> vin, vout;

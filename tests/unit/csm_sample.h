@@ -19,4 +19,15 @@ inline Law sample_law() {
     return law;
 }
 
+// The same with the subthreshold term and DIBL that grows with source bias
+inline Law sample_weak_law() {
+    Law law = sample_law();
+    law.eta_b = 0.03;
+    law.sub_log_i0 = -9.5;
+    law.sub_vth = 0.55;
+    law.sub_n = 1.6;
+    law.sub_cut = 2;
+    return law;
+}
+
 }  // namespace stackarc::csm

@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <cmath>
+#include <regex>
 
 #include "csm/capacitance.h"
 #include "csm/fit.h"
@@ -115,6 +116,35 @@ TEST(Law, LimitFactorCapsTheCurrent) {
     double full = law_current(law, Channel::n, kBias, 1.8, 1.8, 0);
     EXPECT_LT(full, law.i_limit);
     EXPECT_GT(full, 0.9 * law.i_limit);
+}
+
+// Below its threshold the subthreshold term grows as exp(Vgs / (sub_n vT)); far above, it adds at
+// most its plateau to a strong-inversion current that the cut no longer touches
+TEST(Law, SubthresholdTermJoinsSmoothlyAndLevelsOff) {
+    Law weak = sample_weak_law();
+    Law strong = weak;
+    strong.sub_n = 0;
+    double vt = kBias.thermal_v();
+    // both parts fall at least as fast as the subthreshold term's own slope below its threshold
+    double low = law_current(weak, Channel::n, kBias, 0.1, 1.0, 0), higher = law_current(weak, Channel::n, kBias, 0.2, 1.0, 0);
+    EXPECT_GT(std::log(higher / low) / 0.1 * weak.sub_n * vt, 0.95);
+    double plateau = std::pow(10.0, weak.sub_log_i0);
+    double on = law_current(weak, Channel::n, kBias, 1.8, 1.0, 0), on_strong = law_current(strong, Channel::n, kBias, 1.8, 1.0, 0);
+    EXPECT_NEAR(on, on_strong, 1.01 * plateau);
+    for (double vg = 0.3; vg < 1.0; vg += 0.01) {
+        double step = law_current(weak, Channel::n, kBias, vg + 1e-4, 1.0, 0) - law_current(weak, Channel::n, kBias, vg, 1.0, 0);
+        EXPECT_GT(step, 0) << "at " << vg;
+    }
+    EXPECT_DOUBLE_EQ(law_current(weak, Channel::n, kBias, 0.3, 0.5, 0.5), 0.0);
+}
+
+// DIBL that grows with the source's rise over the bulk lifts the current at a raised source and
+// leaves it alone at the rail
+TEST(Law, DiblGrowsWithSourceBias) {
+    Law base = sample_law(), grown = sample_law();
+    grown.eta_b = 0.05;
+    EXPECT_DOUBLE_EQ(law_current(grown, Channel::n, kBias, 1.2, 1.0, 0), law_current(base, Channel::n, kBias, 1.2, 1.0, 0));
+    EXPECT_GT(law_current(grown, Channel::n, kBias, 1.8, 1.6, 0.6), law_current(base, Channel::n, kBias, 1.8, 1.6, 0.6));
 }
 
 TEST(Law, ParametersRoundTripAndCountIsChecked) {
@@ -286,6 +316,23 @@ TEST(VoltageTable, HeldFlatBeyondTheGrid) {
     EXPECT_NEAR(interpolate(corner_table(), -1.0, -0.2), 1.0, 1e-12);
 }
 
+// The written expression keeps a term a singular value; a rank-1 table takes one, and terms below
+// the tolerance go
+TEST(VoltageTable, ExpressionKeepsOneTermASingularValue) {
+    VoltageTable rank_one{{0.0, 0.9, 1.8}, {0.0, 0.6, 1.2, 1.8}, {}};
+    for (double a : {1.0, 2.0, 3.5}) rank_one.values.push_back({a * 1, a * 2, a * 4, a * 5});
+    EXPECT_EQ(interpolation_terms(rank_one, 0), 1);
+    VoltageTable two = rank_one;
+    two.values[1][2] += 1.0;
+    EXPECT_EQ(interpolation_terms(two, 0), 2);
+    VoltageTable noisy = rank_one;
+    noisy.values[2][3] += 1e-6;
+    EXPECT_EQ(interpolation_terms(noisy, 0), 2);
+    EXPECT_EQ(interpolation_terms(noisy, 1e-3), 1);
+    VoltageTable zero{{0.0, 1.8}, {0.0, 1.8}, {{0, 0}, {0, 0}}};
+    EXPECT_EQ(interpolation_expression(zero, "v(a)", "v(b)"), "0");
+}
+
 TEST(VoltageTable, BadTablesFail) {
     VoltageTable table = corner_table();
     table.vin = {0.0, 0.9, 0.9};
@@ -300,12 +347,15 @@ TEST(VoltageTable, BadTablesFail) {
 
 TEST(VoltageTable, ExpressionHasPointsAtBothRails) {
     std::string text = interpolation_expression(corner_table(), "v(a)", "v(b)");
-    // three hats of pwl() over the input and three rows over the output
+    // a pwl() over the input and one over the output for each of the table's three singular values
     size_t count = 0;
     for (size_t position = 0; (position = text.find("pwl(", position)) != std::string::npos; ++position) ++count;
     EXPECT_EQ(count, 6u);
     EXPECT_NE(text.find("min(max(v(a),0),1.8)"), std::string::npos);
-    EXPECT_NE(text.find(",1.8,11)"), std::string::npos);
+    // every pwl() has its argument clamped to the rails and points at both
+    std::regex railed(R"(pwl\(min\(max\(v\([ab]\),0\),1\.8\),0,[^)]*,1\.8,[^,)]*\))");
+    EXPECT_EQ(static_cast<size_t>(std::distance(std::sregex_iterator(text.begin(), text.end(), railed), std::sregex_iterator())),
+              count);
 }
 
 // FORM RULE
@@ -378,7 +428,7 @@ ArcModel chain_model() {
     stage.devices.push_back({Channel::p, "D", "Y", "VPWR", -1, law});
     VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
     for (const char* node : {"D", "Y", "n1"})
-        for (const char* from : {"D", "Y", "n1"}) stage.capacitance.push_back({node, from, table});
+        for (const char* from : {"D", "Y", "n1"}) stage.capacitance.push_back({node, from, table, "D", node == std::string("n1") ? "n1" : "Y"});
     stage.leak_volts = {0.0, 1.8};
     stage.leak = {{0.0, 1e-11}};
     model.stages.push_back(stage);

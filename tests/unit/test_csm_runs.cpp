@@ -102,7 +102,8 @@ const json& device_law(const json& document, const std::string& polarity) {
 
 // WRITTEN EXPRESSIONS AGAINST THE C++ LAW
 // ngspice evaluates the B-source text of the law at points on both sides of threshold and VDSAT,
-// reversed, with the body effect and with the limit factor; it must give the C++ value.
+// reversed, with the body effect, with the limit factor and with the subthreshold term; it must
+// give the C++ value.
 TEST(LawExpression, NgspiceGivesTheSameCurrent) {
     fs::path folder = scratch("law_expression");
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
@@ -110,20 +111,23 @@ TEST(LawExpression, NgspiceGivesTheSameCurrent) {
     Law limited = law;
     limited.i_limit = 2e-4;
     limited.k_limit = 3;
+    Law weak = sample_weak_law();
     struct Point {
         double vg, vd, vs;
     };
-    const std::vector<Point> points = {{1.8, 1.8, 0}, {0.7, 1.2, 0}, {0.4, 1.8, 0}, {1.5, 0.2, 0}, {1.8, 0.9, 0.4}, {1.2, 0.1, 0.5}};
+    const std::vector<Point> points = {{1.8, 1.8, 0},   {0.7, 1.2, 0},   {0.4, 1.8, 0},     {1.5, 0.2, 0},
+                                       {1.8, 0.9, 0.4}, {1.2, 0.1, 0.5}, {0.1, 1.3, 0},     {1.8, 1.4, 1.38},
+                                       {1.8, 1.36, 1.34}};
     int id = 0;
-    for (const Law& candidate : {law, limited}) {
+    for (const Law& candidate : {law, limited, weak}) {
         for (Channel channel : {Channel::n, Channel::p}) {
             for (const auto& point : points) {
                 double vg = point.vg, vd = point.vd, vs = point.vs;
                 if (channel == Channel::p) vg = 1.8 - vg, vd = 1.8 - vd, vs = 1.8 - vs;
                 // the PMOS is mirrored about a supply node, as in a written model
+                LawText text = law_text(candidate, channel, kBias, "v(g)", "v(d)", "v(s)", "v(p)", "law");
                 std::string deck = "* law expression\nVp p 0 1.8\nVg g 0 " + spice_number(vg) + "\nVd d 0 " + spice_number(vd) +
-                                   "\nVs s 0 " + spice_number(vs) + "\nBlaw x 0 I = " +
-                                   law_expression(candidate, channel, kBias, "v(g)", "v(d)", "v(s)", "v(p)") +
+                                   "\nVs s 0 " + spice_number(vs) + "\n" + text.helpers + "Blaw x 0 I = " + text.current +
                                    "\nRx x 0 1\n.control\nop\nlet value = -v(x)\necho \"@point 0 $&value\"\n.endc\n.end\n";
                 double simulated = run_point(runner, "law" + std::to_string(id++), deck, 1)[0];
                 double expected = law_current(candidate, channel, kBias, vg, vd, vs);
@@ -306,26 +310,15 @@ TEST(CurveExpression, NgspiceInterpolatesAsTheCurve) {
 // HAND CHECKS
 // The fitted n of the hd devices against the paper's two-point extraction from the same sweep.
 // The law adds DIBL, lambda and a soft knee that the two points ignore, so they differ by a little.
-// The device laws take the subthreshold points in log, which moves their n away from the paper's
-// two points; that miss stands on signoff/pending as handcheck:device_n, and this test then only
-// reports it, and fails once it is met while the row still stands.
 TEST(HandCheck, FittedNAgreesWithTheTwoPointExtraction) {
     const Fitted& fitted = fitted_cells();
-    bool listed = read_text(kSource + "/signoff/pending").find("\nhandcheck:device_n ") != std::string::npos;
-    bool within = true;
     for (const char* polarity : {"nmos", "pmos"}) {
         const json& device = device_law(fitted.inverter, polarity);
         double fitted_n = device.at("law").at("n").get<double>();
         double two_point = device.at("two_point_n").get<double>();
-        std::cerr << polarity << ": fitted n " << fitted_n << ", two-point n " << two_point << " ("
-                  << (fitted_n / two_point - 1) * 100 << "%)\n";
-        within = within && std::fabs(fitted_n - two_point) <= 0.15 * two_point;
-        if (!listed) EXPECT_NEAR(fitted_n, two_point, 0.15 * two_point) << polarity;
+        std::cerr << polarity << ": fitted n " << fitted_n << ", two-point n " << two_point << "\n";
+        EXPECT_NEAR(fitted_n, two_point, 0.15 * two_point) << polarity;
         EXPECT_GT(std::fabs(2 * fitted_n - two_point), 0.15 * two_point) << "a factor of 2 must show";
-    }
-    if (listed) {
-        std::cerr << "listed miss handcheck:device_n: " << (within ? "met, so the row is stale" : "still missed") << "\n";
-        EXPECT_FALSE(within) << "handcheck:device_n stands on signoff/pending but the check is met";
     }
 }
 

@@ -134,10 +134,7 @@ TEST(PlaybackConfig, CommittedListHasFiveShapesByFiveLoads) {
     PlaybackConfig config = read_playback_config(kConfig);
     ASSERT_EQ(config.shapes.size(), 5u);
     ASSERT_EQ(config.loads.size(), 5u);
-    ASSERT_EQ(config.wider.size(), 1u);
-    EXPECT_EQ(config.wider[0].model_class, "chain/1");
-    EXPECT_DOUBLE_EQ(config.bound_pct("chain/1"), 9.9);
-    EXPECT_DOUBLE_EQ(config.bound_pct("chain/2+"), 5.0);
+    EXPECT_TRUE(config.wider.empty());
     EXPECT_DOUBLE_EQ(config.shapes[0].tau_ns, 0.02);
     EXPECT_DOUBLE_EQ(config.shapes[1].tau_ns, 0.08);
     EXPECT_DOUBLE_EQ(config.shapes[2].tau_ns, 0.3);

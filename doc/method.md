@@ -60,24 +60,30 @@ Every arc, state and input edge gets a current-source model, one subcircuit with
 
 ### Form of a stage
 
-A stage takes the single source when none of its inner nets stays joined to its output through devices that conduct both before and after the edge, in either network. Any other stage takes the chain form, because its inner nets charge and discharge through those devices with a lag that one source cannot give. inv_1, both stages of buf_8 and nand4_2 A in both edges take the single source. nand4_2 B, C and D take the chain in both edges (D keeps all three inner nets on Y). The chain form is not built yet, so those six models are not written and stand on `signoff/pending` under their keys.
+A stage takes the single source when none of its inner nets stays joined to its output through devices that conduct both before and after the edge, in either network. Any other stage takes the chain form, because its inner nets charge and discharge through those devices with a lag that one source cannot give. inv_1, both stages of buf_8 and nand4_2 A in both edges take the single source. nand4_2 B, C and D take the chain in both edges (D keeps all three inner nets on Y).
 
 A model's class is its form and its position: `single/1` when every stage takes the single source with its switching input next to the output, `chain/...` when any stage takes the chain, and `/2+` when a switching input sits further down.
 
+A single source carries two laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. A chain stage carries one law for every device group of the stage, in both networks, as a current source between the group's two channel nets, and keeps every inner net of the stage as a node of its own (`k0_0` and on, named against their nets in the subcircuit's header). The gate of a device is the stage input, or the supply or ground at the level its net holds in the state; a gate that changes during the edge and is not the stage input stops the fit with an error. Each kept net also draws its own leakage (below).
+
 ### Law
 
-The currents follow the n-th power law of Sakurai and Newton (A Simple MOSFET Model for Circuit Analysis and its Application to CMOS Gate Delay Analysis and Series-Connected MOSFET Structure, Section 2 of both parts), with its square-root body effect. The DIBL term and the subthreshold slope factor n_s are those of Sharroush and Abdalla (Parameter extraction and modelling of the MOS transistor by an equivalent resistance, Section II.A), and n_s is fitted. For an NMOS, with the lower channel end as the source and the bulk at ground:
+The currents follow the n-th power law of Sakurai and Newton (A Simple MOSFET Model for Circuit Analysis and its Application to CMOS Gate Delay Analysis and Series-Connected MOSFET Structure, Section 2 of both parts), with its square-root body effect. The DIBL term and the subthreshold current are those of Sharroush and Abdalla (Parameter extraction and modelling of the MOS transistor by an equivalent resistance, Section II.A). For an NMOS, with the lower channel end as the source and the bulk at ground:
 
-- VTH = VTH0 + gamma (sqrt(phi + Vsb) - sqrt(phi)) - eta Vds, with phi = 0.8 V
+- VTH = VTH0 + gamma (sqrt(phi + Vsb) - sqrt(phi)) - (eta + eta_b Vsb) Vds, with phi = 0.8 V
 - Vov = n_s vT ln(1 + exp((Vgs - VTH) / (n_s vT))), so the gate drive joins subthreshold and strong inversion smoothly at VTH, and x = Vov / Vov_ref, with Vov_ref taken at Vgs = Vds = VDD and Vsb = 0
 - Isat = ID0 x^n and VDSAT = sqrt((VD0 x^m)^2 + (2 vT)^2)
-- I = Isat (2 - r) r (1 + lambda Vds) / (1 + lambda VDD), with r = min(Vds / VDSAT, 1), negative for a reversed device
+- Is = Isat (2 - r) r (1 + lambda Vds) / (1 + lambda VDD), with r = min(Vds / VDSAT, 1)
 
-Here vT is the thermal voltage. ID0 is then exactly the current at Vgs = Vds = VDD with the source at its rail, and VD0 the saturation voltage at Vgs = VDD, as the paper defines them. The current is zero at Vds = 0, continuous at VDSAT and smooth through VTH. A PMOS is the mirror image about the supply. In a written model the mirror is the model's own `vpwr` node, while the normalisation (Vov_ref, lambda VDD) stays at the corner's VDD, so a model placed in a deck at another supply rests at that supply's rail. The floor of two thermal voltages on VDSAT keeps a subthreshold device from saturating at a few millivolts.
+Here vT is the thermal voltage. ID0 is then exactly the current at Vgs = Vds = VDD with the source at its rail, and VD0 the saturation voltage at Vgs = VDD, as the paper defines them. The current is zero at Vds = 0, continuous at VDSAT and smooth through VTH, and negative for a reversed device. A PMOS is the mirror image about the supply. In a written model the mirror is the model's own `vpwr` node, while the normalisation (Vov_ref, lambda VDD) stays at the corner's VDD, so a model placed in a deck at another supply rests at that supply's rail. The floor of two thermal voltages on VDSAT keeps a subthreshold device from saturating at a few millivolts. eta_b makes DIBL grow with the source's rise over the bulk, as in the stacks of nand4_2, where the upper devices run near threshold with their sources at 0.6 to 1.4 V.
 
-A single source carries two such laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. Both take a current-limit factor, Isat / (1 + (Isat / Ilim)^k)^(1/k), which stands for the devices that stay on below or beside the switching one. Its n is therefore a fitting figure (2.09 and 2.25 for nand4_2 A), not the device's.
+A device law adds the second reference's subthreshold current and cuts the strong-inversion tail below it. With u = (Vgs - VTHw) / (sub_n vT) and VTHw = sub_vth + VTH - VTH0 (the same body effect and DIBL):
 
-In the written B-sources, Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and x to at least 1e-30. The exp() of the gate drive stops at an argument of 40, past which the drive goes on as its asymptote, so the clamp caps nothing. The Vds clamp ends half a supply past the rail because a clamp that ends at the rail has no slope there. With it at the rail, ngspice's first Newton step from 0 V met a singular matrix on buf_8's model, fell back to a pseudo-transient operating point and left the output 61 mV off its rail. `FittedModels.RestAtTheRails` holds the output and the node between the stages of every written inv_1, buf_8 and nand4_2 model within 10 mV of its rail, with the input at either level, at 1.8 V and at 1.6 V. `LawExpression.NgspiceGivesTheSameCurrent` holds the written expression equal to the C++ law, reversed, with body effect and with the limit factor.
+- I = Is L(u + sub_cut) + 10^sub_log_i0 L(u) (1 - exp(-Vds / vT)), where L is the logistic function 1 / (1 + exp(-u))
+
+Far below VTHw the current falls as exp(u). Above it the second term levels off at its plateau, 10^-10.0 A for the hd NMOS of nand4_2 against a peak of 600 uA, so it cannot move the strong-inversion current, and the cut keeps the fitted tail of Is from setting the subthreshold current. The single sources take no subthreshold term and no eta_b. They take a current-limit factor, Isat / (1 + (Isat / Ilim)^k)^(1/k), which stands for the devices that stay on below or beside the switching one, so their n is a fitting figure (2.09 and 2.25 for nand4_2 A), not the device's.
+
+The written law puts the drain-source and source-bulk voltages, the gate drive and ln x on helper nodes of its own (B voltage sources against node 0), and the current is a short expression of them. ngspice differentiates a B-source's whole expression, and with the law in one expression a chain model of nand4_2 took 56 s for one slow input against 0.6 s for the netlist. Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and ln x to at most 3, again where a helper node is used, because a node can take any value between Newton iterations. The exp() of the gate drive stops at an argument of 40, past which the drive goes on as its asymptote, so the clamp caps nothing. The Vds clamp ends half a supply past the rail because a clamp that ends at the rail has no slope there. With it at the rail, ngspice's first Newton step from 0 V met a singular matrix on buf_8's model, fell back to a pseudo-transient operating point and left the output 61 mV off its rail. `FittedModels.RestAtTheRails` holds the output and the node between the stages of every written model within 10 mV of its rail, with the input at either level, at 1.8 V and at 1.6 V. `LawExpression.NgspiceGivesTheSameCurrent` holds the written law equal to the C++ one, reversed, with body effect, with the limit factor and with the subthreshold term.
 
 ### Runs for the fits
 
@@ -86,12 +92,16 @@ In the written B-sources, Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and x 
 | run | grid | gives |
 |---|---|---|
 | stage sweep | 91 by 91 DC points of the stage's input and output, 0 to VDD, the cell's inputs at the state's levels before the edge | pull-down and pull-up current of the stage |
-| device sweep | gate and top end 0 to VDD in 37 steps, bottom end 0, 0.3, 0.6 and 0.9 V from its rail, every other gate of the stage holding that network off | current of one device group in place, with body effect |
-| capacitance grid | 19 by 19 DC points of the stage's input and output, and at each an AC run at 100 MHz with the input excited and one with the output excited | C_in,in, C_out,in, C_in,out and C_out,out of the two nodes |
+| device sweep | gate and top end 0 to VDD in 37 steps, bottom end 0, 0.3, 0.6, 0.9, 1.2 and 1.5 V from its rail, every other gate of the stage holding that network off, gmin 1e-15 S | channel current of one device group in place, with body effect |
+| capacitance grid | 19 by 19 DC points of the stage's input and output, and at each one AC run at 100 MHz a node of the stage | the stage's capacitance matrix |
+| kept-net grid (chain) | 19 by 19 DC points of the stage's input and of its kept nets forced together, the output at its level before the edge, one AC run a node at each | the rows of the kept nets |
+| leakage sweep (chain) | the output and the kept nets forced together from 0 to VDD in 19 steps, every device from a kept net to a rail held off | the current each kept net draws beside its devices |
 
-Every combinational link is swept, chain links too, because the compound laws of the stacked positions are fitted from them. Every device group on a conduction path gets its own device sweep, so the stack of nand4_2 gives one law for each of its four NMOS positions. The bottom-k stack sweeps of the plan are not run, because the in-place sweep gives every device of a stack directly. A run that fails, or whose output has a missing, repeated, unreadable or off-grid point, fails the models that need it. They are listed in `csm.json` with the reason and are never given a value.
+Every combinational link is swept, chain links too, because the compound laws of the stacked positions are fitted from them. Every device group on a conduction path gets its own device sweep, so the stack of nand4_2 gives one law for each of its four NMOS positions. The bottom-k stack sweeps of the plan are not run, because the in-place sweep gives every device of a stack directly. The device sweeps run at gmin 1e-15 S because they read the current at the bottom end, where the default 1e-12 S across each junction gave -3 pA with no gate dependence at a bottom end of 1.5 V, about what the channel carries there. A run that fails, or whose output has a missing, repeated, unreadable or off-grid point, fails the models that need it. They are listed in `csm.json` with the reason and are never given a value.
 
-In the capacitance grid, the inner nets of the stage are left free, so their charge counts in the output's own entry: at nand4_2 A with the input high and the output at 0.3 V it is 8.32 fF with them free against 5.17 fF with them held (`CapacitanceGrid.InnerNetsOfASingleSourceStageStayFree`). The output of the next stage of the chain floats at DC and sits at AC ground through a 1 F capacitor, so a node's own entry includes the next stage's input. The matrix is not reciprocal in the device models (inv_1 at 0.9 V in and out: C_out,in = -0.70 fF, C_in,out = -0.28 fF), so all four entries are kept.
+In the capacitance grid, each node of the stage (the input, the output and, in a chain, each kept net) is excited in turn with the others at AC ground, and the imaginary part of the current into every node gives the short-circuit matrix. The input and output are forced. A kept net floats at DC and is driven through 1 mF, because 1 F left about 0.2 fF of roundoff in its own entry. The other inner nets of a single-source stage are left free, so their charge counts in the output's own entry: at nand4_2 A with the input high and the output at 0.3 V it is 8.32 fF with them free against 5.17 fF with them held (`CapacitanceGrid.InnerNetsOfASingleSourceStageStayFree`). The output of the next stage of the chain floats at DC and sits at AC ground through a 1 F capacitor, so a node's own entry includes the next stage's input. The matrix is not reciprocal in the device models (inv_1 at 0.9 V in and out: C_out,in = -0.70 fF, C_in,out = -0.28 fF), so both entries of a pair are kept.
+
+The rows of the kept nets come from the kept-net grid and are indexed by the net's own voltage. On the input and output grid a free kept net sits at its DC level, which with D at 0.9 V and Y at 1.8 V is 0.63 V for nand4_2's lowest inner net, while a rising D finds it precharged near 1.35 V. Indexed that way, the kept nets' capacitance came out too large early in the edge, and D rising with a 20 ps input at 2 fF was 11% slow. With the kept-net grid it is within 1%.
 
 ### Fits
 
@@ -99,15 +109,22 @@ The paper's extraction from selected points (Section 3 of the first part) gives 
 
 | law | fitted to | floor | free |
 |---|---|---|---|
-| single source, pull-down and pull-up | the stage sweep of its link | 1% of the peak | all but gamma, with the limit factor |
-| device | its device sweep, forward points | 5% of the peak | all, gamma too |
+| single source, pull-down and pull-up | the stage sweep of its link | 1% of the peak | all but gamma and eta_b, with the limit factor, no subthreshold term |
+| device, first step | its device sweep, forward points above 1% of the peak | 1% of the peak | all but the subthreshold term |
+| device, second step | the same points and the forward points from 1e-9 to 1% of the peak, these by the log of the current, weighted 0.3 | 1% of the peak | the subthreshold term alone |
 | compound, per stacked position | the stage sweep with the input at that position, the network that turns on | 1% of the peak | all but gamma and ID0, no limit factor, 0.01 V <= VD0 <= VDD, lambda >= 0, n from 0.8 to 12 |
 
-n_s is kept at 1 or more in every fit, because below that the subthreshold slope would beat the thermal limit. The device laws give the physical n that the hand check, the study and the PMOS-exponent fault use. A 1% floor let the subthreshold points pull the hd NMOS n from 1.18 to 1.23, against 1.07 from the paper's two points, so the device laws take 5%. The compound law is for the study only. Its ID0 is held at the network's measured current at Vgs = Vds = VDD, as the paper defines it, and it is written with its worst error and the names of the parameters that ended on a bound, which the report marks and which are no measurement. Unbounded, it ran away at nand4_2 D in the runs made for the plan.
+n_s and sub_n are kept at 1 or more, because below that the subthreshold slope would beat the thermal limit. The device laws give the physical n that the hand check, the study and the PMOS-exponent fault use, and the two steps keep that n free of the subthreshold points. One fit over all points with the log-weighted ones in it moved the hd NMOS n to 1.44 and the PMOS n to 1.89, against 1.07 and 1.32 from the paper's two points, and left the PMOS law 12.3% off in strong inversion. The compound law is for the study only. Its ID0 is held at the network's measured current at Vgs = Vds = VDD, as the paper defines it, and it is written with its worst error and the names of the parameters that ended on a bound, which the report marks and which are no measurement. Unbounded, it ran away at nand4_2 D in the runs made for the plan.
+
+### Rest state of a chain
+
+A chain model has no `.ic`. It starts from its own DC operating point, so it stands alone in a user's deck. With A, B and C high and D low, the extracted nand4_2 rests its inner nets at 1.380, 1.345 and 1.335 V at tt. With gmin at 1e-15 S the same netlist rests them at 1.506, 1.469 and 1.453 V, so the level is set by the junction leakage of the inner nets, which in ngspice is mostly the gmin across each junction, against the subthreshold current of the devices above. The model carries both. Each kept net draws the current of the leakage sweep less what the laws of its off devices to a rail carry at the same bias, as a pwl() of its own voltage, and the device laws carry the subthreshold current. `FittedModels.ChainRestsWhereTheNetlistRests` holds every kept net of every nand4_2 chain model within 20 mV of the netlist's operating point in the state before the edge. Without the subthreshold term the model rested them near 1.64 V, and D rising then missed by 22.9%.
 
 ### Capacitance in the model
 
-Each node of a model (the input, each node between stages and the output) has one B-source that injects its row of the capacitance matrix times the time derivatives of its own voltage and its neighbours'. A derivative is the current of a fixed 1 fF capacitor on a copy of the node, made by an E-source and a 0 V sensing source, so no ddt() is needed. Each entry is a bilinear interpolation over the stage's input and output voltage, written as a sum over the input axis of hat functions in pwl() times a pwl() row over the output axis. Every pwl() has points at both rails and its argument is clamped to them, because ngspice extrapolates past a table's ends. For a node between stages, its own entry comes from the grid of the stage that drives it and its coupling to the next node from the next stage's grid. `CapacitanceExpression.NgspiceInterpolatesAsTheTable` holds the written interpolation equal to the C++ one off the grid in both axes, in the last interval and past the rails, on a table whose corners all differ.
+Each node of a model (the input, each node between stages, each kept net and the output) has one B-source that injects its row of the capacitance matrix times the time derivatives of its own voltage and its neighbours'. A derivative is the current of a fixed 1 fF capacitor on a copy of the node, made by an E-source and a 0 V sensing source, so no ddt() is needed. A model writes every node's own entry, the input's and output's with each other, and the entries of each pair of nodes that a device of the stage (any two of its gate and channel nets) or an extracted capacitor joins.
+
+Each entry is a bilinear interpolation over its two axes (the stage's input and output, or the input and the kept net for a kept net's row), on a helper node of its own in fF. The table is split by its singular value decomposition into a sum of products f(x) g(y), each factor a pwl() over its axis, and the terms whose singular value lies below 1e-3 of the largest are left out. Each left-out term changes no value by more than its singular value. A 19 by 19 table keeps a few of its 19 terms, and a nand4_2 chain model ran a slow input in 6 s instead of 33 s. Every pwl() has points at both rails and its argument is clamped to them, because ngspice extrapolates past a table's ends. For a node between stages, its own entry comes from the grid of the stage that drives it and its coupling to the next node from the next stage's grid. `CapacitanceExpression.NgspiceInterpolatesAsTheTable` holds the written interpolation equal to the C++ one off the grid in both axes, in the last interval and past the rails, on a table whose corners all differ, and `CouplingTable.InterpolatesOffTheGridAndInTheLastInterval` does the same for a coupling entry between a kept net and the output.
 
 ### Hand checks
 
@@ -137,6 +154,10 @@ Delay and transition are measured as for the tables, at the output pin also behi
 A point passes when |model - netlist| <= max(5% of |netlist|, 2 ps), for delay and for slew apart. A class of models (the `class` of `csm.json`, such as `chain/2+`) can take one wider bound from `[[playback.wider]]`, with its reason and at most the specification's 10%. `stackarc playback` writes `csm.sp` with exactly the models whose every point passed and prints every other with its worst point. Such a model must stand on `signoff/pending` under its key `csm:CELL/RELATED->PIN/WHEN/EDGE` (WHEN is `always` for a model without a condition).
 
 Three-state arcs are not played back yet. Their models miss with that reason.
+
+### PMOS-exponent fault
+
+`tests/faults/pmos_exponent_for_nmos.patch` puts the n of the stage's PMOS device law into every NMOS device law of a chain in the writer of `csm_fitted.sp`, after the fit. Playback runs that text, so nand4_2 B, C and D rising, whose NMOS stack carries the edge, miss and are left out of `csm.sp`, and `make check-csm` reports them as missing models. signoff's `[[fault]]` entry builds the models of nand4_2 and runs `make check-csm`. The catch does not rest on a bound: with the fault, B rising missed by +33% (fast-then-slow input, 2 fF) in a run made for this step.
 
 ### Runs
 
