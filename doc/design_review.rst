@@ -132,7 +132,7 @@ The choices made while building the first cells were reviewed in the same way: c
 Review of the current-source model change
 -----------------------------------------
 
-Runs of nand4_2 made for the plan showed that one current source per arc misses the far inputs of a stack, so the plan took two forms, single source and chain. One reviewer who had only the requirements and the changed plan reviewed the change, working cases through the plan's figures and short ngspice runs of its own. The table holds the findings that the single-source step covers. Findings on the chain form (the subthreshold term that put the inner nodes 0.4 V low, and the form rule that sent nand4_2 D falling to the single source) are covered by the chain step.
+Runs of nand4_2 made for the plan showed that one current source per arc misses the far inputs of a stack, so the plan took two forms, single source and chain. One reviewer who had only the requirements and the changed plan reviewed the change, working cases through the plan's figures and short ngspice runs of its own. The first two rows are the findings on the chain form, covered by the chain step. The others are covered by the single-source step.
 
 .. list-table::
    :header-rows: 1
@@ -142,10 +142,18 @@ Runs of nand4_2 made for the plan showed that one current source per arc misses 
      - Severity
      - Fix
      - Covered by
+   * - The subthreshold term, written without a threshold or a Vds factor, jumped from 71 uA to 0 at VTH and reached 1.35 mA at an upper device's threshold. The model's operating point with D low put nand4_2's inner nodes at 0.97, 0.93 and 0.92 V against the netlist's 1.38, 1.35 and 1.34 V, and D rising from there met 0 of 10 points.
+     - high
+     - The gate drive joins subthreshold and strong inversion smoothly at VTH and the current is zero at Vds = 0. The device laws add the second reference's subthreshold current with its own slope, which levels off above its threshold, and DIBL that grows with source bias. Each kept net draws its measured junction leakage, which in ngspice is mostly gmin and sets where the netlist rests. No ``.ic`` is used.
+     - ``FittedModels.ChainRestsWhereTheNetlistRests``: every kept net of the six chain models within 6.5 mV of the netlist's operating point (D low: 1.378, 1.351 and 1.342 V against 1.380, 1.345 and 1.335 V). Playback of nand4_2 B, C and D rising in ``reports/tt_csm.md``, where B meets every point and C and D miss by 5.2% and 8.2% in slew and stand on ``signoff/pending``.
+   * - The form was chosen from the path that turns on, which sent nand4_2 D falling to the single source, while n1 to n3 hang on Y through A, B and C. The single source missed 7 of 15 such points, all late (worst 14.8%).
+     - high
+     - A stage takes the chain whenever an inner net is joined to its output through devices that stay on during the edge, in either network, and the rule is applied to every stage of the arc's chain.
+     - ``FormRule.Nand4InputAIsSingleInBothEdgesAndDIsChain``, and playback of nand4_2 B, C and D falling, 25 of 25 points each within 5% or 2 ps (``reports/tt_csm.md``).
    * - The figures for the single source (inv_1 and nand4_2 A, 30 of 30) came from a law with a current-limit factor that the plan did not contain. Without it nand4_2 A met 29 of 30 on delay and 23 of 30 on slew (6.1%), and with it the fitted n is 6.5 at A against a device n near 1, so a hand check or fault on that n would mean nothing.
      - high
      - The single source carries the limit factor in both networks. The n of the hand check, the study and the fault is the device law's, fitted to in-place sweeps of each device group.
-     - ``HandCheck.FittedNAgreesWithTheTwoPointExtraction`` (hd NMOS 1.18 against 1.07, PMOS 1.34 against 1.32), and playback of inv_1, nand4_2 A and buf_8 on 25 unseen points each, every point within the bound (``reports/tt_csm.md``).
+     - ``HandCheck.FittedNAgreesWithTheTwoPointExtraction`` (in the chain step hd NMOS 1.15 against 1.07, PMOS 1.33 against 1.32), and playback of inv_1, nand4_2 A and buf_8 on 25 unseen points each, every point within the bound (``reports/tt_csm.md``).
    * - The unbounded per-position compound fit ran away at nand4_2 D (n = 3.77, VD0 = 9.34 V, lambda = -0.385), because the stack current rises only from 157 to 189 uA between Vgs = 1.3 and 1.8 V.
      - medium
      - The compound fit is bounded (0.01 V <= VD0 <= VDD, lambda >= 0, n from 0.8 to 12) and written with its worst error. The study reads delays and device n, and the compound figures only with their errors.
@@ -220,3 +228,53 @@ The current-source model as built changed the plan's section on it: in-place dev
      - low
      - Folded into the budget finding above: 25 points a model.
      - As above.
+
+Review of the chain form as built
+---------------------------------
+
+The chain form changed the plan's current-source section again: every device group of a chain stage with its own law, the kept nets' capacitance and leakage, the subthreshold part of the device fit, and at the time of the review one fit of the device laws over all points with the subthreshold ones in log, which gave the hd NMOS n = 1.44, and a wider bound of 9.9% for class chain/1. One reviewer who had only the requirements and the changed plan reviewed it, with Magic extractions of inv_1 and nand4_2 and ngspice runs of its own at tt, made for the review and not kept in the project. The step was changed after the review where the row says so.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - mux2i_1's output stage has gates S and !S, so every S edge switches two of its gates, and in ebufn_2 TE_B and its inverse both gate Z's stage. A chain stage that holds every gate but its input at a rail stops the fit with an error on all of those models.
+     - high
+     - A gate that changes is bound to its node in the model when it is the arc's input or the output of an earlier stage of the arc's chain. Any other gate that changes still stops the fit with an error that names it.
+     - ``ModelWriter.ChainGateOnTheArcInputIsBoundToTheModelInput``. The models of mux2i_1 and ebufn_2 come with their steps and stay open as their ``stackarc:liberty:.../tt/present`` rows and ``csm:fit``.
+   * - With the subthreshold points in the one fit, n moved to 1.44 against 1.07 from the paper's two points, so the 15% hand check failed, and a doubled n would fail it the same way. The fit without them passes it (1.14 against 1.07, 1.30 against 1.32).
+     - high
+     - The device laws are fitted in two steps. The first takes the points above 1% of the peak and sets every parameter but the subthreshold term, n among them. The second fits the subthreshold term alone, whose current levels off at a plateau of about 1e-10 A, so it cannot move the current above threshold.
+     - ``HandCheck.FittedNAgreesWithTheTwoPointExtraction`` at 15%: hd NMOS 1.152 against 1.070, PMOS 1.333 against 1.324. ``Law.SubthresholdTermJoinsSmoothlyAndLevelsOff``.
+   * - The device sweeps read the current at the bottom end, where ngspice's gmin gave -3.0 pA at a bottom end of 1.5 V for every gate voltage up to 1.6 V, with the wrong sign and inside the band judged in log.
+     - medium
+     - The device sweeps run at gmin 1e-15 S. The kept nets' leakage sweep keeps the default gmin, so the model carries the junction and gmin current there, where it sets the rest state. Bottom steps of 1.2 and 1.5 V reach the rest levels of nand4_2's inner nets.
+     - ``FittedModels.ChainRestsWhereTheNetlistRests``.
+   * - The wider bound of 9.9% was given to class chain/1, while the models it was measured on were falling-input models of class chain/1 and the rising misses of class chain/2+ had another cause, and chain/1 models of later cells would inherit a figure nobody measured on them.
+     - high
+     - The wider bound is dropped. With the two-step device fit, B, C and D falling meet 5% or 2 ps at every point. C and D rising still miss and are left out and listed with their errors.
+     - ``PlaybackConfig.CommittedListHasFiveShapesByFiveLoads`` (no wider bound in the committed list), playback in ``reports/tt_csm.md``, and the two ``csm:sky130_fd_sc_hd__nand4_2/.../rise`` rows of ``signoff/pending``.
+   * - If check-csm judged playback.csv without playing back the written text, the mutated laws of the PMOS-exponent fault would never be simulated.
+     - medium
+     - No change: the patch sits in the writer of ``csm_fitted.sp``, which is the text that playback runs, and check-csm fails when ``csm.sp`` differs from the text that was played back.
+     - signoff's ``pmos_exponent_for_nmos`` fault, caught by ``make check-csm`` with nand4_2 B, C and D rising missing (B rising +33%).
+   * - Kept nets driven through 1 F gave own entries 0.15 to 0.23 fF off (a_277_47 at (0, 1.8 V): 1.897 fF against 1.747 fF through 1 mF or a source), and they wandered with frequency.
+     - medium
+     - Kept nets are driven through 1 mF. Their rows now come from the kept-net grid, where each kept net is forced by a source.
+     - ``SweepReaders.CapacitanceGridNeedsEveryExcitation``, and the chain playback in ``reports/tt_csm.md``. The one-point comparison of two couplings that the reviewer proposed is not written.
+   * - On the rail rows, conducting devices at Vds = 0 take their source and drain from the sign of a roundoff residual, and C_out,out at D = 0, Y = 1.8 V was 6.094 fF through a capacitor against 6.958 fF with sources.
+     - low
+     - Not changed. It touches only the last 0.1 V interval of the grid, and no delay effect was shown.
+     - Not covered. Named in the closing note of this step.
+   * - The plan gave 15, 20 and 25 points a model in three places, and scaled to 25 points the playback alone would take about 48 minutes on two cores.
+     - medium
+     - One list of 25 points. The law and every capacitance table sit on helper nodes, and each table is written from its singular value decomposition, so a nand4_2 chain model runs a slow input in 6 s instead of 56 s. CI time and the playback's share are measured on two cores.
+     - The CI time on two cores in ``reports/tt_csm.md``.
+   * - The hand check's formula used vT, which the law uses for the thermal voltage. Read so, it gives 174.5 ps against 307.6 ps simulated.
+     - low
+     - The method note writes the formula with VTH / VDD, and the test takes VTH at Vds = VDD from the NMOS device law.
+     - ``HandCheck.ClosedFormInverterDelayAgainstSimulation`` (291.8 ps against 307.5 ps, with the PMOS law 506.2 ps).

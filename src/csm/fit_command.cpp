@@ -34,11 +34,7 @@ using namespace csm;
 namespace {
 
 constexpr int kFitEvaluations = 4000;     // Levenberg-Marquardt limit by count, per law
-// Floors of the relative error, as shares of the peak current. The device laws take a higher one
-// because their n serves the hand check and the study: at 1% the subthreshold points pulled the hd
-// NMOS n from 1.18 to 1.23, against 1.07 from the paper's two points.
-constexpr double kFloorShare = 0.01;
-constexpr double kDeviceFloorShare = 0.01;
+constexpr double kFloorShare = 0.01;      // floor of the relative error, as a share of the peak current
 constexpr double kOffRegionWeight = 0.3;  // weight of sweep points that the model's edge never crosses
 // V from the rail, for the body effect; the upper ones reach the levels at which a chain's inner
 // nets rest, about 1.35 V from ground in nand4_2
@@ -301,8 +297,7 @@ int run_fit(const FitOptions& options) {
                     model.status = "not_built";
                     model.reason = "current-source models of three-state arcs are not built yet";
                 }
-                // a chain stage keeps every inner net of its stage as a node, and each gate other than
-                // its input must hold its level through the edge
+                // a chain stage keeps every inner net of its stage as a node
                 for (size_t l = 0; l < model.stages.size(); ++l) {
                     StageModel& stage = model.stages[l];
                     if (stage.form != "chain") continue;
@@ -310,13 +305,17 @@ int run_fit(const FitOptions& options) {
                     for (const auto& net : logic_stage.nets)
                         if (net != stage.output && !cell.is_rail(net)) stage.kept.push_back(net);
                     entry.links[l].kept = stage.kept;
+                    // a gate that changes must be a node of the model: the arc's input or the output of
+                    // an earlier stage of its chain
+                    std::set<std::string> model_nets{related};
+                    for (size_t earlier = 0; earlier < l; ++earlier) model_nets.insert(model.stages[earlier].output);
                     for (int index : logic_stage.groups) {
                         const auto& group = cell.groups[index];
-                        if (group.gate == stage.input || cell.is_rail(group.gate)) continue;
+                        if (group.gate == stage.input || cell.is_rail(group.gate) || model_nets.count(group.gate)) continue;
                         auto level = before.at(group.gate);
                         if (level != after.at(group.gate) || level == logic::Level::floating)
                             throw InputError(options.arcs, 0, model.name + ": gate " + group.gate + " of chain stage " +
-                                                                  std::to_string(stage.stage) + " does not hold its level");
+                                                                  std::to_string(stage.stage) + " changes and is no node of the model");
                     }
                 }
                 models.push_back(entry);
@@ -580,13 +579,13 @@ int run_fit(const FitOptions& options) {
             for (const auto& sample : samples)
                 if (!sample.logarithmic) strong.push_back(sample);
             Channel channel = nmos ? Channel::n : Channel::p;
-            FitResult first = fit_law(strong, channel, bias, start.law, device_ranges(vdd), kFitEvaluations, kDeviceFloorShare);
+            FitResult first = fit_law(strong, channel, bias, start.law, device_ranges(vdd), kFitEvaluations, kFloorShare);
             Law weak = first.law;
             weak.sub_n = 1.5;
             weak.sub_vth = std::max(weak.vth0 - 0.35, 0.05);
             weak.sub_log_i0 = -8;
             weak.sub_cut = 4;
-            FitResult result = fit_law(samples, channel, bias, weak, subthreshold_ranges(vdd), kFitEvaluations, kDeviceFloorShare);
+            FitResult result = fit_law(samples, channel, bias, weak, subthreshold_ranges(vdd), kFitEvaluations, kFloorShare);
             result.evaluations += first.evaluations;
             result.at_limit = result.at_limit || first.at_limit;
             for (const auto& name : first.at_bound) result.at_bound.push_back(name);
@@ -640,8 +639,11 @@ int run_fit(const FitOptions& options) {
                         device.gate = group.gate;
                         device.top = request.top;
                         device.bottom = request.bottom == "VPWR" ? cell.power : request.bottom == "VGND" ? cell.ground : request.bottom;
-                        device.gate_level = group.gate == stage.input ? -1
-                                          : cell.is_rail(group.gate) ? (group.gate == cell.power ? 1 : 0)
+                        bool model_net = group.gate == model.related_pin;
+                        for (size_t earlier = 0; earlier < l; ++earlier)
+                            model_net = model_net || group.gate == model.stages[earlier].output;
+                        device.gate_level = group.gate == stage.input || model_net ? -1
+                                          : cell.is_rail(group.gate)               ? (group.gate == cell.power ? 1 : 0)
                                           : levels.at(group.gate) == logic::Level::one ? 1 : 0;
                         device.law = device_laws[found->second];
                         stage.devices.push_back(device);

@@ -159,6 +159,10 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
             if (stage.kept[n] == net) return chain_node(k, n);
         if (net == model.power) return "vpwr";
         if (net == model.ground) return "vgnd";
+        // a gate on the arc's input or on an earlier stage's output
+        if (net == model.related_pin) return nodes[0];
+        for (size_t earlier = 0; earlier < k; ++earlier)
+            if (net == model.stages[earlier].output) return nodes[earlier + 1];
         throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has no node for net " + net);
     };
 
@@ -194,8 +198,10 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
                 const auto& device = stage.devices[d];
                 std::string top = node_of(k, device.top), bottom = node_of(k, device.bottom);
                 std::string gate = device.gate_level < 0 ? volts(node_of(k, device.gate)) : device.gate_level ? supply : "0";
-                if (device.gate_level < 0 && device.gate != stage.input)
-                    throw RunError(model.name + ": device gate " + device.gate + " switches but is not the stage input");
+                bool model_net = device.gate == stage.input || device.gate == model.related_pin;
+                for (size_t earlier = 0; earlier < k; ++earlier) model_net = model_net || device.gate == model.stages[earlier].output;
+                if (device.gate_level < 0 && !model_net)
+                    throw RunError(model.name + ": device gate " + device.gate + " switches but is no node of the model");
                 bool nmos = device.channel == Channel::n;
                 std::string name = "dev" + std::to_string(k) + "_" + std::to_string(d);
                 LawText law = law_text(device.law.law, device.channel, bias, gate, volts(top), volts(bottom), nmos ? "" : supply, name);

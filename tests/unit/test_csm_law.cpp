@@ -468,6 +468,30 @@ TEST(ModelWriter, ChainWithoutLeakageOrWithAFloatingGateFails) {
     EXPECT_THROW(model_subcircuit(model, kBias), RunError);
 }
 
+// In a two-stage model whose second stage also has a device gated by the arc's input (as mux2i_1's
+// S reaches Y directly and through its inverter), that gate is bound to the model's input node
+TEST(ModelWriter, ChainGateOnTheArcInputIsBoundToTheModelInput) {
+    ArcModel model = chain_model();
+    model.related_pin = "S";
+    StageModel inverter;
+    inverter.form = "single";
+    inverter.input = "S";
+    inverter.output = "D";
+    inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
+    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
+    for (const char* node : {"S", "D"})
+        for (const char* from : {"S", "D"}) inverter.capacitance.push_back({node, from, table, "S", "D"});
+    model.stages.insert(model.stages.begin(), inverter);
+    model.stages[1].devices[1].gate = "S";
+    model.stages[1].devices[1].gate_level = -1;
+    std::string text = model_subcircuit(model, kBias);
+    size_t card = text.find("Bdev1_1_vgs");
+    ASSERT_NE(card, std::string::npos);
+    EXPECT_NE(text.substr(card, text.find('\n', card) - card).find("v(in,vgnd)"), std::string::npos);
+    model.stages[1].devices[1].gate = "T";  // a gate that switches and is no node of the model
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
 // A neighbour-coupling table of a chain grid, read from the AC lines of three nodes, interpolates
 // bilinearly off the grid in both axes and in the last interval; its corners all differ.
 TEST(CouplingTable, InterpolatesOffTheGridAndInTheLastInterval) {

@@ -1,6 +1,6 @@
 # stackarc
 
-stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It extracts each cell from the kit's layout with Magic, finds the cell's stages, logic, series stacks and timing arcs from the devices alone, and writes two models from its own ngspice runs: a Liberty NLDM library, and a current-source model of every arc, state and edge whose stage currents follow the n-th power law of Sakurai and Newton. The current-source model is built for stages that take a single source. The chain form for stacks whose inner nodes stay on the output is not built yet, and its arcs stand on `signoff/pending`.
+stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It extracts each cell from the kit's layout with Magic, finds the cell's stages, logic, series stacks and timing arcs from the devices alone, and writes two models from its own ngspice runs: a Liberty NLDM library, and a current-source model of every arc, state and edge whose stage currents follow the n-th power law of Sakurai and Newton. A stage takes a single source, or a chain of per-device laws where inner nodes of a stack stay joined to the output. A model that misses its playback bound is left out of `csm.sp` and stands on `signoff/pending` with its error.
 
 ## Use
 
