@@ -305,13 +305,10 @@ int run_fit(const FitOptions& options) {
                     for (const auto& net : logic_stage.nets)
                         if (net != stage.output && !cell.is_rail(net)) stage.kept.push_back(net);
                     entry.links[l].kept = stage.kept;
-                    // a gate that changes must be a node of the model: the arc's input or the output of
-                    // an earlier stage of its chain
-                    std::set<std::string> model_nets{related};
-                    for (size_t earlier = 0; earlier < l; ++earlier) model_nets.insert(model.stages[earlier].output);
+                    // a gate that changes must be a node of the model
                     for (int index : logic_stage.groups) {
                         const auto& group = cell.groups[index];
-                        if (group.gate == stage.input || cell.is_rail(group.gate) || model_nets.count(group.gate)) continue;
+                        if (cell.is_rail(group.gate) || is_model_node(model, l, group.gate)) continue;
                         auto level = before.at(group.gate);
                         if (level != after.at(group.gate) || level == logic::Level::floating)
                             throw InputError(options.arcs, 0, model.name + ": gate " + group.gate + " of chain stage " +
@@ -639,10 +636,7 @@ int run_fit(const FitOptions& options) {
                         device.gate = group.gate;
                         device.top = request.top;
                         device.bottom = request.bottom == "VPWR" ? cell.power : request.bottom == "VGND" ? cell.ground : request.bottom;
-                        bool model_net = group.gate == model.related_pin;
-                        for (size_t earlier = 0; earlier < l; ++earlier)
-                            model_net = model_net || group.gate == model.stages[earlier].output;
-                        device.gate_level = group.gate == stage.input || model_net ? -1
+                        device.gate_level = is_model_node(model, l, group.gate) ? -1
                                           : cell.is_rail(group.gate)               ? (group.gate == cell.power ? 1 : 0)
                                           : levels.at(group.gate) == logic::Level::one ? 1 : 0;
                         device.law = device_laws[found->second];

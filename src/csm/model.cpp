@@ -137,6 +137,13 @@ json model_json(const ArcModel& model) {
                 {"stages", stages}};
 }
 
+bool is_model_node(const ArcModel& model, size_t stage, const std::string& net) {
+    if (net == model.related_pin || (stage < model.stages.size() && net == model.stages[stage].input)) return true;
+    for (size_t earlier = 0; earlier < stage && earlier < model.stages.size(); ++earlier)
+        if (net == model.stages[earlier].output) return true;
+    return false;
+}
+
 std::string chain_node(size_t stage, size_t kept) { return "k" + std::to_string(stage) + "_" + std::to_string(kept); }
 
 // SUBCIRCUIT
@@ -198,9 +205,7 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
                 const auto& device = stage.devices[d];
                 std::string top = node_of(k, device.top), bottom = node_of(k, device.bottom);
                 std::string gate = device.gate_level < 0 ? volts(node_of(k, device.gate)) : device.gate_level ? supply : "0";
-                bool model_net = device.gate == stage.input || device.gate == model.related_pin;
-                for (size_t earlier = 0; earlier < k; ++earlier) model_net = model_net || device.gate == model.stages[earlier].output;
-                if (device.gate_level < 0 && !model_net)
+                if (device.gate_level < 0 && !is_model_node(model, k, device.gate))
                     throw RunError(model.name + ": device gate " + device.gate + " switches but is no node of the model");
                 bool nmos = device.channel == Channel::n;
                 std::string name = "dev" + std::to_string(k) + "_" + std::to_string(d);

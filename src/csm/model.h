@@ -85,6 +85,10 @@ Law law_of_json(const nlohmann::json& value, const std::string& where);
 nlohmann::json fitted_json(const FittedLaw& fitted);
 nlohmann::json model_json(const ArcModel& model);
 
+// Whether a net is a node of the model as stage k sees it: its input, the arc's input or the output
+// of an earlier stage, so that a gate on it may switch
+bool is_model_node(const ArcModel& model, size_t stage, const std::string& net);
+
 // Subcircuit node of a stage's kept net, by the stage's place in the chain and the net's in `kept`
 std::string chain_node(size_t stage, size_t kept);
 
