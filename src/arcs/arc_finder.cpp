@@ -2,6 +2,7 @@
 
 #include <algorithm>
 #include <map>
+#include <set>
 #include <stdexcept>
 #include <tuple>
 
@@ -115,16 +116,37 @@ std::vector<ChainLink> stage_chain(const CellLogic& cell, const std::string& pin
     }
 
     // BACK FROM THE PIN
-    std::vector<ChainLink> chain;
+    std::set<std::string> included;
     std::string net = pin;
     while (net != related) {
         auto link = links.find(net);
         if (link == links.end())
             throw std::logic_error("pin " + pin + " of " + cell.cell + " does not change for this edge");
-        chain.push_back(link->second);
+        included.insert(net);
         net = link->second.switching_input;
     }
-    std::reverse(chain.begin(), chain.end());
+
+    // SIDE STAGES
+    // A stage whose output changes and gates a device of an included stage joins the chain, so that
+    // every changing gate of the model is a node of it (mux2i_1 S to Y, where S and its inverse
+    // both gate the output stage).
+    for (bool grew = true; grew;) {
+        grew = false;
+        for (const auto& stage : cell.stages)
+            for (const auto& output : stage.outputs) {
+                if (!included.count(output)) continue;
+                for (int index : stage.groups) {
+                    const std::string& gate = cell.groups[index].gate;
+                    if (links.count(gate) && included.insert(gate).second) grew = true;
+                }
+            }
+    }
+
+    // stages are in signal order, so the chain is too
+    std::vector<ChainLink> chain;
+    for (const auto& stage : cell.stages)
+        for (const auto& output : stage.outputs)
+            if (included.count(output)) chain.push_back(links.at(output));
     return chain;
 }
 

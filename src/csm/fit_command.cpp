@@ -403,8 +403,10 @@ int run_fit(const FitOptions& options) {
         if (!run_failures[k].empty()) grid_failure[ac_keys[k]] = run_failures[k];
 
     // LEAKAGE OF KEPT NETS
-    // One sweep a chain stage: the output and its kept nets forced together, every device from a
-    // kept net to a rail held off, and the other input pins at 0
+    // The output and every kept net of a chain stage are forced together, the devices from a kept
+    // net to a rail are held off, and the other input pins sit at 0. Each kept net is read from a
+    // sweep that holds its own rail devices off. Kept nets whose rail devices need one gate at both
+    // levels (a2bb2o_1's AOI, B1 on a PMOS to VPWR and an NMOS to VGND) take separate sweeps.
     const int leak_points = 19;
     struct LeakKey {
         int stage;
@@ -414,35 +416,58 @@ int run_fit(const FitOptions& options) {
             return std::tie(stage, output, kept) < std::tie(other.stage, other.output, other.kept);
         }
     };
-    std::map<LeakKey, size_t> leak_index;
+    std::map<LeakKey, std::vector<size_t>> leak_index;  // request of each kept net
     std::vector<LeakRequest> leak_requests;
+    std::vector<std::set<std::string>> leak_fixed;  // gates that some kept net of the request needs
     for (const auto& entry : models) {
         if (entry.model.status != "fitted") continue;
         for (const auto& link : entry.links) {
             if (link.kept.empty()) continue;
             LeakKey key{link.stage, link.output, link.kept};
             if (leak_index.count(key)) continue;
-            LeakRequest request;
-            request.stage = link.stage;
-            request.output = link.output;
-            request.kept = link.kept;
-            request.points = leak_points;
-            for (const auto& pin : cell.inputs) request.held[pin] = 0.0;
-            std::set<std::string> kept_set(link.kept.begin(), link.kept.end()), fixed;
-            for (int index : cell.stages[link.stage].groups) {
-                const auto& group = cell.groups[index];
-                bool to_rail = (kept_set.count(group.first) && cell.is_rail(group.second)) ||
-                               (kept_set.count(group.second) && cell.is_rail(group.first));
-                if (!to_rail || cell.is_rail(group.gate)) continue;
-                double off = group.polarity == netlist::Polarity::nmos ? 0.0 : corner.vdd;
-                if (fixed.count(group.gate) && request.held[group.gate] != off)
-                    throw InputError(options.arcs, 0, "stage " + std::to_string(link.stage) + ": gate " + group.gate +
-                                                          " cannot hold every device from a kept net to a rail off");
-                request.held[group.gate] = off;
-                fixed.insert(group.gate);
+            size_t first = leak_requests.size();
+            std::vector<size_t> request_of;
+            for (const auto& net : link.kept) {
+                std::map<std::string, double> off;
+                for (int index : cell.stages[link.stage].groups) {
+                    const auto& group = cell.groups[index];
+                    bool to_rail = (group.first == net && cell.is_rail(group.second)) ||
+                                   (group.second == net && cell.is_rail(group.first));
+                    if (!to_rail || cell.is_rail(group.gate)) continue;
+                    double level = group.polarity == netlist::Polarity::nmos ? 0.0 : corner.vdd;
+                    if (off.count(group.gate) && off.at(group.gate) != level)
+                        throw InputError(options.arcs, 0, "stage " + std::to_string(link.stage) + ": gate " + group.gate +
+                                                              " cannot hold every device from " + net + " to a rail off");
+                    off[group.gate] = level;
+                }
+
+                size_t chosen = leak_requests.size();
+                for (size_t r = first; r < leak_requests.size(); ++r) {
+                    bool fits = true;
+                    for (const auto& [gate, level] : off)
+                        if (leak_fixed[r].count(gate) && leak_requests[r].held.at(gate) != level) fits = false;
+                    if (fits) {
+                        chosen = r;
+                        break;
+                    }
+                }
+                if (chosen == leak_requests.size()) {
+                    LeakRequest request;
+                    request.stage = link.stage;
+                    request.output = link.output;
+                    request.kept = link.kept;
+                    request.points = leak_points;
+                    for (const auto& pin : cell.inputs) request.held[pin] = 0.0;
+                    leak_requests.push_back(request);
+                    leak_fixed.emplace_back();
+                }
+                for (const auto& [gate, level] : off) {
+                    leak_requests[chosen].held[gate] = level;
+                    leak_fixed[chosen].insert(gate);
+                }
+                request_of.push_back(chosen);
             }
-            leak_index[key] = leak_requests.size();
-            leak_requests.push_back(request);
+            leak_index[key] = request_of;
         }
     }
     decks.clear();
@@ -601,7 +626,6 @@ int run_fit(const FitOptions& options) {
         Pending& entry = models[index];
         ArcModel& model = entry.model;
         if (model.status != "fitted") return;
-        bool output_falls = model.output_edge == "fall";
         try {
             for (size_t l = 0; l < entry.links.size(); ++l) {
                 const Link& link = entry.links[l];
@@ -644,13 +668,15 @@ int run_fit(const FitOptions& options) {
                     }
                     // the leakage beside the laws: measured less what the laws of the devices to a
                     // rail carry in the same sweep
-                    size_t leak_at = leak_index.at(LeakKey{link.stage, link.output, link.kept});
-                    if (!leak_failure[leak_at].empty()) throw RunError("leakage sweep failed: " + leak_failure[leak_at]);
-                    const LeakSweep& sweep = leak_sweeps[leak_at];
-                    const LeakRequest& request = leak_requests[leak_at];
-                    stage.leak_volts = sweep.volts;
-                    stage.leak = sweep.current;
-                    for (size_t n = 0; n < stage.kept.size(); ++n)
+                    const auto& request_of = leak_index.at(LeakKey{link.stage, link.output, link.kept});
+                    stage.leak.assign(stage.kept.size(), {});
+                    for (size_t n = 0; n < stage.kept.size(); ++n) {
+                        size_t leak_at = request_of.at(n);
+                        if (!leak_failure[leak_at].empty()) throw RunError("leakage sweep failed: " + leak_failure[leak_at]);
+                        const LeakSweep& sweep = leak_sweeps[leak_at];
+                        const LeakRequest& request = leak_requests[leak_at];
+                        stage.leak_volts = sweep.volts;
+                        stage.leak[n] = sweep.current.at(n);
                         for (const auto& device : stage.devices) {
                             bool top = device.top == stage.kept[n], bottom = device.bottom == stage.kept[n];
                             const std::string& other = top ? device.bottom : device.top;
@@ -666,12 +692,13 @@ int run_fit(const FitOptions& options) {
                                 stage.leak[n][p] -= top ? top_to_bottom : -top_to_bottom;
                             }
                         }
+                    }
                     continue;
                 }
                 if (sweep_failure.count(link.key)) throw RunError("stage sweep failed: " + sweep_failure.at(link.key));
                 const StageSweep& sweep = sweeps.at(link.key);
-                // a stage's own output edge sets its weights; stages alternate along an inverting chain
-                bool stage_falls = (entry.links.size() - 1 - l) % 2 == 0 ? output_falls : !output_falls;
+                // a stage's own output edge sets its weights, and the path that turns on gives it
+                bool stage_falls = link.network == "pulldown";
                 stage.pulldown = fit_network(sweep, true, stage_falls, false, bias);
                 stage.pullup = fit_network(sweep, false, stage_falls, false, bias);
             }

@@ -157,10 +157,24 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
     auto volts = [](const std::string& node) { return node == "vgnd" ? std::string("0") : "v(" + node + ",vgnd)"; };
     const std::string supply = "v(vpwr,vgnd)";
 
+    // a stage's input is the arc's input or an earlier stage's output, which need not be the stage
+    // just before it (a side stage such as mux2i_1's inverter on S)
+    std::vector<std::string> inputs;
+    for (size_t k = 0; k < count; ++k) {
+        const auto& stage = model.stages[k];
+        std::string node;
+        if (stage.input == model.related_pin) node = nodes[0];
+        for (size_t earlier = 0; earlier < k; ++earlier)
+            if (stage.input == model.stages[earlier].output) node = nodes[earlier + 1];
+        if (node.empty()) throw RunError(model.name + ": input " + stage.input + " of stage " + std::to_string(stage.stage) +
+                                         " is neither the arc's input nor an earlier stage's output");
+        inputs.push_back(node);
+    }
+
     // subcircuit node of a cell net as stage k sees it
     auto node_of = [&](size_t k, const std::string& net) -> std::string {
         const auto& stage = model.stages[k];
-        if (net == stage.input) return nodes[k];
+        if (net == stage.input) return inputs[k];
         if (net == stage.output) return nodes[k + 1];
         for (size_t n = 0; n < stage.kept.size(); ++n)
             if (stage.kept[n] == net) return chain_node(k, n);
@@ -191,7 +205,7 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
     std::vector<std::string> copied = nodes;
     for (size_t k = 0; k < count; ++k) {
         const auto& stage = model.stages[k];
-        std::string vin = volts(nodes[k]), vout = volts(nodes[k + 1]);
+        std::string vin = volts(inputs[k]), vout = volts(nodes[k + 1]);
         if (stage.form == "single") {
             LawText down = law_text(stage.pulldown.law, Channel::n, bias, vin, vout, "0", "", "down" + std::to_string(k));
             LawText up = law_text(stage.pullup.law, Channel::p, bias, vin, vout, supply, supply, "up" + std::to_string(k));

@@ -1,11 +1,13 @@
 #include "liberty/arc_check.h"
 
+#include <cctype>
 #include <sstream>
 #include <tuple>
 #include <vector>
 
 #include <nlohmann/json.hpp>
 
+#include "logic/expression.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -14,12 +16,13 @@ namespace stackarc::liberty {
 using nlohmann::json;
 
 std::string Arc::pending_key() const {
-    return "arcs:" + cell + "/" + related_pin + "->" + pin + "/" + timing_type + "/" + timing_sense;
+    std::string key = "arcs:" + cell + "/" + related_pin + "->" + pin + "/" + timing_type + "/" + timing_sense;
+    return when.empty() ? key : key + "/" + when;
 }
 
 bool Arc::operator<(const Arc& other) const {
-    return std::tie(cell, related_pin, pin, timing_type, timing_sense) <
-           std::tie(other.cell, other.related_pin, other.pin, other.timing_type, other.timing_sense);
+    return std::tie(cell, related_pin, pin, timing_type, timing_sense, when) <
+           std::tie(other.cell, other.related_pin, other.pin, other.timing_type, other.timing_sense, other.when);
 }
 
 namespace {
@@ -28,6 +31,13 @@ std::vector<std::string> words(const std::string& text) {
     std::istringstream in(text);
     std::vector<std::string> result;
     for (std::string word; in >> word;) result.push_back(word);
+    return result;
+}
+
+std::string without_blanks(const std::string& text) {
+    std::string result;
+    for (char c : text)
+        if (!std::isspace(static_cast<unsigned char>(c))) result += c;
     return result;
 }
 
@@ -54,10 +64,11 @@ LibraryArcs library_arcs(const Group& root, const std::string& source) {
                     throw InputError(source, timing->line, "timing group without related_pin");
                 const std::string* type = timing->attribute("timing_type");
                 const std::string* sense = timing->attribute("timing_sense");
+                const std::string* when = timing->attribute("when");
                 for (const auto& pin_name : pin->args)
                     for (const auto& related_pin : words(*related))
                         arcs.insert({cell->args.front(), related_pin, pin_name, type ? *type : "combinational",
-                                      sense ? *sense : ""});
+                                     sense ? *sense : "", when ? without_blanks(*when) : ""});
             }
         }
     }
@@ -98,12 +109,20 @@ DiscoveredCell read_discovered_text(const std::string& text, const std::string& 
     for (size_t n = 0; n < arcs.size(); ++n) {
         std::string where = "arc " + std::to_string(n);
         Arc arc{result.cell, text_of(arcs[n], "related_pin", where), text_of(arcs[n], "pin", where),
-                text_of(arcs[n], "timing_type", where), ""};
+                text_of(arcs[n], "timing_type", where), "", ""};
         const json& states = arcs[n].contains("states") ? arcs[n].at("states") : json();
         if (!states.is_array() || states.empty()) throw InputError(source, 0, where + ": missing or empty 'states'");
+
+        // a pair with several states is written once per state with its `when`, and once per sense without
         for (size_t k = 0; k < states.size(); ++k) {
-            arc.timing_sense = text_of(states[k], "timing_sense", where + " state " + std::to_string(k));
+            std::string state = where + " state " + std::to_string(k);
+            arc.timing_sense = text_of(states[k], "timing_sense", state);
+            arc.when.clear();
             result.arcs.insert(arc);
+            if (states.size() > 1) {
+                arc.when = without_blanks(text_of(states[k], "when", state));
+                if (!result.arcs.insert(arc).second) throw InputError(source, 0, state + ": 'when' repeats an earlier state");
+            }
         }
     }
     return result;
@@ -136,12 +155,20 @@ PendingList read_pending_text(const std::string& text, const std::string& source
             std::vector<std::string> parts;
             std::istringstream name(key.substr(5));
             for (std::string part; std::getline(name, part, '/');) parts.push_back(part);
-            size_t arrow = parts.size() == 4 ? parts[1].find("->") : std::string::npos;
+            bool sized = parts.size() == 4 || (parts.size() == 5 && !parts[4].empty());
+            size_t arrow = sized ? parts[1].find("->") : std::string::npos;
             bool complete = arrow != std::string::npos && arrow > 0 && arrow + 2 < parts[1].size() &&
                             !parts[0].empty() && !parts[2].empty() && !parts[3].empty() && key.back() != '/';
             if (!complete)
                 throw InputError(source, number,
-                                 "arc row '" + key + "' is not arcs:CELL/RELATED_PIN->PIN/TIMING_TYPE/TIMING_SENSE");
+                                 "arc row '" + key + "' is not arcs:CELL/RELATED_PIN->PIN/TIMING_TYPE/TIMING_SENSE[/WHEN]");
+            if (parts.size() == 5) {
+                try {
+                    logic::parse_expression(parts[4]);
+                } catch (const logic::ExpressionError& error) {
+                    throw InputError(source, number, "arc row '" + key + "' has a garbled condition: " + error.what());
+                }
+            }
         }
         result.keys.insert(key);
     }
@@ -197,7 +224,9 @@ int check_arcs(const CheckArcsOptions& options, std::ostream& report) {
             } else {
                 const char* from = origin == (kDiscovered | kKit) ? "both" : origin == kDiscovered ? "discovered" : "kit";
                 report << "missing arc: " << arc.cell << " " << arc.related_pin << " -> " << arc.pin << " "
-                       << arc.timing_type << " " << arc.timing_sense << " (from: " << from << ")\n";
+                       << arc.timing_type << " " << arc.timing_sense;
+                if (!arc.when.empty()) report << " when " << arc.when;
+                report << " (from: " << from << ")\n";
                 ++missing_arcs;
             }
         }

@@ -16,13 +16,15 @@ struct Arc {
     std::string pin;
     std::string timing_type;
     std::string timing_sense;
+    std::string when;  // empty for the arc without a condition
 
-    std::string pending_key() const;  // arcs:CELL/RELATED_PIN->PIN/TIMING_TYPE/TIMING_SENSE
+    std::string pending_key() const;  // arcs:CELL/RELATED_PIN->PIN/TIMING_TYPE/TIMING_SENSE[/WHEN]
     bool operator<(const Arc& other) const;
 };
 
 // Cell name to the arcs of its timing groups. A timing group without timing_type is
-// combinational, and a related_pin list gives one arc for each of its pins.
+// combinational, and a related_pin list gives one arc for each of its pins. `when` is kept with its
+// blanks removed.
 using LibraryArcs = std::map<std::string, std::set<Arc>>;
 LibraryArcs library_arcs(const Group& root, const std::string& source);
 
@@ -31,7 +33,7 @@ std::string library_corner(const Group& root, const std::string& source);
 
 struct DiscoveredCell {
     std::string cell;
-    std::set<Arc> arcs;  // one for each sense that the arc's states show
+    std::set<Arc> arcs;  // one for each sense that the arc's states show, and one for each state of a pair with several
 };
 DiscoveredCell read_discovered_text(const std::string& text, const std::string& source);
 DiscoveredCell read_discovered_file(const std::string& path);

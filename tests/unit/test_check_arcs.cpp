@@ -23,7 +23,7 @@ std::string source_path(const std::string& relative) { return std::string(STACKA
 std::string case_path(const std::string& name) { return source_path("tests/cases/check_arcs/" + name); }
 
 std::string nldm_path(const std::string& cell) {
-    if (cell == "test_mux2i") return case_path("test_mux2i.nldm.json");
+    if (cell == "test_mux2i" || cell == "test_ebufn") return case_path(cell + ".nldm.json");
     return source_path("tests/cases/liberty/" + cell + ".nldm.json");
 }
 
@@ -68,13 +68,14 @@ protected:
         ASSERT_EQ(run_liberty(liberty), 0);
     }
 
-    // Drops the arc of the written cell with this related_pin and sense.
+    // Drops the arc without a condition of the written cell with this related_pin and sense.
     void write_library_without(const std::string& cell, const std::string& related_pin, const std::string& sense) {
         write_library(cell, [&](json& document) {
             auto& arcs = document["arcs"];
             size_t before = arcs.size();
             for (size_t i = 0; i < arcs.size(); ++i)
-                if (arcs[i]["related_pin"] == related_pin && arcs[i]["timing_sense"] == sense) arcs.erase(i--);
+                if (arcs[i]["related_pin"] == related_pin && arcs[i]["timing_sense"] == sense && arcs[i]["when"].is_null())
+                    arcs.erase(i--);
             ASSERT_EQ(arcs.size(), before - 1);
         });
     }
@@ -104,8 +105,8 @@ TEST_F(CheckArcs, CompleteLibraryPasses) {
     Outcome outcome = run();
     EXPECT_EQ(outcome.status, 0) << outcome.report;
     EXPECT_FALSE(contains(outcome.report, "missing arc")) << outcome.report;
-    EXPECT_TRUE(contains(outcome.report, "check-arcs: 4 cells (1 pending, 0 missing), 10 arcs (7 from both, "
-                                         "2 discovered only, 1 kit only): 9 written, 1 pending, 0 missing"))
+    EXPECT_TRUE(contains(outcome.report, "check-arcs: 4 cells (1 pending, 0 missing), 20 arcs (7 from both, "
+                                         "12 discovered only, 1 kit only): 19 written, 1 pending, 0 missing"))
         << outcome.report;
 }
 
@@ -123,7 +124,37 @@ TEST_F(CheckArcs, RemovedArcNamedInPendingPasses) {
     add_pending_rows("arcs:test_nand2/B->Y/combinational/negative_unate   delay misses by 12%\n");
     Outcome outcome = run();
     EXPECT_EQ(outcome.status, 0) << outcome.report;
-    EXPECT_TRUE(contains(outcome.report, "8 written, 2 pending, 0 missing")) << outcome.report;
+    EXPECT_TRUE(contains(outcome.report, "18 written, 2 pending, 0 missing")) << outcome.report;
+}
+
+TEST_F(CheckArcs, RemovedStateIsReported) {
+    write_library("test_mux2i", [](json& document) {
+        auto& arcs = document["arcs"];
+        size_t before = arcs.size();
+        for (size_t i = 0; i < arcs.size(); ++i)
+            if (arcs[i]["when"] == "A0&!A1") arcs.erase(i--);
+        ASSERT_EQ(arcs.size(), before - 1);
+    });
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_TRUE(contains(outcome.report,
+                         "missing arc: test_mux2i S -> Y combinational negative_unate when A0&!A1 (from: discovered)\n"))
+        << outcome.report;
+    EXPECT_TRUE(contains(outcome.report, "1 missing\n")) << outcome.report;
+
+    add_pending_rows("arcs:test_mux2i/S->Y/combinational/negative_unate/A0&!A1   state misses by 7%\n");
+    outcome = run();
+    EXPECT_EQ(outcome.status, 0) << outcome.report;
+}
+
+TEST_F(CheckArcs, StateWithoutItsConditionIsReported) {
+    write_library("test_mux2i", [](json& document) {
+        for (auto& arc : document["arcs"])
+            if (arc["when"] == "!A0&A1") arc["when"] = "!A0";
+    });
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_TRUE(contains(outcome.report, "positive_unate when !A0&A1 (from: discovered)")) << outcome.report;
 }
 
 TEST_F(CheckArcs, WildcardRowExcusesNothing) {
@@ -234,6 +265,11 @@ TEST_F(CheckArcs, GarbledPendingListFails) {
     EXPECT_THROW(run(), InputError);
 }
 
+TEST(PendingList, ConditionalArcRowNeedsOneCondition) {
+    EXPECT_NO_THROW(liberty::read_pending_text("arcs:c/S->Y/combinational/negative_unate/A0&!A1   reason\n", "rows"));
+    EXPECT_THROW(liberty::read_pending_text("arcs:c/S->Y/combinational/negative_unate/   reason\n", "rows"), InputError);
+}
+
 TEST_F(CheckArcs, MissingOrGarbledArcsFileFails) {
     write_library();
     options_.arcs.push_back((folder_ / "absent.arcs.json").string());
@@ -264,7 +300,8 @@ TEST(PendingList, ReadsKeysAndSkipsComments) {
 }
 
 TEST(PendingList, GarbledRowsFail) {
-    for (const char* row : {"arcs:c/A->Y/combinational   no sense", "arcs:c/A->Y/combinational/negative_unate/x   extra",
+    for (const char* row : {"arcs:c/A->Y/combinational   no sense", "arcs:c/A->Y/combinational/negative_unate/A/B   extra",
+                            "arcs:c/A->Y/combinational/negative_unate/A&&   garbled condition",
                             "arcs:c/->Y/combinational/negative_unate   no related pin",
                             "arcs:c/A->/combinational/negative_unate   no pin", "arcs:/A->Y/combinational/negative_unate   no cell",
                             "arcs:c/A->Y/combinational/negative_unate/   trailing slash", "nokind   no colon",
@@ -283,9 +320,11 @@ TEST(PendingList, LockedListReads) {
 TEST(DiscoveredArcs, GivesOneArcPerSense) {
     auto cell = liberty::read_discovered_file(case_path("test_mux2i.arcs.json"));
     EXPECT_EQ(cell.cell, "test_mux2i");
-    EXPECT_EQ(cell.arcs.size(), 4u);
-    EXPECT_EQ(cell.arcs.count({"test_mux2i", "S", "Y", "combinational", "positive_unate"}), 1u);
-    EXPECT_EQ(cell.arcs.count({"test_mux2i", "S", "Y", "combinational", "negative_unate"}), 1u);
+    EXPECT_EQ(cell.arcs.size(), 10u);
+    EXPECT_EQ(cell.arcs.count({"test_mux2i", "S", "Y", "combinational", "positive_unate", ""}), 1u);
+    EXPECT_EQ(cell.arcs.count({"test_mux2i", "S", "Y", "combinational", "negative_unate", ""}), 1u);
+    EXPECT_EQ(cell.arcs.count({"test_mux2i", "S", "Y", "combinational", "negative_unate", "A0&!A1"}), 1u);
+    EXPECT_EQ(cell.arcs.count({"test_mux2i", "S", "Y", "combinational", "positive_unate", "A0&!A1"}), 0u);
 }
 
 TEST(DiscoveredArcs, ArcWithoutStatesFails) {

@@ -414,6 +414,7 @@ TEST(ModelWriter, OnlyFittedModelsWithStagesAreWritten) {
 ArcModel chain_model() {
     ArcModel model;
     model.name = "chain";
+    model.related_pin = "D";
     model.status = "fitted";
     model.power = "VPWR";
     model.ground = "VGND";
@@ -489,6 +490,43 @@ TEST(ModelWriter, ChainGateOnTheArcInputIsBoundToTheModelInput) {
     ASSERT_NE(card, std::string::npos);
     EXPECT_NE(text.substr(card, text.find('\n', card) - card).find("v(in,vgnd)"), std::string::npos);
     model.stages[1].devices[1].gate = "T";  // a gate that switches and is no node of the model
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// mux2i_1 S to Y in the state where S reaches Y directly: the inverter on S comes first as a side
+// stage, and the output stage takes S, not the inverter's output, as its input
+TEST(ModelWriter, StageAfterASideStageTakesTheArcInput) {
+    ArcModel model = chain_model();
+    model.related_pin = "S";
+    StageModel inverter;
+    inverter.form = "single";
+    inverter.input = "S";
+    inverter.output = "SB";
+    inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
+    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
+    for (const char* node : {"S", "SB"})
+        for (const char* from : {"S", "SB"}) inverter.capacitance.push_back({node, from, table, "S", "SB"});
+    model.stages.insert(model.stages.begin(), inverter);
+    StageModel& output = model.stages[1];
+    output.input = "S";
+    for (auto& device : output.devices)
+        if (device.gate == "D") device.gate = "S";
+    output.devices[1].gate = "SB";
+    output.devices[1].gate_level = -1;
+    for (auto& entry : output.capacitance)
+        for (std::string* net : {&entry.node, &entry.from, &entry.x, &entry.y})
+            if (*net == "D") *net = "S";
+
+    std::string text = model_subcircuit(model, kBias);
+    auto card_of = [&](const std::string& name) {
+        size_t at = text.find(name);
+        return at == std::string::npos ? std::string() : text.substr(at, text.find('\n', at) - at);
+    };
+    EXPECT_NE(card_of("Bdev1_0_vgs").find("v(in,vgnd)"), std::string::npos) << text;
+    EXPECT_NE(card_of("Bdev1_1_vgs").find("v(s1,vgnd)"), std::string::npos) << text;
+    EXPECT_NE(card_of("Bdown0 s1 vgnd"), "") << text;
+
+    model.stages[1].input = "T";  // neither the arc's input nor an earlier output
     EXPECT_THROW(model_subcircuit(model, kBias), RunError);
 }
 

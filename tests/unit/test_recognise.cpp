@@ -226,15 +226,18 @@ TEST(Recognise, Mux2iSelectDependsOnState) {
     ASSERT_EQ(arc->states.size(), 2u);
     EXPECT_NE(arc->states[0].timing_sense, arc->states[1].timing_sense);
 
-    std::set<size_t> chain_lengths;
+    // S reaches Y directly in one state and through its inverter in the other; the inverter is in
+    // both chains, because its output gates the output stage either way
+    std::set<std::string> last_inputs;
     for (const auto& state : arc->states) {
         std::map<std::string, int> values(state.side.begin(), state.side.end());
         for (const auto& edge : state.edges) {
             SCOPED_TRACE(state.when + " " + edge.input);
-            chain_lengths.insert(edge.chain.size());
-            ASSERT_FALSE(edge.chain.empty());
+            ASSERT_EQ(edge.chain.size(), 2u);
             const auto& last = edge.chain.back();
             EXPECT_EQ(last.output, "Y");
+            EXPECT_EQ(edge.chain.front().switching_input, "S");
+            last_inputs.insert(last.switching_input);
 
             values["S"] = edge.input == "rise" ? 0 : 1;
             auto before = cell.simulate(row_of(cell, values));
@@ -255,7 +258,8 @@ TEST(Recognise, Mux2iSelectDependsOnState) {
             EXPECT_EQ(switching, std::set<std::string>{last.switching_input});
         }
     }
-    EXPECT_EQ(chain_lengths, (std::set<size_t>{1, 2}));
+    ASSERT_EQ(last_inputs.size(), 2u);
+    EXPECT_TRUE(last_inputs.count("S"));
 }
 
 TEST(Recognise, Ebufn2EnableAndDisable) {

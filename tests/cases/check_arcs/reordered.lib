@@ -35,6 +35,36 @@ library ("reordered_tt") {
                 related_pin : "A1 A0";
                 timing_sense : "negative_unate";
             }
+            timing () {
+                when : "A0 & !A1";
+                related_pin : "S";
+                timing_sense : "negative_unate";
+            }
+            timing () {
+                related_pin : "A1";
+                timing_sense : "negative_unate";
+                when : "A0&S";
+            }
+            timing () {
+                related_pin : "A0";
+                when : "!A1 & !S";
+                timing_sense : "negative_unate";
+            }
+            timing () {
+                timing_sense : "positive_unate";
+                related_pin : "S";
+                when : "!A0&A1";
+            }
+            timing () {
+                related_pin : "A0";
+                timing_sense : "negative_unate";
+                when : "A1&!S";
+            }
+            timing () {
+                related_pin : "A1";
+                when : "!A0 & S";
+                timing_sense : "negative_unate";
+            }
         }
     }
     cell ("test_ebufn") {
@@ -51,6 +81,30 @@ library ("reordered_tt") {
             }
             timing () {
                 timing_sense : "negative_unate";
+                timing_type : "three_state_enable";
+                related_pin : "TE_B";
+            }
+            timing () {
+                when : "!A";
+                timing_type : "three_state_disable";
+                timing_sense : "positive_unate";
+                related_pin : "TE_B";
+            }
+            timing () {
+                timing_type : "three_state_enable";
+                when : "A";
+                related_pin : "TE_B";
+                timing_sense : "negative_unate";
+            }
+            timing () {
+                related_pin : "TE_B";
+                timing_type : "three_state_disable";
+                timing_sense : "positive_unate";
+                when : "A";
+            }
+            timing () {
+                timing_sense : "negative_unate";
+                when : "!A";
                 timing_type : "three_state_enable";
                 related_pin : "TE_B";
             }
