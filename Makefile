@@ -15,7 +15,7 @@ CSM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/csm.json)
 PLAYBACK := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/playback.csv)
 TEMPLATES := $(wildcard templates/*.sp)
 
-.PHONY: all deps tool library playback test check check-arcs check-csm signoff report bench clean
+.PHONY: all deps tool library playback test check check-arcs check-csm check-map signoff report bench clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -73,6 +73,9 @@ check-arcs: library
 check-csm: playback
 	$(TOOL) check-csm --config $(CONFIG) --pending signoff/pending $(CSM)
 
+check-map: tool library
+	bash synth/check_map.sh $(TOOL) $(LIB) $(KIT_LIB) build/synth/$(CORNER)
+
 signoff: library
 	signoff run signoff/stackarc.toml
 
@@ -82,7 +85,7 @@ report:
 	  --report build/signoff/stackarc/report.json
 	python3 tools/csm_report.py --playback $(PLAYBACK) --csm $(CSM)
 
-check: test check-arcs check-csm signoff
+check: test check-arcs check-csm check-map signoff
 	$(MAKE) --no-print-directory report
 
 bench: tool

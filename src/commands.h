@@ -58,6 +58,12 @@ struct CheckCsmOptions {
     std::vector<std::string> csm;   // csm.json files
 };
 
+struct TieVariantsOptions {
+    std::string lib;      // library to map onto
+    std::string out;      // mapping library with the tie variants
+    std::string techmap;  // Yosys techmap from the variants back to the real cells
+};
+
 int run_recognise(const RecogniseOptions& options);
 int run_characterise(const CharacteriseOptions& options);
 int run_liberty(const LibertyOptions& options);
@@ -65,5 +71,6 @@ int run_check_arcs(const CheckArcsOptions& options);
 int run_fit(const FitOptions& options);
 int run_playback(const PlaybackOptions& options);
 int run_check_csm(const CheckCsmOptions& options);
+int run_tie_variants(const TieVariantsOptions& options);
 
 }  // namespace stackarc

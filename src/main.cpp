@@ -70,6 +70,13 @@ int main(int argc, char** argv) {
     check_csm_command->add_option("--pending", check_csm.pending, "pending list")->required();
     check_csm_command->add_option("csm", check_csm.csm, "csm.json files")->required();
 
+    // TIE-VARIANTS
+    TieVariantsOptions tie_variants;
+    auto* tie_variants_command = app.add_subcommand("tie-variants", "add cells with tied inputs for mapping, and their techmap");
+    tie_variants_command->add_option("--lib", tie_variants.lib, "Liberty library to map onto")->required();
+    tie_variants_command->add_option("--out", tie_variants.out, "mapping library to write")->required();
+    tie_variants_command->add_option("--techmap", tie_variants.techmap, "Yosys techmap file to write")->required();
+
     CLI11_PARSE(app, argc, argv);
 
     try {
@@ -80,6 +87,7 @@ int main(int argc, char** argv) {
         if (*fit_command) return run_fit(fit);
         if (*playback_command) return run_playback(playback);
         if (*check_csm_command) return run_check_csm(check_csm);
+        if (*tie_variants_command) return run_tie_variants(tie_variants);
     } catch (const std::exception& error) {
         std::cerr << "stackarc: error: " << error.what() << "\n";
         return 2;

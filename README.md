@@ -5,7 +5,7 @@ stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It 
 ## Use
 
     make          # installs what is missing, builds the tool and writes build/lib/tt/stackarc_tt.lib
-    make check    # unit tests, the flow, the arc completeness check, current-source playback, signoff run
+    make check    # unit tests, the flow, the arc completeness check, current-source playback, mapping, signoff run
     make bench    # characterisation, fit and playback times from an empty cache on 2 and 8 cores
 
 ## Tools it needs
@@ -26,5 +26,6 @@ The Debian packages for the build (Eigen, GoogleTest, CLI11, nlohmann-json, toml
 | check-arcs | `stackarc check-arcs` | missing arcs, exit 1 if any |
 | playback | `stackarc playback` | `build/cells/CORNER/CELL/playback.csv`, `csm.sp` |
 | check-csm | `stackarc check-csm` | failing or unlisted models, exit 1 if any |
+| check-map | `synth/check_map.sh` (`stackarc tie-variants`, Yosys) | `build/synth/CORNER/adder_select.v`, exit 1 on a cell outside the library or a netlist not proven equal to its RTL |
 
 `doc/method.md` describes the method and `doc/formats.md` the intermediate files. `liberty/tt/stackarc_tt.lib` is a committed copy of the generated library, which signoff holds against the fresh build.

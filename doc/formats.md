@@ -117,3 +117,14 @@ Written by `stackarc playback` beside `csm.json`, one row a point of every fitte
 ## csm.sp
 
 Written by `stackarc playback` beside `csm.json`. It holds the lines of `csm_fitted.sp` outside any subcircuit, then the subcircuits of the models whose every point passed, each with the comment lines just above it.
+
+## Mapping library and techmap
+
+Written by `stackarc tie-variants` into `build/synth/CORNER/` for `make check-map`. Neither file is read by anything but the mapping flow.
+
+| file | contents |
+|---|---|
+| `tied.lib` | the Liberty read, with every real cell as it was and the tied variants after them. Every value that is not a number is written in quotes |
+| `tie_variants.v` | one Yosys techmap module for each variant, with the variant's pins and output, holding the real cell as `_TECHMAP_REPLACE_` with the tied pins joined |
+| `adder_select.v` | the mapped netlist of the design, with real cells only |
+| `map.log` | the whole Yosys log of the run |

@@ -175,3 +175,44 @@ With the extracted inv_1 as its own model (the test models of `tests/cases/csm/i
 - a `csm:CELL/` row of a cell it reads that names a written model, or no model at all
 
 A missing or unreadable input file stops the check with exit status 2.
+
+## Mapping
+
+`make check-map` maps a small design of our own onto our library with Yosys and ABC and proves the netlist equal to its RTL. The design (`tests/cases/synth/adder_select.v`) is a 4-bit adder with carry in and carry out, whose sum output can be replaced by input a. The flow is `synth/check_map.sh`, which runs `stackarc tie-variants` and then `yosys -c synth/map.tcl`. It reads the RTL, runs `synth -top adder_select -flatten`, `abc -liberty` on the mapping library, `opt_clean`, the techmap back to real cells and `stat -liberty` on our library, and writes `build/synth/CORNER/adder_select.v`. The cell counts of `stat` are printed.
+
+### Tied variants
+
+ABC cannot map onto our cells as they are. The library has no cell with two inputs, and `abc -liberty` aborts on it in Yosys 0.69 (an assertion in `giaNf.c`, ABC status 6, and "Could not match both phases of AIG node" with `-script +strash;map`). A copy of the library with one extra cell of function `(!A)|(!B)` and no timing mapped without error. We therefore give ABC cells with tied inputs, which are our own cells with some input pins joined.
+
+`stackarc tie-variants --lib IN.lib --out MAP.lib --techmap TIE.v` reads our Liberty and writes every real cell unchanged, followed by the variants. For each single-output combinational cell and each partition of its n inputs into k blocks (2 <= k < n), the variant has one pin for each block, named after the block's first pin. It is kept only if its function depends on every block and no real cell or earlier variant has the same function up to a permutation of inputs. Cells are taken by increasing area, so the variant kept for a function comes from the smallest cell that gives it. Variant names are `CELL__tie_PINS` (`sky130_fd_sc_hd__nand4_2__tie_A_C` for A=B, C=D), and a name that is already taken gets `__2`, `__3` and so on.
+
+- The area is the real cell's, and the function is a sum of products over the variant pins.
+- A variant pin takes the capacitance and the timing groups without a condition of its first pin.
+- Each group's `timing_sense` is set from the variant's own function. A group whose sense no longer fits is dropped, and a pin on which the variant is not unate keeps every group as `non_unate`.
+- Three-state and sequential cells and cells with more than 6 inputs get no variants.
+
+The tables of a variant are only estimates for ABC. The capacitance of the tied pins is not summed, and the arcs of the other pins of a block are not taken. The written netlist never holds a variant, because `techmap -map TIE.v` replaces each one by its real cell with the tied pins wired together (`_TECHMAP_REPLACE_`).
+
+Yosys keeps every Liberty file that it converts for ABC in a cache under `TMPDIR`, keyed on the file's path and its modification time in whole seconds. When the tests rewrote the mapping library at the same path within a second, ABC mapped with the earlier library. `synth/check_map.sh` therefore gives each Yosys run an empty `TMPDIR` of its own.
+
+### What the check proves
+
+The check fails with a message on each of these:
+
+- a cell of the mapped netlist that is not a cell of our library (a tie variant, a Yosys gate or any other cell)
+- a netlist that is not equal to the RTL, or a proof that does not finish within 60 s for one SAT instance
+- a Yosys or ABC error, or a missing file or setting
+
+The proof is a `miter -equiv` of the RTL and the netlist with `sat -verify -prove-asserts`. The behaviour of each cell comes from its function in the kit's Liberty (`sky130_fd_sc_hd__tt_025C_1v80.lib` under `$PDK_ROOT`, read in place with `read_liberty`), never from our library. A wrong function in our library, which ABC maps with, therefore fails the proof wherever the mapping relies on it. A cell that ABC does not use, or a difference that a tie hides, is not judged here.
+
+`MapFlow.python` runs the flow on these libraries:
+
+| case | library | result |
+|---|---|---|
+| committed sample | `liberty/tt/stackarc_tt.lib` | maps and proves |
+| a2bb2o_1 with `B1&!B2` for `B1&B2` (`a2bb2o_function_changed.patch`) | patched copy of the sample | proof fails |
+| inv_1 with `A` for `!A` (`inv_function_changed.patch`) | patched copy of the sample | ABC fails, because the library then has no inverter |
+| empty techmap | sample | variants stay in the netlist and are named |
+| missing library | none | fails, naming the file |
+
+inv_1 cannot be given a wrong function that still maps, because it is the only inverter that ABC gets. The patch on a2bb2o_1 is therefore the one that reaches the proof, and it needs a sample library that holds a2bb2o_1.
