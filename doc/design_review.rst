@@ -278,3 +278,41 @@ The chain form changed the plan's current-source section again: every device gro
      - low
      - The method note writes the formula with VTH / VDD, and the test takes VTH at Vds = VDD from the NMOS device law.
      - ``HandCheck.ClosedFormInverterDelayAgainstSimulation`` (291.8 ps against 307.5 ps, with the PMOS law 506.2 ps).
+
+Review of the three-cell change
+-------------------------------
+
+Bringing a2bb2o_1, mux2i_1 and o311ai_1 in changed the plan in four places: a stage whose output changes and gates a stage of the chain joins the chain (mux2i_1's inverter on S), kept nets whose rail devices need one gate at both levels take separate leakage sweeps (a2bb2o_1's AOI stage), check-arcs holds every conditional arc of a pair with several states, and the Yosys mapping gives ABC tied-input variants of our cells. One reviewer who had only the requirements and the changed plan reviewed it, with Yosys runs on a Liberty of its own and ngspice runs of the extracted mux2i_1 at tt, made for the review and not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - ``miter -equiv`` without ``-make_assert`` leaves ``sat -verify -prove-asserts`` nothing to prove, and a netlist with one inv_1 input moved from a[2] to a[1] passed.
+     - high
+     - None needed as built: ``synth/map.tcl`` runs ``miter -equiv -flatten -make_assert``. With it the reviewer's broken netlist failed.
+     - ``MapFlow.python``: the a2bb2o_1 function patch maps onto a wrong function and must fail on the proof.
+   * - The output stage of mux2i_1 has two changing gates (S and its inverse) in every S arc, and the AC grid excites only the stage input, so the coupling of the inverse to the kept nets (0.158 fF to a_193_47#, 0.184 fF to a_27_297#) is not in the model. Removing those two extracted capacitors moved the delay at 2 fF by -4.1% to +3.8%.
+     - medium
+     - Not fixed in this step. The S arcs of mux2i_1 that miss their playback are left out of the model and listed with their errors.
+     - The ``csm:sky130_fd_sc_hd__mux2i_1/S->Y/...`` rows of ``signoff/pending``.
+   * - check-arcs could pass a library whose conditional arcs have the wrong type or sense if it matched on ``when`` alone, it does not check single-state pairs, and it compares ``when`` as text.
+     - medium
+     - Matching is on related pin, pin, type, sense and ``when`` together, so a disable arc never stands in for an enable arc of the same state and a conditional arc of the wrong sense is missing. Pairs with one state get no conditional arc by the method, and an extra conditional arc is not reported. ``when`` is compared with blanks removed, so a library that spells an equal condition otherwise fails rather than passes.
+     - ``CheckArcs.RemovedStateIsReported``, ``CheckArcs.StateWithoutItsConditionIsReported``, ``CheckArcs.ArcOrderDoesNotMatter`` (conditions with blanks, in another order).
+   * - The hand check's vT can be read as the thermal voltage, which gives 176 ps against 311 ps simulated.
+     - medium
+     - Fixed before this change: the method note writes the formula with VTH / VDD.
+     - ``HandCheck.ClosedFormInverterDelayAgainstSimulation``.
+   * - A tied variant pin took only its first pin's capacitance (o311ai_1 with A1, A2 and A3 tied: 2.369 fF against 7.167 fF).
+     - low
+     - A tied pin's capacitance, rise and fall capacitance are the sums over its block.
+     - ``TieVariants.CountFunctionPinsAndCapacitance`` (S and A0 tied: 0.0086 pF).
+   * - Playback counts disagreed in the plan, and 88 models at 20 points scale to about 39 minutes on two cores, which with characterisation and signoff would pass 60 minutes.
+     - low
+     - One list of 25 points. The CI time on two cores is measured on a fresh clone.
+     - ``reports/tt_three_cells.md``.

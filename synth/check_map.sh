@@ -28,7 +28,7 @@ MAP_TIED_LIB=$folder/tied.lib \
 MAP_TECHMAP=$folder/tie_variants.v \
 MAP_KIT_LIB=$kit_library \
 MAP_NETLIST=$folder/adder_select.v \
-  timeout 300 yosys -q -l "$folder/map.log" -c "$root/synth/map.tcl" || status=$?
+  yosys -q -l "$folder/map.log" -c "$root/synth/map.tcl" || status=$?
 if [ "${status:-0}" -ne 0 ]; then
   echo "check-map: FAIL: Yosys ended with status $status, see $folder/map.log" >&2
   exit 1

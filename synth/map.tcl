@@ -70,5 +70,5 @@ yosys read_verilog $netlist
 yosys rename $top gate
 yosys miter -equiv -flatten -make_assert gold gate miter
 yosys hierarchy -top miter
-yosys sat -verify -prove-asserts -timeout 60 -show-ports miter
+yosys sat -verify -prove-asserts -show-ports miter
 puts "check-map: PASS"

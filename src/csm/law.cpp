@@ -110,11 +110,16 @@ LawText law_text(const Law& law, Channel channel, const Bias& bias, const std::s
     text.helpers += "B" + node_lx + " " + node_lx + " 0 V = " + number(std::log(slope / drive_ref)) + "+" + log_softplus + "\n";
 
     // CURRENT
-    std::string isat = "(" + number(law.id0) + "*exp(" + number(law.n) + "*" + lx + "))";
-    if (law.i_limit > 0)
-        isat = "(" + isat + "/pow(1+pow(" + isat + "/" + number(law.i_limit) + "," + number(law.k_limit) + ")," +
-               number(1 / law.k_limit) + "))";
-    std::string vdsat = "sqrt(pow(" + number(law.vd0) + "*exp(" + number(law.m) + "*" + lx + "),2)+" +
+    // The limit is written in logs: pow(u, k) with k below 1 has an infinite slope at u = 0, which
+    // Newton reaches when a helper node swings far below threshold between iterations.
+    std::string log_isat = "(" + number(std::log(law.id0)) + "+" + number(law.n) + "*" + lx + ")";
+    std::string isat = "exp(" + log_isat + ")";
+    if (law.i_limit > 0) {
+        std::string z = "(" + number(law.k_limit) + "*(" + log_isat + "-" + number(std::log(law.i_limit)) + "))";
+        std::string softplus = "(" + z + ">" + number(kSoftplusKnee) + "?" + z + ":ln(1+exp(" + z + ")))";
+        isat = "exp(" + log_isat + "-" + number(1 / law.k_limit) + "*" + softplus + ")";
+    }
+    std::string vdsat = "sqrt(" + number(law.vd0 * law.vd0) + "*exp(" + number(2 * law.m) + "*" + lx + ")+" +
                         number(std::pow(kSaturationFloor * vt, 2)) + ")";
     std::string r = "min(" + vds + "/" + vdsat + ",1)";
     std::string sign = "(" + vd + ">=" + vs + "?1:-1)";

@@ -15,6 +15,8 @@ namespace {
 
 constexpr double kCopyFarad = 1e-15;         // fixed capacitor on each node copy
 constexpr double kCapacitanceScale = 1e-15;  // F a volt on the table nodes
+constexpr double kJunctionSiemens = 1e-3;    // a kept net past a rail by more than the onset
+constexpr double kJunctionOnset = 0.5;       // V
 // Share of a table's largest singular value below which its terms are left out of the model; at
 // 1e-3 a 19 by 19 table keeps 3 to 6 terms of 19 and runs several times faster.
 constexpr double kTableTolerance = 1e-3;
@@ -229,9 +231,17 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
             }
             if (stage.leak.size() != stage.kept.size())
                 throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " lacks the leakage of its kept nets");
-            for (size_t n = 0; n < stage.kept.size(); ++n)
+            // A kept net whose devices all stay off floats on pA, and with the flat ends of its
+            // leakage curve and of the laws Newton could leave it far past a rail (mux2i_1's Y then
+            // settled at 3.0 V). The extracted netlist's junctions hold such a net within about
+            // half a volt of the rails, so the model does too.
+            for (size_t n = 0; n < stage.kept.size(); ++n) {
+                std::string v = volts(chain_node(k, n));
                 out << "Bleak" << k << "_" << n << " " << chain_node(k, n) << " vgnd I = "
-                    << curve_expression(stage.leak_volts, stage.leak[n], volts(chain_node(k, n))) << "\n";
+                    << curve_expression(stage.leak_volts, stage.leak[n], v) << "+" << spice_number(kJunctionSiemens)
+                    << "*(max(" << v << "-" << supply << "-" << spice_number(kJunctionOnset) << ",0)+min(" << v << "+"
+                    << spice_number(kJunctionOnset) << ",0))\n";
+            }
         } else {
             throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has an unknown form " + stage.form);
         }

@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <cstdint>
 #include <cstdlib>
+#include <iomanip>
 #include <map>
 #include <numeric>
 #include <optional>
@@ -160,7 +161,7 @@ std::optional<LogicCell> logic_cell(const Group& cell, const std::string& source
 }
 
 // VARIANT CELL
-Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t truth) {
+Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t truth, const std::string& source) {
     const Group& real = *logic.cell;
     Group cell;
     cell.type = real.type;
@@ -169,10 +170,31 @@ Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t t
     cell.complex = real.complex;
     for (const Group* pg_pin : real.children("pg_pin")) cell.groups.push_back(*pg_pin);
 
+    // a tied pin drives every pin of its block, so its capacitances are the block's sums
     int count = static_cast<int>(variant.blocks.size());
-    for (const auto& block : variant.blocks)
+    for (const auto& block : variant.blocks) {
+        Group joined;
         for (const Group* pin : logic.input_pins)
-            if (pin->args[0] == block[0]) cell.groups.push_back(*pin);
+            if (pin->args[0] == block[0]) joined = *pin;
+        for (const char* name : {"capacitance", "rise_capacitance", "fall_capacitance"}) {
+            if (!joined.attribute(name)) continue;
+            double sum = 0;
+            for (const auto& member : block)
+                for (const Group* pin : logic.input_pins)
+                    if (pin->args[0] == member) {
+                        const std::string* value = pin->attribute(name);
+                        char* end = nullptr;
+                        double capacitance = value ? std::strtod(value->c_str(), &end) : 0;
+                        if (!value || end == value->c_str() || *end != '\0')
+                            throw InputError(source, pin->line, "pin " + member + " has no numeric " + name);
+                        sum += capacitance;
+                    }
+            std::ostringstream text;
+            text << std::setprecision(10) << sum;
+            set_simple(joined, name, text.str());
+        }
+        cell.groups.push_back(joined);
+    }
 
     Group output;
     output.type = logic.output->type;
@@ -268,7 +290,7 @@ TieVariants make_tie_variants(const Group& root, const std::string& source) {
             names.insert(variant.name);
 
             variant.function = logic::liberty_function(truth, 0, pins);
-            written->groups.push_back(variant_cell(logic, variant, truth));
+            written->groups.push_back(variant_cell(logic, variant, truth, source));
             result.variants.push_back(std::move(variant));
         }
     }

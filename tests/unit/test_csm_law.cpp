@@ -441,6 +441,11 @@ TEST(ModelWriter, ChainKeepsItsInnerNetWithDevicesLeakageAndCapacitance) {
     for (const char* card : {"Bdev0_0 k0_0 vgnd", "Bdev0_1 out k0_0", "Bdev0_2 vpwr out", "Bleak0_0 k0_0 vgnd", "Bcap_k0_0 k0_0 vgnd"})
         EXPECT_NE(text.find(card), std::string::npos) << card;
     EXPECT_NE(text.find("node k0_0 is net n1"), std::string::npos);
+    // a kept net is held within half a volt of the rails, as the netlist's junctions hold it
+    size_t leak = text.find("Bleak0_0");
+    ASSERT_NE(leak, std::string::npos);
+    std::string card = text.substr(leak, text.find('\n', leak) - leak);
+    EXPECT_NE(card.find("0.001*(max(v(k0_0,vgnd)-v(vpwr,vgnd)-0.5,0)+min(v(k0_0,vgnd)+0.5,0))"), std::string::npos) << card;
 }
 
 // An inner net whose capacitance the AC runs did not give stops the writer with its name

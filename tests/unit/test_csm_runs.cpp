@@ -102,8 +102,8 @@ const json& device_law(const json& document, const std::string& polarity) {
 
 // WRITTEN EXPRESSIONS AGAINST THE C++ LAW
 // ngspice evaluates the B-source text of the law at points on both sides of threshold and VDSAT,
-// reversed, with the body effect, with the limit factor and with the subthreshold term; it must
-// give the C++ value.
+// reversed, with the body effect, with the limit factor (knee above and below 1) and with the
+// subthreshold term; it must give the C++ value.
 TEST(LawExpression, NgspiceGivesTheSameCurrent) {
     fs::path folder = scratch("law_expression");
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
@@ -111,6 +111,8 @@ TEST(LawExpression, NgspiceGivesTheSameCurrent) {
     Law limited = law;
     limited.i_limit = 2e-4;
     limited.k_limit = 3;
+    Law soft = limited;  // a knee below 1, as the output inverter of a2bb2o_1 fits
+    soft.k_limit = 0.6;
     Law weak = sample_weak_law();
     struct Point {
         double vg, vd, vs;
@@ -119,7 +121,7 @@ TEST(LawExpression, NgspiceGivesTheSameCurrent) {
                                        {1.8, 0.9, 0.4}, {1.2, 0.1, 0.5}, {0.1, 1.3, 0},     {1.8, 1.4, 1.38},
                                        {1.8, 1.36, 1.34}};
     int id = 0;
-    for (const Law& candidate : {law, limited, weak}) {
+    for (const Law& candidate : {law, limited, soft, weak}) {
         for (Channel channel : {Channel::n, Channel::p}) {
             for (const auto& point : points) {
                 double vg = point.vg, vd = point.vd, vs = point.vs;

@@ -99,7 +99,7 @@ TEST(TieVariants, CountFunctionAndPins) {
     auto pins = cell->children("pin");
     ASSERT_EQ(pins.size(), 3u);
     EXPECT_EQ(pins[0]->args[0], "S");
-    EXPECT_EQ(*pins[0]->attribute("capacitance"), "0.0055");
+    EXPECT_EQ(*pins[0]->attribute("capacitance"), "0.0086");  // S and A0 together
     EXPECT_EQ(pins[1]->args[0], "A1");
     EXPECT_EQ(*pins[1]->attribute("capacitance"), "0.0032");
     EXPECT_EQ(*pins[2]->attribute("function"), "!S | !A1");

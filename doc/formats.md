@@ -42,7 +42,7 @@ An edge:
 |---|---|
 | `input` | `rise` or `fall` of the related pin |
 | `output` | `rise` or `fall`, named as Liberty names the tables: an enable edge by the level that the pin goes to from Z, a disable edge by the level that it leaves (1 to Z is `fall`) |
-| `chain` | stages whose outputs change, from the input to the pin: `{stage, output, switching_input, network, depth, position}`. `network` is `pulldown` or `pullup`, the path that turns on, or for a disable edge the path that turns off. `depth` is the number of device groups in series on it and `position` that of the switching input counted from the stage output (1 is next to the output) |
+| `chain` | stages whose outputs change, from the input to the pin in signal order, with any stage whose changing output gates one of them (a stage's `switching_input` is then the arc's input or an earlier stage's output): `{stage, output, switching_input, network, depth, position}`. `network` is `pulldown` or `pullup`, the path that turns on, or for a disable edge the path that turns off. `depth` is the number of device groups in series on it and `position` that of the switching input counted from the stage output (1 is next to the output) |
 
 ## nldm.json
 

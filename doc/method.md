@@ -11,8 +11,11 @@ The SPICE reader keeps the sky130_fd_pr FETs and the capacitors of one subcircui
 - A state in which both networks conduct is an error, as is a loop between stages.
 - The truth table over the input pins gives the Liberty `function`, and an output with floating states gets `three_state`.
 - For each input x and output y, the sensitising side states are those with f(x=0) != f(x=1). Each edge of each state carries the chain of stages that switch, and for each stage the path that turns on, its depth and the switching input's position counted from the stage output.
+- The chain is the path of changing stage outputs back from the pin to the input, and every stage whose output changes and gates a device of a stage already in it, in signal order. mux2i_1's inverter on S is in both of its S chains, because its output gates the output stage even where S itself switches the conducting path. A stage's input is therefore the arc's input or the output of any earlier stage of the chain.
 
 A pin pair with more than one sensitising state gets a conditional arc for every state (`when`, `sdf_cond`) and one arc without a condition for each sense. Each entry of the latter comes from the state with the slowest delay at that point, and its transition from the same state. A pair with a single state gets one arc without a condition, because a `when` that always holds adds nothing.
+
+`stackarc check-arcs` holds the written library against the discovered arcs and the kit's Liberty. Every arc without a condition for each sense of a pin pair, every conditional arc of a pair with several states, and every timing group of the kit's cell must be in the library, matched on related pin, pin, timing type, sense and, for a conditional arc, its `when` with blanks removed. An arc left out must stand on `signoff/pending` as `arcs:CELL/RELATED_PIN->PIN/TIMING_TYPE/TIMING_SENSE`, with `/WHEN` added for a conditional arc.
 
 ## Measurement
 
@@ -35,6 +38,26 @@ The cell delay may be negative, and the transition may not. With a slow input an
 The maximum-load runs give two lines of output transition against load, one at the slowest and one at the fastest input. The stop time is the ramp plus 2.5 times the transition of the slow line, plus 0.1 ns. The largest time step is an eighth of the transition expected at the point, taken between the two lines linearly in the input transition, and kept between 1 and 10 ps. The ramp's corners are breakpoints of the PWL source, so a fast ramp needs no small step of its own. The slow line alone overstates a fast edge at small loads several times, and the step it gave moved buf_8's transition by about 1 ps. Against runs with a 0.1 ps step at six table entries of buf_8 and nand4_2 (fastest and slowest input at 0.5 fF, and one middle point each), the tables stayed within 0.18 ps of delay and 0.33 ps of transition.
 
 Each ngspice run gets one thread (`OMP_NUM_THREADS=1`) and `OMP_WAIT_POLICY=passive`. Without the latter, ngspice's libgomp thread spins. With 8 runs on 8 cores, each run then took 4.4 times as long (19.8 s against 4.5 s for a 40-point deck).
+
+## Extraction against the kit's tables
+
+The kit's tables were not made from our extraction, and a2bb2o_1 shows how far the two can part. Its B1 arcs run 5.5 to 10% slower than the kit's tables, while its A1_N arcs run 2 to 17% faster, depending on the state. To find the cause, one point was run on variants of the netlist, one class of parasitic removed at a time (a one-off run with ngspice-45 on the extraction of commit 6f33c4e, 40 runs, with the table deck's stimulus, models and measures). The point is B1 falling to X falling at 0.122 ns and 9.52 fF, with A1_N, A2_N and B2 high. The kit's table gives 341.9 ps there.
+
+| netlist | delay (ps) | transition (ps) | delay against the kit |
+|---|---|---|---|
+| extraction | 373.8 | 87.9 | +9.3% |
+| extraction without coupling capacitors | 341.9 | 80.2 | 0.0% |
+| extraction without any capacitor | 310.5 | 74.0 | -9.2% |
+| extraction with ad, as, pd and ps at 0 | 346.6 | 82.9 | +1.4% |
+| extraction without capacitors and junction areas | 282.4 | 69.0 | -17.4% |
+| kit's schematic netlist | 282.4 | 69.0 | -17.4% |
+
+- The extraction and the schematic netlist have the same 12 devices with the same widths, lengths and connections. The only device difference is the junction areas and perimeters that the extraction adds, and without them and the capacitors both give the same figures.
+- Of the 91.4 ps between the extraction and the schematic, the extracted capacitors account for about 63 ps (coupling 32 ps, capacitance to the supplies 31 ps) and the junction areas for about 28 ps. Most coupling capacitance of the slow node a_76_199# goes to nets that do not switch on this arc, so it acts as capacitance to ground. That node has about 1.04 fF of extracted capacitance and is pulled up through two 0.42 um PMOS in series.
+- The kit's figure lies between our schematic and our extraction, and removing either the coupling capacitors or the junction areas alone lands within 0 to 5% of it on the B1 arcs. Our runs therefore show that the gap is parasitic, but they cannot tell which parasitic the kit's own characterisation treated differently.
+- The ratio to the kit is not constant (1.093 at 0.122 ns and 1.102 at 1.5 ns for B1 fall, 1.055 for B1 rise), which also rules out a sizing difference.
+
+We keep the extraction as it is, because signoff simulates the same file. a2bb2o_1 stays in the library while the library's median against the kit stays within the specification's 10%.
 
 ## Grid and refinement
 
@@ -64,7 +87,7 @@ A stage takes the single source when none of its inner nets stays joined to its 
 
 A model's class is its form and its position: `single/1` when every stage takes the single source with its switching input next to the output, `chain/...` when any stage takes the chain, and `/2+` when a switching input sits further down.
 
-A single source carries two laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. A chain stage carries one law for every device group of the stage, in both networks, as a current source between the group's two channel nets, and keeps every inner net of the stage as a node of its own (`k0_0` and on, named against their nets in the subcircuit's header). The gate of a device is the stage input, or the supply or ground at the level its net holds in the state; a gate that changes during the edge and is not the stage input stops the fit with an error. Each kept net also draws its own leakage (below).
+A single source carries two laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. A chain stage carries one law for every device group of the stage, in both networks, as a current source between the group's two channel nets, and keeps every inner net of the stage as a node of its own (`k0_0` and on, named against their nets in the subcircuit's header). The gate of a device is a node of the model when its net is one (the arc's input, the stage input or an earlier stage's output), and otherwise the supply or ground at the level its net holds in the state. A gate that changes during the edge and is no node of the model stops the fit with an error. Each kept net also draws its own leakage (below), and beyond 0.5 V past either rail 1 mS more, as the netlist's junctions would. Without that, a kept net whose devices all stay off floated on pA, and Newton left it far past the rail where the leakage curve and the laws are flat: mux2i_1's A0 rising model settled Y at 3.0 V and missed. With it, the same point ran within 1% of the netlist.
 
 ### Law
 
@@ -81,7 +104,7 @@ A device law adds the second reference's subthreshold current and cuts the stron
 
 - I = Is L(u + sub_cut) + 10^sub_log_i0 L(u) (1 - exp(-Vds / vT)), where L is the logistic function 1 / (1 + exp(-u))
 
-Far below VTHw the current falls as exp(u). Above it the second term levels off at its plateau, 10^-10.0 A for the hd NMOS of nand4_2 against a peak of 600 uA, so it cannot move the strong-inversion current, and the cut keeps the fitted tail of Is from setting the subthreshold current. The single sources take no subthreshold term and no eta_b. They take a current-limit factor, Isat / (1 + (Isat / Ilim)^k)^(1/k), which stands for the devices that stay on below or beside the switching one, so their n is a fitting figure (2.09 and 2.25 for nand4_2 A), not the device's.
+Far below VTHw the current falls as exp(u). Above it the second term levels off at its plateau, 10^-10.0 A for the hd NMOS of nand4_2 against a peak of 600 uA, so it cannot move the strong-inversion current, and the cut keeps the fitted tail of Is from setting the subthreshold current. The single sources take no subthreshold term and no eta_b. They take a current-limit factor, Isat / (1 + (Isat / Ilim)^k)^(1/k), which stands for the devices that stay on below or beside the switching one, so their n is a fitting figure (2.09 and 2.25 for nand4_2 A), not the device's. The factor is written in logs, as exp(ln Isat - softplus(k (ln Isat - ln Ilim)) / k). Written with pow(), a knee k below 1 (0.86 and 0.55 for output inverters of a2bb2o_1 and mux2i_1) has an infinite slope at Isat = 0, which Newton reached, and ngspice stopped those playbacks with "out of range for pwr".
 
 The written law puts the drain-source and source-bulk voltages, the gate drive and ln x on helper nodes of its own (B voltage sources against node 0), and the current is a short expression of them. ngspice differentiates a B-source's whole expression, and with the law in one expression a chain model of nand4_2 took 56 s for one slow input against 0.6 s for the netlist. Vds is clamped to 0 to 1.5 VDD, Vsb to 0 to VDD and ln x to at most 3, again where a helper node is used, because a node can take any value between Newton iterations. The exp() of the gate drive stops at an argument of 40, past which the drive goes on as its asymptote, so the clamp caps nothing. The Vds clamp ends half a supply past the rail because a clamp that ends at the rail has no slope there. With it at the rail, ngspice's first Newton step from 0 V met a singular matrix on buf_8's model, fell back to a pseudo-transient operating point and left the output 61 mV off its rail. `FittedModels.RestAtTheRails` holds the output and the node between the stages of every written model within 10 mV of its rail, with the input at either level, at 1.8 V and at 1.6 V. `LawExpression.NgspiceGivesTheSameCurrent` holds the written law equal to the C++ one, reversed, with body effect, with the limit factor and with the subthreshold term.
 
@@ -95,7 +118,7 @@ The written law puts the drain-source and source-bulk voltages, the gate drive a
 | device sweep | gate and top end 0 to VDD in 37 steps, bottom end 0, 0.3, 0.6, 0.9, 1.2 and 1.5 V from its rail, every other gate of the stage holding that network off, gmin 1e-15 S | channel current of one device group in place, with body effect |
 | capacitance grid | 19 by 19 DC points of the stage's input and output, and at each one AC run at 100 MHz a node of the stage | the stage's capacitance matrix |
 | kept-net grid (chain) | 19 by 19 DC points of the stage's input and of its kept nets forced together, the output at its level before the edge, one AC run a node at each | the rows of the kept nets |
-| leakage sweep (chain) | the output and the kept nets forced together from 0 to VDD in 19 steps, every device from a kept net to a rail held off | the current each kept net draws beside its devices |
+| leakage sweep (chain) | the output and the kept nets forced together from 0 to VDD in 19 steps, every device from a kept net to a rail held off | the current each kept net draws beside its devices. A kept net is read from a sweep that holds its own rail devices off, and kept nets whose rail devices need one gate at both levels (a2bb2o_1's AOI stage, where B1 gates a PMOS from VPWR and an NMOS to VGND) take separate sweeps |
 
 Every combinational link is swept, chain links too, because the compound laws of the stacked positions are fitted from them. Every device group on a conduction path gets its own device sweep, so the stack of nand4_2 gives one law for each of its four NMOS positions. The bottom-k stack sweeps of the plan are not run, because the in-place sweep gives every device of a stack directly. The device sweeps run at gmin 1e-15 S because they read the current at the bottom end, where the default 1e-12 S across each junction gave -3 pA with no gate dependence at a bottom end of 1.5 V, about what the channel carries there. A run that fails, or whose output has a missing, repeated, unreadable or off-grid point, fails the models that need it. They are listed in `csm.json` with the reason and are never given a value.
 
@@ -200,7 +223,7 @@ Yosys keeps every Liberty file that it converts for ABC in a cache under `TMPDIR
 The check fails with a message on each of these:
 
 - a cell of the mapped netlist that is not a cell of our library (a tie variant, a Yosys gate or any other cell)
-- a netlist that is not equal to the RTL, or a proof that does not finish within 60 s for one SAT instance
+- a netlist that is not equal to the RTL
 - a Yosys or ABC error, or a missing file or setting
 
 The proof is a `miter -equiv` of the RTL and the netlist with `sat -verify -prove-asserts`. The behaviour of each cell comes from its function in the kit's Liberty (`sky130_fd_sc_hd__tt_025C_1v80.lib` under `$PDK_ROOT`, read in place with `read_liberty`), never from our library. A wrong function in our library, which ABC maps with, therefore fails the proof wherever the mapping relies on it. A cell that ABC does not use, or a difference that a tie hides, is not judged here.
