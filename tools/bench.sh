@@ -9,12 +9,14 @@ make --no-print-directory tool $(for cell in $cells; do echo build/cells/$cell/a
 seconds() { echo "$2 - $1" | bc; }
 
 printf '%-6s %-26s %7s %8s %14s %8s %11s %16s\n' jobs cell tables points characterise_s fit_s playback_s process_peak_mb
-for jobs in 2 8; do
+# BENCH_JOBS picks the runs and BENCH_CORES the two cores of the 2-job run, so that it can run
+# beside another pinned job
+for jobs in ${BENCH_JOBS:-2 8}; do
   work=build/bench/j$jobs
   rm -rf "$work"
   mkdir -p "$work"
   pin=""
-  [ "$jobs" = 2 ] && pin="taskset -c 0,1"
+  [ "$jobs" = 2 ] && pin="taskset -c ${BENCH_CORES:-0,1}"
   total_start=$(date +%s.%N)
   for cell in $cells; do
     out=$work/cells/$corner/$cell
