@@ -14,6 +14,9 @@ ARCS := $(foreach cell,$(CELLS),build/cells/$(cell)/arcs.json)
 CSM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/csm.json)
 PLAYBACK := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/playback.csv)
 TEMPLATES := $(wildcard templates/*.sp)
+# On two cores the whole current-source set takes longer than the CI budget, so CI fits and plays
+# back the first sensitising state of each pin pair and edge; `make check` outside CI runs them all.
+CSM_SCOPE := $(if $(filter true,$(CI)),--ci-list,)
 
 .PHONY: all deps tool library playback test check check-arcs check-csm check-map signoff report bench clean
 .DELETE_ON_ERROR:
@@ -49,7 +52,7 @@ build/cells/$(CORNER)/%/nldm.json: build/cells/%/arcs.json $(TOOL) $(CONFIG) $(T
 	$(TOOL) characterise --arcs $< --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
 
 build/cells/$(CORNER)/%/csm.json: build/cells/%/arcs.json $(TOOL) $(CONFIG) $(TEMPLATES)
-	$(TOOL) fit --arcs build/cells/$*/arcs.json --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
+	$(TOOL) fit --arcs build/cells/$*/arcs.json --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS) $(CSM_SCOPE)
 
 # playback writes csm.sp beside csm.json as well
 build/cells/$(CORNER)/%/playback.csv: build/cells/$(CORNER)/%/csm.json build/cells/$(CORNER)/%/nldm.json $(TOOL) $(CONFIG) $(TEMPLATES)

@@ -41,6 +41,7 @@ struct FitOptions {
     std::string out;        // csm.json; csm_fitted.sp is written beside it
     std::string work;       // run folders and cache root
     int jobs = 0;           // 0: number of cores
+    bool ci_list = false;   // fit only the first sensitising state of each pin pair and edge
 };
 
 struct PlaybackOptions {

@@ -52,6 +52,7 @@ int main(int argc, char** argv) {
     fit_command->add_option("--out", fit.out, "csm.json to write")->required();
     fit_command->add_option("--work", fit.work, "run folders and cache")->default_val("build");
     fit_command->add_option("-j,--jobs", fit.jobs, "parallel ngspice runs and fits (0: all cores)")->default_val(0);
+    fit_command->add_flag("--ci-list", fit.ci_list, "fit only the first sensitising state of each pin pair and edge");
 
     // PLAYBACK
     PlaybackOptions playback;

@@ -81,6 +81,18 @@ double peak_current(const std::vector<Sample>& samples) {
 
 }  // namespace
 
+// A range over three decades or more (id0, i_limit) is judged in decades, or every current under
+// 1 mA would sit within 0.1% of the span from 1e-8 A
+bool near_bound(double value, const Range& range) {
+    if (range.low > 0 && range.high >= 1e3 * range.low) {
+        double margin = 1e-3 * std::log10(range.high / range.low);
+        double decades = std::log10(value / range.low);
+        return decades < margin || std::log10(range.high / value) < margin;
+    }
+    double margin = 1e-3 * (range.high - range.low);
+    return value < range.low + margin || value > range.high - margin;
+}
+
 // RANGES
 Ranges device_ranges(double vdd) {
     Ranges ranges(kParameters);
@@ -185,11 +197,8 @@ FitResult fit_law(const std::vector<Sample>& samples, Channel channel, const Bia
     result.law = differentiated.law_of(u);
     result.quality = fit_quality(result.law, channel, bias, samples, floor_share);
     std::vector<double> values = law_parameters(result.law);
-    for (size_t k : free) {
-        double margin = 1e-3 * (ranges[k].high - ranges[k].low);
-        if (values[k] < ranges[k].low + margin || values[k] > ranges[k].high - margin)
-            result.at_bound.push_back(law_parameter_names()[k]);
-    }
+    for (size_t k : free)
+        if (near_bound(values[k], ranges[k])) result.at_bound.push_back(law_parameter_names()[k]);
     return result;
 }
 

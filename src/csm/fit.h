@@ -23,6 +23,9 @@ struct Range {
 };
 using Ranges = std::vector<Range>;  // in the order of law_parameter_names()
 
+// Within 0.1% of the span from an end of the range, or of its decades for a range of three decades or more
+bool near_bound(double value, const Range& range);
+
 // Ranges of a device law (gamma free) or of a network seen from one input (gamma fixed at 0),
 // with or without the current-limit factor
 Ranges device_ranges(double vdd);
@@ -44,7 +47,7 @@ struct FitResult {
     FitQuality quality;
     int evaluations = 0;
     bool at_limit = false;              // stopped by the evaluation count
-    std::vector<std::string> at_bound;  // free parameters within 0.1% of the span from an end of their range
+    std::vector<std::string> at_bound;  // free parameters near_bound() of their range
 };
 
 // Errors of a law against samples; the floor is a share of the peak current that keeps leakage

@@ -16,6 +16,7 @@
 #include "csm/fit.h"
 #include "csm/form.h"
 #include "csm/model.h"
+#include "csm/playback.h"
 #include "csm/sweeps.h"
 #include "logic/cell_logic.h"
 #include "netlist/spice_reader.h"
@@ -296,6 +297,9 @@ int run_fit(const FitOptions& options) {
                 if (type != "combinational") {
                     model.status = "not_built";
                     model.reason = "current-source models of three-state arcs are not built yet";
+                } else if (options.ci_list && s > 0) {
+                    model.status = kOutsideCiList;
+                    model.reason = "CI fits the first sensitising state of each pin pair and edge";
                 }
                 // a chain stage keeps every inner net of its stage as a node
                 for (size_t l = 0; l < model.stages.size(); ++l) {
@@ -715,7 +719,7 @@ int run_fit(const FitOptions& options) {
                               ", written by stackarc fit from the extracted netlist " +
                               fs::path(netlist_path).filename().string() + "\n";
     json model_list = json::array();
-    int fitted = 0, not_built = 0, failed = 0;
+    int fitted = 0, not_built = 0, outside = 0, failed = 0;
     for (const auto& entry : models) {
         const ArcModel& model = entry.model;
         model_list.push_back(model_json(model));
@@ -724,6 +728,8 @@ int run_fit(const FitOptions& options) {
             ++fitted;
         } else if (model.status == "not_built") {
             ++not_built;
+        } else if (model.status == kOutsideCiList) {
+            ++outside;
         } else {
             ++failed;
             failures.push_back({{"model", model.name}, {"reason", model.reason}, {"run_folder", nullptr}});
@@ -783,7 +789,7 @@ int run_fit(const FitOptions& options) {
     write_if_changed((cell_dir / "csm_fitted.sp").string(), subcircuits);
     write_if_changed(options.out, out.dump(1) + "\n");
     std::cerr << cell_name << " at " << corner.name << ": " << fitted << " models fitted, " << not_built << " not built, "
-              << failed << " failed, " << compounds.size() << " compound and " << devices.size() << " device laws, "
+              << outside << " outside the CI list, " << failed << " failed, " << compounds.size() << " compound and " << devices.size() << " device laws, "
               << runner.simulated() << " decks run, " << runner.served() << " from cache\n";
     for (const auto& failure : failures) std::cerr << "  failed: " << failure.dump() << "\n";
     return 0;

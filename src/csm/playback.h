@@ -15,6 +15,9 @@
 
 namespace stackarc::csm {
 
+// Status of a model that a CI run leaves unfitted (fit --ci-list); every state is fitted outside CI
+constexpr const char* kOutsideCiList = "outside_ci_list";
+
 // CSM.JSON
 struct CsmModel {
     std::string name;  // subcircuit name in csm_fitted.sp
@@ -27,12 +30,13 @@ struct CsmModel {
     std::string input_edge;   // rise or fall
     std::string output_edge;
     std::string model_class;  // single/1, chain/2+
-    std::string status;       // fitted or not_built
+    std::string status;       // fitted, not_built or outside_ci_list
     std::string reason;
 
     std::string label() const;                                // A->Y/always/rise
     std::string pending_key(const std::string& cell) const;  // csm:CELL/A->Y/always/rise
     bool fitted() const { return status == "fitted"; }
+    bool outside_ci_list() const { return status == kOutsideCiList; }
 };
 
 struct CsmCell {

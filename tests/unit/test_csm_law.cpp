@@ -672,3 +672,22 @@ TEST(SweepReaders, DeviceSweepChecksItsBottomLevels) {
     wrong.erase(wrong.begin() + 2);
     EXPECT_THROW(read_device_sweep(wrong, request, "short"), RunError);
 }
+
+// A linear range is judged on 0.1% of its span, a range of many decades on 0.1% of its decades, so
+// that an id0 of 100 uA in [1e-8, 1] A is not flagged
+TEST(FitBounds, NearBoundInSpanOrInDecades) {
+    Range linear{true, 0.5, 12};  // k_limit
+    EXPECT_TRUE(near_bound(0.5000000670, linear));
+    EXPECT_TRUE(near_bound(0.5114, linear));
+    EXPECT_FALSE(near_bound(0.5116, linear));
+    EXPECT_TRUE(near_bound(11.9886, linear));
+    EXPECT_FALSE(near_bound(11.9884, linear));
+
+    Range decades{true, 1e-8, 1};  // id0
+    EXPECT_FALSE(near_bound(1e-4, decades));
+    EXPECT_FALSE(near_bound(1.0e-3, decades));
+    EXPECT_TRUE(near_bound(1.017e-8, decades));
+    EXPECT_FALSE(near_bound(1.02e-8, decades));
+    EXPECT_TRUE(near_bound(0.983, decades));
+    EXPECT_FALSE(near_bound(0.98, decades));
+}

@@ -523,7 +523,8 @@ protected:
 TEST_F(CheckCsm, EveryModelWrittenOrPendingPasses) {
     Outcome outcome = run();
     EXPECT_EQ(outcome.status, 0) << outcome.report;
-    EXPECT_TRUE(contains(outcome.report, "check-csm: 1 cells, 3 models: 2 written, 1 pending, 0 missing; 0 written points"))
+    EXPECT_TRUE(contains(outcome.report, "check-csm: 1 cells, 3 models: 2 written, 1 pending, 0 missing, 0 outside the CI list; "
+                                         "0 written points"))
         << outcome.report;
 }
 
@@ -544,6 +545,26 @@ TEST_F(CheckCsm, OmittedModelNotNamedFails) {
     EXPECT_TRUE(contains(outcome.report, "missing model: csm:test_nand2/B->Y/A/rise is not in csm.sp and has no pending row "
                                          "(missed at slow_fast/c2f: delay +8.00% (+8.00 ps)"))
         << outcome.report;
+}
+
+// A model that a CI run leaves unfitted is printed as such, needs no row, and leaves a row that its
+// last full run needed standing
+TEST_F(CheckCsm, ModelOutsideTheCiListIsPrintedAndNeedsNoRow) {
+    csm_["models"][1]["status"] = "outside_ci_list";
+    csm_["models"][1]["reason"] = "CI fits the first sensitising state of each pin pair and edge";
+    written_ = {"nand2_a_rise"};
+    rows_.erase(std::remove_if(rows_.begin(), rows_.end(), [](const PlaybackPoint& point) { return point.model == "nand2_b_rise"; }),
+                rows_.end());
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 0) << outcome.report;
+    EXPECT_TRUE(contains(outcome.report, "outside the CI list: csm:test_nand2/B->Y/A/rise was not fitted or played back"))
+        << outcome.report;
+    EXPECT_TRUE(contains(outcome.report, "1 written, 1 pending, 0 missing, 1 outside the CI list;")) << outcome.report;
+
+    pending_ += "csm:test_nand2/B->Y/A/rise   delay misses by 8% at slow_fast, 2 fF\n";
+    outcome = run();
+    EXPECT_EQ(outcome.status, 0) << outcome.report;
+    EXPECT_FALSE(contains(outcome.report, "stale pending row:")) << outcome.report;
 }
 
 TEST_F(CheckCsm, NotBuiltModelWithoutPendingRowFails) {

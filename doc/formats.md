@@ -80,7 +80,7 @@ A model:
 | `related_pin`, `pin`, `timing_type`, `state`, `side`, `when` | as in `arcs.json` |
 | `input_edge`, `output_edge` | `rise` or `fall` |
 | `class` | form and position: `single/1`, `single/2+`, `chain/1` or `chain/2+` |
-| `status`, `reason` | `fitted`; `not_built` with the reason (three-state arcs); or `failed` with the run or fit that failed |
+| `status`, `reason` | `fitted`; `not_built` with the reason (three-state arcs); `outside_ci_list` for a state that a CI run does not fit (`fit --ci-list`); or `failed` with the run or fit that failed |
 | `stages` | the chain from the input to the pin, a stage each, below |
 
 A stage:
@@ -94,7 +94,7 @@ A stage:
 | `leakage` | chain: `volts` and `current`, the current that each kept net draws beside its devices at those voltages, in the order of `kept` |
 | `capacitance` | for a fitted model, a list of `{node, from, x, y, table}`: the current into `node` per volt a second at `from`, over the voltages of the nets `x` and `y` |
 
-A `law` holds `vth0`, `gamma`, `phi`, `eta`, `eta_b`, `n_s`, `n`, `id0`, `vd0`, `m`, `lambda`, `i_limit` and `k_limit` (0 when the law has no limit factor), and `sub_log_i0`, `sub_vth`, `sub_n` and `sub_cut` of the subthreshold term (`sub_n` 0 when the law has none). A `fit` holds `rms_pct`, `worst_pct` (signed, over sweep points above 30% of the peak current), `worst_of_peak_pct`, `samples`, `log_rms_decades` and `log_samples` (the points judged by the log of the current), `evaluations`, `at_limit` (stopped by the evaluation count) and `at_bound` (free parameters that ended on an end of their range). A table is `{vin, vout, values}`, with values[i][j] at (vin[i], vout[j]), where vin and vout are the voltages of `x` and `y`.
+A `law` holds `vth0`, `gamma`, `phi`, `eta`, `eta_b`, `n_s`, `n`, `id0`, `vd0`, `m`, `lambda`, `i_limit` and `k_limit` (0 when the law has no limit factor), and `sub_log_i0`, `sub_vth`, `sub_n` and `sub_cut` of the subthreshold term (`sub_n` 0 when the law has none). A `fit` holds `rms_pct`, `worst_pct` (signed, over sweep points above 30% of the peak current), `worst_of_peak_pct`, `samples`, `log_rms_decades` and `log_samples` (the points judged by the log of the current), `evaluations`, `at_limit` (stopped by the evaluation count) and `at_bound` (free parameters that ended within 0.1% of an end of their range, counted in decades for a range of three decades or more, such as `id0`). A table is `{vin, vout, values}`, with values[i][j] at (vin[i], vout[j]), where vin and vout are the voltages of `x` and `y`.
 
 ## csm_fitted.sp
 

@@ -178,6 +178,13 @@ A point passes when |model - netlist| <= max(5% of |netlist|, 2 ps), for delay a
 
 Three-state arcs are not played back yet. Their models miss with that reason.
 
+### Models that miss
+
+Seven models of the tt set miss and are listed on `signoff/pending` with their worst points. All are of class chain/2+.
+
+- nand4_2 C and D rising, o311ai_1 A3 rising and o311ai_1 B1 rising with two or three of A1 to A3 high miss on a slowly rising input (slow_fast), where the model's output falls late and then fast (slew 5 to 8% small). A one-off run of commit 38fe531 on nand4_2 D rising at slow_fast and 2 fF (netlist 156.0 ps delay and 110.1 ps slew, model 163.9 and 101.1) replaced the model's device currents and then its capacitive currents by what the netlist carries along the netlist's own waveforms. With both replaced the model gave 156.2 and 109.9 ps. The device currents alone closed 5.5 of the 9.0 ps slew error, most of it from the bottom device D, and the capacitive currents alone 5.7 ps. The device laws are 7 to 16% weak in moderate inversion (Vgs 0.65 to 0.85 V), mostly because the cut of the subthreshold term steepens the tail there, and the error shrinks as the gate drive grows, so the output falls late and then fast. The kept-net rows, measured with the inner nets forced together and the output at its pre-edge level, put 2 to 5 uA too much capacitive current on the inner nets while they discharge 0.1 to 0.4 V apart. Reweighting the subthreshold fit brought C rising within its bound and left D rising at -7.03%, so it was not taken. A fix needs a law that holds within a few per cent in moderate inversion and kept-net rows over the voltages of the other inner nets. The o311ai_1 models were not taken apart the same way.
+- mux2i_1 S rising and falling with A0 low and A1 high miss at 2 fF with a fast input (-6.25% and +7.41% delay). In this state S switches the output stage directly and the inverter on S is a side stage of the chain. The inverter's output gates two devices of the output stage, but the stage's AC runs excite only S, so its coupling to the kept nets is missing from the model (design review, review of the three-cell change).
+
 ### PMOS-exponent fault
 
 `tests/faults/pmos_exponent_for_nmos.patch` puts the n of the stage's PMOS device law into every NMOS device law of a chain in the writer of `csm_fitted.sp`, after the fit. Playback runs that text, so nand4_2 B, C and D rising, whose NMOS stack carries the edge, miss and are left out of `csm.sp`, and `make check-csm` reports them as missing models. signoff's `[[fault]]` entry builds the models of nand4_2 and runs `make check-csm`. The catch does not rest on a bound: with the fault, B rising missed by +33% (fast-then-slow input, 2 fF) in a run made for this step.
@@ -188,6 +195,10 @@ One deck holds the four loads of a model, shape and side as points of a `.contro
 
 With the extracted inv_1 as its own model (the test models of `tests/cases/csm/inv_1`), all 20 points of the rise model (the list before the driven load joined it) agreed to the 0.1 fs that `playback.csv` holds, and the same cell with 10 fF more at its output missed all 20 points of the fall model. Three runs of `stackarc playback` on these models at tt, with three ngspice runs at a time on a shared 8-core machine, simulated 29 to 32 netlist points a second. The model side ran at about the same rate, because these models are the netlist itself.
 
+### CI list
+
+On two cores the whole tt set of 82 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge (36 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12 and 10 of o311ai_1's 34). The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_three_cells.md` names the run that last did.
+
 ### check-csm
 
 `stackarc check-csm` reads `csm.json`, `playback.csv` and `csm.sp` of every cell and judges the numbers again with the bound of the configuration. It fails on:
@@ -196,6 +207,8 @@ With the extracted inv_1 as its own model (the test models of `tests/cases/csm/i
 - a model of `csm.json` that is not in `csm.sp` and whose exact key is not a row of the pending list (a wildcard row excuses nothing)
 - a fitted model that has no row in `playback.csv`
 - a `csm:CELL/` row of a cell it reads that names a written model, or no model at all
+
+A model outside the CI list needs no row, and a row that names it is not stale, because the full run needs it. Each such model is printed on a line of its own and counted in the summary.
 
 A missing or unreadable input file stops the check with exit status 2.
 
