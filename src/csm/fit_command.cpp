@@ -60,11 +60,12 @@ struct AcKey {
     SweepKey sweep;
     std::string next_output;
     std::vector<std::string> kept;  // inner nets of a chain stage, driven at AC
+    std::vector<std::string> gates; // switching gates beside the input, driven at AC
     bool kept_on_axis = false;      // the kept nets forced together on the second axis
     double output_level = 0;        // V, the output's level then
     bool operator<(const AcKey& other) const {
-        return std::tie(sweep, next_output, kept, kept_on_axis, output_level) <
-               std::tie(other.sweep, other.next_output, other.kept, other.kept_on_axis, other.output_level);
+        return std::tie(sweep, next_output, kept, gates, kept_on_axis, output_level) <
+               std::tie(other.sweep, other.next_output, other.kept, other.gates, other.kept_on_axis, other.output_level);
     }
 };
 
@@ -74,7 +75,8 @@ struct Link {
     std::string input, output, network;
     int depth = 0, position = 0;
     SweepKey key;
-    std::vector<std::string> kept;  // empty for a single-source stage
+    std::vector<std::string> kept;   // empty for a single-source stage
+    std::vector<std::string> gates;  // nodes of the model that gate the stage beside its input
 };
 
 struct Pending {
@@ -148,9 +150,13 @@ FittedLaw fit_network(const StageSweep& sweep, bool pulldown, bool output_falls,
 }
 
 // The written entries of a stage's capacitance matrix: every node's own, the input's and output's
-// with each other, and each pair of nodes that a device of the stage or an extracted capacitor joins
+// with each other, and each pair of nodes that a device of the stage or an extracted capacitor joins.
+// A switching gate beside the input has its own entry on an earlier stage, so here it takes only its
+// pairs, and none that an earlier stage of the model writes already (`earlier`).
 std::vector<CapacitanceEntry> capacitance_entries(const CapacitanceGrid& grid, const logic::CellLogic& cell,
-                                                  const logic::Stage& stage, const netlist::Subcircuit& subcircuit) {
+                                                  const logic::Stage& stage, const netlist::Subcircuit& subcircuit,
+                                                  const std::vector<std::string>& gates,
+                                                  const std::set<std::pair<std::string, std::string>>& earlier) {
     std::set<std::pair<std::string, std::string>> joined;
     auto join = [&](const std::string& a, const std::string& b) {
         joined.insert({a, b});
@@ -164,11 +170,15 @@ std::vector<CapacitanceEntry> capacitance_entries(const CapacitanceGrid& grid, c
         join(group.first, group.second);
     }
     for (const auto& capacitor : subcircuit.capacitors) join(capacitor.first, capacitor.second);
+    auto is_gate = [&](const std::string& net) { return std::find(gates.begin(), gates.end(), net) != gates.end(); };
     std::vector<CapacitanceEntry> entries;
     for (const auto& node : grid.nodes)
-        for (const auto& from : grid.nodes)
+        for (const auto& from : grid.nodes) {
+            bool gate = is_gate(node) || is_gate(from);
+            if (gate && (node == from || earlier.count({node, from}))) continue;
             if (node == from || joined.count({node, from}))
                 entries.push_back({node, from, table_of(grid.vin, grid.vout, grid.entry(node, from)), grid.nodes[0], grid.nodes[1]});
+        }
     return entries;
 }
 
@@ -289,6 +299,15 @@ int run_fit(const FitOptions& options) {
                     model.stages.push_back(stage);
                     entry.links.push_back(link);
                 }
+                // gates of a stage that are nodes of the model and switch beside its input
+                for (size_t l = 0; l < model.stages.size(); ++l) {
+                    Link& link = entry.links[l];
+                    for (int index : cell.stages[link.stage].groups) {
+                        const std::string& gate = cell.groups[index].gate;
+                        if (gate == link.input || cell.is_rail(gate) || !is_model_node(model, l, gate)) continue;
+                        if (std::find(link.gates.begin(), link.gates.end(), gate) == link.gates.end()) link.gates.push_back(gate);
+                    }
+                }
                 model.model_class = model_class(model.stages);
                 model.power = cell.power;
                 model.ground = cell.ground;
@@ -357,7 +376,7 @@ int run_fit(const FitOptions& options) {
     // its level before the edge
     auto ac_keys_of = [&](const Pending& entry, size_t l) {
         const Link& link = entry.links[l];
-        AcKey main{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept, false, 0};
+        AcKey main{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept, link.gates, false, 0};
         std::vector<AcKey> keys{main};
         if (!link.kept.empty()) {
             AcKey key = main;
@@ -385,6 +404,7 @@ int run_fit(const FitOptions& options) {
         request.output = key.sweep.output;
         request.next_output = key.next_output;
         request.kept = key.kept;
+        request.gates = key.gates;
         request.kept_on_axis = key.kept_on_axis;
         request.output_level = key.output_level;
         request.held = key.sweep.held;
@@ -397,6 +417,7 @@ int run_fit(const FitOptions& options) {
                                 [&](size_t k, const DeckResult& result) {
         std::vector<std::string> nodes{ac_keys[k].sweep.input, ac_keys[k].sweep.output};
         nodes.insert(nodes.end(), ac_keys[k].kept.begin(), ac_keys[k].kept.end());
+        nodes.insert(nodes.end(), ac_keys[k].gates.begin(), ac_keys[k].gates.end());
         grids[ac_keys[k]] = read_capacitance_grid(result.lines, ac_points, corner.vdd, nodes, decks[k].name);
     });
     for (size_t k = 0; k < decks.size(); ++k)
@@ -627,6 +648,7 @@ int run_fit(const FitOptions& options) {
         ArcModel& model = entry.model;
         if (model.status != "fitted") return;
         try {
+            std::set<std::pair<std::string, std::string>> written;
             for (size_t l = 0; l < entry.links.size(); ++l) {
                 const Link& link = entry.links[l];
                 auto keys = ac_keys_of(entry, l);
@@ -634,16 +656,24 @@ int run_fit(const FitOptions& options) {
                     if (grid_failure.count(key)) throw RunError("capacitance grid failed: " + grid_failure.at(key));
                 StageModel& stage = model.stages[l];
                 const logic::Stage& logic_stage = cell.stages[link.stage];
-                stage.capacitance = capacitance_entries(grids.at(keys[0]), cell, logic_stage, subcircuit);
-                // a kept net's row comes from the grid over the kept nets, indexed by its own voltage
+                stage.capacitance = capacitance_entries(grids.at(keys[0]), cell, logic_stage, subcircuit, link.gates, written);
+                // A kept net's row comes from the grid over the kept nets, indexed by its own voltage,
+                // and so does a switching gate's coupling to a kept net.
+                auto is_kept = [&](const std::string& net) {
+                    return std::find(link.kept.begin(), link.kept.end(), net) != link.kept.end();
+                };
+                auto is_gate = [&](const std::string& net) {
+                    return std::find(link.gates.begin(), link.gates.end(), net) != link.gates.end();
+                };
                 if (keys.size() > 1) {
                     const CapacitanceGrid& grid = grids.at(keys[1]);
                     for (auto& item : stage.capacitance)
-                        if (std::find(link.kept.begin(), link.kept.end(), item.node) != link.kept.end()) {
+                        if (is_kept(item.node) || (is_gate(item.node) && is_kept(item.from))) {
                             item.table = table_of(grid.vin, grid.vout, grid.entry(item.node, item.from));
-                            item.y = item.node;
+                            item.y = is_kept(item.node) ? item.node : item.from;
                         }
                 }
+                for (const auto& item : stage.capacitance) written.insert({item.node, item.from});
                 if (stage.form == "chain") {
                     // every device group of the stage with its own law
                     const auto& levels = entry.before;

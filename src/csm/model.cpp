@@ -17,6 +17,7 @@ constexpr double kCopyFarad = 1e-15;         // fixed capacitor on each node cop
 constexpr double kCapacitanceScale = 1e-15;  // F a volt on the table nodes
 constexpr double kJunctionSiemens = 1e-3;    // a kept net past a rail by more than the onset
 constexpr double kJunctionOnset = 0.5;       // V
+constexpr double kFloorOhm = 1e15;           // from each kept net to vgnd, 1.8 fA at 1.8 V
 // Share of a table's largest singular value below which its terms are left out of the model; at
 // 1e-3 a 19 by 19 table keeps 3 to 6 terms of 19 and runs several times faster.
 constexpr double kTableTolerance = 1e-3;
@@ -242,6 +243,12 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
                     << "*(max(" << v << "-" << supply << "-" << spice_number(kJunctionOnset) << ",0)+min(" << v << "+"
                     << spice_number(kJunctionOnset) << ",0))\n";
             }
+            // A kept net whose devices all sit at Vds = 0 or stay off has no slope at the first
+            // Newton step, and ngspice fell back to a pseudo-transient operating point that left
+            // mux2i_1's a_193_47# at 2.22 V against 1.41 V in the netlist. The floor lets gmin
+            // stepping reach the true operating point.
+            for (size_t n = 0; n < stage.kept.size(); ++n)
+                out << "Rfloor" << k << "_" << n << " " << chain_node(k, n) << " vgnd " << spice_number(kFloorOhm) << "\n";
         } else {
             throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has an unknown form " + stage.form);
         }

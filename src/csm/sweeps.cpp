@@ -416,6 +416,29 @@ Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std:
         kept = "* Kept inner nets float at DC and are driven at AC through 1 mF. A 1 F capacitor left about\n"
                "* 0.2 fF of roundoff in their own entries.\n" + kept;
 
+    // switching gates beside the input: a held one keeps its level, another floats at DC
+    std::map<std::string, double> held = request.held;
+    std::string gates;
+    for (size_t g = 0; g < request.gates.size(); ++g) {
+        const std::string& net = request.gates[g];
+        if (net == request.input || net == request.output ||
+            std::find(request.kept.begin(), request.kept.end(), net) != request.kept.end())
+            throw RunError("gate " + net + " of a capacitance grid is also the input, the output or a kept net");
+        std::string source = "Vgate" + std::to_string(g);
+        auto level = held.find(net);
+        if (level != held.end()) {
+            gates += source + " " + setup.probe.node_of(net) + " 0 dc " + spice_number(level->second) + " ac 0\n";
+            held.erase(level);
+        } else {
+            gates += source + " gate" + std::to_string(g) + " 0 dc 0 ac 0\nCgate" + std::to_string(g) + " gate" +
+                     std::to_string(g) + " " + setup.probe.node_of(net) + " 1m\n";
+        }
+        sources.push_back(source);
+    }
+    if (!gates.empty())
+        gates = "* Switching gates beside the input, each excited on its own. A free one followed the input\n"
+                "* through the stage that drives it.\n" + gates;
+
     std::ostringstream points;
     if (request.kept_on_axis) points << "alter Vout dc = " << spice_number(request.output_level) << "\n";
     int k = 0;
@@ -447,10 +470,10 @@ Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std:
     return probe_deck(setup, "csm_stage_ac.sp", name,
                       {{"STAGE", std::to_string(request.stage)},
                        {"RAIL_SOURCES", rail_sources(setup, -1)},
-                       {"HELD_SOURCES", held_sources(setup, request.held)},
+                       {"HELD_SOURCES", held_sources(setup, held)},
                        {"INPUT", setup.probe.node_of(request.input)},
                        {"OUTPUT", setup.probe.node_of(request.output)},
-                       {"NEXT", next + kept},
+                       {"NEXT", next + kept + gates},
                        {"POINTS", points.str()}});
 }
 

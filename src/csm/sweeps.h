@@ -106,10 +106,15 @@ LeakSweep read_leak_sweep(const std::vector<std::string>& lines, int points, dou
 // output, which is then held at `output_level`. The rows of the kept nets come from such a grid,
 // because the DC levels that free kept nets take on the input and output grid can lie far from
 // where the edge finds them.
+// Nets in `gates` gate the stage beside its input and switch in the edge. Each is excited as a node
+// of its own: a held one through its source at the held level, any other through 1 mF from where the
+// cell puts it at DC. Left free, such a net followed the stage input at AC through the stage that
+// drives it, and that stage's gain showed in every entry of the input's column.
 struct AcRequest {
     int stage = 0;
     std::string input, output;
     std::vector<std::string> kept;       // inner nets of a chain stage, in the order of the grid's nodes
+    std::vector<std::string> gates;      // switching gates beside the input, after the kept nets
     bool kept_on_axis = false;
     double output_level = 0;             // V, the output's level when the kept nets take the axis
     std::string next_output;             // output of the next stage of the chain, held at AC ground, or empty
@@ -118,7 +123,7 @@ struct AcRequest {
     double frequency = 1e8;              // Hz
 };
 
-// Short-circuit capacitance matrix on the grid. nodes are the input, the output, then the kept nets;
+// Short-circuit capacitance matrix on the grid. nodes are the input, the output, the kept nets, then the gates;
 // values[a][b][i][j] at (vin[i], vout[j]) (vout standing for the kept nets' voltage where they take the axis) is the current into node a per volt a second at node b (F),
 // with every other node of the list held at AC ground.
 struct CapacitanceGrid {
@@ -131,7 +136,7 @@ struct CapacitanceGrid {
 };
 
 Deck stage_ac_deck(const SweepSetup& setup, const AcRequest& request, const std::string& name);
-// `nodes` as in the request: input, output, kept nets
+// `nodes` as in the request: input, output, kept nets, gates
 CapacitanceGrid read_capacitance_grid(const std::vector<std::string>& lines, int points, double vdd,
                                       const std::vector<std::string>& nodes, const std::string& source);
 

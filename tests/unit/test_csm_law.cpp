@@ -446,6 +446,8 @@ TEST(ModelWriter, ChainKeepsItsInnerNetWithDevicesLeakageAndCapacitance) {
     ASSERT_NE(leak, std::string::npos);
     std::string card = text.substr(leak, text.find('\n', leak) - leak);
     EXPECT_NE(card.find("0.001*(max(v(k0_0,vgnd)-v(vpwr,vgnd)-0.5,0)+min(v(k0_0,vgnd)+0.5,0))"), std::string::npos) << card;
+    // and has a floor to vgnd, so that ngspice's operating point does not end in a pseudo-transient
+    EXPECT_NE(text.find("Rfloor0_0 k0_0 vgnd 1e+15\n"), std::string::npos) << text;
 }
 
 // An inner net whose capacitance the AC runs did not give stops the writer with its name

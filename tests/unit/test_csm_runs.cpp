@@ -199,6 +199,66 @@ TEST(CapacitanceGrid, InnerNetsOfASingleSourceStageStayFree) {
     EXPECT_GT(free_ff, held_ff + 2.0);
 }
 
+// The output stage of mux2i_1 with S as its input has the inverter's output a_283_205# as a second
+// switching gate. Excited on its own, it gives its couplings to the kept nets (0.158 fF to a_193_47#
+// in the extraction). Left free, it followed S through the inverter, whose gain near 0.8 V showed
+// as several fF in S's column of the kept nets.
+TEST(CapacitanceGrid, SwitchingGateBesideTheInputIsExcited) {
+    fs::path folder = scratch("side_gate");
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__mux2i_1.spice";
+    logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__mux2i_1"));
+    SweepSetup setup;
+    setup.cell = cell.cell;
+    setup.corner = config.corner("tt");
+    setup.template_dir = kSource + "/templates";
+    setup.model_file = write_model_file(config, setup.corner, setup.template_dir, folder.string());
+    setup.probe = probe_netlist(read_text(netlist), netlist, cell);
+    setup.probe_file = (folder / "probe.spice").string();
+    write_if_changed(setup.probe_file, setup.probe.text);
+
+    AcRequest excited;
+    excited.stage = 1;
+    excited.input = "S";
+    excited.output = "Y";
+    excited.kept = {"a_193_47#", "a_204_297#", "a_27_297#", "a_27_47#"};
+    excited.gates = {"a_283_205#"};
+    excited.kept_on_axis = true;
+    excited.output_level = 1.8;
+    excited.held = {{"A0", 0.0}, {"A1", 1.8}};
+    excited.points = 10;  // 0.2 V steps
+    AcRequest free_gate = excited;
+    free_gate.gates.clear();
+
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    auto results = runner.run({stage_ac_deck(setup, excited, "excited"), stage_ac_deck(setup, free_gate, "free")}, "side gate");
+    ASSERT_TRUE(results[0].ran && results[1].ran);
+    std::vector<std::string> nodes{"S", "Y", "a_193_47#", "a_204_297#", "a_27_297#", "a_27_47#"};
+    CapacitanceGrid free_grid = read_capacitance_grid(results[1].lines, 10, 1.8, nodes, "free");
+    nodes.push_back("a_283_205#");
+    CapacitanceGrid grid = read_capacitance_grid(results[0].lines, 10, 1.8, nodes, "excited");
+    EXPECT_THROW(read_capacitance_grid(results[1].lines, 10, 1.8, nodes, "free"), RunError);
+
+    auto coupling = grid.entry("a_193_47#", "a_283_205#");
+    double worst_free = -1e9, worst_excited = -1e9;
+    for (size_t i = 0; i < grid.vin.size(); ++i)
+        for (size_t j = 0; j < grid.vout.size(); ++j) {
+            EXPECT_NEAR(coupling[i][j] * 1e15, -0.158, 0.02) << "at S " << grid.vin[i] << " V, kept nets " << grid.vout[j] << " V";
+            for (const char* net : {"a_193_47#", "a_27_297#"}) {
+                worst_free = std::max(worst_free, free_grid.entry(net, "S")[i][j] * 1e15);
+                worst_excited = std::max(worst_excited, grid.entry(net, "S")[i][j] * 1e15);
+            }
+        }
+    std::cerr << "largest coupling of S into a kept net: " << worst_free << " fF with a_283_205# free, " << worst_excited
+              << " fF with it excited\n";
+    EXPECT_GT(worst_free, 1.0);
+    EXPECT_LT(worst_excited, 0.1);
+
+    AcRequest clash = excited;
+    clash.gates = {"a_27_47#"};
+    EXPECT_THROW(stage_ac_deck(setup, clash, "clash"), RunError);
+}
+
 // REST STATE
 // Every written model's own DC operating point puts its output and the node between its stages at
 // their rails, with the input at either level, at the corner's supply and at 1.6 V: the clamps keep

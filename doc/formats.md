@@ -92,13 +92,13 @@ A stage:
 | `kept` | chain: `{net, node}` for each inner net kept as a node of the subcircuit |
 | `devices` | chain: for each device group of the stage, `polarity`, `gate`, `top`, `bottom`, `gate_level` (null for a gate on a node of the model, else the held level 0 or 1), `law` and `fit` |
 | `leakage` | chain: `volts` and `current`, the current that each kept net draws beside its devices at those voltages, in the order of `kept` |
-| `capacitance` | for a fitted model, a list of `{node, from, x, y, table}`: the current into `node` per volt a second at `from`, over the voltages of the nets `x` and `y` |
+| `capacitance` | for a fitted model, a list of `{node, from, x, y, table}`: the current into `node` per volt a second at `from`, over the voltages of the nets `x` and `y`. `node` or `from` can be a gate of the stage that switches beside its input, on the arc's input or an earlier stage's output |
 
 A `law` holds `vth0`, `gamma`, `phi`, `eta`, `eta_b`, `n_s`, `n`, `id0`, `vd0`, `m`, `lambda`, `i_limit` and `k_limit` (0 when the law has no limit factor), and `sub_log_i0`, `sub_vth`, `sub_n` and `sub_cut` of the subthreshold term (`sub_n` 0 when the law has none). A `fit` holds `rms_pct`, `worst_pct` (signed, over sweep points above 30% of the peak current), `worst_of_peak_pct`, `samples`, `log_rms_decades` and `log_samples` (the points judged by the log of the current), `evaluations`, `at_limit` (stopped by the evaluation count) and `at_bound` (free parameters that ended on an end of their range). A table is `{vin, vout, values}`, with values[i][j] at (vin[i], vout[j]), where vin and vout are the voltages of `x` and `y`.
 
 ## csm_fitted.sp
 
-Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME in out vpwr vgnd`, with comment lines above it that name the arc, the state, the edges, each stage's form and n and the net of each kept node. It holds only B-, E- and V-sources and capacitors, so it needs no device models. Inside, the nodes between stages are `s1` and on, the kept nets of stage k are `kK_0` and on, and the helper nodes of the laws and capacitance tables hold voltages against node 0 (the tables in fF).
+Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME in out vpwr vgnd`, with comment lines above it that name the arc, the state, the edges, each stage's form and n and the net of each kept node. It holds only B-, E- and V-sources, capacitors and the 1e15 ohm floor of each kept net, so it needs no device models. Inside, the nodes between stages are `s1` and on, the kept nets of stage k are `kK_0` and on, and the helper nodes of the laws and capacitance tables hold voltages against node 0 (the tables in fF).
 
 ## playback.csv
 

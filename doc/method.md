@@ -116,13 +116,15 @@ The written law puts the drain-source and source-bulk voltages, the gate drive a
 |---|---|---|
 | stage sweep | 91 by 91 DC points of the stage's input and output, 0 to VDD, the cell's inputs at the state's levels before the edge | pull-down and pull-up current of the stage |
 | device sweep | gate and top end 0 to VDD in 37 steps, bottom end 0, 0.3, 0.6, 0.9, 1.2 and 1.5 V from its rail, every other gate of the stage holding that network off, gmin 1e-15 S | channel current of one device group in place, with body effect |
-| capacitance grid | 19 by 19 DC points of the stage's input and output, and at each one AC run at 100 MHz a node of the stage | the stage's capacitance matrix |
+| capacitance grid | 19 by 19 DC points of the stage's input and output, and at each one AC run at 100 MHz a node of the stage, switching gates beside the input included | the stage's capacitance matrix |
 | kept-net grid (chain) | 19 by 19 DC points of the stage's input and of its kept nets forced together, the output at its level before the edge, one AC run a node at each | the rows of the kept nets |
 | leakage sweep (chain) | the output and the kept nets forced together from 0 to VDD in 19 steps, every device from a kept net to a rail held off | the current each kept net draws beside its devices. A kept net is read from a sweep that holds its own rail devices off, and kept nets whose rail devices need one gate at both levels (a2bb2o_1's AOI stage, where B1 gates a PMOS from VPWR and an NMOS to VGND) take separate sweeps |
 
 Every combinational link is swept, chain links too, because the compound laws of the stacked positions are fitted from them. Every device group on a conduction path gets its own device sweep, so the stack of nand4_2 gives one law for each of its four NMOS positions. The bottom-k stack sweeps of the plan are not run, because the in-place sweep gives every device of a stack directly. The device sweeps run at gmin 1e-15 S because they read the current at the bottom end, where the default 1e-12 S across each junction gave -3 pA with no gate dependence at a bottom end of 1.5 V, about what the channel carries there. A run that fails, or whose output has a missing, repeated, unreadable or off-grid point, fails the models that need it. They are listed in `csm.json` with the reason and are never given a value.
 
 In the capacitance grid, each node of the stage (the input, the output and, in a chain, each kept net) is excited in turn with the others at AC ground, and the imaginary part of the current into every node gives the short-circuit matrix. The input and output are forced. A kept net floats at DC and is driven through 1 mF, because 1 F left about 0.2 fF of roundoff in its own entry. The other inner nets of a single-source stage are left free, so their charge counts in the output's own entry: at nand4_2 A with the input high and the output at 0.3 V it is 8.32 fF with them free against 5.17 fF with them held (`CapacitanceGrid.InnerNetsOfASingleSourceStageStayFree`). The output of the next stage of the chain floats at DC and sits at AC ground through a 1 F capacitor, so a node's own entry includes the next stage's input. The matrix is not reciprocal in the device models (inv_1 at 0.9 V in and out: C_out,in = -0.70 fF, C_in,out = -0.28 fF), so both entries of a pair are kept.
+
+A stage can have a second gate that is a node of the model and switches in the edge. In the state !A0&A1 of mux2i_1, S is the input of the output stage and the inverter's output a_283_205# gates its devices X5 and X7. Every such gate is excited as a node of both grids of the stage. A gate on a cell input is forced at its held level. A gate on an earlier stage's output floats at DC, where the cell puts it for each input voltage, and is driven through 1 mF. Before this, a_283_205# was left free and followed S through the inverter, whose gain near S = 0.8 V put 2.6 fF into the coupling of S to a_27_297# and 689 fF into that of S to a_27_47#, against 0.02 fF and 0 in the extraction. The couplings of a_283_205# itself (0.158 fF to a_193_47# and 0.184 fF to a_27_297# in the extraction) were not in the model at all. `CapacitanceGrid.SwitchingGateBesideTheInputIsExcited` holds the excited gate's coupling to a_193_47# within 0.02 fF of the extracted value and the coupling of S into the kept nets below 0.1 fF, where the free gate gives more than 1 fF.
 
 The rows of the kept nets come from the kept-net grid and are indexed by the net's own voltage. On the input and output grid a free kept net sits at its DC level, which with D at 0.9 V and Y at 1.8 V is 0.63 V for nand4_2's lowest inner net, while a rising D finds it precharged near 1.35 V. Indexed that way, the kept nets' capacitance came out too large early in the edge, and D rising with a 20 ps input at 2 fF was 11% slow. With the kept-net grid it is within 1%.
 
@@ -143,11 +145,13 @@ n_s and sub_n are kept at 1 or more, because below that the subthreshold slope w
 
 A chain model has no `.ic`. It starts from its own DC operating point, so it stands alone in a user's deck. With A, B and C high and D low, the extracted nand4_2 rests its inner nets at 1.380, 1.345 and 1.335 V at tt. With gmin at 1e-15 S the same netlist rests them at 1.506, 1.469 and 1.453 V, so the level is set by the junction leakage of the inner nets, which in ngspice is mostly the gmin across each junction, against the subthreshold current of the devices above. The model carries both. Each kept net draws the current of the leakage sweep less what the laws of its off devices to a rail carry at the same bias, as a pwl() of its own voltage, and the device laws carry the subthreshold current. `FittedModels.ChainRestsWhereTheNetlistRests` holds every kept net of every nand4_2 chain model within 20 mV of the netlist's operating point in the state before the edge. In a run of this step with the device laws fitted without their subthreshold points, the model rested them near 1.64 V and D rising missed by 22.9%.
 
+Each kept net also has 1e15 ohm to `vgnd`, which carries 1.8 fA at 1.8 V. Without it, a kept net whose devices all sit at Vds = 0 or stay off has no slope at ngspice's first Newton step. The operating point then failed through gmin and source stepping, and the pseudo-transient one that ngspice falls back to stops wherever the pA currents have left the node. In the runs made for the side-gate change at tt, mux2i_1's model of S rising in !A0&A1 rested a_193_47# at 2.22 V against 1.41 V in the netlist and was 10.6% slow at exp_20p/c2f. With the floor, gmin stepping ends at 1.408 V.
+
 ### Capacitance in the model
 
-Each node of a model (the input, each node between stages, each kept net and the output) has one B-source that injects its row of the capacitance matrix times the time derivatives of its own voltage and its neighbours'. A derivative is the current of a fixed 1 fF capacitor on a copy of the node, made by an E-source and a 0 V sensing source, so no ddt() is needed. A model writes every node's own entry, the input's and output's with each other, and the entries of each pair of nodes that a device of the stage (any two of its gate and channel nets) or an extracted capacitor joins.
+Each node of a model (the input, each node between stages, each kept net and the output) has one B-source that injects its row of the capacitance matrix times the time derivatives of its own voltage and its neighbours'. A derivative is the current of a fixed 1 fF capacitor on a copy of the node, made by an E-source and a 0 V sensing source, so no ddt() is needed. A model writes every node's own entry, the input's and output's with each other, and the entries of each pair of nodes that a device of the stage (any two of its gate and channel nets) or an extracted capacitor joins. A switching gate beside the input takes only its pairs on the later stage, and none that an earlier stage of the model already writes, because its own entry and its coupling to the input come from the stage that drives it (or from the first stage, for the arc's input).
 
-Each entry is a bilinear interpolation over its two axes (the stage's input and output, or the input and the kept net for a kept net's row), on a helper node of its own in fF. The table is split by its singular value decomposition into a sum of products f(x) g(y), each factor a pwl() over its axis, and the terms whose singular value lies below 1e-3 of the largest are left out. Each left-out term changes no value by more than its singular value. A 19 by 19 table keeps a few of its 19 terms, and a nand4_2 chain model ran a slow input in 6 s instead of 33 s. Every pwl() has points at both rails and its argument is clamped to them, because ngspice extrapolates past a table's ends. For a node between stages, its own entry comes from the grid of the stage that drives it and its coupling to the next node from the next stage's grid. `CapacitanceExpression.NgspiceInterpolatesAsTheTable` holds the written interpolation equal to the C++ one off the grid in both axes, in the last interval and past the rails, on a table whose corners all differ, and `CouplingTable.InterpolatesOffTheGridAndInTheLastInterval` does the same for a coupling entry between a kept net and the output.
+Each entry is a bilinear interpolation over its two axes (the stage's input and output, or the input and the kept net for a kept net's row and for a switching gate's coupling to a kept net), on a helper node of its own in fF. A switching gate that floats in the grids is not an axis, so its tables follow it only as the input moves it at DC. The table is split by its singular value decomposition into a sum of products f(x) g(y), each factor a pwl() over its axis, and the terms whose singular value lies below 1e-3 of the largest are left out. Each left-out term changes no value by more than its singular value. A 19 by 19 table keeps a few of its 19 terms, and a nand4_2 chain model ran a slow input in 6 s instead of 33 s. Every pwl() has points at both rails and its argument is clamped to them, because ngspice extrapolates past a table's ends. For a node between stages, its own entry comes from the grid of the stage that drives it and its coupling to the next node from the next stage's grid. `CapacitanceExpression.NgspiceInterpolatesAsTheTable` holds the written interpolation equal to the C++ one off the grid in both axes, in the last interval and past the rails, on a table whose corners all differ, and `CouplingTable.InterpolatesOffTheGridAndInTheLastInterval` does the same for a coupling entry between a kept net and the output.
 
 ### Hand checks
 
