@@ -298,8 +298,8 @@ Bringing a2bb2o_1, mux2i_1 and o311ai_1 in changed the plan in four places: a st
      - ``MapFlow.python``: the a2bb2o_1 function patch maps onto a wrong function and must fail on the proof.
    * - The output stage of mux2i_1 has two changing gates (S and its inverse) in every S arc, and the AC grid excites only the stage input, so the coupling of the inverse to the kept nets (0.158 fF to a_193_47#, 0.184 fF to a_27_297#) is not in the model. Removing those two extracted capacitors moved the delay at 2 fF by -4.1% to +3.8%.
      - medium
-     - Not fixed in this step. The S arcs of mux2i_1 that miss their playback are left out of the model and listed with their errors.
-     - The ``csm:sky130_fd_sc_hd__mux2i_1/S->Y/...`` rows of ``signoff/pending``.
+     - Every gate of a stage that is a node of the model and not the stage input is excited in both AC grids of the stage, and its couplings to the stage's other nodes are written. Left free, the inverse had followed S through the inverter and put up to 2.6 fF of false coupling into S's column. S falling with A0 low and A1 high now passes (+2.60%), and S rising misses at one point by +5.06% and stays listed. The gate is not an axis of the grid of its own.
+     - ``CapacitanceGrid.SwitchingGateBesideTheInputIsExcited``, and the ``csm:sky130_fd_sc_hd__mux2i_1/S->Y/!A0&A1/rise`` row of ``signoff/pending``.
    * - check-arcs could pass a library whose conditional arcs have the wrong type or sense if it matched on ``when`` alone, it does not check single-state pairs, and it compares ``when`` as text.
      - medium
      - Matching is on related pin, pin, type, sense and ``when`` together, so a disable arc never stands in for an enable arc of the same state and a conditional arc of the wrong sense is missing. Pairs with one state get no conditional arc by the method, and an extra conditional arc is not reported. ``when`` is compared with blanks removed, so a library that spells an equal condition otherwise fails rather than passes.

@@ -184,10 +184,10 @@ Three-state arcs are not played back yet. Their models miss with that reason.
 
 ### Models that miss
 
-Seven models of the tt set miss and are listed on `signoff/pending` with their worst points. All are of class chain/2+.
+Five models of the tt set miss and are listed on `signoff/pending` with their worst points. All are of class chain/2+.
 
-- nand4_2 C and D rising, o311ai_1 A3 rising and o311ai_1 B1 rising with two or three of A1 to A3 high miss on a slowly rising input (slow_fast), where the model's output falls late and then fast (slew 5 to 8% small). A one-off run of commit 38fe531 on nand4_2 D rising at slow_fast and 2 fF (netlist 156.0 ps delay and 110.1 ps slew, model 163.9 and 101.1) replaced the model's device currents and then its capacitive currents by what the netlist carries along the netlist's own waveforms. With both replaced the model gave 156.2 and 109.9 ps. The device currents alone closed 5.5 of the 9.0 ps slew error, most of it from the bottom device D, and the capacitive currents alone 5.7 ps. The device laws are 7 to 16% weak in moderate inversion (Vgs 0.65 to 0.85 V), mostly because the cut of the subthreshold term steepens the tail there, and the error shrinks as the gate drive grows, so the output falls late and then fast. The kept-net rows, measured with the inner nets forced together and the output at its pre-edge level, put 2 to 5 uA too much capacitive current on the inner nets while they discharge 0.1 to 0.4 V apart. Reweighting the subthreshold fit brought C rising within its bound and left D rising at -7.03%, so it was not taken. A fix needs a law that holds within a few per cent in moderate inversion and kept-net rows over the voltages of the other inner nets. The o311ai_1 models were not taken apart the same way.
-- mux2i_1 S rising and falling with A0 low and A1 high miss at 2 fF with a fast input (-6.25% and +7.41% delay). In this state S switches the output stage directly and the inverter on S is a side stage of the chain. The inverter's output gates two devices of the output stage, but the stage's AC runs excite only S, so its coupling to the kept nets is missing from the model (design review, review of the three-cell change).
+- nand4_2 C and D rising, o311ai_1 A3 rising and o311ai_1 B1 rising with A2 and A3 high miss on a slowly rising input (slow_fast), where the model's output falls late and then fast (slew 5 to 8% small). A one-off run of commit 38fe531 on nand4_2 D rising at slow_fast and 2 fF (netlist 156.0 ps delay and 110.1 ps slew, model 163.9 and 101.1) replaced the model's device currents and then its capacitive currents by what the netlist carries along the netlist's own waveforms. With both replaced the model gave 156.2 and 109.9 ps. The device currents alone closed 5.5 of the 9.0 ps slew error, most of it from the bottom device D, and the capacitive currents alone 5.7 ps. The device laws are 7 to 16% weak in moderate inversion (Vgs 0.65 to 0.85 V), mostly because the cut of the subthreshold term steepens the tail there, and the error shrinks as the gate drive grows, so the output falls late and then fast. The kept-net rows, measured with the inner nets forced together and the output at its pre-edge level, put 2 to 5 uA too much capacitive current on the inner nets while they discharge 0.1 to 0.4 V apart. Reweighting the subthreshold fit brought C rising within its bound and left D rising at -7.03%, so it was not taken. A fix needs a law that holds within a few per cent in moderate inversion and kept-net rows over the voltages of the other inner nets. The o311ai_1 models were not taken apart the same way.
+- mux2i_1 S rising with A0 low and A1 high misses at one point, fast_slow into 2 fF, by +5.06% (+7.70 ps against a bound of 7.62 ps), where S sits near threshold for a long time. Its couplings and its rest state are now in the model (above), and the device laws near threshold are the likely cause, as for the chain/2+ models above, but this was not run apart.
 
 ### PMOS-exponent fault
 
