@@ -8,6 +8,8 @@ stackarc characterises sky130_fd_sc_hd cells from their transistor netlists. It 
     make check    # unit tests, the flow, the arc completeness check, current-source playback, mapping, signoff run
     make bench    # characterisation, fit and playback times from an empty cache on 2 and 8 cores
 
+With `CI=true` (as `.ci/run` sets it) the current-source fit and playback take the first sensitising state of each pin pair and edge only, and `make check-csm` prints every other model as outside the CI list. `make check` without it runs them all.
+
 ## Tools it needs
 
 The machine must have Magic, ngspice, OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`. The sign-off command `signoff` must be installed as well. `make check` runs `signoff run signoff/stackarc.toml` whole, and the library is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists what is not built or not met yet.

@@ -191,7 +191,7 @@ Five models of the tt set miss and are listed on `signoff/pending` with their wo
 
 ### PMOS-exponent fault
 
-`tests/faults/pmos_exponent_for_nmos.patch` puts the n of the stage's PMOS device law into every NMOS device law of a chain in the writer of `csm_fitted.sp`, after the fit. Playback runs that text, so nand4_2 B, C and D rising, whose NMOS stack carries the edge, miss and are left out of `csm.sp`, and `make check-csm` reports them as missing models. signoff's `[[fault]]` entry builds the models of nand4_2 and runs `make check-csm`. The catch does not rest on a bound: with the fault, B rising missed by +33% (fast-then-slow input, 2 fF) in a run made for this step.
+`tests/faults/pmos_exponent_for_nmos.patch` puts the n of the stage's PMOS device law into every NMOS device law of a chain in the writer of `csm_fitted.sp`, after the fit. Playback runs that text, so nand4_2 B, C and D rising, whose NMOS stack carries the edge, miss and are left out of `csm.sp`, and `make check-csm` reports them as missing models. signoff's `[[fault]]` entry builds the models of nand4_2 and runs `make check-csm CELLS=sky130_fd_sc_hd__nand4_2`, so that the fault's copy plays back only the cell that the patch is checked on. The catch does not rest on a bound: with the fault, B rising missed by +33% (fast-then-slow input, 2 fF) in a run made for this step.
 
 ### Runs
 
