@@ -316,3 +316,41 @@ Bringing a2bb2o_1, mux2i_1 and o311ai_1 in changed the plan in four places: a st
      - low
      - One list of 25 points. With the whole set, a two-core CI run of 38fe531 took 64.7 minutes, so CI fits and plays back the first sensitising state of each pin pair and edge (36 of 82 models), and the others are printed as outside the CI list.
      - ``CheckCsm.ModelOutsideTheCiListIsPrintedAndNeedsNoRow``, and the CI times in ``reports/tt_three_cells.md``.
+
+Review of the changes after that review
+---------------------------------------
+
+Runs of the three cells then added the junction clamp and the 1e15 ohm floor on kept nets, the excitation of a second switching gate of a stage in its AC grids (the fix of the second row above), the current-limit factor written in logs, and the CI list. One reviewer who had only the requirements and the changed plan reviewed them, with Magic extractions of nand4_2, ebufn_2, mux2i_1 and o311ai_1 and ngspice runs of its own, made for the review and not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - The CI run of 58cec25 took 53.1 minutes on two cores against the plan's 45, 6.9 minutes under the specification's 60, and ebufn_2 will add 6 tables and 4 CI models (about 1.5 to 4.5 minutes by the reviewer's arithmetic).
+     - high
+     - Not fixed in this step. The time and its parts are reported, and the step that adds ebufn_2 must measure CI again and cut it, by a fixed rule, where it passes the budget.
+     - ``reports/tt_three_cells.md`` (CI time).
+   * - The CI list takes the first sensitising state of each pin pair and edge, an order the plan does not define, and it need not be the slowest state. For o311ai_1 B1 at 10 fF and 100 ps, the state with A1 alone high is 15.8% slower in delay than the state with A3 alone high. For mux2i_1 S, CI runs only the state where S reaches Y through its inverter.
+     - medium
+     - The order is the one of ``arcs.json``: side-input rows counted up with the first side input as the least significant bit, so o311ai_1 B1's first state is A1 alone high, the slowest of the reviewer's three. The direct state of mux2i_1 S is run outside CI, and its side-gate grid by a unit test in CI. Choosing the state with the most kept nets joined to the output is not built.
+     - ``CapacitanceGrid.SwitchingGateBesideTheInputIsExcited``, and the full run named in ``reports/tt_three_cells.md``.
+   * - The exp() of a softplus clamped at 40 would cap the limit factor for k (ln Isat - ln Ilim) above 40 (k = 20, Isat = 8 Ilim: +8.3%) and the gate drive at ff (-40 C, 1.95 V, where the argument reaches 42).
+     - low
+     - None needed as built: past 40 both softplus terms go on as their asymptote (z, and the drive's u), so nothing is capped, and ln Isat is formed as ln ID0 + n ln x.
+     - ``LawExpression.NgspiceGivesTheSameCurrent`` (knees 0.6 and 3).
+   * - The level at which a second switching gate on a cell input is held was not defined, though only the switching input itself can be one.
+     - low
+     - None needed: such a gate is held at its level before the edge. The reviewer found its couplings to Z of ebufn_2 the same at either level (0.040 fF), only its own entry changing, which the model takes from elsewhere.
+     - ``CapacitanceGrid.SwitchingGateBesideTheInputIsExcited``.
+   * - A gate that floats at DC and is driven through 1 mF has a level only if its driving stage is powered in the grid deck.
+     - low
+     - None needed as built: the grid decks hold the whole probe netlist with every stage's rails powered, so the gate sits at its driver's output.
+     - ``CapacitanceGrid.SwitchingGateBesideTheInputIsExcited`` (the excited gate's coupling within 0.02 fF of the extracted 0.158 fF).
+   * - The clamp is stiffer than the netlist's junctions near -0.5 V (100 uA against 10.2 uA at -0.6 V), and an NMOS-only net has no junction to VPWR to match above the supply. The floor moved nand4_2's rest state by 7 uV.
+     - low
+     - The method note and the comment no longer say that the junctions hold the net the same way. The clamp stays: in the reviewer's 10 ps excursions the kept nets stayed between -0.19 and 1.61 V, where it does not act.
+     - ``FittedModels.ChainRestsWhereTheNetlistRests``.

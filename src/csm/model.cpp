@@ -234,8 +234,8 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
                 throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " lacks the leakage of its kept nets");
             // A kept net whose devices all stay off floats on pA, and with the flat ends of its
             // leakage curve and of the laws Newton could leave it far past a rail (mux2i_1's Y then
-            // settled at 3.0 V). The extracted netlist's junctions hold such a net within about
-            // half a volt of the rails, so the model does too.
+            // settled at 3.0 V). The model therefore holds it within about half a volt of the rails,
+            // where the netlist's junctions start to conduct on the sides where it has them.
             for (size_t n = 0; n < stage.kept.size(); ++n) {
                 std::string v = volts(chain_node(k, n));
                 out << "Bleak" << k << "_" << n << " " << chain_node(k, n) << " vgnd I = "

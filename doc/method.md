@@ -87,7 +87,7 @@ A stage takes the single source when none of its inner nets stays joined to its 
 
 A model's class is its form and its position: `single/1` when every stage takes the single source with its switching input next to the output, `chain/...` when any stage takes the chain, and `/2+` when a switching input sits further down.
 
-A single source carries two laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. A chain stage carries one law for every device group of the stage, in both networks, as a current source between the group's two channel nets, and keeps every inner net of the stage as a node of its own (`k0_0` and on, named against their nets in the subcircuit's header). The gate of a device is a node of the model when its net is one (the arc's input, the stage input or an earlier stage's output), and otherwise the supply or ground at the level its net holds in the state. A gate that changes during the edge and is no node of the model stops the fit with an error. Each kept net also draws its own leakage (below), and beyond 0.5 V past either rail 1 mS more, as the netlist's junctions would. Without that, a kept net whose devices all stay off floated on pA, and Newton left it far past the rail where the leakage curve and the laws are flat: mux2i_1's A0 rising model settled Y at 3.0 V and missed. With it, the same point ran within 1% of the netlist.
+A single source carries two laws, the stage's pull-down network from the output to `vgnd` and its pull-up network from `vpwr` to the output, each with the input as gate. A chain stage carries one law for every device group of the stage, in both networks, as a current source between the group's two channel nets, and keeps every inner net of the stage as a node of its own (`k0_0` and on, named against their nets in the subcircuit's header). The gate of a device is a node of the model when its net is one (the arc's input, the stage input or an earlier stage's output), and otherwise the supply or ground at the level its net holds in the state. A gate that changes during the edge and is no node of the model stops the fit with an error. Each kept net also draws its own leakage (below), and beyond 0.5 V past either rail 1 mS more. That bounds the net where the netlist's junctions start to conduct, though the clamp is stiffer near the onset (100 uA against 10.2 uA for a forced net at -0.6 V) and an NMOS-only net has no junction to VPWR to match above the supply. In the excursions the review ran on nand4_2 (10 ps inputs into 2 fF), kept nets stayed between -0.19 and 1.61 V, where the clamp does not act. Without that, a kept net whose devices all stay off floated on pA, and Newton left it far past the rail where the leakage curve and the laws are flat: mux2i_1's A0 rising model settled Y at 3.0 V and missed. With it, the same point ran within 1% of the netlist.
 
 ### Law
 
@@ -201,7 +201,7 @@ With the extracted inv_1 as its own model (the test models of `tests/cases/csm/i
 
 ### CI list
 
-On two cores the whole tt set of 82 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge (36 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12 and 10 of o311ai_1's 34). The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_three_cells.md` names the run that last did.
+On two cores the whole tt set of 82 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge, in the order of `arcs.json`, where the side-input rows count up with the first side input as the least significant bit (36 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12 and 10 of o311ai_1's 34). The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_three_cells.md` names the run that last did.
 
 ### check-csm
 
