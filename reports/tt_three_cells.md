@@ -18,7 +18,7 @@ The tt library holds six of the seven cells. ebufn_2 is the one left, with the s
 
 A pin pair with several sensitising states has a conditional arc for each state and one arc without a condition for each sense. mux2i_1 S to Y has a positive_unate and a negative_unate arc. signoff passed its items of logic (6 of 6), reference and arcs (426 of 426) and every liberty item of the six cells. `make check-arcs` found all 51 arcs, 19 of them also in the kit's Liberty and 32 conditional arcs that the kit does not write.
 
-a2bb2o_1's median is the highest. Its extracted capacitors and junction areas make its B1 arcs 5.5 to 10% slower than the kit's tables, and `doc/method.md` ("Extraction against the kit's tables") gives the runs that showed it. o311ai_1's B1 and C1 pairs have seven states each. signoff holds each conditional table against the kit's one table of the pin pair, so a state stronger than the kit's (B1 with A1, A2 and A3 all high) lands far below it and pulls the cell's median up.
+a2bb2o_1's median is the highest. Its extracted capacitors and junction areas make its B1 arcs 5.5 to 10% slower than the kit's tables, and `doc/method.md` ("Extraction against the kit's tables") gives the runs that showed it. o311ai_1's B1 and C1 pairs have seven states each. signoff holds each conditional table against the kit's one table of the pin pair, so a state stronger than the kit's lands far below it and pulls the cell's median up. B1 with A1, A2 and A3 all high has a median cell_fall error of -23.6%, against +4.8% for B1's arc without a condition, whose entries come from the slowest state.
 
 ## Current-source model
 
@@ -94,4 +94,4 @@ The run of 38fe531 with the whole current-source set took 3879 s (library 1086 s
 | o311ai_1 | 34 | 6721 | 361.5 | 107.2 | 280.2 / 90.7 | 405.5 / 103.0 |
 | all | 82 | 15023 | 901.6 | 347.7 | 956.4 / 404.3 | 961.8 / 236.2 |
 
-Characterisation takes 15.0 minutes on two cores, at the plan's budget of 15, and 5.8 minutes on eight, 1.8 minutes (45%) past the plan's 4. The six cells take 15023 points in 82 tables, 183 a table, against the plan's 145. Before refinement the base grids and their centre probes are 85 points a table, 6970 in all. The refined grids hold 12880 grid and probe points, and the rest are the maximum-load runs and the retried points. Most of the growth is in o311ai_1, whose B1 and C1 pairs have seven states each, so 28 of its 34 tables take the refined grids of those two pairs (10 to 12 input transitions by 8 to 10 loads), and in mux2i_1, whose A0 and A1 cell_fall tables refine to 13 by 12. On eight cores the small cells gain little, because a cell's decks of one round are fewer than the cores (buf_8 and inv_1 take as long as on two).
+Characterisation takes 15.0 minutes on two cores, at the plan's budget of 15, and 5.8 minutes on eight, 1.8 minutes (45%) past the plan's 4. The six cells take 15023 points in 82 tables, 183 a table, against the plan's 145. Before refinement the base grids and their centre probes are 85 points a table, 6970 in all. The refined grids hold 12880 grid and probe points, and the other 2143 simulated points, the maximum-load runs among them, are not in the final grids. Most of the growth is in o311ai_1, whose B1 and C1 pairs have seven states each, so 28 of its 34 tables take the refined grids of those two pairs (10 to 12 input transitions by 8 to 10 loads), and in mux2i_1, whose A0 and A1 cell_fall tables refine to 13 by 12. buf_8 and inv_1 took about as long on eight jobs as on two.
