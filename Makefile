@@ -18,7 +18,7 @@ TEMPLATES := $(wildcard templates/*.sp)
 # back the first sensitising state of each pin pair and edge; `make check` outside CI runs them all.
 CSM_SCOPE := $(if $(filter true,$(CI)),--ci-list,)
 
-.PHONY: all deps tool library playback test check check-arcs check-csm check-map signoff report bench clean
+.PHONY: all deps tool library playback test check check-arcs check-csm check-map check-three-state signoff report bench clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
@@ -76,6 +76,12 @@ check-arcs: library
 check-csm: playback
 	$(TOOL) check-csm --config $(CONFIG) --pending signoff/pending $(CSM)
 
+# Points of every three-state table run apart from the characterisation decks, with the output's
+# own capacitance taken off the load index (signoff's arcs check places the whole index)
+check-three-state: library
+	$(TOOL) check-three-state --config $(CONFIG) --corner $(CORNER) --work build -j $(JOBS) \
+	  $(foreach cell,$(CELLS),--arcs build/cells/$(cell)/arcs.json --nldm build/cells/$(CORNER)/$(cell)/nldm.json)
+
 check-map: tool library
 	bash synth/check_map.sh $(TOOL) $(LIB) $(KIT_LIB) build/synth/$(CORNER)
 
@@ -88,7 +94,7 @@ report:
 	  --report build/signoff/stackarc/report.json
 	python3 tools/csm_report.py --playback $(PLAYBACK) --csm $(CSM)
 
-check: test check-arcs check-csm check-map signoff
+check: test check-arcs check-three-state check-csm check-map signoff
 	$(MAKE) --no-print-directory report
 
 bench: tool

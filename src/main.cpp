@@ -4,6 +4,7 @@
 #include <iostream>
 
 #include "commands.h"
+#include "nldm/three_state_check.h"
 
 int main(int argc, char** argv) {
     using namespace stackarc;
@@ -71,6 +72,17 @@ int main(int argc, char** argv) {
     check_csm_command->add_option("--pending", check_csm.pending, "pending list")->required();
     check_csm_command->add_option("csm", check_csm.csm, "csm.json files")->required();
 
+    // CHECK-THREE-STATE
+    CheckThreeStateOptions check_three_state;
+    auto* check_three_state_command =
+        app.add_subcommand("check-three-state", "points of three-state tables run with the output's own capacitance taken off");
+    check_three_state_command->add_option("--config", check_three_state.config, "configuration")->required();
+    check_three_state_command->add_option("--corner", check_three_state.corner, "corner name")->required();
+    check_three_state_command->add_option("--work", check_three_state.work, "work folder")->required();
+    check_three_state_command->add_option("--arcs", check_three_state.arcs, "arcs.json files")->required();
+    check_three_state_command->add_option("--nldm", check_three_state.nldm, "nldm.json files, in the order of --arcs")->required();
+    check_three_state_command->add_option("-j,--jobs", check_three_state.jobs, "ngspice runs at a time");
+
     // TIE-VARIANTS
     TieVariantsOptions tie_variants;
     auto* tie_variants_command = app.add_subcommand("tie-variants", "add cells with tied inputs for mapping, and their techmap");
@@ -89,6 +101,7 @@ int main(int argc, char** argv) {
         if (*playback_command) return run_playback(playback);
         if (*check_csm_command) return run_check_csm(check_csm);
         if (*tie_variants_command) return run_tie_variants(tie_variants);
+        if (*check_three_state_command) return run_check_three_state(check_three_state);
     } catch (const std::exception& error) {
         std::cerr << "stackarc: error: " << error.what() << "\n";
         return 2;

@@ -16,6 +16,7 @@ Vin {{INPUT}} 0 PWL(0 {{V_START}} 20p {{V_START}} {20p+slew/0.6} {{V_END}})
 {{SIDE_SOURCES}}
 
 Cload {{OUTPUT}} 0 {cload}
+{{OUTPUT_START}}
 
 .control
 set noaskquit

@@ -31,6 +31,11 @@ double stop_ns(double slew_ns, double load_pf, const Estimate& estimate) {
     return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 2.5 * estimate.at(load_pf) + 0.1;
 }
 
+// The held output releases within a few hundred ps of the input's end at every load
+double disable_stop_ns(double slew_ns) { return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 0.5; }
+
+bool is_disable(const Series& series) { return series.timing_type == "three_state_disable"; }
+
 struct Group {
     size_t arc = 0;
     std::string input_edge;
@@ -127,7 +132,7 @@ Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<
         double step = max_step_s(transition_guess);
         auto fields = edge_measure_fields(series.pin, input_rises, output_rises, vdd);
         fields.insert({{"SLEW", spice_number(slew * 1e-9)},
-                       {"LOAD", spice_number(load * 1e-12)},
+                       {"LOAD", spice_number(placed_load_pf(setup, series.pin, load) * 1e-12)},
                        {"TSTEP", spice_number(step)},
                        {"TSTOP", spice_number(stop * 1e-9)},
                        {"T_SETTLED", spice_number(stop * 0.999e-9)},
@@ -152,10 +157,113 @@ Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<
                                {"V_END", input_rises ? spice_number(vdd) : "0"},
                                {"SIDE_SOURCES", side_sources(setup, series.side)},
                                {"OUTPUT", series.pin},
+                               {"OUTPUT_START", series.output_start_v < 0 ? ""
+                                                    : ".ic v(" + series.pin + ")=" + spice_number(series.output_start_v)},
                                {"POINTS", lines}},
                               "table.sp");
     deck.includes = {setup.model_file, setup.netlist};
     return deck;
+}
+
+double placed_load_pf(const CellSetup& setup, const std::string& pin, double load_pf) {
+    auto own = setup.own_capacitance_pf.find(pin);
+    double placed = load_pf - (own == setup.own_capacitance_pf.end() ? 0.0 : own->second);
+    if (!(placed > 0))
+        throw RunError("load index " + spice_number(load_pf) + " pF of " + pin + " is not above the pin's own capacitance");
+    return placed;
+}
+
+Deck disable_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+                  const std::string& name) {
+    const double vdd = setup.corner.vdd;
+    bool input_rises = series.input_edge == "rise";
+    std::string point_template = read_template(setup.template_dir, "disable_point.sp");
+    std::string lines;
+    for (size_t k = 0; k < points.size(); ++k) {
+        double slew = points[k][0], stop = points[k][2];
+        double step = std::clamp(slew * 1e-9 / 20.0, 0.5e-12, 1e-12);
+        lines += fill_template(point_template,
+                               {{"SLEW", spice_number(slew * 1e-9)},
+                                {"TSTEP", spice_number(step)},
+                                {"TSTOP", spice_number(stop * 1e-9)},
+                                {"TMAX", spice_number(step)},
+                                {"T_BEFORE", spice_number(kRampStart * 0.95)},
+                                {"T_SETTLED", spice_number(stop * 0.999e-9)},
+                                {"INPUT", series.related_pin},
+                                {"INPUT_EDGE", input_rises ? "rise" : "fall"},
+                                {"V_HALF", spice_number(vdd * 0.5)},
+                                {"ID", std::to_string(k)}},
+                               "disable_point.sp");
+    }
+    Deck deck;
+    deck.name = name;
+    deck.text = fill_template(read_template(setup.template_dir, "disable.sp"),
+                              {{"CELL", setup.cell},
+                               {"ARC", series.label},
+                               {"MODEL_FILE", setup.model_file},
+                               {"NETLIST", setup.netlist},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"PORTS", port_list(setup)},
+                               {"VDD", spice_number(vdd)},
+                               {"INPUT", series.related_pin},
+                               {"V_START", input_rises ? "0" : spice_number(vdd)},
+                               {"V_END", input_rises ? spice_number(vdd) : "0"},
+                               {"SIDE_SOURCES", side_sources(setup, series.side)},
+                               {"OUTPUT", series.pin},
+                               {"V_HOLD", spice_number(0.5 * vdd)},
+                               {"POINTS", lines}},
+                              "disable.sp");
+    deck.includes = {setup.model_file, setup.netlist};
+    return deck;
+}
+
+std::string disable_point_failure(const std::vector<double>& measures) {
+    if (measures.size() != 3) return std::to_string(measures.size()) + " measures where 3 are read";
+    double delay = measures[0], before = measures[1], end = measures[2];
+    if (!std::isfinite(before) || !(std::fabs(before) > 0)) return "no output current before the edge";
+    if (!(std::fabs(end) <= 0.1 * std::fabs(before)))
+        return "output current never fell to 10% of its value before the edge (" + spice_number(std::fabs(end / before) * 100) +
+               "% at the stop time)";
+    if (!std::isfinite(delay)) return "disable delay is not a number";
+    return "";
+}
+
+Deck off_capacitance_deck(const CellSetup& setup, const std::string& output, const std::map<std::string, int>& levels,
+                          double slew_ns) {
+    double ramp = full_ramp_ns(slew_ns) * 1e-9;
+    double rise = 0.1e-9, fall = rise + ramp + 5e-9, stop = fall + ramp + 5e-9;
+    double step = max_step_s(0.05);
+    Deck deck;
+    deck.name = "off_capacitance_" + output;
+    deck.text = fill_template(read_template(setup.template_dir, "off_capacitance.sp"),
+                              {{"CELL", setup.cell},
+                               {"OUTPUT", output},
+                               {"MODEL_FILE", setup.model_file},
+                               {"NETLIST", setup.netlist},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"PORTS", port_list(setup)},
+                               {"VDD", spice_number(setup.corner.vdd)},
+                               {"T_RISE", spice_number(rise)},
+                               {"T_RISE_END", spice_number(rise + ramp)},
+                               {"T_FALL", spice_number(fall)},
+                               {"T_FALL_END", spice_number(fall + ramp)},
+                               {"SIDE_SOURCES", side_sources(setup, levels)},
+                               {"TSTEP", spice_number(step)},
+                               {"TSTOP", spice_number(stop)},
+                               {"TMAX", spice_number(step)}},
+                              "off_capacitance.sp");
+    deck.includes = {setup.model_file, setup.netlist};
+    return deck;
+}
+
+double larger_off_capacitance(const std::vector<std::pair<double, double>>& states) {
+    if (states.empty()) throw RunError("no driver-off state to take an output capacitance from");
+    double larger = 0;
+    for (const auto& [rise, fall] : states) {
+        if (!(rise > 0) || !(fall > 0)) throw RunError("driver-off capacitance is not positive");
+        larger = std::max(larger, 0.5 * (rise + fall));
+    }
+    return larger;
 }
 
 Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,
@@ -271,6 +379,44 @@ int run_characterise(const CharacteriseOptions& options) {
     Runner runner((work / "runs" / corner.name / setup.cell).string(), (work / "cache").string(), options.jobs);
     std::cerr << setup.cell << " at " << corner.name << ": characterising with " << runner.jobs() << " ngspice runs at a time\n";
 
+    // DRIVER-OFF CAPACITANCE
+    // A three-state output's capacitance is measured first, because its load index is the total
+    // net capacitance and the capacitor placed in every table deck is the index less it.
+    const std::vector<std::string> inputs = arcs.at("inputs").get<std::vector<std::string>>();
+    const std::vector<double> base_slews = geometric_axis(grid.slew_min_ns, grid.slew_max_ns, grid.base_points);
+    const double capacitance_slew = base_slews[base_slews.size() / 2];
+    for (const auto& output : arcs.at("outputs")) {
+        if (output.at("three_state").is_null()) continue;
+        std::string pin = output.at("pin");
+        std::string table = arcs.at("truth_table").at(pin);
+        if (table.size() != (size_t(1) << inputs.size()))
+            throw InputError(options.arcs, 0, "truth table of " + pin + " has " + std::to_string(table.size()) + " rows");
+        std::vector<Deck> decks;
+        for (size_t row = 0; row < table.size(); ++row) {
+            if (table[row] != 'Z') continue;
+            std::map<std::string, int> levels;
+            for (size_t k = 0; k < inputs.size(); ++k) levels[inputs[k]] = static_cast<int>((row >> k) & 1);
+            decks.push_back(off_capacitance_deck(setup, pin, levels, capacitance_slew));
+            decks.back().name += "_" + std::to_string(row);
+        }
+        if (decks.empty()) throw InputError(options.arcs, 0, pin + " has a three_state condition but never floats");
+        auto results = runner.run(decks, setup.cell + " " + pin + " capacitance with the driver off");
+        std::vector<std::pair<double, double>> states;
+        for (size_t k = 0; k < decks.size(); ++k) {
+            PointValues values = read_points(results[k].lines, {0}, 2);
+            if (!results[k].ran || !values.values.count(0)) {
+                std::string folder = (failed_dir / decks[k].name).string();
+                runner.keep(decks[k], results[k], folder);
+                throw RunError(setup.cell + ": driver-off capacitance of " + pin + " failed (" +
+                               (values.failed.count(0) ? values.failed[0] : results[k].message) + "), run kept in " + folder);
+            }
+            states.push_back(capacitance_from_charges(values.values[0][0], values.values[0][1], corner.vdd));
+        }
+        setup.own_capacitance_pf[pin] = larger_off_capacitance(states);
+        std::cerr << setup.cell << ": " << pin << " has " << spice_number(setup.own_capacitance_pf[pin] * 1e3)
+                  << " fF with the driver off\n";
+    }
+
     // SERIES AND GROUPS
     std::vector<Series> series;
     std::vector<Group> groups;
@@ -279,15 +425,6 @@ int run_characterise(const CharacteriseOptions& options) {
     for (size_t a = 0; a < arc_list.size(); ++a) {
         const json& arc = arc_list[a];
         std::string type = arc.at("timing_type");
-        if (type != "combinational") {
-            failures.push_back({{"related_pin", arc.at("related_pin")},
-                                {"pin", arc.at("pin")},
-                                {"timing_type", type},
-                                {"when", nullptr},
-                                {"reason", "three-state arcs are not characterised yet"},
-                                {"run_folder", nullptr}});
-            continue;
-        }
         for (std::string edge : {"rise", "fall"}) {
             Group group;
             group.arc = a;
@@ -304,6 +441,9 @@ int run_characterise(const CharacteriseOptions& options) {
                     item.input_edge = edge;
                     item.output_edge = entry.at("output");
                     item.side = states[s].at("side").get<std::map<std::string, int>>();
+                    item.timing_type = type;
+                    // an enabled output leaves Z from the other rail
+                    if (type == "three_state_enable") item.output_start_v = item.output_edge == "rise" ? 0.0 : corner.vdd;
                     const json& when = states[s].at("when");
                     item.label = item.related_pin + "->" + item.pin + "/" + (when.is_null() ? "always" : when.get<std::string>()) + "/" + edge;
                     group.series.push_back(series.size());
@@ -326,29 +466,51 @@ int run_characterise(const CharacteriseOptions& options) {
     };
 
     // Runs a set of points per series, doubling the stop time of a failed point at most twice
+    // A disable point does not depend on the load, so the points of one slew share one simulation
     auto run_points = [&](const std::map<size_t, std::vector<std::vector<double>>>& requests, const std::string& label) {
         std::map<size_t, std::vector<std::vector<double>>> pending = requests;
         for (int attempt = 0; attempt <= kStopDoublings && !pending.empty(); ++attempt) {
+            struct Owner {
+                size_t series;
+                std::vector<std::vector<double>> simulated;               // one per deck point
+                std::vector<std::vector<std::vector<double>>> requested;  // the requests each deck point serves
+            };
             std::vector<Deck> decks;
-            std::vector<std::pair<size_t, std::vector<std::vector<double>>>> owners;
-            for (const auto& request : pending) {
-                const auto& points = request.second;
-                for (size_t first = 0; first < points.size(); first += kPointsPerDeck) {
-                    std::vector<std::vector<double>> chunk(points.begin() + first,
-                                                           points.begin() + std::min(points.size(), first + kPointsPerDeck));
-                    std::string name = label + "_s" + std::to_string(request.first) + "_a" + std::to_string(attempt) + "_c" +
+            std::vector<Owner> owners;
+            for (const auto& [index, points] : pending) {
+                std::vector<std::vector<double>> simulated;
+                std::vector<std::vector<std::vector<double>>> requested;
+                std::map<double, size_t> by_slew;
+                for (const auto& point : points) {
+                    if (is_disable(series[index])) {
+                        auto found = by_slew.find(point[0]);
+                        if (found != by_slew.end()) {
+                            requested[found->second].push_back(point);
+                            continue;
+                        }
+                        by_slew[point[0]] = simulated.size();
+                    }
+                    simulated.push_back(point);
+                    requested.push_back({point});
+                }
+                for (size_t first = 0; first < simulated.size(); first += kPointsPerDeck) {
+                    size_t last = std::min(simulated.size(), first + kPointsPerDeck);
+                    Owner owner{index, {simulated.begin() + first, simulated.begin() + last},
+                                {requested.begin() + first, requested.begin() + last}};
+                    std::string name = label + "_s" + std::to_string(index) + "_a" + std::to_string(attempt) + "_c" +
                                        std::to_string(first / kPointsPerDeck);
-                    decks.push_back(table_deck(setup, series[request.first], chunk, name));
-                    owners.emplace_back(request.first, chunk);
+                    decks.push_back(is_disable(series[index]) ? disable_deck(setup, series[index], owner.simulated, name)
+                                                              : table_deck(setup, series[index], owner.simulated, name));
+                    owners.push_back(owner);
                 }
             }
             auto results = runner.run(decks, setup.cell + " " + label + (attempt ? " retry " + std::to_string(attempt) : ""));
             for (size_t d = 0; d < decks.size(); ++d)
-                if (!results[d].cached) simulated_points += static_cast<int>(owners[d].second.size());
+                if (!results[d].cached) simulated_points += static_cast<int>(owners[d].simulated.size());
             std::map<size_t, std::vector<std::vector<double>>> retry;
             for (size_t d = 0; d < decks.size(); ++d) {
-                size_t index = owners[d].first;
-                const auto& chunk = owners[d].second;
+                size_t index = owners[d].series;
+                const auto& chunk = owners[d].simulated;
                 std::vector<int> ids(chunk.size());
                 for (size_t k = 0; k < chunk.size(); ++k) ids[k] = static_cast<int>(k);
                 PointValues values = read_points(results[d].lines, ids, 3);
@@ -359,27 +521,36 @@ int run_characterise(const CharacteriseOptions& options) {
                 for (size_t k = 0; k < chunk.size(); ++k) {
                     int id = static_cast<int>(k);
                     std::string why;
+                    PointResult result;
                     if (values.values.count(id)) {
                         const auto& v = values.values[id];
-                        double final_level = series[index].output_edge == "rise" ? corner.vdd : 0.0;
-                        why = point_failure(v, final_level, corner.vdd);
-                        if (why.empty()) data[index].points[{chunk[k][0], chunk[k][1]}] = {v[0] * 1e9, v[1] * 1e9};
+                        if (is_disable(series[index])) {
+                            why = disable_point_failure(v);
+                            result = {v[0] * 1e9, 0.0};
+                        } else {
+                            double final_level = series[index].output_edge == "rise" ? corner.vdd : 0.0;
+                            why = point_failure(v, final_level, corner.vdd);
+                            result = {v[0] * 1e9, v[1] * 1e9};
+                        }
                     } else {
                         why = values.failed.count(id) ? values.failed[id] : "no result";
                     }
-                    if (why.empty()) continue;
-                    if (attempt < kStopDoublings) {
-                        auto again = chunk[k];
-                        again[2] *= 2;
-                        retry[index].push_back(again);
-                    } else {
-                        std::string folder = (failed_dir / decks[d].name).string();
-                        runner.keep(decks[d], results[d], folder);
-                        data[index].failed = true;
-                        data[index].reason = "slew " + spice_number(chunk[k][0]) + " ns, load " + spice_number(chunk[k][1]) +
-                                             " pF: " + why + " after " + std::to_string(kStopDoublings) + " stop doublings";
-                        data[index].run_folder = folder;
+                    for (const auto& point : owners[d].requested[k]) {
+                        if (why.empty()) {
+                            data[index].points[{point[0], point[1]}] = result;
+                        } else if (attempt < kStopDoublings) {
+                            auto again = point;
+                            again[2] *= 2;
+                            retry[index].push_back(again);
+                        }
                     }
+                    if (why.empty() || attempt < kStopDoublings) continue;
+                    std::string folder = (failed_dir / decks[d].name).string();
+                    runner.keep(decks[d], results[d], folder);
+                    data[index].failed = true;
+                    data[index].reason = "slew " + spice_number(chunk[k][0]) + " ns, load " + spice_number(chunk[k][1]) + " pF: " +
+                                         why + " after " + std::to_string(kStopDoublings) + " stop doublings";
+                    data[index].run_folder = folder;
                 }
             }
             pending = retry;
@@ -398,20 +569,27 @@ int run_characterise(const CharacteriseOptions& options) {
     {
         std::map<size_t, std::vector<std::vector<double>>> requests;
         Estimate generous{0.5, 10.0};
+        // the probes are placed loads, so a three-state pin's index adds its own capacitance
+        auto own = [&](size_t s) {
+            auto found = setup.own_capacitance_pf.find(series[s].pin);
+            return found == setup.own_capacitance_pf.end() ? 0.0 : found->second;
+        };
         for (size_t s = 0; s < series.size(); ++s)
-            for (double slew : {slowest, fastest})
-                for (double load : {probe_small, probe_large})
-                    requests[s].push_back({slew, load, stop_ns(slew, load, generous)});
+            if (!is_disable(series[s]))
+                for (double slew : {slowest, fastest})
+                    for (double load : {probe_small, probe_large})
+                        requests[s].push_back({slew, own(s) + load, stop_ns(slew, own(s) + load, generous)});
         run_points(requests, "maxload1");
         requests.clear();
         auto line = [&](size_t s, double slew) {
-            const auto& small = data[s].points.at({slew, probe_small});
-            const auto& large = data[s].points.at({slew, probe_large});
-            double slope = (large.transition_ns - small.transition_ns) / (probe_large - probe_small);
-            return Estimate{small.transition_ns - slope * probe_small, slope};
+            double small_load = own(s) + probe_small, large_load = own(s) + probe_large;
+            const auto& small = data[s].points.at({slew, small_load});
+            const auto& large = data[s].points.at({slew, large_load});
+            double slope = (large.transition_ns - small.transition_ns) / (large_load - small_load);
+            return Estimate{small.transition_ns - slope * small_load, slope};
         };
         for (size_t s = 0; s < series.size(); ++s) {
-            if (data[s].failed) continue;
+            if (data[s].failed || is_disable(series[s])) continue;
             Estimate slow = line(s, slowest);
             Estimate fast = line(s, fastest);
             double intercept = slow.intercept_ns;
@@ -428,7 +606,7 @@ int run_characterise(const CharacteriseOptions& options) {
         }
         run_points(requests, "maxload2");
         for (size_t s = 0; s < series.size(); ++s) {
-            if (data[s].failed) continue;
+            if (data[s].failed || is_disable(series[s])) continue;
             double load = data[s].max_load_pf;
             double transition = data[s].points.at({slowest, load}).transition_ns;
             double intercept = data[s].estimate.intercept_ns;
@@ -442,14 +620,20 @@ int run_characterise(const CharacteriseOptions& options) {
     // BASE GRID
     std::vector<std::pair<std::string, double>> table_loads;
     for (size_t s = 0; s < series.size(); ++s)
-        if (!data[s].failed) table_loads.emplace_back(series[s].pin, data[s].max_load_pf);
+        if (!data[s].failed && !is_disable(series[s])) table_loads.emplace_back(series[s].pin, data[s].max_load_pf);
     std::map<std::string, double> max_load = output_max_loads(table_loads);
-    std::vector<double> base_slews = geometric_axis(grid.slew_min_ns, grid.slew_max_ns, grid.base_points);
     for (auto& group : groups) {
         if (group.failed) continue;
         const std::string& pin = series[group.series.front()].pin;
+        if (!max_load.count(pin)) {
+            group.failed = true;
+            group.reason = series[group.series.front()].label + ": no table of " + pin + " gave a maximum load";
+            continue;
+        }
+        auto own = setup.own_capacitance_pf.find(pin);
+        double smallest = grid.load_min_pf + (own == setup.own_capacitance_pf.end() ? 0.0 : own->second);
         group.slews = base_slews;
-        group.loads = geometric_axis(grid.load_min_pf, max_load.at(pin), grid.base_points);
+        group.loads = geometric_axis(smallest, max_load.at(pin), grid.base_points);
     }
 
     // ROUNDS
@@ -469,6 +653,10 @@ int run_characterise(const CharacteriseOptions& options) {
             for (size_t s : group.series)
                 for (const auto& key : needed)
                     if (!data[s].points.count(key)) {
+                        if (is_disable(series[s])) {
+                            requests[s].push_back({key.first, key.second, disable_stop_ns(key.first)});
+                            continue;
+                        }
                         const Estimate& estimate = data[s].estimate;
                         double step_guess = expected_transition_ns(data[s].fast_estimate, estimate, key.first, key.second,
                                                                    fastest, slowest);
@@ -543,7 +731,8 @@ int run_characterise(const CharacteriseOptions& options) {
     }
     for (size_t a = 0; a < arc_list.size(); ++a) {
         const json& arc = arc_list[a];
-        if (arc.at("timing_type") != "combinational" || failed_arcs.count(a)) continue;
+        if (failed_arcs.count(a)) continue;
+        const std::string type = arc.at("timing_type");
         const json& states = arc.at("states");
 
         // tables[state][output edge]
@@ -569,13 +758,15 @@ int run_characterise(const CharacteriseOptions& options) {
                              const std::map<std::string, StateTables>& edges) {
             json entry = {{"related_pin", arc.at("related_pin")},
                           {"pin", arc.at("pin")},
-                          {"timing_type", "combinational"},
+                          {"timing_type", type},
                           {"timing_sense", sense},
                           {"when", when},
                           {"sdf_cond", sdf_cond}};
+            // a disable edge ends in Z, so its transition is a scalar 0
             for (const auto& edge : edges) {
                 entry["cell_" + edge.first] = table_json(edge.second.delay);
-                entry[edge.first + "_transition"] = table_json(edge.second.transition);
+                entry[edge.first + "_transition"] =
+                    type == "three_state_disable" ? json(0) : table_json(edge.second.transition);
             }
             timing.push_back(entry);
         };
@@ -601,27 +792,29 @@ int run_characterise(const CharacteriseOptions& options) {
 
     // PIN CAPACITANCE
     // Charge over the swing in every sensitising state of the pin's arcs, with the output at the
-    // smallest index load and the middle slew index as ramp. The largest rise and the largest fall
-    // are written, because the Miller charge of a pin can differ between its states.
+    // smallest placed load and the middle slew index as ramp. The largest rise and the largest fall
+    // are written, because the Miller charge of a pin can differ between its states. An enable
+    // pin's ramp both enables and disables the driver, with the data inputs at each level.
     json pins = json::object();
-    double capacitance_slew = base_slews[base_slews.size() / 2];
     std::vector<Deck> capacitance_decks;
     std::vector<std::string> capacitance_pins;
     for (const auto& input : arcs.at("inputs")) {
         std::string name = input;
         size_t before = capacitance_decks.size();
+        std::set<std::pair<std::string, std::map<std::string, int>>> taken;
         for (const auto& arc : arc_list) {
-            if (arc.at("related_pin") != name || arc.at("timing_type") != "combinational") continue;
+            if (arc.at("related_pin") != name) continue;
             for (const auto& state : arc.at("states")) {
-                Deck deck = capacitance_deck(setup, name, arc.at("pin"), state.at("side").get<std::map<std::string, int>>(),
-                                             grid.load_min_pf, capacitance_slew);
+                auto side = state.at("side").get<std::map<std::string, int>>();
+                if (!taken.insert({arc.at("pin").get<std::string>(), side}).second) continue;
+                Deck deck = capacitance_deck(setup, name, arc.at("pin"), side, grid.load_min_pf, capacitance_slew);
                 deck.name += "_" + std::to_string(capacitance_decks.size() - before);
                 capacitance_decks.push_back(deck);
                 capacitance_pins.push_back(name);
             }
         }
         if (capacitance_decks.size() == before)
-            throw RunError(setup.cell + ": input " + name + " has no combinational arc, so its capacitance has no state");
+            throw RunError(setup.cell + ": input " + name + " has no arc, so its capacitance has no state");
     }
     auto capacitance_results = runner.run(capacitance_decks, setup.cell + " pin capacitance");
     std::map<std::string, std::vector<std::pair<double, double>>> by_pin;
@@ -646,6 +839,7 @@ int run_characterise(const CharacteriseOptions& options) {
         std::string name = output.at("pin");
         json pin = {{"direction", "output"}, {"function", output.at("function")}, {"three_state", output.at("three_state")}};
         if (max_load.count(name)) pin["max_capacitance"] = max_load[name];
+        if (setup.own_capacitance_pf.count(name)) pin["capacitance"] = setup.own_capacitance_pf.at(name);
         pins[name] = pin;
     }
 

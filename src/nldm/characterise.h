@@ -23,6 +23,8 @@ struct Series {
     std::string output_edge;
     std::map<std::string, int> side;
     std::string label;        // A->Y/B&C&D/rise
+    std::string timing_type = "combinational";
+    double output_start_v = -1;  // level an enabled three-state output starts from, or -1
 };
 
 struct PointResult {
@@ -51,6 +53,7 @@ struct CellSetup {
     std::string model_file;
     std::string template_dir;
     Corner corner;
+    std::map<std::string, double> own_capacitance_pf;  // of three-state outputs, taken off the load index
 };
 
 // Port nets of the cell instance, with the wells tied to their rails
@@ -65,6 +68,25 @@ double max_step_s(double transition_ns);
 // Builds the deck of a list of (slew ns, load pF, stop ns) points for one series
 Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
                 const std::string& name);
+
+// Capacitor placed at an output for a load index: the index less the pin's own capacitance
+double placed_load_pf(const CellSetup& setup, const std::string& pin, double load_pf);
+
+// Builds the deck of a list of (slew ns, stop ns) points of a disable series, its output held at VDD/2
+Deck disable_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+                  const std::string& name);
+
+// Why a disable point's measures (delay s, output current before the edge A, at the stop time A)
+// are not taken, or an empty string
+std::string disable_point_failure(const std::vector<double>& measures);
+
+// Builds the rise and fall charge deck of a three-state output with the driver off; levels holds every input
+Deck off_capacitance_deck(const CellSetup& setup, const std::string& output, const std::map<std::string, int>& levels,
+                          double slew_ns);
+
+// Capacitance of a three-state output from its (rise, fall) pairs, one per driver-off state: the
+// larger of the states' mean values
+double larger_off_capacitance(const std::vector<std::pair<double, double>>& states);
 
 // Builds the rise and fall charge deck of one input pin; the state is that of an arc from the pin
 Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,

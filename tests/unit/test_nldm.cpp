@@ -266,9 +266,10 @@ TEST(DeckTemplate, MissingOrUnusedFieldFails) {
 }
 
 TEST(DeckTemplate, ProjectTemplatesHaveTitleLines) {
-    for (const char* name : {"table.sp", "table_point.sp", "capacitance.sp", "models.sp"}) {
+    for (const char* name : {"table.sp", "table_point.sp", "capacitance.sp", "models.sp", "disable.sp", "disable_point.sp",
+                             "off_capacitance.sp"}) {
         std::string text = read_template(std::string(STACKARC_SOURCE_DIR) + "/templates", name);
-        if (std::string(name) != "table_point.sp") {
+        if (std::string(name).find("_point.sp") == std::string::npos) {
             EXPECT_EQ(text.rfind("* ", 0), 0u) << name;
         }
     }
