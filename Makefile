@@ -88,11 +88,13 @@ check-map: tool library
 signoff: library
 	signoff run signoff/stackarc.toml
 
-# Histograms from the last signoff run and playback
+# Histograms from the last signoff run and playback, and ebufn_2 against the kit
 report:
 	python3 tools/nldm_report.py --reference build/signoff/stackarc/models/reference.$(CORNER).csv \
 	  --report build/signoff/stackarc/report.json
 	python3 tools/csm_report.py --playback $(PLAYBACK) --csm $(CSM)
+	python3 tools/three_state_report.py --nldm build/cells/$(CORNER)/sky130_fd_sc_hd__ebufn_2/nldm.json \
+	  --kit-lib $(KIT_LIB) --reference build/signoff/stackarc/models/reference.$(CORNER).csv
 
 check: test check-arcs check-three-state check-csm check-map signoff
 	$(MAKE) --no-print-directory report

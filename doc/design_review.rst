@@ -354,3 +354,45 @@ Runs of the three cells then added the junction clamp and the 1e15 ohm floor on 
      - low
      - The method note and the comment no longer say that the junctions hold the net the same way. The clamp stays: in the reviewer's 10 ps excursions the kept nets stayed between -0.19 and 1.61 V, where it does not act.
      - ``FittedModels.ChainRestsWhereTheNetlistRests``.
+
+Review of the three-state change
+--------------------------------
+
+The first ebufn_2 runs changed the disable delay from a 10% output move under a pull resistor to the current into a source that holds Z at VDD/2, and showed how signoff loads and times three-state arcs. One reviewer who had only the requirements and the changed plan reviewed the change, with ngspice runs on the extracted ebufn_2 and on the kit's schematic netlist, OpenSTA and Yosys runs on a test library of its own, and `signoff help`, all made for the review and not kept in the project.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - signoff places the whole index at Z, so every timed ebufn_2 table misses at light loads (A to Z rise at 10 ps: 84.0 ps with 0.5 fF placed, 126.2 ps with 5.3 fF), the A to Z tables as well as the enable ones. One enable point and one disable point would not stand in for that, and a ``tool:`` row that covers accuracy items would put an accuracy gate on the list.
+     - high
+     - ``stackarc check-three-state`` runs one grid point and one point between grid points of every delay and slew table into Z (A to Z, enable and disable), with decks of its own that place the index less Z's capacitance, holds them to 5% or 2 ps and fails CI on a miss. The ``tool:`` rows name signoff's items of ebufn_2 that its loading makes miss.
+     - ``make check-three-state`` in CI, and the ``ThreeStateCheck`` tests.
+   * - Z's capacitance on the extraction is 4.4 to 5.2 fF, not the kit's 2.75 fF (the kit's schematic netlist gives 2.56 to 3.18 fF), so Z's first index is about 5.5 fF and the kit's first column lies below it. The single value cannot carry the 0.9 fF between the states.
+     - medium
+     - The larger state's mean, 5.06 fF, is written and the first index is 5.56 fF. Writing rise and fall capacitances and taking off the one of each output edge is not built.
+     - The capacitance table in ``doc/method.md`` and the kit comparison in ``reports/tt_ebufn2.md``.
+   * - The held-output disable delay matches the kit at the fastest input only. For 1 to Z, 31 of 49 entries are more than 10% off the kit, and the kit's slow-input entries change with load (-103.7 to -60.9 ps), which no held output can give. Holding Z 10% from its rail gives 20.5 ps instead of 36.2 ps.
+     - medium
+     - VDD/2 stays, the level the playback of disable models uses, and the error of each disable table against the kit is reported with the cell's median with and without them.
+     - ``reports/tt_ebufn2.md``.
+   * - The DC operating point of a floating Z lies past the 50% point of the coming edge (1.34 V with A at 1), and starting the inner node a_320_309# at 0 V instead of its DC level moves the enable delay by 7%.
+     - medium
+     - Z is held at the other rail through the operating point by ``.ic`` and released when the transient starts, so the inner nodes start at their held DC level, as signoff's own pull does.
+     - ``EnableStart.TableDeckStartsTheOutputAtTheOtherRail``, and signoff's enable items that pass at the maximum load.
+   * - Z's AC capacitance runs from 2.15 to 7.83 fF over its voltage, so an AC check at one bias cannot stand for the charge over the swing, and signoff checks input pins only.
+     - medium
+     - The second simulation integrates the AC capacitance over Z's DC levels (5 mV steps) with the driver off.
+     - ``OffCapacitance.AgreesWithAcAnalysis`` (5.12 fF against 5.06 fF with A at 1).
+   * - The edge of each disable table was not stated. OpenSTA takes 0 to Z from ``cell_rise`` and 1 to Z from ``cell_fall``, and a swap puts 36.2 ps where 46.7 ps belongs.
+     - low
+     - A at 0 writes ``cell_rise`` and A at 1 writes ``cell_fall``, as ``arcs.json`` names the disable edges.
+     - ``make check-three-state``, which runs both disable tables at the state of each.
+   * - The signoff facts in the plan named no run, and its 3.25 fF deck figure came from a probe library, not from the plan's own grid.
+     - low
+     - The method note names the run of each figure.
+     - ``doc/method.md`` ("What signoff checks").

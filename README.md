@@ -26,6 +26,7 @@ The Debian packages for the build (Eigen, GoogleTest, CLI11, nlohmann-json, toml
 | liberty | `stackarc liberty` | `build/lib/CORNER/stackarc_CORNER.lib` |
 | fit | `stackarc fit` | `build/cells/CORNER/CELL/csm.json`, `csm_fitted.sp` |
 | check-arcs | `stackarc check-arcs` | missing arcs, exit 1 if any |
+| check-three-state | `stackarc check-three-state` | two points of every table into a three-state output run with its own capacitance taken off the load, exit 1 on a miss of 5% or 2 ps |
 | playback | `stackarc playback` | `build/cells/CORNER/CELL/playback.csv`, `csm.sp` |
 | check-csm | `stackarc check-csm` | failing or unlisted models, exit 1 if any |
 | check-map | `synth/check_map.sh` (`stackarc tie-variants`, Yosys) | `build/synth/CORNER/adder_select.v`, exit 1 on a cell outside the library or a netlist not proven equal to its RTL |

@@ -26,10 +26,12 @@ Every figure is read from ngspice `.measure` output of decks generated from `tem
 | input waveform | straight ramp from rail to rail, whose 20 to 80% time is the index value (full ramp = slew / 0.6) |
 | cell delay | 50% of input to 50% of output |
 | transition | 20 to 80% of output, slew_derate_from_library 1.0 |
-| load | index_2 is the total output net capacitance |
+| load | index_2 is the total output net capacitance, so the capacitor placed at the output is the index less the pin's own `capacitance` (zero for ordinary outputs, the driver-off capacitance for a three-state output) |
 | side inputs | DC at the values of the state |
-| start | DC operating point with the input at its start level |
-| pin capacitance | charge drawn from the input source over the swing and until the output settles, rise and fall apart, with the output at 0.5 fF and a ramp of 0.122 ns, in every sensitising state of the pin; the largest rise and the largest fall are written |
+| start | DC operating point with the input at its start level; an enabled three-state output is held at the other rail through the operating point (`.ic`) and released when the transient starts |
+| pin capacitance | charge drawn from the input source over the swing and until the output settles, rise and fall apart, with 0.5 fF placed at the output and a ramp of 0.122 ns, in every sensitising state of the pin; the largest rise and the largest fall are written |
+| three-state pin capacitance | charge into the output from a ramp source over the swing, up and down, with every input at a level where the output floats and no other load; the larger of the states' means of rise and fall is written as `capacitance` |
+| disable delay | the output is held at VDD/2 by a voltage source, and the delay runs from 50% of the enable input to the current in that source falling to 10% of its value before the edge; transitions are scalar 0 |
 
 A point whose measure fails, or whose output is not within 10% of its final rail at the stop time, is run again with the stop time doubled, at most twice. A point that still fails fails its arc. The arc is left out of the library and listed in `build/cells/CORNER/CELL/failures.json`, with its deck and log kept under `failed/` beside it. No failed point is given a value.
 
@@ -69,13 +71,42 @@ Decks hold at most 40 points, so that a table is spread over the cores. A round'
 
 ## Three-state arcs
 
-ebufn_2 is characterised in a later step. These rules are fixed now.
+ebufn_2 drives Z through two series stacks, PMOS gated by TE_B and by a_27_47# (the inverse of A), and NMOS gated by a_214_47# (the inverse of TE_B) and by a_27_47#. TE_B high floats Z.
 
-- The pin that enables the driver gets `three_state_enable` arcs (the output leaves Z) and `three_state_disable` arcs (it returns to Z), with senses from the `three_state` condition.
-- A disable arc has no path that turns on in the output stage. Its stack is the path that turns off (for ebufn_2 with A at 1 and TE_B rising, the PMOS path through the enable device), with its depth and the enable input's position counted from the output.
-- The current-source model of a disable arc is played back like every other arc. The output is held at VDD/2 by a voltage source on both the model and the extracted netlist, and the figure is the time from 50% of the enable input to the output current falling to 10% of its value before the edge. It is held to |error| <= max(5% of |delay|, 2 ps). A model whose current never falls to 10% misses, with that reason.
+- The enable pin gets `three_state_enable` arcs (Z leaves the high-impedance state) and `three_state_disable` arcs (Z returns to it), with senses from the `three_state` condition: TE_B falling enables (negative_unate) and TE_B rising disables (positive_unate). Each has one state per level of A, so each gets a conditional arc per state and one arc without a condition.
+- Liberty names an enable edge by the level Z goes to and a disable edge by the level it leaves. With A at 0 the disable arc is `cell_rise` (0 to Z), and with A at 1 it is `cell_fall` (1 to Z). OpenSTA's `report_dcalc` takes `TE_B ^ -> Z 0Z` from `cell_rise` and `1Z` from `cell_fall`.
+- A disable arc has no path that turns on in the output stage. Its stack is the path that turns off (with A at 1, the PMOS path through the TE_B devices).
 
-Holding the output removes the pull resistor and the load from the playback figure. With a resistor, the start level is a divider and the 10% threshold can lie on the wrong side of it, and a model that never releases the output can still cross the threshold. The output is held at mid-rail and not at its driven rail, because at the rail the enabled driver carries only leakage (pA), which the coupling of the enable edge swamps. At VDD/2 the enabled ebufn_2 carries 107 uA with A at 1 and 317 uA with A at 0. The design review records the runs that showed this.
+### Loads and capacitances
+
+OpenSTA sums the driver's own pin capacitance into the net load. With the kit's Liberty, `report_net` of an ebufn_2 Z driving one inv_1 gives 4.97 fF, the 2.22 fF of inv_1's A and the 2.75 fF of Z, and the delay is looked up there. The load index of Z is therefore the total net capacitance, and every table deck places the index less Z's capacitance. The grid and the maximum-load probes are offset by the same amount, so Z's first index is 0.5 fF plus its capacitance.
+
+Z's capacitance is measured with the driver off. On our extraction it is much larger than the kit's 2.75 fF, because the inner node that stays joined to Z through the data devices adds its junctions and coupling. In the run of commit e5bdef8 (`make build/cells/tt/sky130_fd_sc_hd__ebufn_2/nldm.json`):
+
+| A | rise (fF) | fall (fF) | mean (fF) |
+|---|---|---|---|
+| 0 | 4.41 | 4.41 | 4.41 |
+| 1 | 5.25 | 4.87 | 5.06 |
+
+5.06 fF is written, so Z's first index is 5.56 fF. `OffCapacitance.AgreesWithAcAnalysis` holds the transient mean of each A level within 10% of the AC capacitance integrated over Z's DC levels with the driver off (5.12 fF against 5.06 fF with A at 1). AC capacitance at one bias is no substitute, because it runs from about 2 to 8 fF over Z's voltage. Liberty's single `capacitance` cannot carry the 0.84 fF between the states or the 0.38 fF between rise and fall with A at 1.
+
+TE_B's capacitance is charge over the swing with A held at each level. The ramp up disables the driver and the ramp down enables it, and the larger rise and fall over the two levels are written.
+
+### Enable
+
+An enable point starts with Z at the other rail. The operating point holds Z there by `.ic`, with the inner nodes at their DC level, and the transient releases it before the input ramp. The delay and transition are then measured as for any other arc.
+
+### Disable
+
+The delay is the time from 50% of TE_B to the current into a source that holds Z at VDD/2 falling to 10% of its value before the edge. A point whose current never falls that far fails. The held output draws no current from a load, so one run serves every load of a row and each row holds one value in every load column. The transitions are written as scalar 0.
+
+A pull resistor does not serve. The enabled ebufn_2 holds Z at only 1.03 V against 10 kOhm to ground with A at 1, and at 1.54 V against 30 kOhm, so a 10% move either starts from a divider far from the rail or is the RC time of the resistor and the load. Held at VDD/2 with a 10 ps input, the current criterion gives 36.2 ps (A at 1) and 46.7 ps (A at 0), where the kit's first entries are 37.4 and 46.7 ps. At slow inputs the two part: at 1.5 ns the kit's 1-to-Z entries run from -103.7 ps at its first load to -60.9 ps at its second, and ours are -101.2 ps at every load. `reports/tt_ebufn2.md` gives the tables' errors against the kit.
+
+### What signoff checks
+
+signoff's arcs check places the whole load index as the capacitor at Z, beside the capacitance that the netlist already holds, so it loads Z with 5.06 fF more than the index means. In the run of commit e5bdef8 on ebufn_2 alone, 17 of its 24 delay and slew items missed, by up to 43% at light loads (a slew at 6.55 fF, 1.49 fF placed by us and 6.55 fF by signoff). It also does not simulate `three_state_disable` entries. Both stand on `signoff/pending` as `tool:` rows.
+
+`stackarc check-three-state` (`make check-three-state`) stands in for them. For every state and edge of every arc into a three-state output, it runs one grid point near the middle of the table and one point between grid points in both axes, with decks of its own (`templates/check_point.sp` and `check_disable.sp`) that place the index less the pin's capacitance read from `nldm.json`, and holds delay and transition to 5% or 2 ps. It fails on a miss, a failed run, a missing table or capacitance, and a list without a three-state cell.
 
 ## Current-source model
 
