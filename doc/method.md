@@ -104,7 +104,7 @@ A pull resistor does not serve. The enabled ebufn_2 holds Z at only 1.03 V again
 
 ### What signoff checks
 
-signoff's arcs check places the whole load index as the capacitor at Z, beside the capacitance that the netlist already holds, so it loads Z with 5.06 fF more than the index means. In the run of commit e5bdef8 on ebufn_2 alone, 17 of its 24 delay and slew items missed, by up to 43% at light loads (a slew at 6.55 fF, 1.49 fF placed by us and 6.55 fF by signoff). It also does not simulate `three_state_disable` entries. Both stand on `signoff/pending` as `tool:` rows.
+signoff's arcs check places the whole load index as the capacitor at Z, beside the capacitance that the netlist already holds, so it loads Z with 5.06 fF more than the index means. In the signoff run of the seven-cell library built from commit 0197772 (`make library`, then `signoff run` without the faults), 17 of ebufn_2's 24 delay and slew items missed, by up to 43% at light loads (a slew at 6.55 fF, where we place 1.49 fF). A one-off run of `templates/check_point.sp` at each of those 17 points with the index less Z's capacitance placed agreed with the tables within 1.1% at every one. signoff also does not simulate `three_state_disable` entries. Both stand on `signoff/pending` as `tool:` rows, the first over every delay and slew item of ebufn_2, because its loading is wrong at each of them, and signoff's lock check lists them as open faults of signoff.
 
 `stackarc check-three-state` (`make check-three-state`) stands in for them. For every state and edge of every arc into a three-state output, it runs one grid point near the middle of the table and one point between grid points in both axes, with decks of its own (`templates/check_point.sp` and `check_disable.sp`) that place the index less the pin's capacitance read from `nldm.json`, and holds delay and transition to 5% or 2 ps. It fails on a miss, a failed run, a missing table or capacitance, and a list without a three-state cell.
 
