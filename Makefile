@@ -29,12 +29,16 @@ deps:
 	@bash tools/install_deps.sh
 
 # A build folder copied with the project (as signoff does for a fault) names another source
-# folder in its CMake cache, so it is configured afresh.
+# folder in its CMake cache, so it is configured afresh. ccache with the project as its base
+# folder then serves every object whose source the copy did not change.
+CCACHE := $(shell command -v ccache 2> /dev/null)
+export CCACHE_BASEDIR := $(CURDIR)
 tool:
 	@mkdir -p build
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then \
 	  rm -rf build/cmake; fi
-	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release > build/cmake.configure.log || (cat build/cmake.configure.log; false)
+	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)) \
+	  > build/cmake.configure.log || (cat build/cmake.configure.log; false)
 	@cmake --build build/cmake -j $(JOBS) --target stackarc > build/cmake.build.log 2>&1 || (grep -E 'error|Error' build/cmake.build.log | head -20; false)
 
 $(TOOL): tool

@@ -2,7 +2,7 @@
 # Installs the Debian packages that the build and the checks use, where one is missing
 set -euo pipefail
 
-packages=(cmake g++ make python3 bc time util-linux libeigen3-dev libgtest-dev libcli11-dev nlohmann-json3-dev libtomlplusplus-dev)
+packages=(cmake ccache g++ make python3 bc time util-linux libeigen3-dev libgtest-dev libcli11-dev nlohmann-json3-dev libtomlplusplus-dev)
 missing=()
 for package in "${packages[@]}"; do
   dpkg -s "$package" > /dev/null 2>&1 || missing+=("$package")
