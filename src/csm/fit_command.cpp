@@ -84,7 +84,16 @@ struct Pending {
     ArcModel model;
     std::vector<Link> links;
     std::map<std::string, logic::Level> before;  // levels of the cell's nets before the edge
+    std::map<std::string, logic::Level> after;
 };
+
+// Level of a stage output before the edge (V). A three-state output that floats before an enable
+// edge is taken at the other rail from the one it is driven to.
+double level_before(const Pending& entry, const std::string& net, double vdd) {
+    logic::Level level = entry.before.at(net);
+    if (level == logic::Level::floating) level = entry.after.at(net) == logic::Level::one ? logic::Level::zero : logic::Level::one;
+    return level == logic::Level::one ? vdd : 0.0;
+}
 
 VoltageTable table_of(const std::vector<double>& vin, const std::vector<double>& vout,
                       const std::vector<std::vector<double>>& values) {
@@ -271,6 +280,7 @@ int run_fit(const FitOptions& options) {
                 end[related] = 1 - start[related];
                 auto before = cell.simulate(row_of(start)), after = cell.simulate(row_of(end));
                 entry.before = before;
+                entry.after = after;
                 std::map<std::string, double> held;
                 for (const auto& [pin_name, level] : start) held[pin_name] = level ? corner.vdd : 0.0;
 
@@ -313,10 +323,7 @@ int run_fit(const FitOptions& options) {
                 model.power = cell.power;
                 model.ground = cell.ground;
                 model.status = "fitted";
-                if (type != "combinational") {
-                    model.status = "not_built";
-                    model.reason = "current-source models of three-state arcs are not built yet";
-                } else if (options.ci_list && s > 0) {
+                if (options.ci_list && s > 0) {
                     model.status = kOutsideCiList;
                     model.reason = "CI fits the first sensitising state of each pin pair and edge";
                 }
@@ -345,16 +352,19 @@ int run_fit(const FitOptions& options) {
 
     // STAGE SWEEPS
     // Every combinational link is swept, chain ones too, because the per-position compound law of a
-    // stack is fitted from them.
+    // stack is fitted from them. A three-state arc sweeps its single-source links only.
     std::map<SweepKey, size_t> sweep_index;
     std::vector<SweepKey> sweep_keys;
     for (const auto& entry : models) {
-        if (entry.model.timing_type != "combinational") continue;
-        for (const auto& link : entry.links)
+        bool combinational = entry.model.timing_type == "combinational";
+        for (size_t l = 0; l < entry.links.size(); ++l) {
+            const Link& link = entry.links[l];
+            if (!combinational && entry.model.stages[l].form != "single") continue;
             if (!sweep_index.count(link.key)) {
                 sweep_index[link.key] = sweep_keys.size();
                 sweep_keys.push_back(link.key);
             }
+        }
     }
     const int sweep_points = 91;
     std::vector<Deck> decks;
@@ -385,7 +395,7 @@ int run_fit(const FitOptions& options) {
         if (!link.kept.empty()) {
             AcKey key = main;
             key.kept_on_axis = true;
-            key.output_level = entry.before.at(link.output) == logic::Level::one ? corner.vdd : 0.0;
+            key.output_level = level_before(entry, link.output, corner.vdd);
             keys.push_back(key);
         }
         return keys;
