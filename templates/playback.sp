@@ -21,6 +21,7 @@ Rdrive input_source {{INPUT}} {rdrive}
 Cnear {{OUTPUT}} 0 {cnear}
 Rwire {{OUTPUT}} wire_far {rwire}
 Cfar wire_far 0 {cfar}
+{{OUTPUT_START}}
 
 .control
 set noaskquit

@@ -9,10 +9,15 @@ import sys
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from nldm_report import print_histogram  # noqa: E402
 
-COLUMNS = ["model", "pending_key", "class", "shape", "load", "netlist_delay_ps", "model_delay_ps",
+COLUMNS = ["model", "pending_key", "class", "timing_type", "shape", "load", "netlist_delay_ps", "model_delay_ps",
            "netlist_slew_ps", "model_slew_ps", "delay_error_pct", "delay_error_ps", "slew_error_pct",
            "slew_error_ps", "bound_pct", "bound_ps", "status", "reason"]
 STATUSES = {"pass", "miss", "no_crossing", "not_settled"}
+TIMING_TYPES = ("combinational", "three_state_enable", "three_state_disable")
+# A disable point holds its release time in the delay columns: its output is held at VDD/2, so it
+# has no slew and one point a shape
+DISABLE = "three_state_disable"
+HELD_LOAD = "held_half_vdd"
 
 
 class ReportError(Exception):
@@ -42,15 +47,18 @@ def read_playback(path):
         try:
             if None in row or any(row[key] is None for key in COLUMNS):
                 raise ValueError
-            point = {key: row[key] for key in ("model", "pending_key", "class", "shape", "load", "status")}
+            point = {key: row[key] for key in ("model", "pending_key", "class", "timing_type", "shape", "load", "status")}
             for key in ("netlist_delay_ps", "model_delay_ps", "netlist_slew_ps", "model_slew_ps"):
                 point[key] = number(row[key])
             point["bound_pct"] = float(row["bound_pct"])
             point["bound_ps"] = float(row["bound_ps"])
         except (TypeError, ValueError):
             raise ReportError(f"{path}:{line}: unreadable row")
-        if point["status"] not in STATUSES or not point["model"]:
+        if point["status"] not in STATUSES or not point["model"] or point["timing_type"] not in TIMING_TYPES:
             raise ReportError(f"{path}:{line}: unreadable row")
+        if point["timing_type"] == DISABLE and (point["load"] != HELD_LOAD or point["netlist_slew_ps"] is not None
+                                                or point["model_slew_ps"] is not None):
+            raise ReportError(f"{path}:{line}: a disable point has the load {HELD_LOAD} and no slew")
         points.append(point)
     return points
 
@@ -85,7 +93,8 @@ def worst_text(points, quantity):
     return f"{error(point, quantity)[0]:+.2f}"
 
 
-def print_quantity(title, quantity, points, out):
+def print_quantity(title, quantity, points, out, name=None):
+    name = name or quantity
     errors = [error(point, quantity)[0] for point in points if error(point, quantity) is not None]
     print_histogram(title, errors, out)
     inside = sum(1 for point in points if within_bound(point, quantity))
@@ -95,7 +104,7 @@ def print_quantity(title, quantity, points, out):
         print("  no point has a measure", file=out)
         return
     percent, ps = error(point, quantity)
-    print(f"  worst {quantity} error {percent:+.2f}% ({ps:+.2f} ps) at {point['model']}, shape {point['shape']}, "
+    print(f"  worst {name} error {percent:+.2f}% ({ps:+.2f} ps) at {point['model']}, shape {point['shape']}, "
           f"load {point['load']}", file=out)
 
 
@@ -191,20 +200,27 @@ def main(argv=None, out=sys.stdout):
         return 2
 
     models = len({point["pending_key"] for point in points})
+    edges = [point for point in points if point["timing_type"] != DISABLE]
+    releases = [point for point in points if point["timing_type"] == DISABLE]
     print(f"Playback against the extracted netlist: {len(points)} points of {models} models "
-          f"from {len(args.playback)} files", file=out)
+          f"from {len(args.playback)} files, {len(edges)} of an output edge (every shape with every load) and "
+          f"{len(releases)} of a disable edge (one a shape, the output held at VDD/2)", file=out)
     print(file=out)
-    print_quantity("Delay, (model - netlist) / netlist:", "delay", points, out)
+    print_quantity("Delay, (model - netlist) / netlist, combinational and enable edges:", "delay", edges, out)
     print(file=out)
-    print_quantity("Slew, (model - netlist) / netlist:", "slew", points, out)
+    print_quantity("Slew, (model - netlist) / netlist, combinational and enable edges:", "slew", edges, out)
     print(file=out)
-    print("| class | points | passed | worst delay error (%) | worst slew error (%) |", file=out)
-    print("|---|---|---|---|---|", file=out)
-    for name in sorted({point["class"] for point in points}):
-        members = [point for point in points if point["class"] == name]
+    print_quantity("Release of a disable edge, 50% of the input to 10% of the output current, (model - netlist) / netlist:",
+                   "delay", releases, out, name="release")
+    print(file=out)
+    print("| class | timing type | points | passed | worst delay or release error (%) | worst slew error (%) |", file=out)
+    print("|---|---|---|---|---|---|", file=out)
+    for name, timing_type in sorted({(point["class"], TIMING_TYPES.index(point["timing_type"])) for point in points}):
+        timing_type = TIMING_TYPES[timing_type]
+        members = [point for point in points if point["class"] == name and point["timing_type"] == timing_type]
         passed = sum(1 for point in members if point["status"] == "pass")
-        print(f"| {name} | {len(members)} | {passed} | {worst_text(members, 'delay')} | {worst_text(members, 'slew')} |",
-              file=out)
+        print(f"| {name} | {timing_type} | {len(members)} | {passed} | {worst_text(members, 'delay')} | "
+              f"{worst_text(members, 'slew')} |", file=out)
     return 0
 
 

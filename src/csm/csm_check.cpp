@@ -42,8 +42,9 @@ CellFiles read_cell_files(const std::string& path) {
     for (const auto& row : files.rows) {
         auto found = models.find(row.model);
         if (found == models.end()) throw InputError(csv, 0, "names model " + row.model + ", which " + path + " does not hold");
-        if (row.key != found->second->pending_key(files.cell.cell) || row.model_class != found->second->model_class)
-            throw InputError(csv, 0, "key or class of model " + row.model + " differs from " + path);
+        if (row.key != found->second->pending_key(files.cell.cell) || row.model_class != found->second->model_class ||
+            row.timing_type != found->second->timing_type)
+            throw InputError(csv, 0, "key, class or timing type of model " + row.model + " differs from " + path);
         if (!seen.insert(row.model + " " + row.shape + " " + row.load).second)
             throw InputError(csv, 0, "model " + row.model + " has two rows at " + row.shape + "/" + row.load);
     }
@@ -99,13 +100,15 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
                 ++changed;
                 continue;
             }
-            double pct = playback.bound_pct(model.model_class);
+            // a disable point is judged by the specification's bound on its release time alone
+            double pct = model.releases() ? kBoundPct : playback.bound_pct(model.model_class);
             std::set<std::string> played;
             for (const PlaybackPoint* row : rows[model.name]) {
                 played.insert(row->shape + "/" + row->load);
                 bool good = row->status == "pass" && row->measured() &&
                             within_bound(*row->model_delay_ps, *row->netlist_delay_ps, pct, kBoundFloorPs) &&
-                            within_bound(*row->model_slew_ps, *row->netlist_slew_ps, pct, kBoundFloorPs);
+                            (model.releases() ||
+                             within_bound(*row->model_slew_ps, *row->netlist_slew_ps, pct, kBoundFloorPs));
                 if (good) continue;
                 PlaybackPoint judged = *row;
                 judged.bound_pct = pct;
@@ -113,11 +116,14 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
                 report << "written model over its bound: " << key << " at " << describe_worst(judged) << "\n";
                 ++failing_points;
             }
+            std::vector<std::string> loads;
+            if (model.releases()) loads.push_back(kHeldLoad);
+            else
+                for (const auto& load : playback.loads) loads.push_back(load.name);
             for (const auto& shape : playback.shapes)
-                for (const auto& load : playback.loads)
-                    if (!played.count(shape.name + "/" + load.name)) {
-                        report << "written model not played back: " << key << " has no row at " << shape.name << "/" << load.name
-                               << "\n";
+                for (const auto& load : loads)
+                    if (!played.count(shape.name + "/" + load)) {
+                        report << "written model not played back: " << key << " has no row at " << shape.name << "/" << load << "\n";
                         ++unplayed;
                     }
         }

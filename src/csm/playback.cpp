@@ -8,6 +8,7 @@
 #include <limits>
 #include <sstream>
 
+#include "spice/measure.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -101,6 +102,9 @@ CsmCell read_csm_text(const std::string& text, const std::string& source) {
         if (!is_port(model.related_pin) || !is_port(model.pin))
             throw InputError(source, 0, where + ": pin " + model.related_pin + " or " + model.pin + " is not a port");
         model.timing_type = text_of(entry, "timing_type", where);
+        if (model.timing_type != kCombinational && model.timing_type != kThreeStateEnable && model.timing_type != kThreeStateDisable)
+            throw InputError(source, 0, where + ": timing_type '" + model.timing_type + "' is not " + kCombinational + ", " +
+                                            kThreeStateEnable + " or " + kThreeStateDisable);
         if (!entry.contains("state") || !entry.at("state").is_number_unsigned())
             throw InputError(source, 0, where + ": missing or negative 'state'");
         model.state = entry.at("state").get<size_t>();
@@ -253,6 +257,12 @@ std::string bound_text(const PlaybackPoint& point) {
 void judge(PlaybackPoint& point) {
     if (!point.measured()) throw RunError(point.model + " " + point.shape + "/" + point.load + ": judged without its values");
     bool delay_ok = within_bound(*point.model_delay_ps, *point.netlist_delay_ps, point.bound_pct, point.bound_ps);
+    if (point.releases()) {
+        point.status = delay_ok ? "pass" : "miss";
+        point.reason = delay_ok ? "" : "release " + error_text(*point.model_delay_ps, *point.netlist_delay_ps) + " over " +
+                                           bound_text(point);
+        return;
+    }
     bool slew_ok = within_bound(*point.model_slew_ps, *point.netlist_slew_ps, point.bound_pct, point.bound_ps);
     if (delay_ok && slew_ok) {
         point.status = "pass";
@@ -270,6 +280,7 @@ double excess(const PlaybackPoint& point) {
     if (!point.measured()) return std::numeric_limits<double>::infinity();
     double delay = std::fabs(*point.model_delay_ps - *point.netlist_delay_ps) /
                    bound_of(*point.netlist_delay_ps, point.bound_pct, point.bound_ps);
+    if (point.releases()) return delay;
     double slew = std::fabs(*point.model_slew_ps - *point.netlist_slew_ps) /
                   bound_of(*point.netlist_slew_ps, point.bound_pct, point.bound_ps);
     return std::max(delay, slew);
@@ -286,6 +297,8 @@ size_t worst_point(const std::vector<PlaybackPoint>& points) {
 std::string describe_worst(const PlaybackPoint& point) {
     std::string where = point.shape + "/" + point.load;
     if (!point.measured()) return where + ": " + point.status + (point.reason.empty() ? "" : " (" + point.reason + ")");
+    if (point.releases())
+        return where + ": release " + error_text(*point.model_delay_ps, *point.netlist_delay_ps) + ", bound " + bound_text(point);
     return where + ": delay " + error_text(*point.model_delay_ps, *point.netlist_delay_ps) + ", slew " +
            error_text(*point.model_slew_ps, *point.netlist_slew_ps) + ", bound " + bound_text(point);
 }
@@ -293,7 +306,7 @@ std::string describe_worst(const PlaybackPoint& point) {
 // PLAYBACK.CSV
 
 const std::vector<std::string> kPlaybackColumns = {
-    "model",         "pending_key",    "class",          "shape",          "load",          "netlist_delay_ps",
+    "model",         "pending_key",    "class",          "timing_type",    "shape",          "load",          "netlist_delay_ps",
     "model_delay_ps", "netlist_slew_ps", "model_slew_ps", "delay_error_pct", "delay_error_ps", "slew_error_pct",
     "slew_error_ps",  "bound_pct",      "bound_ps",       "status",         "reason"};
 
@@ -368,6 +381,7 @@ std::string playback_csv(const std::vector<PlaybackPoint>& points) {
         std::vector<std::string> fields = {point.model,
                                            point.key,
                                            point.model_class,
+                                           point.timing_type,
                                            point.shape,
                                            point.load,
                                            fixed(point.netlist_delay_ps, 4),
@@ -420,19 +434,24 @@ std::vector<PlaybackPoint> read_playback_csv_text(const std::string& text, const
         point.model = fields[0];
         point.key = fields[1];
         point.model_class = fields[2];
-        point.shape = fields[3];
-        point.load = fields[4];
-        for (size_t column = 0; column < 5; ++column)
+        point.timing_type = fields[3];
+        point.shape = fields[4];
+        point.load = fields[5];
+        for (size_t column = 0; column < 6; ++column)
             if (fields[column].empty()) throw InputError(source, number, "empty " + kPlaybackColumns[column]);
-        point.netlist_delay_ps = number_of(5, false);
-        point.model_delay_ps = number_of(6, false);
-        point.netlist_slew_ps = number_of(7, false);
-        point.model_slew_ps = number_of(8, false);
-        for (size_t column = 9; column < 13; ++column) number_of(column, false);
-        point.bound_pct = *number_of(13, true);
-        point.bound_ps = *number_of(14, true);
-        point.status = fields[15];
-        point.reason = fields[16];
+        if (point.timing_type != kCombinational && point.timing_type != kThreeStateEnable && !point.releases())
+            throw InputError(source, number, "unknown timing_type '" + point.timing_type + "'");
+        point.netlist_delay_ps = number_of(6, false);
+        point.model_delay_ps = number_of(7, false);
+        point.netlist_slew_ps = number_of(8, false);
+        point.model_slew_ps = number_of(9, false);
+        for (size_t column = 10; column < 14; ++column) number_of(column, false);
+        point.bound_pct = *number_of(14, true);
+        point.bound_ps = *number_of(15, true);
+        point.status = fields[16];
+        point.reason = fields[17];
+        if (point.releases() && (point.load != kHeldLoad || point.netlist_slew_ps || point.model_slew_ps))
+            throw InputError(source, number, std::string("a disable point has the load ") + kHeldLoad + " and no slew");
         if (point.status == "pass" || point.status == "miss") {
             if (point.status == "pass" && !point.measured())
                 throw InputError(source, number, "a passing point lacks a delay or slew value");
@@ -462,6 +481,44 @@ double playback_stop_ns(const InputShape& shape, double transition_ns) {
     return input_settled_ns(shape) + 2.5 * std::max(transition_ns, 0.0) + 0.1;
 }
 
+double table_load_pf(const json& nldm, const std::string& pin, double placed_pf, const std::string& source) {
+    if (!nldm.contains("pins") || !nldm.at("pins").is_object()) throw InputError(source, 0, "missing object 'pins'");
+    const json& pins = nldm.at("pins");
+    if (!pins.contains(pin) || !pins.at(pin).is_object()) throw InputError(source, 0, "'pins' has no pin " + pin);
+    const json& entry = pins.at(pin);
+    if (!entry.contains("three_state") || entry.at("three_state").is_null()) return placed_pf;
+    if (!entry.at("three_state").is_string())
+        throw InputError(source, 0, "pin " + pin + ": 'three_state' is neither a condition nor null");
+    if (!entry.contains("capacitance") || !entry.at("capacitance").is_number() || !(entry.at("capacitance").get<double>() > 0))
+        throw InputError(source, 0, "three-state pin " + pin + " lacks a positive 'capacitance'");
+    return placed_pf + entry.at("capacitance").get<double>();
+}
+
+namespace {
+
+// Netlist or model under test, its includes and the side inputs of the state
+struct DeviceUnderTest {
+    std::string includes, dut, sources;
+    std::vector<std::string> files;
+};
+
+DeviceUnderTest device_under_test(const CellSetup& setup, const CsmModel& model, Side side, const std::string& model_path) {
+    DeviceUnderTest result;
+    if (side == Side::netlist) {
+        result.includes = ".include " + setup.model_file + "\n.include " + setup.netlist;
+        result.dut = "Xdut " + port_list(setup) + " " + setup.cell;
+        result.sources = side_sources(setup, model.side);
+        result.files = {setup.model_file, setup.netlist};
+    } else {
+        result.includes = ".include " + model_path;
+        result.dut = "Xcsm " + model.related_pin + " " + model.pin + " vpwr vgnd " + model.name;
+        result.files = {model_path};
+    }
+    return result;
+}
+
+}  // namespace
+
 Deck playback_deck(const CellSetup& setup, const CsmModel& model, const InputShape& shape,
                    const std::vector<PointRequest>& points, Side side, const std::string& model_path,
                    const std::string& name) {
@@ -488,40 +545,108 @@ Deck playback_deck(const CellSetup& setup, const CsmModel& model, const InputSha
         lines += fill_template(point_template, fields, "playback_point.sp");
     }
 
+    if (model.releases()) throw RunError(model.label() + ": a disable edge is played back by release_deck");
+    // an enabled output floats before its edge, so it starts at the other rail on both sides
+    std::string start;
+    if (model.enables()) start = ".ic v(" + model.pin + ")=" + (output_rises ? "0" : spice_number(vdd));
+
+    DeviceUnderTest under_test = device_under_test(setup, model, side, model_path);
     Deck deck;
     deck.name = name;
-    std::string includes, dut, sources;
-    if (side == Side::netlist) {
-        includes = ".include " + setup.model_file + "\n.include " + setup.netlist;
-        dut = "Xdut " + port_list(setup) + " " + setup.cell;
-        sources = side_sources(setup, model.side);
-        deck.includes = {setup.model_file, setup.netlist};
-    } else {
-        includes = ".include " + model_path;
-        dut = "Xcsm " + model.related_pin + " " + model.pin + " vpwr vgnd " + model.name;
-        deck.includes = {model_path};
-    }
+    deck.includes = under_test.files;
     deck.text = fill_template(read_template(setup.template_dir, "playback.sp"),
                               {{"CELL", setup.cell},
                                {"ARC", model.label()},
                                {"SIDE", side == Side::netlist ? "extracted netlist" : "current-source model"},
                                {"SHAPE", shape.name},
-                               {"INCLUDES", includes},
+                               {"INCLUDES", under_test.includes},
                                {"TEMP", spice_number(setup.corner.temp)},
-                               {"DUT", dut},
+                               {"DUT", under_test.dut},
                                {"VDD", spice_number(vdd)},
                                {"INPUT", model.related_pin},
                                {"INPUT_SOURCE", input_source(shape, input_rises, vdd)},
-                               {"SIDE_SOURCES", sources},
+                               {"SIDE_SOURCES", under_test.sources},
                                {"OUTPUT", model.pin},
+                               {"OUTPUT_START", start},
                                {"POINTS", lines}},
                               "playback.sp");
     return deck;
 }
 
+Deck release_deck(const CellSetup& setup, const CsmModel& model, const InputShape& shape, double stop_ns, Side side,
+                  const std::string& model_path, const std::string& name) {
+    if (!model.releases()) throw RunError(model.label() + ": only a disable edge is played back with its output held");
+    const double vdd = setup.corner.vdd;
+    bool input_rises = model.input_edge == "rise";
+    double step = max_step_s(0);
+    DeviceUnderTest under_test = device_under_test(setup, model, side, model_path);
+    Deck deck;
+    deck.name = name;
+    deck.includes = under_test.files;
+    deck.text = fill_template(read_template(setup.template_dir, "playback_release.sp"),
+                              {{"CELL", setup.cell},
+                               {"ARC", model.label()},
+                               {"SIDE", side == Side::netlist ? "extracted netlist" : "current-source model"},
+                               {"SHAPE", shape.name},
+                               {"INCLUDES", under_test.includes},
+                               {"TEMP", spice_number(setup.corner.temp)},
+                               {"DUT", under_test.dut},
+                               {"VDD", spice_number(vdd)},
+                               {"INPUT", model.related_pin},
+                               {"INPUT_SOURCE", input_source(shape, input_rises, vdd)},
+                               {"SIDE_SOURCES", under_test.sources},
+                               {"OUTPUT", model.pin},
+                               {"V_HOLD", spice_number(0.5 * vdd)},
+                               {"V_HALF", spice_number(0.5 * vdd)},
+                               {"INPUT_EDGE", input_rises ? "rise" : "fall"},
+                               {"SHARE", spice_number(kReleaseShare)},
+                               {"T_BEFORE", spice_number(0.5 * kInputStartNs * 1e-9)},
+                               {"TSTEP", spice_number(step)},
+                               {"TSTOP", spice_number(stop_ns * 1e-9)},
+                               {"TMAX", spice_number(step)},
+                               {"T_SETTLED", spice_number(stop_ns * 0.999e-9)}},
+                              "playback_release.sp");
+    return deck;
+}
+
+ReleaseOutcome read_release(const std::vector<std::string>& lines) {
+    // below this the share has no meaning; the held ebufn_2 carries 107 and 317 uA
+    constexpr double kLeastCurrent = 1e-9;
+    ReleaseOutcome outcome;
+    PointValues level = read_points(lines, {0}, 2), crossing = read_points(lines, {1}, 1);
+    if (!level.values.count(0)) {
+        outcome.status = "no_crossing";
+        outcome.reason = "no output current (" + level.failed[0] + ")";
+        return outcome;
+    }
+    double share = level.values[0][0], before = level.values[0][1];
+    if (!(std::fabs(before) >= kLeastCurrent)) {
+        outcome.status = "no_crossing";
+        outcome.reason = "output current before the edge is " + spice_number(before) + " A";
+        return outcome;
+    }
+    char percent[40];
+    std::snprintf(percent, sizeof percent, "%.1f%%", share * 100);
+    if (!crossing.values.count(1)) {
+        outcome.status = "no_crossing";
+        outcome.reason = "output current never falls to " + spice_number(kReleaseShare * 100) + "% of its value before the edge (" +
+                         percent + " of it at the stop time)";
+        return outcome;
+    }
+    if (!(share < kReleaseShare)) {
+        outcome.status = "not_settled";
+        outcome.reason = std::string("output current back at ") + percent + " of its value before the edge at the stop time";
+        return outcome;
+    }
+    outcome.release_s = crossing.values[1][0];
+    return outcome;
+}
+
 std::optional<Table> transition_table(const json& nldm, const CsmModel& model, const std::string& source) {
     if (!nldm.contains("arcs") || !nldm.at("arcs").is_array()) throw InputError(source, 0, "missing list 'arcs'");
+    // A three-state arc has one sense for both output edges and at most one group without a condition
     std::string sense = model.input_edge == model.output_edge ? "positive_unate" : "negative_unate";
+    bool any_sense = model.timing_type != kCombinational;
     std::string key = model.output_edge + "_transition";
     const json* conditional = nullptr;
     const json* plain = nullptr;
@@ -531,7 +656,7 @@ std::optional<Table> transition_table(const json& nldm, const CsmModel& model, c
             continue;
         const json& when = arc.contains("when") ? arc.at("when") : json();
         if (model.when && when.is_string() && when.get<std::string>() == *model.when) conditional = &arc;
-        if (when.is_null() && arc.value("timing_sense", "") == sense) plain = &arc;
+        if (when.is_null() && (any_sense || arc.value("timing_sense", "") == sense)) plain = &arc;
     }
     const json* chosen = conditional ? conditional : plain;
     if (!chosen) return std::nullopt;

@@ -18,6 +18,17 @@ namespace stackarc::csm {
 // Status of a model that a CI run leaves unfitted (fit --ci-list); every state is fitted outside CI
 constexpr const char* kOutsideCiList = "outside_ci_list";
 
+constexpr const char* kCombinational = "combinational";
+constexpr const char* kThreeStateEnable = "three_state_enable";
+constexpr const char* kThreeStateDisable = "three_state_disable";
+
+// Load name of a disable point: the output is held at VDD/2, so the placed loads play no part and
+// each input shape gives one point
+constexpr const char* kHeldLoad = "held_half_vdd";
+
+// Share of the output current before the edge that a disable edge must fall to
+constexpr double kReleaseShare = 0.1;
+
 // CSM.JSON
 struct CsmModel {
     std::string name;  // subcircuit name in csm_fitted.sp
@@ -37,6 +48,8 @@ struct CsmModel {
     std::string pending_key(const std::string& cell) const;  // csm:CELL/A->Y/always/rise
     bool fitted() const { return status == "fitted"; }
     bool outside_ci_list() const { return status == kOutsideCiList; }
+    bool enables() const { return timing_type == kThreeStateEnable; }
+    bool releases() const { return timing_type == kThreeStateDisable; }
 };
 
 struct CsmCell {
@@ -77,10 +90,13 @@ std::string model_file_text(const ModelFile& file, const std::set<std::string>& 
 // POINTS
 enum class Side { netlist, model };
 
+// A disable point holds its release time (50% of the input to the output current at 10% of its
+// value before the edge) in the delay fields and has no slew
 struct PlaybackPoint {
     std::string model;
     std::string key;
     std::string model_class;
+    std::string timing_type = kCombinational;
     std::string shape;
     std::string load;
     std::optional<double> netlist_delay_ps, model_delay_ps;
@@ -90,7 +106,10 @@ struct PlaybackPoint {
     std::string status;  // pass, miss, no_crossing, not_settled
     std::string reason;
 
-    bool measured() const { return netlist_delay_ps && model_delay_ps && netlist_slew_ps && model_slew_ps; }
+    bool releases() const { return timing_type == kThreeStateDisable; }
+    bool measured() const {
+        return netlist_delay_ps && model_delay_ps && (releases() || (netlist_slew_ps && model_slew_ps));
+    }
 };
 
 // |model - netlist| <= max(pct % of |netlist|, floor_ps), in ps
@@ -116,6 +135,10 @@ std::vector<PlaybackPoint> read_playback_csv_text(const std::string& text, const
 std::vector<PlaybackPoint> read_playback_csv(const std::string& path);
 
 // DECKS
+// Load index of a playback point in nldm.json: the placed load, plus the pin's own capacitance
+// for a three-state pin, whose tables are indexed by the total net capacitance (pF)
+double table_load_pf(const nlohmann::json& nldm, const std::string& pin, double placed_pf, const std::string& source);
+
 struct PointRequest {
     OutputLoad load;
     double stop_ns = 0;
@@ -130,6 +153,22 @@ double playback_stop_ns(const InputShape& shape, double transition_ns);
 Deck playback_deck(const CellSetup& setup, const CsmModel& model, const InputShape& shape,
                    const std::vector<PointRequest>& points, Side side, const std::string& model_path,
                    const std::string& name);
+
+// A disable edge: the output held at VDD/2 by a source whose current is read, one point a deck.
+// It echoes "@point 0 share before" (the current at the stop time as a share of the one before
+// the edge, and that one in A) and "@point 1 release" (s).
+Deck release_deck(const CellSetup& setup, const CsmModel& model, const InputShape& shape, double stop_ns, Side side,
+                  const std::string& model_path, const std::string& name);
+
+struct ReleaseOutcome {
+    std::optional<double> release_s;
+    std::string status;  // empty when measured, else no_crossing or not_settled
+    std::string reason;
+};
+
+// Reads a release deck's lines: a current before the edge below 1 nA, a current above 10% of it at
+// the stop time or a missing crossing fails the point with its reason
+ReleaseOutcome read_release(const std::vector<std::string>& lines);
 
 // The output transition table of a model's arc in nldm.json: the arc with the model's condition,
 // else the arc without one of the same sense

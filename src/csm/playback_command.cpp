@@ -120,10 +120,6 @@ int run_playback(const PlaybackOptions& options) {
         const CsmModel& model = cell.models[m];
         if (!model.fitted()) continue;
         ++fitted_count;
-        if (model.timing_type != "combinational") {
-            unplayable[m] = "playback of " + model.timing_type + " arcs is not built";
-            continue;
-        }
         auto table = transition_table(nldm, model, options.nldm);
         if (!table) {
             unplayable[m] = "nldm.json has no " + model.output_edge + "_transition table of " + model.related_pin + "->" + model.pin +
@@ -132,15 +128,25 @@ int run_playback(const PlaybackOptions& options) {
         }
         model_paths[m] = (run_dir / "models" / (model.name + ".sp")).string();
         write_if_changed(model_paths[m], model_file_text(fitted, {model.name}));
+        // a disable edge holds its output, so its one point a shape takes no load
+        if (model.releases()) {
+            for (size_t s = 0; s < playback.shapes.size(); ++s) {
+                double transition = std::max(interpolate(*table, input_slew_ns(playback.shapes[s]), 0.0), 0.0);
+                jobs.push_back({m, s, 0, playback_stop_ns(playback.shapes[s], transition), transition});
+            }
+            continue;
+        }
         for (size_t s = 0; s < playback.shapes.size(); ++s)
             for (size_t l = 0; l < playback.loads.size(); ++l) {
-                double transition = std::max(interpolate(*table, input_slew_ns(playback.shapes[s]), playback.loads[l].total_pf()), 0.0);
+                double index = table_load_pf(nldm, model.pin, playback.loads[l].total_pf(), options.nldm);
+                double transition = std::max(interpolate(*table, input_slew_ns(playback.shapes[s]), index), 0.0);
                 jobs.push_back({m, s, l, playback_stop_ns(playback.shapes[s], transition), transition});
             }
     }
     size_t point_count = playback.shapes.size() * playback.loads.size();
     std::cerr << cell.cell << " at " << corner.name << ": playing back " << fitted_count << " of " << cell.models.size()
-              << " models at " << point_count << " points each, " << runner.jobs() << " ngspice runs at a time\n";
+              << " models at " << point_count << " points each, a disable model at " << playback.shapes.size()
+              << " with its output held, " << runner.jobs() << " ngspice runs at a time\n";
 
     // RUNS
     // A point whose measure fails or whose output has not settled is run again with its stop time
@@ -157,10 +163,14 @@ int run_playback(const PlaybackOptions& options) {
             for (const auto& [which, deck_jobs] : by_deck) {
                 const CsmModel& model = cell.models[which.first];
                 const InputShape& shape = playback.shapes[which.second];
-                std::vector<PointRequest> requests;
-                for (const auto& job : deck_jobs) requests.push_back({playback.loads[job.load], job.stop_ns, job.transition_ns});
                 std::string name = side_name + "_" + model.name + "_" + shape.name + "_a" + std::to_string(attempt);
-                decks.push_back(playback_deck(setup, model, shape, requests, side, model_paths[which.first], name));
+                if (model.releases()) {
+                    decks.push_back(release_deck(setup, model, shape, deck_jobs.front().stop_ns, side, model_paths[which.first], name));
+                } else {
+                    std::vector<PointRequest> requests;
+                    for (const auto& job : deck_jobs) requests.push_back({playback.loads[job.load], job.stop_ns, job.transition_ns});
+                    decks.push_back(playback_deck(setup, model, shape, requests, side, model_paths[which.first], name));
+                }
                 owners.push_back(deck_jobs);
             }
 
@@ -187,7 +197,22 @@ int run_playback(const PlaybackOptions& options) {
                     const CsmModel& model = cell.models[job.model];
                     int id = static_cast<int>(k);
                     Outcome outcome;
-                    if (values.values.count(id)) {
+                    if (model.releases()) {
+                        ReleaseOutcome release = read_release(results[d].lines);
+                        if (!results[d].ran) {
+                            release = {};
+                            release.status = "no_crossing";
+                            release.reason = "no crossing (" + results[d].message + ")";
+                        }
+                        if (release.release_s) {
+                            outcome.measured = true;
+                            outcome.delay_ps = rounded_ps(*release.release_s);
+                            record.outcomes[{job.model, job.shape, job.load}] = outcome;
+                            continue;
+                        }
+                        outcome.status = release.status;
+                        outcome.reason = release.reason;
+                    } else if (values.values.count(id)) {
                         const auto& v = values.values[id];
                         double final_level = model.output_edge == "rise" ? corner.vdd : 0.0;
                         if (std::fabs(v[2] - final_level) <= kSettledShare * corner.vdd) {
@@ -231,15 +256,18 @@ int run_playback(const PlaybackOptions& options) {
         const CsmModel& model = cell.models[m];
         if (!model.fitted()) continue;
         std::vector<PlaybackPoint> points;
+        size_t load_count = model.releases() ? 1 : playback.loads.size();
         for (size_t s = 0; s < playback.shapes.size(); ++s)
-            for (size_t l = 0; l < playback.loads.size(); ++l) {
+            for (size_t l = 0; l < load_count; ++l) {
                 PlaybackPoint point;
                 point.model = model.name;
                 point.key = model.pending_key(cell.cell);
                 point.model_class = model.model_class;
+                point.timing_type = model.timing_type;
                 point.shape = playback.shapes[s].name;
-                point.load = playback.loads[l].name;
-                point.bound_pct = playback.bound_pct(model.model_class);
+                point.load = model.releases() ? kHeldLoad : playback.loads[l].name;
+                // a disable point keeps the specification's bound whatever its class
+                point.bound_pct = model.releases() ? kBoundPct : playback.bound_pct(model.model_class);
                 point.bound_ps = kBoundFloorPs;
                 if (unplayable.count(m)) {
                     point.status = "miss";
@@ -251,11 +279,11 @@ int run_playback(const PlaybackOptions& options) {
                 const Outcome& candidate = model_side.outcomes.at({m, s, l});
                 if (reference.measured) {
                     point.netlist_delay_ps = reference.delay_ps;
-                    point.netlist_slew_ps = reference.slew_ps;
+                    if (!model.releases()) point.netlist_slew_ps = reference.slew_ps;
                 }
                 if (candidate.measured) {
                     point.model_delay_ps = candidate.delay_ps;
-                    point.model_slew_ps = candidate.slew_ps;
+                    if (!model.releases()) point.model_slew_ps = candidate.slew_ps;
                 }
                 if (!reference.measured) {
                     point.status = reference.status;

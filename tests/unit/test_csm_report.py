@@ -18,18 +18,27 @@ class CsmReport(unittest.TestCase):
         status = csm_report.main(["--playback", *paths], out=out)
         return status, out.getvalue()
 
-    # Hand calculation: delay errors +3, -6, +7.5 (1.5 ps, inside the 2 ps floor) and +10% (inside
-    # its class's 10%); slew errors -2, +5 (4 ps, exactly 5% of 80 ps), 0 and -3%.
+    # Hand calculation: delay errors +3, -6, +7.5 (1.5 ps, inside the 2 ps floor), +10% (inside
+    # its class's 10%) and +2.5 (the enable edge); slew errors -2, +5 (4 ps, exactly 5% of 80 ps), 0,
+    # -3 and +2.5%. The disable edge has releases of +3.75 (1.5 ps, inside the floor) and -6%, and one
+    # point without a crossing.
     def test_counts_and_worst_points_match_hand_calculation(self):
         status, text = self.run_report(CASE)
         self.assertEqual(status, 0)
-        self.assertIn("5 points of 2 models from 1 files", text)
-        self.assertIn("3 of 5 points within the bound, 1 without a measure", text)
-        self.assertIn("4 of 5 points within the bound, 1 without a measure", text)
-        self.assertIn("worst delay error +10.00% (+30.00 ps) at m2, shape exp_80p, load pi_1k", text)
-        self.assertIn("worst slew error +5.00% (+4.00 ps) at m1, shape exp_20p, load c10f", text)
-        self.assertIn("| single/1 | 3 | 2 | +7.50 | +5.00 |", text)
-        self.assertIn("| chain/2+ | 2 | 1 | +10.00 | -3.00 |", text)
+        self.assertIn("9 points of 4 models from 1 files, 6 of an output edge (every shape with every load) and 3 of a "
+                      "disable edge (one a shape, the output held at VDD/2)", text)
+        delay, rest = text.split("Delay,")[1].split("Slew,")
+        slew, release = rest.split("Release of a disable edge")
+        self.assertIn("4 of 6 points within the bound, 1 without a measure", delay)
+        self.assertIn("5 of 6 points within the bound, 1 without a measure", slew)
+        self.assertIn("1 of 3 points within the bound, 1 without a measure", release)
+        self.assertIn("worst delay error +10.00% (+30.00 ps) at m2, shape exp_80p, load pi_1k", delay)
+        self.assertIn("worst slew error +5.00% (+4.00 ps) at m1, shape exp_20p, load c10f", slew)
+        self.assertIn("worst release error -6.00% (-6.00 ps) at m3, shape exp_80p, load held_half_vdd", release)
+        self.assertIn("| single/1 | combinational | 3 | 2 | +7.50 | +5.00 |", text)
+        self.assertIn("| chain/2+ | combinational | 2 | 1 | +10.00 | -3.00 |", text)
+        self.assertIn("| chain/2+ | three_state_enable | 1 | 1 | +2.50 | +2.50 |", text)
+        self.assertIn("| chain/2+ | three_state_disable | 3 | 1 | -6.00 | - |", text)
 
     def test_fit_tables_from_csm_json(self):
         out = io.StringIO()
@@ -65,7 +74,7 @@ class CsmReport(unittest.TestCase):
         delay = text.split("Delay,")[1].split("Slew,")[0]
         self.assertIn("    -5 .. -2   %      0", delay)
         self.assertIn("   -10 .. -5   %      1", delay)
-        self.assertIn("     2 .. 5    %      1", delay)
+        self.assertIn("     2 .. 5    %      2", delay)
         self.assertIn("     5 .. 10   %      1", delay)
         self.assertIn("    10 .. 20   %      1", delay)
 
@@ -95,6 +104,11 @@ class CsmReport(unittest.TestCase):
                 "bad_number.csv": header + first.replace("103.0000", "1O3"),
                 "bad_status.csv": header + first.replace(",pass,", ",fine,"),
                 "short_row.csv": header + "m1,csm:cell_a/A->Y/always/rise,single/1\n",
+                "bad_timing_type.csv": header + first.replace(",combinational,", ",three_state,"),
+                "disable_with_slew.csv": header + first.replace(",combinational,", ",three_state_disable,")
+                                                       .replace(",c2f,", ",held_half_vdd,"),
+                "disable_with_load.csv": header + first.replace(",combinational,", ",three_state_disable,")
+                                                       .replace("50.0000,49.0000", ","),
                 "other_header.csv": header.replace("model,", "name,") + first,
             }
             for name, text in cases.items():

@@ -15,7 +15,9 @@
 #include "csm/playback.h"
 #include "csm/playback_config.h"
 #include "nldm/characterise.h"
+#include "nldm/config.h"
 #include "spice/deck.h"
+#include "spice/runner.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -351,6 +353,166 @@ TEST(PlaybackBound, WorstPointInBothOrders) {
     EXPECT_THROW(worst_point({}), RunError);
 }
 
+// DISABLE EDGES
+
+namespace {
+
+PlaybackPoint release_point(double netlist_release, double model_release) {
+    PlaybackPoint point;
+    point.model = "m";
+    point.key = "csm:cell/EN_B->Y/A/rise";
+    point.model_class = "chain/2+";
+    point.timing_type = kThreeStateDisable;
+    point.shape = "exp_80p";
+    point.load = kHeldLoad;
+    point.netlist_delay_ps = netlist_release;
+    point.model_delay_ps = model_release;
+    judge(point);
+    return point;
+}
+
+}  // namespace
+
+TEST(ReleaseBound, FivePercentOrTwoPicosecondsOnTheReleaseAlone) {
+    EXPECT_EQ(release_point(100, 104.99).status, "pass");
+    EXPECT_EQ(release_point(100, 105.01).status, "miss");
+    EXPECT_EQ(release_point(100, 94.99).status, "miss");
+    EXPECT_EQ(release_point(30, 31.99).status, "pass");
+    EXPECT_EQ(release_point(30, 32.01).status, "miss");
+    // a release can come before the input's 50%, and the bound takes its size
+    EXPECT_EQ(release_point(-73.5, -77.1).status, "pass");
+    EXPECT_EQ(release_point(-73.5, -77.2).status, "miss");
+    EXPECT_TRUE(contains(release_point(100, 107).reason, "release +7.00% (+7.00 ps) over 5% or 2 ps")) << release_point(100, 107).reason;
+}
+
+TEST(ReleaseBound, WorstPointInBothOrders) {
+    PlaybackPoint small = release_point(100, 103);
+    PlaybackPoint large = release_point(100, 92);
+    EXPECT_EQ(worst_point({small, large}), 1u);
+    EXPECT_EQ(worst_point({large, small}), 0u);
+    EXPECT_TRUE(contains(describe_worst(large), "exp_80p/held_half_vdd: release -8.00% (-8.00 ps)")) << describe_worst(large);
+}
+
+TEST(ReleaseMeasure, TimeWhenTheCurrentHasFallenToTenPercent) {
+    ReleaseOutcome outcome = read_release({"@point 0 0.0999 1.07e-4", "@point 1 3.2e-11"});
+    ASSERT_TRUE(outcome.release_s.has_value()) << outcome.reason;
+    EXPECT_DOUBLE_EQ(*outcome.release_s, 3.2e-11);
+    EXPECT_TRUE(read_release({"@point 0 0.02 -1e-9", "@point 1 -5e-11"}).release_s.has_value());
+}
+
+TEST(ReleaseMeasure, CurrentThatStaysAtThirtyPercentHasNoCrossing) {
+    for (const auto& lines : std::vector<std::vector<std::string>>{{"@point 0 0.3 1.07e-4", "@point 1"}, {"@point 0 0.3 1.07e-4"}}) {
+        ReleaseOutcome outcome = read_release(lines);
+        EXPECT_FALSE(outcome.release_s.has_value());
+        EXPECT_EQ(outcome.status, "no_crossing");
+        EXPECT_TRUE(contains(outcome.reason, "never falls to 10% of its value before the edge (30.0% of it")) << outcome.reason;
+    }
+}
+
+TEST(ReleaseMeasure, CurrentBackAboveTenPercentIsNotSettled) {
+    ReleaseOutcome outcome = read_release({"@point 0 0.1 1.07e-4", "@point 1 3.2e-11"});
+    EXPECT_FALSE(outcome.release_s.has_value());
+    EXPECT_EQ(outcome.status, "not_settled");
+    EXPECT_TRUE(contains(outcome.reason, "back at 10.0%")) << outcome.reason;
+}
+
+TEST(ReleaseMeasure, NoCurrentBeforeTheEdgeOrAGarbledLineFails) {
+    EXPECT_EQ(read_release({"@point 0 0.02 0.99e-9", "@point 1 3.2e-11"}).status, "no_crossing");
+    EXPECT_TRUE(contains(read_release({"@point 0 0.02 0", "@point 1 3.2e-11"}).reason, "before the edge is 0 A"));
+    EXPECT_TRUE(read_release({"@point 0 0.02 1e-9", "@point 1 3.2e-11"}).release_s.has_value());
+    ReleaseOutcome garbled = read_release({"@point 0 O.02 1.07e-4", "@point 1 3.2e-11"});
+    EXPECT_FALSE(garbled.release_s.has_value());
+    EXPECT_TRUE(contains(garbled.reason, "unreadable")) << garbled.reason;
+    EXPECT_EQ(read_release({}).status, "no_crossing");
+    EXPECT_FALSE(read_release({"@point 0 0.02 1.07e-4 5", "@point 1 3.2e-11"}).release_s.has_value());
+}
+
+// THREE-STATE TABLES
+
+namespace {
+
+const std::string kEbufnCase = kSource + "/tests/cases/csm/ebufn_2";
+
+CsmModel ebufn_model(const std::string& timing_type, const std::string& input_edge, const std::string& output_edge, int a) {
+    CsmModel model;
+    model.name = "m";
+    model.related_pin = "TE_B";
+    model.pin = "Z";
+    model.timing_type = timing_type;
+    model.side = {{"A", a}};
+    model.when = a ? "A" : "!A";
+    model.input_edge = input_edge;
+    model.output_edge = output_edge;
+    model.model_class = "chain/2+";
+    model.status = "fitted";
+    return model;
+}
+
+}  // namespace
+
+TEST(ThreeStateTables, LoadIndexOfAThreeStatePinAddsItsCapacitance) {
+    json nldm = json::parse(read_text(kEbufnCase + "/nldm.json"));
+    EXPECT_NEAR(table_load_pf(nldm, "Z", 0.010, "nldm.json"), 0.01275, 1e-12);
+    json inverter = json::parse(read_text(kSource + "/tests/cases/csm/inv_1/nldm.json"));
+    EXPECT_DOUBLE_EQ(table_load_pf(inverter, "Y", 0.010, "nldm.json"), 0.010);
+
+    json lacking = nldm;
+    lacking["pins"]["Z"].erase("capacitance");
+    expect_input_error([&] { table_load_pf(lacking, "Z", 0.010, "nldm.json"); }, "nldm.json", "capacitance");
+    lacking["pins"]["Z"]["capacitance"] = "2.75f";
+    expect_input_error([&] { table_load_pf(lacking, "Z", 0.010, "nldm.json"); }, "nldm.json", "capacitance");
+    expect_input_error([&] { table_load_pf(nldm, "Y", 0.010, "nldm.json"); }, "nldm.json", "no pin Y");
+    nldm.erase("pins");
+    expect_input_error([&] { table_load_pf(nldm, "Z", 0.010, "nldm.json"); }, "nldm.json", "pins");
+}
+
+// The enable arc is negative_unate for both output edges, so the group is found whatever the edges
+TEST(ThreeStateTables, EnableAndDisableGroupsAreFoundForBothOutputEdges) {
+    json nldm = json::parse(read_text(kEbufnCase + "/nldm.json"));
+    for (const auto& [output_edge, a] : std::vector<std::pair<std::string, int>>{{"rise", 1}, {"fall", 0}}) {
+        auto enable = transition_table(nldm, ebufn_model(kThreeStateEnable, "fall", output_edge, a), "nldm.json");
+        ASSERT_TRUE(enable.has_value()) << output_edge;
+        EXPECT_EQ(enable->index_1.size(), 3u);
+        auto disable = transition_table(nldm, ebufn_model(kThreeStateDisable, "rise", output_edge == "rise" ? "fall" : "rise", a),
+                                        "nldm.json");
+        ASSERT_TRUE(disable.has_value()) << output_edge;
+        EXPECT_DOUBLE_EQ(interpolate(*disable, 0.1, 0.01), 0.0);
+    }
+}
+
+TEST(ThreeStateDecks, EnabledOutputStartsAtTheOtherRailOnBothSides) {
+    CellSetup setup;
+    setup.cell = "sky130_fd_sc_hd__ebufn_2";
+    setup.netlist = "cell.spice";
+    setup.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    setup.power = "VPWR";
+    setup.ground = "VGND";
+    setup.nwell = "VPB";
+    setup.pwell = "VNB";
+    setup.template_dir = kSource + "/templates";
+    setup.corner = read_config(kConfig).corner("tt");
+    setup.model_file = "models.spice";
+    InputShape shape{"exp_80p", ShapeKind::exponential, 0.08, 0, 0, 0};
+    OutputLoad load{"c10f", LoadKind::capacitor, 0.010, 0, 0, 0};
+    for (Side side : {Side::netlist, Side::model}) {
+        std::string rising = playback_deck(setup, ebufn_model(kThreeStateEnable, "fall", "rise", 1), shape, {{load, 1, 0.1}}, side,
+                                           "model.sp", "deck").text;
+        std::string falling = playback_deck(setup, ebufn_model(kThreeStateEnable, "fall", "fall", 0), shape, {{load, 1, 0.1}}, side,
+                                            "model.sp", "deck").text;
+        std::string plain = playback_deck(setup, ebufn_model(kCombinational, "fall", "fall", 0), shape, {{load, 1, 0.1}}, side,
+                                          "model.sp", "deck").text;
+        EXPECT_TRUE(contains(rising, "\n.ic v(Z)=0\n")) << rising;
+        EXPECT_TRUE(contains(falling, "\n.ic v(Z)=1.8\n")) << falling;
+        EXPECT_FALSE(contains(plain, ".ic")) << plain;
+    }
+    EXPECT_THROW(playback_deck(setup, ebufn_model(kThreeStateDisable, "rise", "fall", 1), shape, {{load, 1, 0.1}}, Side::model,
+                               "model.sp", "deck"),
+                 RunError);
+    std::string held = release_deck(setup, ebufn_model(kThreeStateDisable, "rise", "fall", 1), shape, 1.0, Side::netlist, "", "deck").text;
+    EXPECT_TRUE(contains(held, "Vhold Z 0 0.9\n")) << held;
+    EXPECT_FALSE(contains(held, "Cnear")) << held;
+}
+
 // MODEL FILES
 
 TEST(ModelFile, CommentsStayWithTheirSubcircuit) {
@@ -390,8 +552,15 @@ TEST(PlaybackCsv, RowsSurviveTheRoundTrip) {
     missed.load = "pi_1k";
     missed.status = "no_crossing";
     missed.reason = "model: no crossing (\"@point 0\", empty), run kept";
-    auto rows = read_playback_csv_text(playback_csv({pass, missed}), "playback.csv");
-    ASSERT_EQ(rows.size(), 2u);
+    PlaybackPoint released = release_point(30.5, 31.25);
+    auto rows = read_playback_csv_text(playback_csv({pass, missed, released}), "playback.csv");
+    ASSERT_EQ(rows.size(), 3u);
+    EXPECT_EQ(rows[2].timing_type, kThreeStateDisable);
+    EXPECT_EQ(rows[2].load, kHeldLoad);
+    EXPECT_DOUBLE_EQ(*rows[2].model_delay_ps, 31.25);
+    EXPECT_FALSE(rows[2].netlist_slew_ps.has_value());
+    EXPECT_TRUE(rows[2].measured());
+    EXPECT_EQ(rows[2].status, "pass");
     EXPECT_DOUBLE_EQ(*rows[0].netlist_delay_ps, 100.25);
     EXPECT_DOUBLE_EQ(*rows[0].model_slew_ps, 80.125);
     EXPECT_EQ(rows[0].status, "pass");
@@ -407,6 +576,17 @@ TEST(PlaybackCsv, GarbledRowFails) {
                        "status");
     expect_input_error([&] { read_playback_csv_text(replaced(text, "model,", "name,"), "playback.csv"); }, "playback.csv:1");
     expect_input_error([] { read_playback_csv_text("", "playback.csv"); }, "playback.csv", "empty");
+    expect_input_error([&] { read_playback_csv_text(replaced(text, ",combinational,", ",three_state,"), "playback.csv"); },
+                       "playback.csv:2", "timing_type");
+}
+
+TEST(PlaybackCsv, DisableRowWithASlewOrALoadFails) {
+    std::string text = playback_csv({release_point(30, 31)});
+    EXPECT_EQ(read_playback_csv_text(text, "playback.csv").size(), 1u);
+    expect_input_error([&] { read_playback_csv_text(replaced(text, "held_half_vdd", "c10f"), "playback.csv"); }, "playback.csv:2",
+                       "held_half_vdd");
+    expect_input_error([&] { read_playback_csv_text(replaced(text, "31.0000,,", "31.0000,20.0000,"), "playback.csv"); },
+                       "playback.csv:2", "no slew");
 }
 
 // CHECK-CSM
@@ -758,6 +938,88 @@ TEST_F(CheckCsm, MissingPendingListFails) {
     EXPECT_ANY_THROW(check_csm(options_, report));
 }
 
+// A disable model of the same cell, played back with its output held: five rows, one a shape
+class CheckCsmDisable : public CheckCsm {
+protected:
+    void SetUp() override {
+        CheckCsm::SetUp();
+        csm_["models"].push_back({{"name", "nand2_b_release"},
+                                  {"related_pin", "B"},
+                                  {"pin", "Y"},
+                                  {"timing_type", kThreeStateDisable},
+                                  {"state", 0},
+                                  {"side", {{"A", 1}}},
+                                  {"when", "A"},
+                                  {"input_edge", "fall"},
+                                  {"output_edge", "rise"},
+                                  {"class", "chain/2+"},
+                                  {"status", "fitted"},
+                                  {"reason", ""}});
+        for (const auto& shape : points_.shapes) {
+            PlaybackPoint point;
+            point.model = "nand2_b_release";
+            point.key = "csm:test_nand2/B->Y/A/fall";
+            point.model_class = "chain/2+";
+            point.timing_type = kThreeStateDisable;
+            point.shape = shape.name;
+            point.load = kHeldLoad;
+            point.netlist_delay_ps = 100;
+            point.model_delay_ps = 101;
+            judge(point);
+            rows_.push_back(point);
+        }
+        written_.push_back("nand2_b_release");
+    }
+};
+
+TEST_F(CheckCsmDisable, WrittenWithOneHeldPointAShapePasses) {
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 0) << outcome.report;
+    EXPECT_TRUE(contains(outcome.report, "4 models: 3 written, 1 pending, 0 missing")) << outcome.report;
+}
+
+TEST_F(CheckCsmDisable, ReleaseJustPastItsBoundFails) {
+    row("nand2_b_release", "exp_300p", kHeldLoad).model_delay_ps = 104.99;
+    EXPECT_EQ(run().status, 0);
+    row("nand2_b_release", "exp_300p", kHeldLoad).model_delay_ps = 105.01;
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_TRUE(contains(outcome.report, "written model over its bound: csm:test_nand2/B->Y/A/fall at exp_300p/held_half_vdd: "
+                                         "release +5.01% (+5.01 ps)"))
+        << outcome.report;
+}
+
+// A wider bound of the model's class does not reach its disable points
+TEST_F(CheckCsmDisable, WiderBoundOfItsClassDoesNotApply) {
+    std::string config = (folder_ / "wider.toml").string();
+    write_if_changed(config, read_text(kConfig) + "\n[[playback.wider]]\nclass = \"chain/2+\"\npct = 10.0\nreason = \"coupling\"\n");
+    options_.config = config;
+    for (auto& point : rows_)
+        if (point.model == "nand2_b_rise") point.bound_pct = 10.0;
+    row("nand2_b_release", "exp_20p", kHeldLoad).model_delay_ps = 107;
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_TRUE(contains(outcome.report, "exp_20p/held_half_vdd: release +7.00% (+7.00 ps), bound 5% or 2 ps")) << outcome.report;
+}
+
+TEST_F(CheckCsmDisable, MissingHeldPointFails) {
+    rows_.pop_back();
+    Outcome outcome = run();
+    EXPECT_EQ(outcome.status, 1);
+    EXPECT_TRUE(contains(outcome.report, "written model not played back: csm:test_nand2/B->Y/A/fall has no row at slow_fast/held_half_vdd"))
+        << outcome.report;
+}
+
+TEST_F(CheckCsmDisable, RowOfAnotherTimingTypeFails) {
+    rows_.back().timing_type = kThreeStateEnable;
+    rows_.back().load = "c2f";
+    rows_.back().netlist_slew_ps = 80;
+    rows_.back().model_slew_ps = 80;
+    write_files();
+    std::ostringstream report;
+    expect_input_error([&] { check_csm(options_, report); }, (cell_dir_ / "playback.csv").string(), "timing type");
+}
+
 // PLAYBACK IN NGSPICE
 // The test models of tests/cases/csm/inv_1 put the extracted inv_1 behind the model ports: the
 // rise model is the cell itself, the fall model carries 10 fF more at its output.
@@ -911,4 +1173,147 @@ TEST(PlaybackRuns, CsmJsonOfAnotherCornerFails) {
     csm["corner"] = "ff";
     write_if_changed(bench.options.csm, csm.dump());
     expect_input_error([&] { run_playback(bench.options); }, bench.options.csm, "corner ff");
+}
+
+// THREE-STATE PLAYBACK IN NGSPICE
+// The models of tests/cases/csm/ebufn_2 put the extracted ebufn_2 behind the model ports, the
+// disable one behind an ideal delay line on TE_B, so that its release comes exactly the line's delay
+// late. release_rc.sp holds a current that decays with a known time constant.
+
+namespace {
+
+const std::string kOneShape = "[[playback.shape]]\nname = \"exp_80p\"\nkind = \"exponential\"\ntau_ns = 0.08\n\n"
+                              "[[playback.load]]\nname = \"c10f\"\nkind = \"capacitor\"\nc_pf = 0.010\n";
+
+struct EbufnBench {
+    Bench bench;
+    std::string netlist, model_file;
+
+    // Keeps the one model of csm.json named `model` and writes `fitted` with its fields filled
+    void use(const std::string& model, const std::string& fitted, const std::map<std::string, std::string>& fields) const {
+        json csm = json::parse(read_text(kEbufnCase + "/csm.json"));
+        csm["netlist"] = netlist;
+        json kept = json::array();
+        for (const auto& entry : csm["models"])
+            if (entry["name"] == model) kept.push_back(entry);
+        csm["models"] = kept;
+        write_if_changed(bench.options.csm, csm.dump(1));
+        std::map<std::string, std::string> all = fields;
+        all["MODEL_FILE"] = model_file;
+        all["NETLIST"] = netlist;
+        std::string text = read_text(kEbufnCase + "/" + fitted);
+        for (auto field = all.begin(); field != all.end();)
+            field = text.find("{{" + field->first + "}}") == std::string::npos ? all.erase(field) : std::next(field);
+        write_if_changed((bench.cell_dir / "csm_fitted.sp").string(), fill_template(text, all, fitted));
+    }
+
+    std::vector<PlaybackPoint> play() const {
+        if (run_playback(bench.options) != 0) throw std::runtime_error("playback failed");
+        return read_playback_csv((bench.cell_dir / "playback.csv").string());
+    }
+};
+
+EbufnBench make_ebufn_bench(const std::string& points) {
+    if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
+    EbufnBench result;
+    Bench& bench = result.bench;
+    bench.folder = fresh_folder("stackarc_");
+    fs::create_directories(bench.folder / "config");
+    fs::copy(kSource + "/templates", bench.folder / "templates");
+    std::string config = read_text(kConfig);
+    write_if_changed((bench.folder / "config" / "sky130hd.toml").string(), config.substr(0, config.find("# PLAYBACK")) + points);
+    bench.cell_dir = bench.folder / "cells" / "tt" / "sky130_fd_sc_hd__ebufn_2";
+    fs::path work = bench.folder / "work";
+    result.netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__ebufn_2.spice";
+    result.model_file = (work / "models" / "tt.spice").string();
+    bench.options.csm = (bench.cell_dir / "csm.json").string();
+    bench.options.nldm = kEbufnCase + "/nldm.json";
+    bench.options.config = (bench.folder / "config" / "sky130hd.toml").string();
+    bench.options.corner = "tt";
+    bench.options.work = work.string();
+    bench.options.jobs = 1;
+    return result;
+}
+
+}  // namespace
+
+// The enabled output starts at the other rail on both sides (.ic), so the cell behind the model
+// ports gives the netlist's figures
+TEST(ThreeStatePlayback, EnabledPassThroughMatchesTheNetlist) {
+    EbufnBench bench = make_ebufn_bench(kOneShape);
+    bench.use("ebufn_2_enable", "csm_fitted.sp", {{"DELAY", "1p"}});
+    auto rows = bench.play();
+    ASSERT_EQ(rows.size(), 1u);
+    ASSERT_TRUE(rows[0].measured()) << rows[0].reason;
+    EXPECT_EQ(rows[0].status, "pass") << rows[0].reason;
+    EXPECT_EQ(rows[0].timing_type, kThreeStateEnable);
+    EXPECT_NEAR(*rows[0].model_delay_ps, *rows[0].netlist_delay_ps, 0.1);
+    EXPECT_NEAR(*rows[0].model_slew_ps, *rows[0].netlist_slew_ps, 0.1);
+    EXPECT_GT(*rows[0].netlist_delay_ps, 10.0);
+}
+
+// The delay line moves the model's release by exactly its delay. With the netlist's release R from a
+// first run, a delay just past max(5% of R, 2 ps) misses and one just inside passes.
+TEST(ThreeStatePlayback, ReleaseJustPastTheBoundMissesAndJustInsidePasses) {
+    EbufnBench bench = make_ebufn_bench(kOneShape);
+    bench.use("ebufn_2_disable", "csm_fitted.sp", {{"DELAY", "10p"}});
+    auto rows = bench.play();
+    ASSERT_EQ(rows.size(), 1u);
+    ASSERT_TRUE(rows[0].measured()) << rows[0].reason;
+    EXPECT_EQ(rows[0].load, kHeldLoad);
+    double release = *rows[0].netlist_delay_ps;
+    EXPECT_GT(release, 5.0);
+    EXPECT_NEAR(*rows[0].model_delay_ps - release, 10.0, 0.05);
+    EXPECT_EQ(rows[0].status, "miss");
+
+    double bound = bound_of(release, kBoundPct, kBoundFloorPs);
+    bench.use("ebufn_2_disable", "csm_fitted.sp", {{"DELAY", spice_number((bound + 0.1) * 1e-12)}});
+    rows = bench.play();
+    ASSERT_TRUE(rows[0].measured()) << rows[0].reason;
+    EXPECT_DOUBLE_EQ(*rows[0].netlist_delay_ps, release);
+    EXPECT_EQ(rows[0].status, "miss") << *rows[0].model_delay_ps << " against " << release << " bound " << bound;
+    EXPECT_TRUE(contains(rows[0].reason, "release +")) << rows[0].reason;
+    EXPECT_TRUE(read_model_file((bench.bench.cell_dir / "csm.sp").string()).subcircuits.empty());
+
+    bench.use("ebufn_2_disable", "csm_fitted.sp", {{"DELAY", spice_number((bound - 0.1) * 1e-12)}});
+    rows = bench.play();
+    EXPECT_EQ(rows[0].status, "pass") << rows[0].reason;
+    EXPECT_EQ(read_model_file((bench.bench.cell_dir / "csm.sp").string()).subcircuits.size(), 1u);
+}
+
+TEST(ThreeStatePlayback, CurrentThatStaysAtThirtyPercentMisses) {
+    EbufnBench bench = make_ebufn_bench(kOneShape);
+    bench.use("ebufn_2_disable", "release_rc.sp", {{"FLOOR", "0.3"}});
+    auto rows = bench.play();
+    ASSERT_EQ(rows.size(), 1u);
+    EXPECT_EQ(rows[0].status, "no_crossing");
+    EXPECT_TRUE(rows[0].netlist_delay_ps.has_value());
+    EXPECT_FALSE(rows[0].model_delay_ps.has_value());
+    EXPECT_TRUE(contains(rows[0].reason, "model: output current never falls to 10% of its value before the edge (30.0% of it"))
+        << rows[0].reason;
+}
+
+// Hand check of the release figure: the current falls as 0.05 + 0.95 exp(-t / tau) of its start from
+// the instant the input passes VDD/2, so it reaches 10% after tau ln 19 (294.4 ps at 100 ps). Ten per
+// cent of the swing (tau ln 10, 230.3 ps) or twice tau would be far outside the 1 ps allowed.
+TEST(HandCheck, ReleaseOfAnExponentialDecayIsTauLn19) {
+    EbufnBench bench = make_ebufn_bench(kOneShape);
+    bench.use("ebufn_2_disable", "release_rc.sp", {{"FLOOR", "0.05"}});
+    Config config = read_config(bench.bench.options.config);
+    CellSetup setup;
+    setup.cell = "sky130_fd_sc_hd__ebufn_2";
+    setup.template_dir = bench.bench.folder / "templates";
+    setup.corner = config.corner("tt");
+    CsmModel model = read_csm_file(bench.bench.options.csm).models.at(0);
+    InputShape slow{"exp_300p", ShapeKind::exponential, 0.3, 0, 0, 0};
+    Deck deck = release_deck(setup, model, slow, playback_stop_ns(slow, 0), Side::model,
+                             (bench.bench.cell_dir / "csm_fitted.sp").string(), "release_hand");
+    Runner runner((bench.bench.folder / "runs").string(), (bench.bench.folder / "cache").string(), 1);
+    auto results = runner.run({deck}, "release hand check");
+    ASSERT_TRUE(results[0].ran) << results[0].message;
+    ReleaseOutcome outcome = read_release(results[0].lines);
+    ASSERT_TRUE(outcome.release_s.has_value()) << outcome.reason;
+    double expected_ps = 100 * std::log(19.0);
+    std::cerr << "release " << *outcome.release_s * 1e12 << " ps, tau ln 19 " << expected_ps << " ps\n";
+    EXPECT_NEAR(*outcome.release_s * 1e12, expected_ps, 1.0);
 }
