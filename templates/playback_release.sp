@@ -2,7 +2,8 @@
 {{INCLUDES}}
 .temp {{TEMP}}
 * With the trapezoidal rule the held source's current rang from one step to the next, up to 1.2% of
-* its start, and a model behind a 2.1 ps delay line released 0.8 ps late; Gear integration damps it.
+* its start, and a model behind a 2.1 ps delay line released 0.8 ps after the netlist; Gear integration
+* damps it.
 .options method=gear
 
 {{DUT}}
