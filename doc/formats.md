@@ -80,7 +80,7 @@ A model:
 | `related_pin`, `pin`, `timing_type`, `state`, `side`, `when` | as in `arcs.json` |
 | `input_edge`, `output_edge` | `rise` or `fall` |
 | `class` | form and position: `single/1`, `single/2+`, `chain/1` or `chain/2+` |
-| `status`, `reason` | `fitted`; `not_built` with the reason (three-state arcs); `outside_ci_list` for a state that a CI run does not fit (`fit --ci-list`); or `failed` with the run or fit that failed |
+| `status`, `reason` | `fitted`; `outside_ci_list` for a state that a CI run does not fit (`fit --ci-list`); `failed` with the run or fit that failed; or `not_built` with the reason, for a model that the fit does not build |
 | `stages` | the chain from the input to the pin, a stage each, below |
 
 A stage:
@@ -102,12 +102,12 @@ Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME i
 
 ## playback.csv
 
-Written by `stackarc playback` beside `csm.json`, one row a point of every fitted model. Times are in ps here, and a field without a measured value is empty.
+Written by `stackarc playback` beside `csm.json`, one row a point of every fitted model. Times are in ps here, and a field without a measured value is empty. A combinational or enable model has a row for every shape and load of `[playback]`. A disable model has one row a shape, with the load `held_half_vdd`, its release time (50% of the input to 10% of the held output's current) in the delay columns and its slew columns empty.
 
 | column | contents |
 |---|---|
-| `model`, `pending_key`, `class` | subcircuit name, key `csm:CELL/RELATED->PIN/WHEN/EDGE` and class of the model |
-| `shape`, `load` | names of the point in `[playback]` |
+| `model`, `pending_key`, `class`, `timing_type` | subcircuit name, key `csm:CELL/RELATED->PIN/WHEN/EDGE`, class and timing type of the model |
+| `shape`, `load` | names of the point in `[playback]`, or `held_half_vdd` for a disable point |
 | `netlist_delay_ps`, `model_delay_ps`, `netlist_slew_ps`, `model_slew_ps` | measured delay and 20 to 80% transition on both sides |
 | `delay_error_pct`, `delay_error_ps`, `slew_error_pct`, `slew_error_ps` | model less netlist, in percent of the netlist value and in ps |
 | `bound_pct`, `bound_ps` | bound used: the larger of `bound_pct` percent of the netlist value and `bound_ps` |

@@ -73,13 +73,20 @@ ebufn_2 is characterised in a later step. These rules are fixed now.
 
 - The pin that enables the driver gets `three_state_enable` arcs (the output leaves Z) and `three_state_disable` arcs (it returns to Z), with senses from the `three_state` condition.
 - A disable arc has no path that turns on in the output stage. Its stack is the path that turns off (for ebufn_2 with A at 1 and TE_B rising, the PMOS path through the enable device), with its depth and the enable input's position counted from the output.
-- The current-source model of a disable arc is played back like every other arc. The output is held at VDD/2 by a voltage source on both the model and the extracted netlist, and the figure is the time from 50% of the enable input to the output current falling to 10% of its value before the edge. It is held to |error| <= max(5% of |delay|, 2 ps). A model whose current never falls to 10% misses, with that reason.
+- The current-source model of an enable arc is played back like every other arc, with the output starting at the other rail from the one it is driven to, on both the model and the extracted netlist.
+- The current-source model of a disable arc is played back with its output held at VDD/2 by a voltage source on both the model and the extracted netlist, and the figure is the time from 50% of the enable input to the output current falling to 10% of its value before the edge. It is held to |error| <= max(5% of |delay|, 2 ps). A model whose current never falls to 10% misses, with that reason.
 
 Holding the output removes the pull resistor and the load from the playback figure. With a resistor, the start level is a divider and the 10% threshold can lie on the wrong side of it, and a model that never releases the output can still cross the threshold. The output is held at mid-rail and not at its driven rail, because at the rail the enabled driver carries only leakage (pA), which the coupling of the enable edge swamps. At VDD/2 the enabled ebufn_2 carries 107 uA with A at 1 and 317 uA with A at 0. The design review records the runs that showed this.
 
 ## Current-source model
 
 Every arc, state and input edge gets a current-source model, one subcircuit with ports `in`, `out`, `vpwr` and `vgnd` whose side inputs are built in. Each stage of the edge's chain is modelled between its input and its output node.
+
+### Three-state models
+
+A three-state output stage is a stage whose networks can both be off, and it is modelled like any other stage. ebufn_2 has six models. A to Z rises and falls with TE_B low (`single/1`). TE_B to Z has an enable model (TE_B falling) and a disable model (TE_B rising) in each state of A, all `chain/2+`. The chain of each state comes from `arcs.json`. TE_B's inverter, whose output a_214_47# gates the NMOS X3 and X6 of Z's stage, joins every TE_B chain as a side stage. With A high, TE_B itself gates the PMOS X5 and X7 two devices from Z. With A low, a_214_47# is the input of Z's stage and TE_B is a switching gate beside it. In either state one inner net stays joined to Z through a device that conducts before and after the edge (a_320_309# through X0 and X1, or a_392_47# through X8 and X10), so Z's stage takes the chain form and keeps both inner nets.
+
+Before an enable edge the output floats. Where the fit needs the output's level before the edge (the kept-net grid), it takes the other rail from the one that the edge drives it to, which is where playback starts it. The single-source links of three-state arcs (TE_B's inverter) are swept like combinational links. Their chain links are not, because the compound laws of the stacked positions are fitted for combinational arcs only.
 
 ### Form of a stage
 
@@ -156,6 +163,7 @@ Each entry is a bilinear interpolation over its two axes (the stage's input and 
 ### Hand checks
 
 - `HandCheck.FittedNAgreesWithTheTwoPointExtraction`: the fitted n of the hd NMOS and PMOS device laws lies within 15% of the paper's two-point n from the same sweep. A factor of 2 fails.
+- `HandCheck.ReleaseOfAnExponentialDecayIsTauLn19`: a test model whose held current falls as 0.05 + 0.95 exp(-t / tau) of its start from the instant its input passes VDD/2, with tau = 100 ps (`tests/cases/csm/ebufn_2/release_rc.sp`), reaches 10% after tau ln 19 = 294.4 ps. The release deck measures it within 1 ps, where 10% of the swing (tau ln 10, 230.3 ps) or twice tau would be tens of ps off.
 - `HandCheck.ClosedFormInverterDelayAgainstSimulation`: the paper's closed-form delay for a ramp input whose full swing takes tT (Section 3 of the second part), td = (1/2 - (1 - VTH / VDD) / (1 + n)) tT + C VDD / (2 ID0), with VTH taken at Vds = VDD from inv_1's NMOS device law, C the 50 fF load plus the cell's own output capacitance at mid-rail from its grid, and tT = 0.6 ns, lies within 10% of ngspice on the extracted inv_1. The same formula with the PMOS law, a swapped edge, is more than 20% off.
 
 ## Current-source playback
@@ -180,14 +188,25 @@ Delay and transition are measured as for the tables, at the output pin also behi
 
 A point passes when |model - netlist| <= max(5% of |netlist|, 2 ps), for delay and for slew apart. A class of models (the `class` of `csm.json`, such as `chain/2+`) can take one wider bound from `[[playback.wider]]`, with its reason and at most the specification's 10%. `stackarc playback` writes `csm.sp` with exactly the models whose every point passed and prints every other with its worst point. Such a model must stand on `signoff/pending` under its key `csm:CELL/RELATED->PIN/WHEN/EDGE` (WHEN is `always` for a model without a condition).
 
-Three-state arcs are not played back yet. Their models miss with that reason.
+### Enable and disable edges
+
+An enable edge is played back on the same points as a combinational one. Its output floats before the edge, so both decks carry `.ic v(PIN)` at the other rail, 0 V for a rising output and VDD for a falling one. ngspice holds the node there for the operating point and then releases it. The tables of a three-state pin are indexed by the total net capacitance, so where playback reads an expected transition from `nldm.json`, the load index is the placed load plus the pin's `capacitance` (Z's capacitance with the driver off). The placed loads themselves are the same as for any arc. A three-state pin whose entry in `pins` lacks a positive `capacitance` stops playback. A three-state arc has one sense for both output edges, so its group without a condition is found by timing type alone.
+
+A disable edge is played back from `templates/playback_release.sp`, one deck a shape and side. The output is held at VDD/2 by `Vhold` and no load is placed, because a held output makes every load the same. Each shape therefore gives one point, and a disable model has 5 points where any other has 25. Its rows in `playback.csv` have the load `held_half_vdd`, the release time in the delay columns and no slew. The current before the edge is read at t0/2. The release is the last time at which the current falls through 10% of that value, so a current that dips below it and comes back is not released early. A point misses as `no_crossing` when its current never falls to 10% (with its share at the stop time in the reason) or when the current before the edge is below 1 nA, and as `not_settled` when the current is back above 10% at the stop time. Both are run again with the stop time doubled, as above. The largest time step is 1 ps, the table rule's floor, because a disable arc's transition is 0. The release can precede the input's 50%, as it does for ebufn_2 with A high and a two-slope input. The bound is the specification's 5% or 2 ps on the release time alone, whatever the class's `[[playback.wider]]` bound.
+
+The release decks use Gear integration (`.options method=gear`). With the trapezoidal rule, the held source's current rang from one step to the next by about 1.2% of its start, and a copy of ebufn_2 behind an ideal 2.1 ps delay line on TE_B released 1.9 ps after the netlist at exp_80p with a largest step of 1 ps, and 0.8 ps after it with 0.25 ps. With Gear the same copy released 2.10 ps after it, with the line at 1.9 and 10 ps 1.90 and 10.00 ps after it, and a step of 0.25 ps moved the netlist's release by 0.006 ps. These were one-off runs (ngspice-45) of the release decks that `ThreeStatePlayback.ReleaseJustPastTheBoundMissesAndJustInsidePasses` writes, with the step, the line's delay and the integration method changed in the deck text.
+
+`ThreeStatePlayback.EnabledPassThroughMatchesTheNetlist` plays the extracted ebufn_2 behind the model ports against itself (the test models of `tests/cases/csm/ebufn_2`) and holds the two within 0.1 ps. `ThreeStatePlayback.ReleaseJustPastTheBoundMissesAndJustInsidePasses` puts the same cell behind a delay line on TE_B. A 10 ps line moves the release by 10 ps within 0.05 ps. A line 0.1 ps longer than the bound of the netlist's own release then misses, and one 0.1 ps shorter passes. `ThreeStatePlayback.CurrentThatStaysAtThirtyPercentMisses` plays a model whose current falls to 30% of its start and stays there.
 
 ### Models that miss
 
-Five models of the tt set miss and are listed on `signoff/pending` with their worst points. All are of class chain/2+.
+Five models of the tt set miss and are listed on `signoff/pending` with their worst points. All are of class chain/2+. Four models of ebufn_2 miss as well and are listed the same way (below).
 
 - nand4_2 C and D rising, o311ai_1 A3 rising and o311ai_1 B1 rising with A2 and A3 high miss on a slowly rising input (slow_fast), where the model's output falls late and then fast (slew 5 to 8% small). A one-off run of commit 38fe531 on nand4_2 D rising at slow_fast and 2 fF (netlist 156.0 ps delay and 110.1 ps slew, model 163.9 and 101.1) replaced the model's device currents and then its capacitive currents by what the netlist carries along the netlist's own waveforms. With both replaced the model gave 156.2 and 109.9 ps. The device currents alone closed 5.5 of the 9.0 ps slew error, most of it from the bottom device D, and the capacitive currents alone 5.7 ps. The device laws are 7 to 16% weak in moderate inversion (Vgs 0.65 to 0.85 V), mostly because the cut of the subthreshold term steepens the tail there, and the error shrinks as the gate drive grows, so the output falls late and then fast. The kept-net rows, measured with the inner nets forced together and the output at its pre-edge level, put 2 to 5 uA too much capacitive current on the inner nets while they discharge 0.1 to 0.4 V apart. Reweighting the subthreshold fit brought C rising within its bound and left D rising at -7.03%, so it was not taken. A fix needs a law that holds within a few per cent in moderate inversion and kept-net rows over the voltages of the other inner nets. The o311ai_1 models were not taken apart the same way.
 - mux2i_1 S rising with A0 low and A1 high misses at one point, fast_slow into 2 fF, by +5.06% (+7.70 ps against a bound of 7.62 ps), where S sits near threshold for a long time. Its couplings and its rest state are now in the model (above), and the device laws near threshold are the likely cause, as for the chain/2+ models above, but this was not run apart.
+
+- ebufn_2 was fitted and played back with `make build/cells/tt/sky130_fd_sc_hd__ebufn_2/playback.csv JOBS=3` on commit c69ec62, against a scratch `nldm.json` of the shape that characterisation will write, because ebufn_2 is not characterised yet. Its tables set only the time steps and stop times. A to Z falling and the disable model with A low pass at every point (worst delay +0.98% at exp_20p/pi_1k, worst slew +4.93% at fast_slow/c2f, worst release -4.55% (-2.68 ps) at exp_20p). A to Z rising, a `single/1` model, misses at four points into 2 fF, with its worst slew +8.51% (+6.17 ps) at fast_slow. The enable model with A high (Z rising) misses at 9 of 25 points, by +13.87% (+10.87 ps) of delay at exp_20p/c2f and -13.66% (-22.62 ps) of slew at fast_slow/c2f. The disable model with A high releases 5 to 9 ps early at every shape, -23.08% (-8.62 ps) at exp_20p. These three models were not taken apart.
+- The enable model of ebufn_2 with A low (Z falling) gives no value at any point, because ngspice fails on it. Its operating point with Z held at VDD meets a singular matrix at the node between its stages (a_214_47#). In a one-off run of the failed deck with 1e12 ohm from that node to ground, the operating point converged and the transient then ran away: a_392_47# and a_214_47# went to -300 V and beyond within 20 ps after a_214_47# had reached 1.58 V. In the kept-net grid of this model, taken with Z at VDD, a_392_47#'s own capacitance lies between -1.9 and -1.3 fF wherever a_392_47# is below about 0.8 V, and its coupling from Z reaches -2.9 fF. There X8 and X10 conduct from Z at VDD into a low a_392_47#, a bias that the falling edge passes through. The same entry of the disable model with A low, taken with Z at 0, lies between 3.1 and 5.1 fF. A negative own capacitance leaves the node without a stable solution, which fits the run-away.
 
 ### PMOS-exponent fault
 
@@ -201,7 +220,7 @@ With the extracted inv_1 as its own model (the test models of `tests/cases/csm/i
 
 ### CI list
 
-On two cores the whole tt set of 82 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge, in the order of `arcs.json`, where the side-input rows count up with the first side input as the least significant bit (36 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12 and 10 of o311ai_1's 34). The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_three_cells.md` names the run that last did.
+On two cores the whole tt set of 82 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge, in the order of `arcs.json`, where the side-input rows count up with the first side input as the least significant bit (36 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12 and 10 of o311ai_1's 34). Of ebufn_2's 6 models it holds both A models and the enable and disable models with A low. The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_three_cells.md` names the run that last did.
 
 ### check-csm
 
@@ -212,7 +231,7 @@ On two cores the whole tt set of 82 models does not fit the CI budget, so CI run
 - a fitted model that has no row in `playback.csv`
 - a `csm:CELL/` row of a cell it reads that names a written model, or no model at all
 
-A model outside the CI list needs no row, and a row that names it is not stale, because the full run needs it. Each such model is printed on a line of its own and counted in the summary.
+A disable model needs a row at every shape with the load `held_half_vdd`, and its points are judged on the release time by the specification's bound. A row whose timing type differs from its model's in `csm.json` stops the check. A model outside the CI list needs no row, and a row that names it is not stale, because the full run needs it. Each such model is printed on a line of its own and counted in the summary.
 
 A missing or unreadable input file stops the check with exit status 2.
 
