@@ -218,6 +218,8 @@ One deck holds the four loads of a model, shape and side as points of a `.contro
 
 With the extracted inv_1 as its own model (the test models of `tests/cases/csm/inv_1`), all 20 points of the rise model (the list before the driven load joined it) agreed to the 0.1 fs that `playback.csv` holds, and the same cell with 10 fF more at its output missed all 20 points of the fall model. Three runs of `stackarc playback` on these models at tt, with three ngspice runs at a time on a shared 8-core machine, simulated 29 to 32 netlist points a second. The model side ran at about the same rate, because these models are the netlist itself.
 
+ebufn_2's fit and playback from an empty cache (`make build/cells/tt/sky130_fd_sc_hd__ebufn_2/playback.csv JOBS=3` on commit 6c7ba5d, with the scratch `nldm.json` and other runs sharing the 8-core machine) took 143 s of wall time. Playback's netlist side simulated 113 points in 7.4 s and its model side 163 points in 56.6 s (2.9 points a second). The model side includes three attempts at each of the 25 points of the enable model on which ngspice fails.
+
 ### CI list
 
 On two cores the whole tt set of 82 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge, in the order of `arcs.json`, where the side-input rows count up with the first side input as the least significant bit (36 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12 and 10 of o311ai_1's 34). Of ebufn_2's 6 models it holds both A models and the enable and disable models with A low. The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_three_cells.md` names the run that last did.
