@@ -228,30 +228,35 @@ std::string disable_point_failure(const std::vector<double>& measures) {
     return "";
 }
 
-Deck off_capacitance_deck(const CellSetup& setup, const std::string& output, const std::map<std::string, int>& levels,
-                          double slew_ns) {
+// Fields of a charge deck: one pin ramped up and back down, each long after the other has settled
+static std::map<std::string, std::string> charge_deck_fields(const CellSetup& setup, const std::map<std::string, int>& levels,
+                                                             double slew_ns) {
     double ramp = full_ramp_ns(slew_ns) * 1e-9;
     double rise = 0.1e-9, fall = rise + ramp + 5e-9, stop = fall + ramp + 5e-9;
     double step = max_step_s(0.05);
+    return {{"CELL", setup.cell},
+            {"MODEL_FILE", setup.model_file},
+            {"NETLIST", setup.netlist},
+            {"TEMP", spice_number(setup.corner.temp)},
+            {"PORTS", port_list(setup)},
+            {"VDD", spice_number(setup.corner.vdd)},
+            {"T_RISE", spice_number(rise)},
+            {"T_RISE_END", spice_number(rise + ramp)},
+            {"T_FALL", spice_number(fall)},
+            {"T_FALL_END", spice_number(fall + ramp)},
+            {"SIDE_SOURCES", side_sources(setup, levels)},
+            {"TSTEP", spice_number(step)},
+            {"TSTOP", spice_number(stop)},
+            {"TMAX", spice_number(step)}};
+}
+
+Deck off_capacitance_deck(const CellSetup& setup, const std::string& output, const std::map<std::string, int>& levels,
+                          double slew_ns) {
+    auto fields = charge_deck_fields(setup, levels, slew_ns);
+    fields["OUTPUT"] = output;
     Deck deck;
     deck.name = "off_capacitance_" + output;
-    deck.text = fill_template(read_template(setup.template_dir, "off_capacitance.sp"),
-                              {{"CELL", setup.cell},
-                               {"OUTPUT", output},
-                               {"MODEL_FILE", setup.model_file},
-                               {"NETLIST", setup.netlist},
-                               {"TEMP", spice_number(setup.corner.temp)},
-                               {"PORTS", port_list(setup)},
-                               {"VDD", spice_number(setup.corner.vdd)},
-                               {"T_RISE", spice_number(rise)},
-                               {"T_RISE_END", spice_number(rise + ramp)},
-                               {"T_FALL", spice_number(fall)},
-                               {"T_FALL_END", spice_number(fall + ramp)},
-                               {"SIDE_SOURCES", side_sources(setup, levels)},
-                               {"TSTEP", spice_number(step)},
-                               {"TSTOP", spice_number(stop)},
-                               {"TMAX", spice_number(step)}},
-                              "off_capacitance.sp");
+    deck.text = fill_template(read_template(setup.template_dir, "off_capacitance.sp"), fields, "off_capacitance.sp");
     deck.includes = {setup.model_file, setup.netlist};
     return deck;
 }
@@ -268,30 +273,11 @@ double larger_off_capacitance(const std::vector<std::pair<double, double>>& stat
 
 Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,
                       const std::map<std::string, int>& side, double load_pf, double slew_ns) {
-    double ramp = full_ramp_ns(slew_ns) * 1e-9;
-    double rise = 0.1e-9, fall = rise + ramp + 5e-9, stop = fall + ramp + 5e-9;
-    double step = max_step_s(0.05);
+    auto fields = charge_deck_fields(setup, side, slew_ns);
+    fields.insert({{"INPUT", input}, {"OUTPUT", output}, {"LOAD", spice_number(load_pf * 1e-12)}});
     Deck deck;
     deck.name = "capacitance_" + input;
-    deck.text = fill_template(read_template(setup.template_dir, "capacitance.sp"),
-                              {{"CELL", setup.cell},
-                               {"INPUT", input},
-                               {"MODEL_FILE", setup.model_file},
-                               {"NETLIST", setup.netlist},
-                               {"TEMP", spice_number(setup.corner.temp)},
-                               {"PORTS", port_list(setup)},
-                               {"VDD", spice_number(setup.corner.vdd)},
-                               {"T_RISE", spice_number(rise)},
-                               {"T_RISE_END", spice_number(rise + ramp)},
-                               {"T_FALL", spice_number(fall)},
-                               {"T_FALL_END", spice_number(fall + ramp)},
-                               {"SIDE_SOURCES", side_sources(setup, side)},
-                               {"OUTPUT", output},
-                               {"LOAD", spice_number(load_pf * 1e-12)},
-                               {"TSTEP", spice_number(step)},
-                               {"TSTOP", spice_number(stop)},
-                               {"TMAX", spice_number(step)}},
-                              "capacitance.sp");
+    deck.text = fill_template(read_template(setup.template_dir, "capacitance.sp"), fields, "capacitance.sp");
     deck.includes = {setup.model_file, setup.netlist};
     return deck;
 }
