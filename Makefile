@@ -8,6 +8,7 @@ KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TOOL := build/cmake/stackarc
+TOOL_STAMP := build/stackarc.sha256
 LIB := build/lib/$(CORNER)/stackarc_$(CORNER).lib
 NLDM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/nldm.json)
 ARCS := $(foreach cell,$(CELLS),build/cells/$(cell)/arcs.json)
@@ -40,8 +41,12 @@ tool:
 	@cmake -S . -B build/cmake -DCMAKE_BUILD_TYPE=Release $(if $(CCACHE),-DCMAKE_CXX_COMPILER_LAUNCHER=$(CCACHE)) \
 	  > build/cmake.configure.log || (cat build/cmake.configure.log; false)
 	@cmake --build build/cmake -j $(JOBS) --target stackarc > build/cmake.build.log 2>&1 || (grep -E 'error|Error' build/cmake.build.log | head -20; false)
+	@sha256sum $(TOOL) > $(TOOL_STAMP).new
+	@if cmp -s $(TOOL_STAMP).new $(TOOL_STAMP); then rm $(TOOL_STAMP).new; else mv $(TOOL_STAMP).new $(TOOL_STAMP); fi
 
-$(TOOL): tool
+# The flow's results follow the tool's content and not its link time, so a copy that links the
+# same objects again keeps them.
+$(TOOL) $(TOOL_STAMP): tool
 
 # FLOW
 build/extracted/%.spice: extract/extract_cell.tcl
@@ -49,22 +54,22 @@ build/extracted/%.spice: extract/extract_cell.tcl
 	magic -dnull -noconsole -rcfile $(MAGIC_RC) extract/extract_cell.tcl $* build/extracted > build/extracted/$*.magic.log 2>&1 \
 	  || (tail -5 build/extracted/$*.magic.log; false)
 
-build/cells/%/arcs.json: build/extracted/%.spice $(TOOL)
+build/cells/%/arcs.json: build/extracted/%.spice $(TOOL_STAMP)
 	$(TOOL) recognise --netlist $< --cell $* --out $@
 
-build/cells/$(CORNER)/%/nldm.json: build/cells/%/arcs.json $(TOOL) $(CONFIG) $(TEMPLATES)
+build/cells/$(CORNER)/%/nldm.json: build/cells/%/arcs.json $(TOOL_STAMP) $(CONFIG) $(TEMPLATES)
 	$(TOOL) characterise --arcs $< --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
 
-build/cells/$(CORNER)/%/csm.json: build/cells/%/arcs.json $(TOOL) $(CONFIG) $(TEMPLATES)
+build/cells/$(CORNER)/%/csm.json: build/cells/%/arcs.json $(TOOL_STAMP) $(CONFIG) $(TEMPLATES)
 	$(TOOL) fit --arcs build/cells/$*/arcs.json --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS) $(CSM_SCOPE)
 
 # playback writes csm.sp beside csm.json as well
-build/cells/$(CORNER)/%/playback.csv: build/cells/$(CORNER)/%/csm.json build/cells/$(CORNER)/%/nldm.json $(TOOL) $(CONFIG) $(TEMPLATES)
+build/cells/$(CORNER)/%/playback.csv: build/cells/$(CORNER)/%/csm.json build/cells/$(CORNER)/%/nldm.json $(TOOL_STAMP) $(CONFIG) $(TEMPLATES)
 	$(TOOL) playback --csm $< --nldm build/cells/$(CORNER)/$*/nldm.json --config $(CONFIG) --corner $(CORNER) --work build -j $(JOBS)
 
 playback: tool $(PLAYBACK)
 
-$(LIB): $(NLDM) $(TOOL)
+$(LIB): $(NLDM) $(TOOL_STAMP)
 	$(TOOL) liberty --config $(CONFIG) --corner $(CORNER) --out $@ $(NLDM)
 
 library: tool $(LIB)
