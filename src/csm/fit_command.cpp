@@ -64,9 +64,11 @@ struct AcKey {
     std::vector<std::string> gates; // switching gates beside the input, driven at AC
     bool kept_on_axis = false;      // the kept nets forced together on the second axis
     double output_level = 0;        // V, the output's level then
+    std::map<std::string, double> fixed;  // inner nets that gate the stage and are no node of the model
     bool operator<(const AcKey& other) const {
-        return std::tie(sweep, next_output, kept, gates, kept_on_axis, output_level) <
-               std::tie(other.sweep, other.next_output, other.kept, other.gates, other.kept_on_axis, other.output_level);
+        return std::tie(sweep, next_output, kept, gates, kept_on_axis, output_level, fixed) <
+               std::tie(other.sweep, other.next_output, other.kept, other.gates, other.kept_on_axis, other.output_level,
+                        other.fixed);
     }
 };
 
@@ -386,11 +388,23 @@ int run_fit(const FitOptions& options) {
     const int ac_points = 19;
     std::map<AcKey, size_t> ac_index;
     std::vector<AcKey> ac_keys;
+    // An inner net that gates the stage but is no node of the model sits at a rail in the model, so
+    // the grid holds it there too. Left to the stage that drives it, it followed the excited node
+    // through its gate capacitance, and the conducting devices that it gates turned that into current:
+    // ebufn_2's a_27_47# gave a_392_47# -1.9 fF of own capacitance with Z at VDD.
+    auto fixed_gates = [&](const Pending& entry, size_t l) {
+        const Link& link = entry.links[l];
+        std::vector<std::string> nodes = link.gates;
+        for (const auto& gate : cell.stages[link.stage].inputs)
+            if (is_model_node(entry.model, l, gate)) nodes.push_back(gate);
+        return held_gates(cell, cell.stages[link.stage], link.input, nodes, link.key.held, entry.before, entry.after, corner.vdd);
+    };
     // a chain link also takes a grid over the input and its kept nets together, with the output at
     // its level before the edge
     auto ac_keys_of = [&](const Pending& entry, size_t l) {
         const Link& link = entry.links[l];
-        AcKey main{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept, link.gates, false, 0};
+        AcKey main{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept, link.gates, false, 0,
+                   fixed_gates(entry, l)};
         std::vector<AcKey> keys{main};
         if (!link.kept.empty()) {
             AcKey key = main;
@@ -422,6 +436,7 @@ int run_fit(const FitOptions& options) {
         request.kept_on_axis = key.kept_on_axis;
         request.output_level = key.output_level;
         request.held = key.sweep.held;
+        request.held.insert(key.fixed.begin(), key.fixed.end());
         request.points = ac_points;
         decks.push_back(stage_ac_deck(setup, request, "stage" + std::to_string(key.sweep.stage) + "_ac" + std::to_string(k)));
     }

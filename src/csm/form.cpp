@@ -4,6 +4,8 @@
 #include <deque>
 #include <set>
 
+#include "util/error.h"
+
 namespace stackarc::csm {
 
 std::vector<std::string> joined_inner_nets(const logic::CellLogic& cell, const logic::Stage& stage, const std::string& output,
@@ -38,6 +40,23 @@ std::vector<std::string> joined_inner_nets(const logic::CellLogic& cell, const l
     for (const auto& net : reached)
         if (!outputs.count(net)) inner.push_back(net);
     return inner;
+}
+
+std::map<std::string, double> held_gates(const logic::CellLogic& cell, const logic::Stage& stage, const std::string& input,
+                                         const std::vector<std::string>& nodes, const std::map<std::string, double>& pins,
+                                         const std::map<std::string, logic::Level>& before,
+                                         const std::map<std::string, logic::Level>& after, double vdd) {
+    std::map<std::string, double> held;
+    for (int index : stage.groups) {
+        const std::string& gate = cell.groups[index].gate;
+        if (cell.is_rail(gate) || gate == input || pins.count(gate) || std::find(nodes.begin(), nodes.end(), gate) != nodes.end())
+            continue;
+        auto was = before.find(gate), will = after.find(gate);
+        if (was == before.end() || will == after.end()) throw RunError("gate " + gate + " has no level in the state");
+        if (was->second == logic::Level::floating || was->second != will->second) continue;
+        held[gate] = was->second == logic::Level::one ? vdd : 0.0;
+    }
+    return held;
 }
 
 }  // namespace stackarc::csm

@@ -15,4 +15,12 @@ std::vector<std::string> joined_inner_nets(const logic::CellLogic& cell, const l
                                            const std::map<std::string, logic::Level>& before,
                                            const std::map<std::string, logic::Level>& after);
 
+// Inner nets that gate a device of the stage but are neither its input, a cell input (`pins`) nor a
+// node of the model (`nodes`), each at the rail it holds through the edge (V). The model ties such a
+// gate to that rail, so its capacitance grids hold it there. A gate that floats or changes is left out.
+std::map<std::string, double> held_gates(const logic::CellLogic& cell, const logic::Stage& stage, const std::string& input,
+                                         const std::vector<std::string>& nodes, const std::map<std::string, double>& pins,
+                                         const std::map<std::string, logic::Level>& before,
+                                         const std::map<std::string, logic::Level>& after, double vdd);
+
 }  // namespace stackarc::csm

@@ -254,6 +254,13 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         }
     }
 
+    // A node between stages whose driving source sits at Vds = 0 has no slope there, because the law
+    // takes |Vds|. With ebufn_2's enable output held at VDD by .ic, every stepping method then failed
+    // on s1 and the pseudo-transient operating point left Z at 0 V. The floor lets source stepping
+    // reach the netlist's rest state.
+    for (size_t k = 1; k < count; ++k)
+        out << "Rfloor_" << nodes[k] << " " << nodes[k] << " vgnd " << spice_number(kFloorOhm) << "\n";
+
     // NODE COPIES
     // The current of a fixed capacitor on a copy of each node is dV/dt times its value; the node's
     // own capacitance rows scale those currents, so no ddt() is needed.

@@ -382,6 +382,40 @@ TEST(FormRule, InverterAndBufferStagesAreSingle) {
         EXPECT_TRUE(joined_inner_nets(buffer, stage, stage.outputs[0], buffer.simulate(0), buffer.simulate(1)).empty());
 }
 
+// HELD GATES
+// ebufn_2's output stage is gated by a_27_47# and a_214_47#, the outputs of the inverters on A and
+// TE_B. Where one of them is no node of the model, the capacitance grids hold it at its rail.
+TEST(HeldGates, InnerGatesOffTheModelAreHeldAtTheirRail) {
+    logic::CellLogic cell = sample_cell("ebufn_2");
+    const logic::Stage& output = cell.stages.at(2);
+    auto row = [&](int a, int te_b) { return cell.simulate(a | te_b << 1); };
+
+    // TE_B falling with A low and with A high: a_27_47# holds 1 and 0
+    std::map<std::string, double> held = held_gates(cell, output, "a_214_47#", {"TE_B"}, {{"A", 0.0}}, row(0, 1), row(0, 0), 1.8);
+    EXPECT_EQ(held, (std::map<std::string, double>{{"a_27_47#", 1.8}}));
+    held = held_gates(cell, output, "TE_B", {"a_214_47#"}, {{"A", 1.8}}, row(1, 1), row(1, 0), 1.8);
+    EXPECT_EQ(held, (std::map<std::string, double>{{"a_27_47#", 0.0}}));
+
+    // A rising with TE_B low: a_214_47# holds 1
+    held = held_gates(cell, output, "a_27_47#", {}, {{"TE_B", 0.0}}, row(0, 0), row(1, 0), 1.8);
+    EXPECT_EQ(held, (std::map<std::string, double>{{"a_214_47#", 1.8}}));
+
+    // a gate that changes is left out
+    held = held_gates(cell, output, "a_214_47#", {}, {{"TE_B", 1.8}}, row(0, 1), row(1, 0), 1.8);
+    EXPECT_TRUE(held.empty());
+
+    // a gate without a level fails
+    auto missing = row(0, 1);
+    missing.erase("a_27_47#");
+    EXPECT_THROW(held_gates(cell, output, "a_214_47#", {"TE_B"}, {{"A", 0.0}}, missing, row(0, 0), 1.8), RunError);
+
+    // every gate of nand4_2 is a cell input
+    logic::CellLogic nand = sample_cell("nand4_2");
+    EXPECT_TRUE(held_gates(nand, nand.stages[0], "A", {}, {{"B", 1.8}, {"C", 1.8}, {"D", 1.8}}, nand.simulate(14), nand.simulate(15),
+                           1.8)
+                    .empty());
+}
+
 // MODEL NAMES AND CLASSES
 TEST(ModelClass, FormAndPosition) {
     StageModel near_single, far_single, chain;

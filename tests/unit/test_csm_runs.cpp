@@ -259,6 +259,90 @@ TEST(CapacitanceGrid, SwitchingGateBesideTheInputIsExcited) {
     EXPECT_THROW(stage_ac_deck(setup, clash, "clash"), RunError);
 }
 
+// ebufn_2's output stage in its kept-net grid with Z at VDD, TE_B falling and A low. X8 and X10
+// conduct from Z into a_392_47#, gated by a_27_47#, which the inverter on A drives. Left free,
+// a_27_47# follows a_392_47# through the gate capacitance, and the channel current that this
+// adds shows as a negative own capacitance of a_392_47#. The model ties that gate to VDD, and so
+// does the grid.
+TEST(CapacitanceGrid, GateOffTheModelIsHeld) {
+    fs::path folder = scratch("held_gate");
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__ebufn_2.spice";
+    logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__ebufn_2"));
+    SweepSetup setup;
+    setup.cell = cell.cell;
+    setup.corner = config.corner("tt");
+    setup.template_dir = kSource + "/templates";
+    setup.model_file = write_model_file(config, setup.corner, setup.template_dir, folder.string());
+    setup.probe = probe_netlist(read_text(netlist), netlist, cell);
+    setup.probe_file = (folder / "probe.spice").string();
+    write_if_changed(setup.probe_file, setup.probe.text);
+
+    AcRequest held;
+    held.stage = 2;
+    held.input = "a_214_47#";
+    held.output = "Z";
+    held.kept = {"a_320_309#", "a_392_47#"};
+    held.gates = {"TE_B"};
+    held.kept_on_axis = true;
+    held.output_level = 1.8;
+    held.held = {{"A", 0.0}, {"TE_B", 1.8}, {"a_27_47#", 1.8}};
+    held.points = 7;  // 0.3 V steps
+    AcRequest free_gate = held;
+    free_gate.held.erase("a_27_47#");
+
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    auto results = runner.run({stage_ac_deck(setup, held, "held"), stage_ac_deck(setup, free_gate, "free")}, "held gate");
+    ASSERT_TRUE(results[0].ran && results[1].ran);
+    std::vector<std::string> nodes{"a_214_47#", "Z", "a_320_309#", "a_392_47#", "TE_B"};
+    CapacitanceGrid held_grid = read_capacitance_grid(results[0].lines, 7, 1.8, nodes, "held");
+    CapacitanceGrid free_grid = read_capacitance_grid(results[1].lines, 7, 1.8, nodes, "free");
+    // a_214_47# at 0 V, the kept nets at 0.3 V
+    double held_ff = held_grid.entry("a_392_47#", "a_392_47#")[0][1] * 1e15;
+    double free_ff = free_grid.entry("a_392_47#", "a_392_47#")[0][1] * 1e15;
+    std::cerr << "own capacitance of a_392_47#: " << held_ff << " fF with a_27_47# held, " << free_ff << " fF free\n";
+    EXPECT_LT(free_ff, -1.0);
+    EXPECT_GT(held_ff, 2.0);
+    EXPECT_LT(held_ff, 5.0);
+}
+
+// The enable model of ebufn_2 with A low, as fit wrote it, starts with Z held at VDD by .ic and
+// a_392_47# where the netlist rests it, one threshold below. Without the floor on its node between
+// stages, every stepping method fails and the pseudo-transient operating point leaves Z away from
+// VDD (near 0 V in the playback decks, 2.13 V in this one).
+TEST(FittedModels, EnableModelStartsAtTheOtherRail) {
+    fs::path folder = scratch("enable_start");
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    std::string model = read_text(kSource + "/tests/cases/csm/ebufn_2/enable_fall_model.sp");
+    std::string floor = "Rfloor_s1 s1 vgnd 1e+15\n";
+    ASSERT_NE(model.find(floor), std::string::npos);
+    std::string without = model;
+    without.erase(without.find(floor), floor.size());
+    write_if_changed((folder / "with.sp").string(), model);
+    write_if_changed((folder / "without.sp").string(), without);
+
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    std::string models = write_model_file(config, config.corner("tt"), kSource + "/templates", folder.string());
+    std::string netlist = "* netlist start\n.include " + models + "\n.include " + kSource +
+                          "/tests/cases/netlists/sky130_fd_sc_hd__ebufn_2.spice\n.temp 25\nVpwr vpwr 0 1.8\nVte te 0 1.8\n"
+                          "Xc 0 te 0 0 vpwr vpwr z sky130_fd_sc_hd__ebufn_2\n.ic v(z)=1.8\n.control\ntran 1p 2p\n"
+                          "let z = v(z)[0]\nlet inner = v(xc.a_392_47#)[0]\necho \"@point 0 $&z $&inner\"\n.endc\n.end\n";
+    auto deck = [](const std::string& file) {
+        return "* model start\n.include " + file + "\nVpwr vpwr 0 1.8\nVte te 0 1.8\n"
+               "Xm te z vpwr 0 sky130_fd_sc_hd__ebufn_2__csm__TE_B__Z__s0__fall\n.ic v(z)=1.8\n.control\ntran 1p 2p\n"
+               "let z = v(z)[0]\nlet inner = v(xm.k1_1)[0]\necho \"@point 0 $&z $&inner\"\n.endc\n.end\n";
+    };
+    auto reference = run_point(runner, "netlist", netlist, 2);
+    auto with = run_point(runner, "with", deck((folder / "with.sp").string()), 2);
+    auto planted = run_point(runner, "without", deck((folder / "without.sp").string()), 2);
+    std::cerr << "Z and a_392_47# at the start: netlist " << reference[0] << " and " << reference[1] << " V, model " << with[0]
+              << " and " << with[1] << " V, model without the floor " << planted[0] << " and " << planted[1] << " V\n";
+    EXPECT_NEAR(reference[0], 1.8, 0.01);
+    EXPECT_NEAR(with[0], 1.8, 0.01);
+    EXPECT_NEAR(with[1], reference[1], 0.02);
+    EXPECT_GT(std::fabs(planted[0] - 1.8), 0.1);
+}
+
 // REST STATE
 // Every written model's own DC operating point puts its output and the node between its stages at
 // their rails, with the input at either level, at the corner's supply and at 1.6 V: the clamps keep
