@@ -400,7 +400,7 @@ int run_fit(const FitOptions& options) {
         return held_gates(cell, cell.stages[link.stage], link.input, nodes, link.key.held, entry.before, entry.after, corner.vdd);
     };
     // a chain link also takes a grid over the input and its kept nets together, with the output at
-    // its level before the edge
+    // its level before the edge, or at VDD/2 where a disable edge's release runs hold it
     auto ac_keys_of = [&](const Pending& entry, size_t l) {
         const Link& link = entry.links[l];
         AcKey main{link.key, l + 1 < entry.links.size() ? entry.links[l + 1].output : "", link.kept, link.gates, false, 0,
@@ -409,7 +409,8 @@ int run_fit(const FitOptions& options) {
         if (!link.kept.empty()) {
             AcKey key = main;
             key.kept_on_axis = true;
-            key.output_level = level_before(entry, link.output, corner.vdd);
+            bool held = output_held(entry.model.timing_type, link.output, entry.model.pin);
+            key.output_level = held ? corner.vdd / 2 : level_before(entry, link.output, corner.vdd);
             keys.push_back(key);
         }
         return keys;
@@ -686,20 +687,17 @@ int run_fit(const FitOptions& options) {
                 StageModel& stage = model.stages[l];
                 const logic::Stage& logic_stage = cell.stages[link.stage];
                 stage.capacitance = capacitance_entries(grids.at(keys[0]), cell, logic_stage, subcircuit, link.gates, written);
-                // A kept net's row comes from the grid over the kept nets, indexed by its own voltage,
-                // and so does a switching gate's coupling to a kept net.
-                auto is_kept = [&](const std::string& net) {
-                    return std::find(link.kept.begin(), link.kept.end(), net) != link.kept.end();
-                };
-                auto is_gate = [&](const std::string& net) {
-                    return std::find(link.gates.begin(), link.gates.end(), net) != link.gates.end();
-                };
+                // A kept net's row comes from the grid over the kept nets, indexed by its own voltage, and
+                // so does a switching gate's coupling to a kept net. A held output does not move, so its
+                // coupling to a kept net is indexed by that net too.
+                bool held = output_held(model.timing_type, link.output, model.pin);
                 if (keys.size() > 1) {
                     const CapacitanceGrid& grid = grids.at(keys[1]);
                     for (auto& item : stage.capacitance)
-                        if (is_kept(item.node) || (is_gate(item.node) && is_kept(item.from))) {
+                        if (from_kept_grid(item.node, item.from, link.kept, link.gates, link.output, held)) {
                             item.table = table_of(grid.vin, grid.vout, grid.entry(item.node, item.from));
-                            item.y = is_kept(item.node) ? item.node : item.from;
+                            bool own_row = std::find(link.kept.begin(), link.kept.end(), item.node) != link.kept.end();
+                            item.y = own_row ? item.node : item.from;
                         }
                 }
                 for (const auto& item : stage.capacitance) written.insert({item.node, item.from});

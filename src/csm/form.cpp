@@ -59,4 +59,18 @@ std::map<std::string, double> held_gates(const logic::CellLogic& cell, const log
     return held;
 }
 
+bool output_held(const std::string& timing_type, const std::string& output, const std::string& pin) {
+    return timing_type == "three_state_disable" && output == pin;
+}
+
+bool from_kept_grid(const std::string& node, const std::string& from, const std::vector<std::string>& kept,
+                    const std::vector<std::string>& gates, const std::string& output, bool held) {
+    auto in = [](const std::vector<std::string>& list, const std::string& net) {
+        return std::find(list.begin(), list.end(), net) != list.end();
+    };
+    if (in(kept, node)) return true;
+    if (!in(kept, from)) return false;
+    return in(gates, node) || (held && node == output);
+}
+
 }  // namespace stackarc::csm

@@ -23,4 +23,13 @@ std::map<std::string, double> held_gates(const logic::CellLogic& cell, const log
                                          const std::map<std::string, logic::Level>& before,
                                          const std::map<std::string, logic::Level>& after, double vdd);
 
+// Whether a stage output is the pin of a disable edge, which the release runs hold at VDD/2
+bool output_held(const std::string& timing_type, const std::string& output, const std::string& pin);
+
+// Whether an entry of a chain stage's capacitance matrix is taken from the grid over its kept nets,
+// indexed by the kept net: a kept net's row, a switching gate's coupling to a kept net and, where the
+// output is held (`held`), the output's coupling to a kept net
+bool from_kept_grid(const std::string& node, const std::string& from, const std::vector<std::string>& kept,
+                    const std::vector<std::string>& gates, const std::string& output, bool held);
+
 }  // namespace stackarc::csm

@@ -416,6 +416,33 @@ TEST(HeldGates, InnerGatesOffTheModelAreHeldAtTheirRail) {
                     .empty());
 }
 
+// The release runs hold the output of a disable edge at VDD/2, so its kept-net grid puts it there
+// and takes its coupling to the kept nets from that grid. Any other output moves and keeps the grid
+// over the input and itself for its own row.
+TEST(KeptGrid, HeldOutputOfADisableEdge) {
+    EXPECT_TRUE(output_held("three_state_disable", "Z", "Z"));
+    EXPECT_FALSE(output_held("three_state_disable", "a_214_47#", "Z"));
+    EXPECT_FALSE(output_held("three_state_enable", "Z", "Z"));
+    EXPECT_FALSE(output_held("combinational", "Y", "Y"));
+
+    const std::vector<std::string> kept{"a_320_309#", "a_392_47#"}, gates{"a_214_47#"};
+    for (bool held : {false, true}) {
+        // a kept net's row and a switching gate's coupling to a kept net, whether held or not
+        EXPECT_TRUE(from_kept_grid("a_320_309#", "Z", kept, gates, "Z", held));
+        EXPECT_TRUE(from_kept_grid("a_392_47#", "TE_B", kept, gates, "Z", held));
+        EXPECT_TRUE(from_kept_grid("a_214_47#", "a_392_47#", kept, gates, "Z", held));
+        // the output's own entry and its coupling to the input or a gate never
+        EXPECT_FALSE(from_kept_grid("Z", "Z", kept, gates, "Z", held));
+        EXPECT_FALSE(from_kept_grid("Z", "TE_B", kept, gates, "Z", held));
+        EXPECT_FALSE(from_kept_grid("Z", "a_214_47#", kept, gates, "Z", held));
+        EXPECT_FALSE(from_kept_grid("TE_B", "a_320_309#", kept, gates, "Z", held));
+    }
+    // the output's coupling to a kept net only where it is held
+    EXPECT_TRUE(from_kept_grid("Z", "a_320_309#", kept, gates, "Z", true));
+    EXPECT_FALSE(from_kept_grid("Z", "a_320_309#", kept, gates, "Z", false));
+    EXPECT_FALSE(from_kept_grid("Z", "a_320_309#", {}, gates, "Z", true));
+}
+
 // MODEL NAMES AND CLASSES
 TEST(ModelClass, FormAndPosition) {
     StageModel near_single, far_single, chain;
