@@ -118,7 +118,7 @@ Every arc, state and input edge gets a current-source model, one subcircuit with
 
 A three-state output stage is a stage whose networks can both be off, and it is modelled like any other stage. ebufn_2 has six models. A to Z rises and falls with TE_B low (`single/1`). TE_B to Z has an enable model (TE_B falling) and a disable model (TE_B rising) in each state of A, all `chain/2+`. The chain of each state comes from `arcs.json`. TE_B's inverter, whose output a_214_47# gates the NMOS X3 and X6 of Z's stage, joins every TE_B chain as a side stage. With A high, TE_B itself gates the PMOS X5 and X7 two devices from Z. With A low, a_214_47# is the input of Z's stage and TE_B is a switching gate beside it. In either state one inner net stays joined to Z through a device that conducts before and after the edge (a_320_309# through X0 and X1, or a_392_47# through X8 and X10), so Z's stage takes the chain form and keeps both inner nets.
 
-Before an enable edge the output floats. Where the fit needs the output's level before the edge (the kept-net grid), it takes the other rail from the one that the edge drives it to, which is where playback starts it. The single-source links of three-state arcs (TE_B's inverter) are swept like combinational links. Their chain links are not, because the compound laws of the stacked positions are fitted for combinational arcs only.
+Before an enable edge the output floats. Where the fit needs the output's level before the edge (the kept-net grid), it takes the other rail from the one that the edge drives it to, which is where playback starts it. The output of a disable edge is held at VDD/2 in the release runs, so its kept-net grid holds it there too. Because that output does not move while the kept nets do, its couplings to the kept nets are taken from the kept-net grid as well, indexed by the kept net's voltage. On the grid over the input and the output, a kept net floats at DC to the level of Z, which X0 and X1 join to it, while during a release a_320_309# runs 0.2 to 0.6 V above the held Z. The single-source links of three-state arcs (TE_B's inverter) are swept like combinational links. Their chain links are not, because the compound laws of the stacked positions are fitted for combinational arcs only.
 
 ### Form of a stage
 
@@ -156,7 +156,7 @@ The written law puts the drain-source and source-bulk voltages, the gate drive a
 | stage sweep | 91 by 91 DC points of the stage's input and output, 0 to VDD, the cell's inputs at the state's levels before the edge | pull-down and pull-up current of the stage |
 | device sweep | gate and top end 0 to VDD in 37 steps, bottom end 0, 0.3, 0.6, 0.9, 1.2 and 1.5 V from its rail, every other gate of the stage holding that network off, gmin 1e-15 S | channel current of one device group in place, with body effect |
 | capacitance grid | 19 by 19 DC points of the stage's input and output, and at each one AC run at 100 MHz a node of the stage, switching gates beside the input included | the stage's capacitance matrix |
-| kept-net grid (chain) | 19 by 19 DC points of the stage's input and of its kept nets forced together, the output at its level before the edge, one AC run a node at each | the rows of the kept nets |
+| kept-net grid (chain) | 19 by 19 DC points of the stage's input and of its kept nets forced together, the output at its level before the edge (a disable edge's output at VDD/2), one AC run a node at each | the rows of the kept nets |
 | leakage sweep (chain) | the output and the kept nets forced together from 0 to VDD in 19 steps, every device from a kept net to a rail held off | the current each kept net draws beside its devices. A kept net is read from a sweep that holds its own rail devices off, and kept nets whose rail devices need one gate at both levels (a2bb2o_1's AOI stage, where B1 gates a PMOS from VPWR and an NMOS to VGND) take separate sweeps |
 
 Every combinational link is swept, chain links too, because the compound laws of the stacked positions are fitted from them. Every device group on a conduction path gets its own device sweep, so the stack of nand4_2 gives one law for each of its four NMOS positions. The bottom-k stack sweeps of the plan are not run, because the in-place sweep gives every device of a stack directly. The device sweeps run at gmin 1e-15 S because they read the current at the bottom end, where the default 1e-12 S across each junction gave -3 pA with no gate dependence at a bottom end of 1.5 V, about what the channel carries there. A run that fails, or whose output has a missing, repeated, unreadable or off-grid point, fails the models that need it. They are listed in `csm.json` with the reason and are never given a value.
@@ -164,6 +164,8 @@ Every combinational link is swept, chain links too, because the compound laws of
 In the capacitance grid, each node of the stage (the input, the output and, in a chain, each kept net) is excited in turn with the others at AC ground, and the imaginary part of the current into every node gives the short-circuit matrix. The input and output are forced. A kept net floats at DC and is driven through 1 mF, because 1 F left about 0.2 fF of roundoff in its own entry. The other inner nets of a single-source stage are left free, so their charge counts in the output's own entry: at nand4_2 A with the input high and the output at 0.3 V it is 8.32 fF with them free against 5.17 fF with them held (`CapacitanceGrid.InnerNetsOfASingleSourceStageStayFree`). The output of the next stage of the chain floats at DC and sits at AC ground through a 1 F capacitor, so a node's own entry includes the next stage's input. The matrix is not reciprocal in the device models (inv_1 at 0.9 V in and out: C_out,in = -0.70 fF, C_in,out = -0.28 fF), so both entries of a pair are kept.
 
 A stage can have a second gate that is a node of the model and switches in the edge. In the state !A0&A1 of mux2i_1, S is the input of the output stage and the inverter's output a_283_205# gates its devices X5 and X7. Every such gate is excited as a node of both grids of the stage. A gate on a cell input is forced at its held level. A gate on an earlier stage's output floats at DC, where the cell puts it for each input voltage, and is driven through 1 mF. Before this, a_283_205# was left free and followed S through the inverter, whose gain near S = 0.8 V put 2.6 fF into the coupling of S to a_27_297# and 689 fF into that of S to a_27_47#, against 0.02 fF and 0 in the extraction. The couplings of a_283_205# itself (0.158 fF to a_193_47# and 0.184 fF to a_27_297# in the extraction) were not in the model at all. `CapacitanceGrid.SwitchingGateBesideTheInputIsExcited` holds the excited gate's coupling to a_193_47# within 0.02 fF of the extracted value and the coupling of S into the kept nets below 0.1 fF, where the free gate gives more than 1 fF.
+
+An inner net that gates a device of the stage but is no node of the model is held at its level by a source in both grids, because the model ties that gate to a rail. In ebufn_2, a_27_47# is such a gate in every TE_B model and a_214_47# in the A models. Left to the inverter that drives it, a_27_47# followed the excited node through the gate capacitance of X8 and X10, and the change in their channel current was read as capacitance. In the fit of commit fd4f2a9 (`make build/cells/tt/sky130_fd_sc_hd__ebufn_2/playback.csv JOBS=3`), with TE_B falling, A low and Z at VDD, the own entry of a_392_47# was then -1.9 to -1.3 fF wherever that net was below about 0.8 V, and the coupling of Z to it reached 5.2 fF. With the gate held, the same entries are 2.3 to 3.7 fF and below 0.5 fF (one-off AC runs on the probe netlist at 0, 0.9 and 1.8 V of a_214_47#). `CapacitanceGrid.GateOffTheModelIsHeld` runs that grid both ways. The netlist's gate does move during an edge, which the model leaves out (see "Models that miss").
 
 The rows of the kept nets come from the kept-net grid and are indexed by the net's own voltage. On the input and output grid a free kept net sits at its DC level, which with D at 0.9 V and Y at 1.8 V is 0.63 V for nand4_2's lowest inner net, while a rising D finds it precharged near 1.35 V. Indexed that way, the kept nets' capacitance came out too large early in the edge, and D rising with a 20 ps input at 2 fF was 11% slow. With the kept-net grid it is within 1%.
 
@@ -185,6 +187,8 @@ n_s and sub_n are kept at 1 or more, because below that the subthreshold slope w
 A chain model has no `.ic`. It starts from its own DC operating point, so it stands alone in a user's deck. With A, B and C high and D low, the extracted nand4_2 rests its inner nets at 1.380, 1.345 and 1.335 V at tt. With gmin at 1e-15 S the same netlist rests them at 1.506, 1.469 and 1.453 V, so the level is set by the junction leakage of the inner nets, which in ngspice is mostly the gmin across each junction, against the subthreshold current of the devices above. The model carries both. Each kept net draws the current of the leakage sweep less what the laws of its off devices to a rail carry at the same bias, as a pwl() of its own voltage, and the device laws carry the subthreshold current. `FittedModels.ChainRestsWhereTheNetlistRests` holds every kept net of every nand4_2 chain model within 20 mV of the netlist's operating point in the state before the edge. In a run of this step with the device laws fitted without their subthreshold points, the model rested them near 1.64 V and D rising missed by 22.9%.
 
 Each kept net also has 1e15 ohm to `vgnd`, which carries 1.8 fA at 1.8 V. Without it, a kept net whose devices all sit at Vds = 0 or stay off has no slope at ngspice's first Newton step. The operating point then failed through gmin and source stepping, and the pseudo-transient one that ngspice falls back to stops wherever the pA currents have left the node. In the runs made for the side-gate change at tt, mux2i_1's model of S rising in !A0&A1 rested a_193_47# at 2.22 V against 1.41 V in the netlist and was 10.6% slow at exp_20p/c2f. With the floor, gmin stepping ends at 1.408 V.
+
+Each node between stages gets the same floor. A single source's law takes |Vds|, so its slope is zero at Vds = 0, where the driving network of that node rests. With ebufn_2's enable output held at VDD by `.ic`, every stepping method then failed at the node a_214_47#, and the pseudo-transient operating point that ngspice fell back to left Z near 0 V, so the model had no crossing at any point. With the floor, source stepping finds Z at VDD and a_392_47# at 1.411 V, where the netlist rests it at 1.409 V. `FittedModels.EnableModelStartsAtTheOtherRail` runs the committed model (`tests/cases/csm/ebufn_2/enable_fall_model.sp`) with and without the floor.
 
 ### Capacitance in the model
 
@@ -237,8 +241,19 @@ Five models of the tt set miss and are listed on `signoff/pending` with their wo
 - nand4_2 C and D rising, o311ai_1 A3 rising and o311ai_1 B1 rising with A2 and A3 high miss on a slowly rising input (slow_fast), where the model's output falls late and then fast (slew 5 to 8% small). A one-off run of commit 38fe531 on nand4_2 D rising at slow_fast and 2 fF (netlist 156.0 ps delay and 110.1 ps slew, model 163.9 and 101.1) replaced the model's device currents and then its capacitive currents by what the netlist carries along the netlist's own waveforms. With both replaced the model gave 156.2 and 109.9 ps. The device currents alone closed 5.5 of the 9.0 ps slew error, most of it from the bottom device D, and the capacitive currents alone 5.7 ps. The device laws are 7 to 16% weak in moderate inversion (Vgs 0.65 to 0.85 V), mostly because the cut of the subthreshold term steepens the tail there, and the error shrinks as the gate drive grows, so the output falls late and then fast. The kept-net rows, measured with the inner nets forced together and the output at its pre-edge level, put 2 to 5 uA too much capacitive current on the inner nets while they discharge 0.1 to 0.4 V apart. Reweighting the subthreshold fit brought C rising within its bound and left D rising at -7.03%, so it was not taken. A fix needs a law that holds within a few per cent in moderate inversion and kept-net rows over the voltages of the other inner nets. The o311ai_1 models were not taken apart the same way.
 - mux2i_1 S rising with A0 low and A1 high misses at one point, fast_slow into 2 fF, by +5.06% (+7.70 ps against a bound of 7.62 ps), where S sits near threshold for a long time. Its couplings and its rest state are now in the model (above), and the device laws near threshold are the likely cause, as for the chain/2+ models above, but this was not run apart.
 
-- ebufn_2 was fitted and played back with `make build/cells/tt/sky130_fd_sc_hd__ebufn_2/playback.csv JOBS=3` on commit c69ec62, against a scratch `nldm.json` of the shape that characterisation will write, because ebufn_2 is not characterised yet. Its tables set only the time steps and stop times. A to Z falling and the disable model with A low pass at every point (worst delay +0.98% at exp_20p/pi_1k, worst slew +4.93% at fast_slow/c2f, worst release -4.55% (-2.68 ps) at exp_20p). A to Z rising, a `single/1` model, misses at four points into 2 fF, with its worst slew +8.51% (+6.17 ps) at fast_slow. The enable model with A high (Z rising) misses at 9 of 25 points, by +13.87% (+10.87 ps) of delay at exp_20p/c2f and -13.66% (-22.62 ps) of slew at fast_slow/c2f. The disable model with A high releases 5 to 9 ps early at every shape, -23.08% (-8.62 ps) at exp_20p. These three models were not taken apart.
-- The enable model of ebufn_2 with A low (Z falling) gives no value at any point, because ngspice fails on it. Its operating point with Z held at VDD meets a singular matrix at the node between its stages (a_214_47#). In a one-off run of the failed deck with 1e12 ohm from that node to ground, the operating point converged and the transient then ran away: a_392_47# and a_214_47# went to -300 V and beyond within 20 ps after a_214_47# had reached 1.58 V. In the kept-net grid of this model, taken with Z at VDD, a_392_47#'s own capacitance lies between -1.9 and -1.3 fF wherever a_392_47# is below about 0.8 V, and its coupling from Z reaches -2.9 fF. There X8 and X10 conduct from Z at VDD into a low a_392_47#, a bias that the falling edge passes through. The same entry of the disable model with A low, taken with Z at 0, lies between 3.1 and 5.1 fF. A negative own capacitance leaves the node without a stable solution, which fits the run-away.
+- ebufn_2 was fitted and played back with `make build/cells/tt/sky130_fd_sc_hd__ebufn_2/playback.csv JOBS=3`, against the `nldm.json` that the same make characterises, on commit fd4f2a9 and on commit ecea6f0. A to Z falling and the disable model with A low pass in both (on ecea6f0 worst slew +4.68% (+2.87 ps) at fast_slow/c2f and worst release +2.42% (+3.14 ps) at fast_slow). The other four miss, at fewer points on ecea6f0:
+
+| model | fd4f2a9 | ecea6f0 |
+|---|---|---|
+| TE_B->Z/!A/fall, enable, Z falls | no crossing at 25 of 25 points | 9 of 25 miss, worst slew -8.05% (-4.43 ps) at slow_fast/c10f |
+| TE_B->Z/A/fall, enable, Z rises | 9 of 25 miss, worst delay +14.28% (+11.18 ps) at exp_20p/c2f | 4 of 25 miss, worst slew -7.68% (-4.15 ps) at slow_fast/c2f, and -6.40% (-10.60 ps) at fast_slow/c2f |
+| TE_B->Z/A/rise, disable | 5 of 5 miss, worst release -23.08% (-8.62 ps) at exp_20p | 2 of 5 miss, worst release -9.14% (-5.06 ps) at slow_fast, and -6.95% (-5.11 ps) at fast_slow |
+| A->Z/!TE_B/rise, single source | 4 of 25 miss, worst slew +8.05% (+5.84 ps) at fast_slow/c2f | the same |
+
+- Three changes of 694f11d and ecea6f0 moved them. The grids hold a_27_47# and a_214_47# where they are no node of the model (see "Runs for the fits"), which took the enable model with A high from +14.28% to +0.35% of delay at exp_20p/c2f. The floor on the node between stages (see "Rest state of a chain") gave the enable model with A low a value at every point. The disable models' kept-net grid with Z at VDD/2, and the output's couplings to the kept nets from it (see "Three-state models"), took the disable model with A high at exp_20p to -19.10% (-7.14 ps) with the first alone (a run of 694f11d with only that change added) and to -1.72% (-0.64 ps) with both.
+- The enable models still miss on their slew, the model's output edge being 5 to 8% fast, because the netlist's a_27_47# moves while the model ties it to its rail. a_27_47# gates X0 and X1 (A high) or X8 and X10 (A low), through which Z switches, and the output edge kicks it through their gate capacitance against the small inverter X2 and X11. In one-off runs at slow_fast on ecea6f0's models, with a_27_47# held by a source in the probe netlist, the netlist's slew fell from 54.6 to 50.7 ps (A low, 10 fF, the model 50.2 ps) and from 53.5 to 51.5 ps (A high, 2 fF, the model 49.6 ps). A fix needs that gate and the stage that drives it as nodes of the model, which was not built.
+- The disable model with A high misses only on the two-slope inputs, where the current falls to 10% on the slow part of the input. In a one-off DC run of ecea6f0's model with TE_B and Z held (Z at 0.9 V), the model's current agrees with the netlist's within 5% from TE_B at 0 to 1.0 V (netlist 106.8 and model 108.1 uA at 0 V, netlist 10.90 and model 10.51 uA at 0.8 V). Its 10% level is reached about 5 mV of TE_B early, and on a slope of 0.9 V/ns that is about 5.5 ps. This is the accuracy of the device laws in moderate inversion (X5 and X7 near a source-gate voltage of 1.0 V), as for nand4_2 above.
+- A to Z rising was not found. With a_214_47# held in the netlist, its slew at fast_slow/c2f stayed at 72.1 ps against the model's 78.0 ps, so that gate is not the cause. At DC the model's first stage gives a_27_47# 0.961 V at A = 0.8 V where the netlist gives 0.931 V, with about 4% less gain there, which may account for part of it. These were one-off runs on ecea6f0's models.
 
 ### PMOS-exponent fault
 
