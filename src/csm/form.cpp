@@ -4,6 +4,8 @@
 #include <deque>
 #include <set>
 
+#include "util/error.h"
+
 namespace stackarc::csm {
 
 std::vector<std::string> joined_inner_nets(const logic::CellLogic& cell, const logic::Stage& stage, const std::string& output,
@@ -38,6 +40,37 @@ std::vector<std::string> joined_inner_nets(const logic::CellLogic& cell, const l
     for (const auto& net : reached)
         if (!outputs.count(net)) inner.push_back(net);
     return inner;
+}
+
+std::map<std::string, double> held_gates(const logic::CellLogic& cell, const logic::Stage& stage, const std::string& input,
+                                         const std::vector<std::string>& nodes, const std::map<std::string, double>& pins,
+                                         const std::map<std::string, logic::Level>& before,
+                                         const std::map<std::string, logic::Level>& after, double vdd) {
+    std::map<std::string, double> held;
+    for (int index : stage.groups) {
+        const std::string& gate = cell.groups[index].gate;
+        if (cell.is_rail(gate) || gate == input || pins.count(gate) || std::find(nodes.begin(), nodes.end(), gate) != nodes.end())
+            continue;
+        auto was = before.find(gate), will = after.find(gate);
+        if (was == before.end() || will == after.end()) throw RunError("gate " + gate + " has no level in the state");
+        if (was->second == logic::Level::floating || was->second != will->second) continue;
+        held[gate] = was->second == logic::Level::one ? vdd : 0.0;
+    }
+    return held;
+}
+
+bool output_held(const std::string& timing_type, const std::string& output, const std::string& pin) {
+    return timing_type == "three_state_disable" && output == pin;
+}
+
+bool from_kept_grid(const std::string& node, const std::string& from, const std::vector<std::string>& kept,
+                    const std::vector<std::string>& gates, const std::string& output, bool held) {
+    auto in = [](const std::vector<std::string>& list, const std::string& net) {
+        return std::find(list.begin(), list.end(), net) != list.end();
+    };
+    if (in(kept, node)) return true;
+    if (!in(kept, from)) return false;
+    return in(gates, node) || (held && node == output);
 }
 
 }  // namespace stackarc::csm
