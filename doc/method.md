@@ -269,7 +269,7 @@ ebufn_2's fit and playback from an empty cache (`make build/cells/tt/sky130_fd_s
 
 ### CI list
 
-On two cores the whole tt set of 82 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge, in the order of `arcs.json`, where the side-input rows count up with the first side input as the least significant bit (36 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12 and 10 of o311ai_1's 34). Of ebufn_2's 6 models it holds both A models and the enable and disable models with A low. The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_three_cells.md` names the run that last did.
+On two cores the whole tt set of 88 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge, in the order of `arcs.json`, where the side-input rows count up with the first side input as the least significant bit (40 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12, 10 of o311ai_1's 34, and 4 of ebufn_2's 6, both A models and the enable and disable models with A low). The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_ebufn2.md` names the run that last did.
 
 ### check-csm
 
