@@ -396,3 +396,37 @@ The first ebufn_2 runs changed the disable delay from a 10% output move under a 
      - low
      - The method note names the run of each figure.
      - ``doc/method.md`` ("What signoff checks").
+
+Review of the three-state models, held gates and node floors
+------------------------------------------------------------
+
+Fits of ebufn_2 added three rules to the current-source model: the other-rail start and the VDD/2 grid of three-state models, a gate that is no node of the model held at its DC level in the capacitance grids, and a floor on each node between stages. One reviewer who had only the requirements and the changed plan reviewed them, with ngspice runs of its own on the extracted netlists, made for the review and not kept in the project. Its runs held one net of the netlist at a time, so they measure the structural error of an otherwise perfect model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - Holding a gate that switches in the edge is wrong: mux2i_1 with A0 low and A1 high, S_B held, is 6.8% slow (34.5 against 36.8 ps at 0.5 fF), and ebufn_2's disable with A high is 40% late with a_214_47# held.
+     - high
+     - None needed as built. The held rule takes only gates that are no node of the model, and a gate that changes in the edge and is no node of the model stops the fit. Both nets named are side stages of their chains and so nodes of the model, S_B of mux2i_1's S models and a_214_47# of every TE_B model, with their extracted couplings written.
+     - ``CapacitanceGrid.SwitchingGateBesideTheInputIsExcited`` and ``ModelWriter.StageAfterASideStageTakesTheArcInput``.
+   * - A gate held at its rail on a weak driver is wrong for the edge: ebufn_2's a_27_47# moves by 0.26 V (A low) and 0.12 V (A high) during an enable edge, and holding it moves the enable delay by 6.7% at 0.5 fF and the slew by 7.3% at 10 fF.
+     - high
+     - Not built. Making such a gate a node of the model, driven by its stage's law, is the fix. ebufn_2's two enable models miss on their slew for this reason and stand on ``signoff/pending``.
+     - ``doc/method.md`` ("Models that miss") and the pending rows.
+   * - The held-output release checks neither Z's own capacitance nor the laws at other Z levels, and a coupling of 0.124 fF moves it by 13 ps. With a slow input the release is negative (-8.2 ps at 500 ps with A high).
+     - medium
+     - Not built. A disable point with a free output (a second driver switching the bus) would check the rest of the model. A negative release is a valid figure, as a negative delay is in the tables.
+     - The closing note of this step.
+   * - A disabled model's output has no level of its own, and the netlist rests ebufn_2's Z at 0.45 V (A low) or 1.34 V (A high). Without ``.ic`` a user's deck gets neither.
+     - medium
+     - ``doc/formats.md`` states that a deck must start an enable model's output at the other rail, as playback does. A rest-state test of the disabled output is not built.
+     - ``doc/formats.md`` (``csm.sp``).
+   * - The floor does not remove the cause: a law without slope at Vds = 0 cannot pull a node back from past a rail, where the netlist overshoots (inv_1's Y by +278 and -247 mV at 0.5 fF). A one-sided toy law undershot to -132 mV against -44 mV and was 7% slow.
+     - low
+     - Not built. A law odd in Vds would keep the floor to the DC path alone. The toy was not the project's fitted model, and the playback list's smallest load is 2 fF.
+     - The closing note of this step.

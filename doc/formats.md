@@ -98,7 +98,7 @@ A `law` holds `vth0`, `gamma`, `phi`, `eta`, `eta_b`, `n_s`, `n`, `id0`, `vd0`, 
 
 ## csm_fitted.sp
 
-Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME in out vpwr vgnd`, with comment lines above it that name the arc, the state, the edges, each stage's form and n and the net of each kept node. It holds only B-, E- and V-sources, capacitors and the 1e15 ohm floor of each kept net, so it needs no device models. Inside, the nodes between stages are `s1` and on, the kept nets of stage k are `kK_0` and on, and the helper nodes of the laws and capacitance tables hold voltages against node 0 (the tables in fF).
+Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME in out vpwr vgnd`, with comment lines above it that name the arc, the state, the edges, each stage's form and n and the net of each kept node. It holds only B-, E- and V-sources, capacitors and the 1e15 ohm floor of each kept net and each node between stages, so it needs no device models. Inside, the nodes between stages are `s1` and on, the kept nets of stage k are `kK_0` and on, and the helper nodes of the laws and capacitance tables hold voltages against node 0 (the tables in fF).
 
 ## playback.csv
 
@@ -117,6 +117,8 @@ Written by `stackarc playback` beside `csm.json`, one row a point of every fitte
 ## csm.sp
 
 Written by `stackarc playback` beside `csm.json`. It holds the lines of `csm_fitted.sp` outside any subcircuit, then the subcircuits of the models whose every point passed, each with the comment lines just above it.
+
+A three-state output floats before an enable edge, and a model has nothing that sets its level there. A deck that uses an enable model must start its `out` at the other rail from the one the edge drives it to (for example `.ic v(out)=0` before a rising output), as playback does. Without it the model's operating point puts the output where its pA currents leave it, while the netlist rests a disabled ebufn_2's Z at 0.45 V (A low) or 1.34 V (A high).
 
 ## Mapping library and techmap
 
