@@ -31,11 +31,9 @@ deps:
 
 # A build folder copied with the project (as signoff does for a fault) names another source
 # folder in its CMake cache, so it is configured afresh. ccache with the project as its base
-# folder and its cache inside build/, which the copy takes along, then serves every object
-# whose source the copy did not change.
+# folder then serves every object whose source the copy did not change.
 CCACHE := $(shell command -v ccache 2> /dev/null)
 export CCACHE_BASEDIR := $(CURDIR)
-export CCACHE_DIR := $(CURDIR)/build/ccache
 tool:
 	@mkdir -p build
 	@if [ -f build/cmake/CMakeCache.txt ] && ! grep -qx 'CMAKE_HOME_DIRECTORY:INTERNAL=$(CURDIR)' build/cmake/CMakeCache.txt; then \
