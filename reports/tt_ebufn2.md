@@ -91,4 +91,4 @@ The worst release is picked by percent, so a release of 5 ps at exp_300p, where 
 | make check (unit tests, checks, signoff run, report) | 771 |
 | all | 3285 (54.8 minutes) |
 
-The run of 58cec25 with six cells took 3184 s. ebufn_2 added about 60 s of characterisation and four CI models. ccache and the hash of the tool, both used from this step on, took signoff's faults from 692 s to 450 s. Of those 450 s, about 320 s went to the two copies that signoff builds before applying each fault, which compiled the tool without a cache because ccache's folder followed HOME. Commit d58993f keeps the cache inside `build/`, where a copy takes it along, and a copy then built the tool in 4.9 s in a one-off run. CI is within the specification's 60 minutes and past the plan's 45.
+The run of 58cec25 with six cells took 3184 s. ebufn_2 added about 60 s of characterisation and four CI models. ccache and the hash of the tool, both used from this step on, took signoff's faults from 692 s to 450 s. Of those 450 s, about 320 s went to the two copies that signoff runs each fault's command in without the fault, which compiled the tool with no hit in the cache that the CI's own build had filled. Moving ccache's folder into `build/`, so that each copy takes it along, made it worse: a two-core CI run of that commit (28e88d8) took 3645 s, 45 s past the specification's 60 minutes, with every copy compiling without a hit and the faults at 831 s. That change was reverted (56e48bd), which returns CI to the configuration measured here. CI is within the specification's 60 minutes by about 5 minutes, and past the plan's 45.
