@@ -31,7 +31,7 @@ deps:
 
 # A build folder copied with the project (as signoff does for a fault) names another source
 # folder in its CMake cache, so it is configured afresh. ccache with the project as its base
-# folder then serves every object whose source the copy did not change.
+# folder lets such copies share the objects of sources that they did not change.
 CCACHE := $(shell command -v ccache 2> /dev/null)
 export CCACHE_BASEDIR := $(CURDIR)
 tool:

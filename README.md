@@ -14,7 +14,7 @@ With `CI=true` (as `.ci/run` sets it) the current-source fit and playback take t
 
 The machine must have Magic, ngspice, OpenSTA (`sta`), Yosys and the sky130A kit under `$PDK_ROOT`. The sign-off command `signoff` must be installed as well. `make check` runs `signoff run signoff/stackarc.toml` whole, and the library is signed off only when its last line is `SIGNOFF PASS`. A last line of `SIGNOFF OPEN` means that every failing item stands on `signoff/pending`, which lists what is not built or not met yet.
 
-The Debian packages for the build (Eigen, GoogleTest, CLI11, nlohmann-json, toml++ and ccache) are installed by `tools/install_deps.sh`, which `make` calls. ccache serves the objects of unchanged sources to the project copies that signoff builds for its faults.
+The Debian packages for the build (Eigen, GoogleTest, CLI11, nlohmann-json, toml++ and ccache) are installed by `tools/install_deps.sh`, which `make` calls. ccache keeps the compiled objects under HOME, where the project copies that signoff builds for its faults share them.
 
 ## Flow
 
