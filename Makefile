@@ -3,27 +3,43 @@ export PDK_ROOT
 CORNER ?= tt
 JOBS ?= $(shell nproc)
 CONFIG := config/sky130hd.toml
-CELLS := $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('$(CONFIG)', 'rb'))['library']['cells']))")
+toml_cells = $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('$(1)', 'rb'))['library']['cells']))")
+
+# SET names the cells that are built and judged: the whole library (make, make check-library) or
+# the CI sample of the locked limits (make check)
+SET ?= library
+ifeq ($(SET),library)
+CELLS := $(call toml_cells,$(CONFIG))
+LIB_NAME := stackarc
+LIB := build/lib/$(CORNER)/stackarc_$(CORNER).lib
+LIB_FLAGS := --inputs-root .
+else ifeq ($(SET),ci)
+CELLS := $(call toml_cells,signoff/stackarc_ci.limits.toml)
+LIB_NAME := stackarc_ci
+LIB := build/lib/ci/stackarc_ci_$(CORNER).lib
+LIB_FLAGS := --name stackarc_ci
+else
+$(error SET is library or ci, not '$(SET)')
+endif
+SIGNOFF_OUT := build/signoff/$(LIB_NAME)
+COMMITTED_LIB := liberty/$(CORNER)/stackarc_$(CORNER).lib
 KIT_LIB := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 MAGIC_RC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 TOOL := build/cmake/stackarc
 TOOL_STAMP := build/stackarc.sha256
-LIB := build/lib/$(CORNER)/stackarc_$(CORNER).lib
 NLDM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/nldm.json)
 ARCS := $(foreach cell,$(CELLS),build/cells/$(cell)/arcs.json)
 CSM := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/csm.json)
 PLAYBACK := $(foreach cell,$(CELLS),build/cells/$(CORNER)/$(cell)/playback.csv)
 TEMPLATES := $(wildcard templates/*.sp)
-# On two cores the whole current-source set takes longer than the CI budget, so CI fits and plays
-# back the first sensitising state of each pin pair and edge; `make check` outside CI runs them all.
-CSM_SCOPE := $(if $(filter true,$(CI)),--ci-list,)
 
-.PHONY: all deps tool library playback test check check-arcs check-csm check-map check-three-state signoff report bench clean
+.PHONY: all deps tool inputs library playback test check check-library check-inputs judge check-arcs check-csm check-map \
+  check-three-state signoff report bench clean
 .DELETE_ON_ERROR:
 .SECONDARY:
 
-all: deps library
+all: deps library playback
 
 # SET-UP
 deps:
@@ -48,6 +64,14 @@ tool:
 # same objects again keeps them.
 $(TOOL) $(TOOL_STAMP): tool
 
+# The whole library's header names the hash of the flow inputs, so it is written again whenever
+# one of them changes, even where the tool and every table stay the same.
+INPUTS_STAMP := build/inputs.sha256
+inputs: tool
+	@$(TOOL) inputs-hash --root . > $(INPUTS_STAMP).new
+	@if cmp -s $(INPUTS_STAMP).new $(INPUTS_STAMP); then rm $(INPUTS_STAMP).new; else mv $(INPUTS_STAMP).new $(INPUTS_STAMP); fi
+$(INPUTS_STAMP): inputs
+
 # FLOW
 build/extracted/%.spice: extract/extract_cell.tcl
 	@mkdir -p build/extracted
@@ -61,7 +85,7 @@ build/cells/$(CORNER)/%/nldm.json: build/cells/%/arcs.json $(TOOL_STAMP) $(CONFI
 	$(TOOL) characterise --arcs $< --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
 
 build/cells/$(CORNER)/%/csm.json: build/cells/%/arcs.json $(TOOL_STAMP) $(CONFIG) $(TEMPLATES)
-	$(TOOL) fit --arcs build/cells/$*/arcs.json --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS) $(CSM_SCOPE)
+	$(TOOL) fit --arcs build/cells/$*/arcs.json --config $(CONFIG) --corner $(CORNER) --out $@ --work build -j $(JOBS)
 
 # playback writes csm.sp beside csm.json as well
 build/cells/$(CORNER)/%/playback.csv: build/cells/$(CORNER)/%/csm.json build/cells/$(CORNER)/%/nldm.json $(TOOL_STAMP) $(CONFIG) $(TEMPLATES)
@@ -69,8 +93,8 @@ build/cells/$(CORNER)/%/playback.csv: build/cells/$(CORNER)/%/csm.json build/cel
 
 playback: tool $(PLAYBACK)
 
-$(LIB): $(NLDM) $(TOOL_STAMP)
-	$(TOOL) liberty --config $(CONFIG) --corner $(CORNER) --out $@ $(NLDM)
+$(LIB): $(NLDM) $(TOOL_STAMP) $(if $(filter library,$(SET)),$(INPUTS_STAMP))
+	$(TOOL) liberty --config $(CONFIG) --corner $(CORNER) $(LIB_FLAGS) --out $@ $(NLDM)
 
 library: tool $(LIB)
 
@@ -92,21 +116,30 @@ check-three-state: library
 	  $(foreach cell,$(CELLS),--arcs build/cells/$(cell)/arcs.json --nldm build/cells/$(CORNER)/$(cell)/nldm.json)
 
 check-map: tool library
-	bash synth/check_map.sh $(TOOL) $(LIB) $(KIT_LIB) build/synth/$(CORNER)
+	bash synth/check_map.sh $(TOOL) $(LIB) $(KIT_LIB) build/synth/$(SET)/$(CORNER)
 
 signoff: library
-	signoff run signoff/stackarc.toml
+	signoff run signoff/$(LIB_NAME).toml
 
-# Histograms from the last signoff run and playback, and ebufn_2 against the kit
+# Histograms from the last signoff run and playback, and the three-state cells against the kit
 report:
-	python3 tools/nldm_report.py --reference build/signoff/stackarc/models/reference.$(CORNER).csv \
-	  --report build/signoff/stackarc/report.json
+	python3 tools/nldm_report.py --reference $(SIGNOFF_OUT)/models/reference.$(CORNER).csv --report $(SIGNOFF_OUT)/report.json
 	python3 tools/csm_report.py --playback $(PLAYBACK) --csm $(CSM)
-	python3 tools/three_state_report.py --nldm build/cells/$(CORNER)/sky130_fd_sc_hd__ebufn_2/nldm.json \
-	  --kit-lib $(KIT_LIB) --reference build/signoff/stackarc/models/reference.$(CORNER).csv
+	python3 tools/three_state_report.py --kit-lib $(KIT_LIB) --reference $(SIGNOFF_OUT)/models/reference.$(CORNER).csv \
+	  $(foreach cell,$(CELLS),--arcs build/cells/$(cell)/arcs.json --nldm build/cells/$(CORNER)/$(cell)/nldm.json)
 
-check: test check-arcs check-three-state check-csm check-map signoff
+# The committed whole library must come from the flow inputs of this checkout
+check-inputs: tool
+	$(TOOL) check-inputs --lib $(COMMITTED_LIB) --root .
+
+judge: check-arcs check-three-state check-csm check-map signoff
 	$(MAKE) --no-print-directory report
+
+check: check-inputs test
+	$(MAKE) --no-print-directory SET=ci judge
+
+check-library:
+	$(MAKE) --no-print-directory SET=library all judge
 
 bench: tool
 	bash tools/bench.sh

@@ -24,7 +24,18 @@ struct LibertyOptions {
     std::string config;
     std::string corner;
     std::string out;
+    std::string name;                 // library name before the corner; default from the config
+    std::string inputs_root;          // project root whose flow inputs' hash goes in the header
     std::vector<std::string> inputs;  // nldm.json files
+};
+
+struct InputsHashOptions {
+    std::string root;  // project root
+};
+
+struct CheckInputsOptions {
+    std::string lib;   // library whose header names a hash
+    std::string root;  // project root
 };
 
 struct CheckArcsOptions {
@@ -41,7 +52,6 @@ struct FitOptions {
     std::string out;        // csm.json; csm_fitted.sp is written beside it
     std::string work;       // run folders and cache root
     int jobs = 0;           // 0: number of cores
-    bool ci_list = false;   // fit only the first sensitising state of each pin pair and edge
 };
 
 struct PlaybackOptions {
@@ -68,6 +78,8 @@ struct TieVariantsOptions {
 int run_recognise(const RecogniseOptions& options);
 int run_characterise(const CharacteriseOptions& options);
 int run_liberty(const LibertyOptions& options);
+int run_inputs_hash(const InputsHashOptions& options);
+int run_check_inputs(const CheckInputsOptions& options);
 int run_check_arcs(const CheckArcsOptions& options);
 int run_fit(const FitOptions& options);
 int run_playback(const PlaybackOptions& options);

@@ -34,7 +34,18 @@ int main(int argc, char** argv) {
     liberty_command->add_option("--config", liberty.config, "kit and grid configuration")->required();
     liberty_command->add_option("--corner", liberty.corner, "corner name")->required();
     liberty_command->add_option("--out", liberty.out, "Liberty file to write")->required();
+    liberty_command->add_option("--name", liberty.name, "library name before the corner (default: the config's)");
+    liberty_command->add_option("--inputs-root", liberty.inputs_root, "project root whose flow inputs' hash the header names");
     liberty_command->add_option("inputs", liberty.inputs, "nldm.json files")->required();
+
+    // INPUTS-HASH AND CHECK-INPUTS
+    InputsHashOptions inputs_hash;
+    auto* inputs_hash_command = app.add_subcommand("inputs-hash", "print the hash of the flow inputs (sources, templates, config, extract)");
+    inputs_hash_command->add_option("--root", inputs_hash.root, "project root")->default_val(".");
+    CheckInputsOptions check_inputs;
+    auto* check_inputs_command = app.add_subcommand("check-inputs", "a library was written from the flow inputs of this checkout");
+    check_inputs_command->add_option("--lib", check_inputs.lib, "library whose header names the hash")->required();
+    check_inputs_command->add_option("--root", check_inputs.root, "project root")->default_val(".");
 
     // CHECK-ARCS
     CheckArcsOptions check_arcs;
@@ -53,7 +64,6 @@ int main(int argc, char** argv) {
     fit_command->add_option("--out", fit.out, "csm.json to write")->required();
     fit_command->add_option("--work", fit.work, "run folders and cache")->default_val("build");
     fit_command->add_option("-j,--jobs", fit.jobs, "parallel ngspice runs and fits (0: all cores)")->default_val(0);
-    fit_command->add_flag("--ci-list", fit.ci_list, "fit only the first sensitising state of each pin pair and edge");
 
     // PLAYBACK
     PlaybackOptions playback;
@@ -96,6 +106,8 @@ int main(int argc, char** argv) {
         if (*recognise_command) return run_recognise(recognise);
         if (*characterise_command) return run_characterise(characterise);
         if (*liberty_command) return run_liberty(liberty);
+        if (*inputs_hash_command) return run_inputs_hash(inputs_hash);
+        if (*check_inputs_command) return run_check_inputs(check_inputs);
         if (*check_arcs_command) return run_check_arcs(check_arcs);
         if (*fit_command) return run_fit(fit);
         if (*playback_command) return run_playback(playback);

@@ -28,7 +28,9 @@ file mkdir [file dirname $netlist]
 # MAPPING
 yosys read_verilog $design
 yosys synth -top $top -flatten
-yosys abc -liberty $tied_library
+# ABC's default mapper (&nf) ended on a segmentation fault with the CI sample's cells alone, so the
+# classic mapper serves every library
+yosys abc -liberty $tied_library -script {+strash;dch;map}
 yosys opt_clean
 yosys techmap -map $techmap_file
 yosys opt_clean

@@ -67,7 +67,7 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
     }
 
     int models = 0, written_models = 0, pending_models = 0, missing_models = 0;
-    int failing_points = 0, unplayed = 0, stale_rows = 0, foreign = 0, changed = 0, outside = 0;
+    int failing_points = 0, unplayed = 0, stale_rows = 0, foreign = 0, changed = 0;
     for (const auto& files : cells) {
         const CsmCell& cell = files.cell;
         std::map<std::string, const CsmModel*> by_name;
@@ -141,11 +141,6 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
                 ++written_models;
                 continue;
             }
-            if (model.outside_ci_list()) {
-                report << "outside the CI list: " << key << " was not fitted or played back in this run\n";
-                ++outside;
-                continue;
-            }
             if (pending.names(key)) {
                 ++pending_models;
                 continue;
@@ -180,7 +175,7 @@ int check_csm(const CheckCsmOptions& options, std::ostream& report) {
     }
 
     report << "check-csm: " << cells.size() << " cells, " << models << " models: " << written_models << " written, "
-           << pending_models << " pending, " << missing_models << " missing, " << outside << " outside the CI list; "
+           << pending_models << " pending, " << missing_models << " missing; "
            << failing_points
            << " written points over their bound, " << unplayed << " not played back, " << foreign << " foreign, " << changed
            << " changed since playback, " << stale_rows << " stale pending rows\n";

@@ -325,10 +325,6 @@ int run_fit(const FitOptions& options) {
                 model.power = cell.power;
                 model.ground = cell.ground;
                 model.status = "fitted";
-                if (options.ci_list && s > 0) {
-                    model.status = kOutsideCiList;
-                    model.reason = "CI fits the first sensitising state of each pin pair and edge";
-                }
                 // a chain stage keeps every inner net of its stage as a node
                 for (size_t l = 0; l < model.stages.size(); ++l) {
                     StageModel& stage = model.stages[l];
@@ -772,7 +768,7 @@ int run_fit(const FitOptions& options) {
                               ", written by stackarc fit from the extracted netlist " +
                               fs::path(netlist_path).filename().string() + "\n";
     json model_list = json::array();
-    int fitted = 0, not_built = 0, outside = 0, failed = 0;
+    int fitted = 0, not_built = 0, failed = 0;
     for (const auto& entry : models) {
         const ArcModel& model = entry.model;
         model_list.push_back(model_json(model));
@@ -781,8 +777,6 @@ int run_fit(const FitOptions& options) {
             ++fitted;
         } else if (model.status == "not_built") {
             ++not_built;
-        } else if (model.status == kOutsideCiList) {
-            ++outside;
         } else {
             ++failed;
             failures.push_back({{"model", model.name}, {"reason", model.reason}, {"run_folder", nullptr}});
@@ -842,7 +836,7 @@ int run_fit(const FitOptions& options) {
     write_if_changed((cell_dir / "csm_fitted.sp").string(), subcircuits);
     write_if_changed(options.out, out.dump(1) + "\n");
     std::cerr << cell_name << " at " << corner.name << ": " << fitted << " models fitted, " << not_built << " not built, "
-              << outside << " outside the CI list, " << failed << " failed, " << compounds.size() << " compound and " << devices.size() << " device laws, "
+              << failed << " failed, " << compounds.size() << " compound and " << devices.size() << " device laws, "
               << runner.simulated() << " decks run, " << runner.served() << " from cache\n";
     for (const auto& failure : failures) std::cerr << "  failed: " << failure.dump() << "\n";
     return 0;

@@ -123,9 +123,8 @@ CsmCell read_csm_text(const std::string& text, const std::string& source) {
         model.model_class = text_of(entry, "class", where);
         if (!plain_word(model.model_class)) throw InputError(source, 0, where + ": class '" + model.model_class + "' holds a blank or comma");
         model.status = text_of(entry, "status", where);
-        if (model.status != "fitted" && model.status != "not_built" && model.status != "failed" && model.status != kOutsideCiList)
-            throw InputError(source, 0, where + ": status '" + model.status + "' is not fitted, not_built, failed or " +
-                                            kOutsideCiList);
+        if (model.status != "fitted" && model.status != "not_built" && model.status != "failed")
+            throw InputError(source, 0, where + ": status '" + model.status + "' is not fitted, not_built or failed");
         if (entry.contains("reason") && !entry.at("reason").is_null()) {
             if (!entry.at("reason").is_string()) throw InputError(source, 0, where + ": 'reason' is not a string");
             model.reason = entry.at("reason").get<std::string>();

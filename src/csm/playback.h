@@ -15,9 +15,6 @@
 
 namespace stackarc::csm {
 
-// Status of a model that a CI run leaves unfitted (fit --ci-list); every state is fitted outside CI
-constexpr const char* kOutsideCiList = "outside_ci_list";
-
 constexpr const char* kCombinational = "combinational";
 constexpr const char* kThreeStateEnable = "three_state_enable";
 constexpr const char* kThreeStateDisable = "three_state_disable";
@@ -41,13 +38,12 @@ struct CsmModel {
     std::string input_edge;   // rise or fall
     std::string output_edge;
     std::string model_class;  // single/1, chain/2+
-    std::string status;       // fitted, not_built or outside_ci_list
+    std::string status;       // fitted, not_built or failed
     std::string reason;
 
     std::string label() const;                                // A->Y/always/rise
     std::string pending_key(const std::string& cell) const;  // csm:CELL/A->Y/always/rise
     bool fitted() const { return status == "fitted"; }
-    bool outside_ci_list() const { return status == kOutsideCiList; }
     bool enables() const { return timing_type == kThreeStateEnable; }
     bool releases() const { return timing_type == kThreeStateDisable; }
 };

@@ -309,13 +309,8 @@ int run_playback(const PlaybackOptions& options) {
     write_if_changed((cell_dir / "playback.csv").string(), playback_csv(rows));
     write_if_changed((cell_dir / "csm.sp").string(), model_file_text(fitted, written));
 
-    size_t outside = 0;
-    for (const auto& model : cell.models) outside += model.outside_ci_list() ? 1 : 0;
     std::cerr << cell.cell << " at " << corner.name << ": " << written.size() << " of " << fitted_count
               << " fitted models written to csm.sp, " << misses.size() << " missed\n";
-    if (outside)
-        std::cerr << "  " << outside << " models outside the CI list were not fitted or played back (CI fits the first "
-                     "sensitising state of each pin pair and edge)\n";
     std::cerr << "  netlist: " << rate_text(netlist_side) << "\n";
     std::cerr << "  model:   " << rate_text(model_side) << "\n";
     for (const auto& [m, point] : misses)

@@ -12,6 +12,7 @@ struct LibraryHeader {
     std::string corner;  // operating_conditions name
     double voltage = 0;
     double temperature = 0;
+    std::string inputs_hash;  // of the flow inputs, written as a header comment when given
 };
 
 // Library name and operating conditions of one corner of config/sky130hd.toml

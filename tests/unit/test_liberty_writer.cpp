@@ -313,7 +313,7 @@ TEST(LibertyWriter, UnknownCornerInConfigFails) {
 
 TEST(LibertyWriter, RepeatedCellFails) {
     auto cell = liberty::read_nldm_file(case_path("test_nand2.nldm.json"));
-    liberty::LibraryHeader header{"stackarc_tt", "tt", 1.8, 25};
+    liberty::LibraryHeader header{"stackarc_tt", "tt", 1.8, 25, ""};
     EXPECT_ANY_THROW(liberty::write_library(header, {cell, cell}));
 }
 

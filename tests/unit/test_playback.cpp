@@ -703,7 +703,7 @@ protected:
 TEST_F(CheckCsm, EveryModelWrittenOrPendingPasses) {
     Outcome outcome = run();
     EXPECT_EQ(outcome.status, 0) << outcome.report;
-    EXPECT_TRUE(contains(outcome.report, "check-csm: 1 cells, 3 models: 2 written, 1 pending, 0 missing, 0 outside the CI list; "
+    EXPECT_TRUE(contains(outcome.report, "check-csm: 1 cells, 3 models: 2 written, 1 pending, 0 missing; "
                                          "0 written points"))
         << outcome.report;
 }
@@ -727,24 +727,12 @@ TEST_F(CheckCsm, OmittedModelNotNamedFails) {
         << outcome.report;
 }
 
-// A model that a CI run leaves unfitted is printed as such, needs no row, and leaves a row that its
-// last full run needed standing
-TEST_F(CheckCsm, ModelOutsideTheCiListIsPrintedAndNeedsNoRow) {
+// Every model of the cell is fitted wherever the check runs, so a status outside the three fails
+TEST_F(CheckCsm, UnknownModelStatusFails) {
     csm_["models"][1]["status"] = "outside_ci_list";
-    csm_["models"][1]["reason"] = "CI fits the first sensitising state of each pin pair and edge";
-    written_ = {"nand2_a_rise"};
-    rows_.erase(std::remove_if(rows_.begin(), rows_.end(), [](const PlaybackPoint& point) { return point.model == "nand2_b_rise"; }),
-                rows_.end());
-    Outcome outcome = run();
-    EXPECT_EQ(outcome.status, 0) << outcome.report;
-    EXPECT_TRUE(contains(outcome.report, "outside the CI list: csm:test_nand2/B->Y/A/rise was not fitted or played back"))
-        << outcome.report;
-    EXPECT_TRUE(contains(outcome.report, "1 written, 1 pending, 0 missing, 1 outside the CI list;")) << outcome.report;
-
-    pending_ += "csm:test_nand2/B->Y/A/rise   delay misses by 8% at slow_fast, 2 fF\n";
-    outcome = run();
-    EXPECT_EQ(outcome.status, 0) << outcome.report;
-    EXPECT_FALSE(contains(outcome.report, "stale pending row:")) << outcome.report;
+    write_files();
+    std::ostringstream report;
+    expect_input_error([&] { check_csm(options_, report); }, "csm.json", "status 'outside_ci_list' is not fitted, not_built or failed");
 }
 
 TEST_F(CheckCsm, NotBuiltModelWithoutPendingRowFails) {
