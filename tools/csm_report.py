@@ -3,6 +3,7 @@
 import argparse
 import csv
 import json
+import math
 import os
 import sys
 
@@ -56,6 +57,8 @@ def read_playback(path):
             raise ReportError(f"{path}:{line}: unreadable row")
         if point["status"] not in STATUSES or not point["model"] or point["timing_type"] not in TIMING_TYPES:
             raise ReportError(f"{path}:{line}: unreadable row")
+        if not (0 < point["bound_pct"] < math.inf and 0 < point["bound_ps"] < math.inf):
+            raise ReportError(f"{path}:{line}: bound is not a positive number")
         if point["timing_type"] == DISABLE and (point["load"] != HELD_LOAD or point["netlist_slew_ps"] is not None
                                                 or point["model_slew_ps"] is not None):
             raise ReportError(f"{path}:{line}: a disable point has the load {HELD_LOAD} and no slew")
@@ -72,18 +75,24 @@ def error(point, quantity):
     return (model - netlist) / abs(netlist) * 100.0, model - netlist
 
 
+def bound(point, quantity):
+    return max(point["bound_pct"] / 100.0 * abs(point[f"netlist_{quantity}_ps"]), point["bound_ps"])
+
+
 def within_bound(point, quantity):
     netlist, model = point[f"netlist_{quantity}_ps"], point[f"model_{quantity}_ps"]
     if netlist is None or model is None:
         return False
-    return abs(model - netlist) <= max(point["bound_pct"] / 100.0 * abs(netlist), point["bound_ps"])
+    return abs(model - netlist) <= bound(point, quantity)
 
 
+# Points are ranked by their error over their own bound, because a short delay or release can be
+# far off in percent and still inside the 2 ps floor.
 def worst(points, quantity):
     measured = [point for point in points if error(point, quantity) is not None]
     if not measured:
         return None
-    return max(measured, key=lambda point: abs(error(point, quantity)[0]))
+    return max(measured, key=lambda point: abs(error(point, quantity)[1]) / bound(point, quantity))
 
 
 def worst_text(points, quantity):
