@@ -45,4 +45,39 @@ library ("kit_like") {
             }
         }
     }
+    cell ("test_einvp") {
+        pin ("A") {
+            capacitance : 0.0024;
+            direction : "input";
+        }
+        pin ("Z") {
+            capacitance : 0.0025000000;
+            direction : "output";
+            function : "(!A)";
+            three_state : "(!TE)";
+            timing () {
+                cell_fall ("del_1_2_2") {
+                    index_1("0.0100000000, 1.5000000000");
+                    index_2("0.0035000000, 0.1000000000");
+                    values("0.0400000000, 0.0500000000", \
+                        "0.0800000000, 0.1000000000");
+                }
+                cell_rise ("del_1_2_2") {
+                    index_1("0.0100000000, 1.5000000000");
+                    index_2("0.0035000000, 0.1000000000");
+                    values("0.0500000000, 0.0400000000", \
+                        "0.1000000000, 0.0800000000");
+                }
+                fall_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                related_pin : "TE";
+                rise_transition ("scalar") {
+                    values("0.0000000000");
+                }
+                timing_sense : "negative_unate";
+                timing_type : "three_state_disable";
+            }
+        }
+    }
 }
