@@ -7,7 +7,7 @@ toml_cells = $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(ope
 
 # SET names the cells that are built and judged: the whole library (make, make check-library) or
 # the CI sample of the locked limits (make check)
-SET ?= library
+SET := library
 ifeq ($(SET),library)
 CELLS := $(call toml_cells,$(CONFIG))
 LIB_NAME := stackarc
@@ -138,7 +138,7 @@ judge: check-arcs check-three-state check-csm check-map signoff
 check: check-inputs test
 	$(MAKE) --no-print-directory SET=ci judge
 
-check-library:
+check-library: test
 	$(MAKE) --no-print-directory SET=library all judge
 
 bench: tool
