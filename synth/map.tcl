@@ -28,9 +28,10 @@ file mkdir [file dirname $netlist]
 # MAPPING
 yosys read_verilog $design
 yosys synth -top $top -flatten
-# ABC's default mapper (&nf) ended on a segmentation fault with the CI sample's cells alone, so the
-# classic mapper serves every library
-yosys abc -liberty $tied_library -script {+strash;dch;map}
+# ABC's default mapper (&nf) ended on a segmentation fault with the CI sample's cells alone, and the
+# delay mapper (map) stops on a cell whose sense disagrees with its function before the proof can
+# name it, so the area mapper serves every library
+yosys abc -liberty $tied_library -script {+strash;dch;amap}
 yosys opt_clean
 yosys techmap -map $techmap_file
 yosys opt_clean
