@@ -1,6 +1,6 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-CORNER ?= tt
+CORNER := tt
 JOBS ?= $(shell nproc)
 CONFIG := config/sky130hd.toml
 toml_cells = $(shell python3 -c "import tomllib; print(' '.join(tomllib.load(open('$(1)', 'rb'))['library']['cells']))")

@@ -80,7 +80,7 @@ A model:
 | `related_pin`, `pin`, `timing_type`, `state`, `side`, `when` | as in `arcs.json` |
 | `input_edge`, `output_edge` | `rise` or `fall` |
 | `class` | form and position: `single/1`, `single/2+`, `chain/1` or `chain/2+` |
-| `status`, `reason` | `fitted`; `outside_ci_list` for a state that a CI run does not fit (`fit --ci-list`); `failed` with the run or fit that failed; or `not_built` with the reason, for a model that the fit does not build |
+| `status`, `reason` | `fitted`; `failed` with the run or fit that failed; or `not_built` with the reason, for a model that the fit does not build |
 | `stages` | the chain from the input to the pin, a stage each, below |
 
 A stage:

@@ -267,9 +267,9 @@ With the extracted inv_1 as its own model (the test models of `tests/cases/csm/i
 
 ebufn_2's fit and playback from an empty cache (`make build/cells/tt/sky130_fd_sc_hd__ebufn_2/playback.csv JOBS=3` on commit 6c7ba5d, with the scratch `nldm.json` and other runs sharing the 8-core machine) took 143 s of wall time. Playback's netlist side simulated 113 points in 7.4 s and its model side 163 points in 56.6 s (2.9 points a second). The model side includes three attempts at each of the 25 points of the enable model on which ngspice fails.
 
-### CI list
+### CI sample
 
-On two cores the whole tt set of 88 models does not fit the CI budget, so CI runs `stackarc fit --ci-list` (the Makefile adds it when `CI=true`). It fits and plays back the first sensitising state of each pin pair and edge, in the order of `arcs.json`, where the side-input rows count up with the first side input as the least significant bit (40 models: every model of nand4_2, buf_8 and inv_1, 8 of a2bb2o_1's 24, 6 of mux2i_1's 12, 10 of o311ai_1's 34, and 4 of ebufn_2's 6, both A models and the enable and disable models with A low). The others are written to `csm.json` with status `outside_ci_list`, are neither fitted nor played back, and are printed as such by `stackarc playback` and `make check-csm`. `make check` outside CI fits and plays back every model, and `reports/tt_ebufn2.md` names the run that last did.
+CI fits and plays back every model of the sample's three cells (16 models: inv_1 2, nand4_2 8, ebufn_2 6), and `make check-library` every model of the library. The sample holds both model forms, both planted faults and the three-state models. Rules that only the other cells reach (the merge of several states, the split of a non-unate pair by sense, two-stage chains) are held by unit tests.
 
 ### check-csm
 
@@ -280,17 +280,19 @@ On two cores the whole tt set of 88 models does not fit the CI budget, so CI run
 - a fitted model that has no row in `playback.csv`
 - a `csm:CELL/` row of a cell it reads that names a written model, or no model at all
 
-A disable model needs a row at every shape with the load `held_half_vdd`, and its points are judged on the release time by the specification's bound. A row whose timing type differs from its model's in `csm.json` stops the check. A model outside the CI list needs no row, and a row that names it is not stale, because the full run needs it. Each such model is printed on a line of its own and counted in the summary.
+A disable model needs a row at every shape with the load `held_half_vdd`, and its points are judged on the release time by the specification's bound. A row whose timing type differs from its model's in `csm.json` stops the check.
 
 A missing or unreadable input file stops the check with exit status 2.
 
 ## Mapping
 
-`make check-map` maps a small design of our own onto our library with Yosys and ABC and proves the netlist equal to its RTL. The design (`tests/cases/synth/adder_select.v`) is a 4-bit adder with carry in and carry out, whose sum output can be replaced by input a. The flow is `synth/check_map.sh`, which runs `stackarc tie-variants` and then `yosys -c synth/map.tcl`. It reads the RTL, runs `synth -top adder_select -flatten`, `abc -liberty` on the mapping library, `opt_clean`, the techmap back to real cells and `stat -liberty` on our library, and writes `build/synth/CORNER/adder_select.v`. The cell counts of `stat` are printed.
+`make check-map` maps a small design of our own onto our library with Yosys and ABC and proves the netlist equal to its RTL. The design (`tests/cases/synth/adder_select.v`) is a 4-bit adder with carry in and carry out, whose sum output can be replaced by input a. The flow is `synth/check_map.sh`, which runs `stackarc tie-variants` and then `yosys -c synth/map.tcl`. It reads the RTL, runs `synth -top adder_select -flatten`, `abc -liberty` with the area mapper (`-script +strash;dch;amap`) on the mapping library, `opt_clean`, the techmap back to real cells and `stat -liberty` on our library, and writes `build/synth/SET/CORNER/adder_select.v`, where SET is `ci` for the sample's library and `library` for the whole. The cell counts of `stat` are printed.
 
 ### Tied variants
 
 ABC cannot map onto our cells as they are. The library has no cell with two inputs, and `abc -liberty` aborts on it in Yosys 0.69 (an assertion in `giaNf.c`, ABC status 6, and "Could not match both phases of AIG node" with `-script +strash;map`). A copy of the library with one extra cell of function `(!A)|(!B)` and no timing mapped without error. We therefore give ABC cells with tied inputs, which are our own cells with some input pins joined.
+
+The default script of `abc -liberty` ends in the `&nf` mapper, which stopped on a segmentation fault (ABC status B) with the sample's three cells and their variants. The delay mapper `map` maps the sample but stops on an assertion (`Delay > 0` in `sclLibUtil.c`) when a cell's timing sense disagrees with its function, before the proof can name it. The area mapper `amap` maps the sample and the whole library and lets the proof fail on a wrong function, so the check uses it for every library. A mapping check needs no delay optimisation.
 
 `stackarc tie-variants --lib IN.lib --out MAP.lib --techmap TIE.v` reads our Liberty and writes every real cell unchanged, followed by the variants. For each single-output combinational cell and each partition of its n inputs into k blocks (2 <= k < n), the variant has one pin for each block, named after the block's first pin. It is kept only if its function depends on every block and no real cell or earlier variant has the same function up to a permutation of inputs. Cells are taken by increasing area, so the variant kept for a function comes from the smallest cell that gives it. Variant names are `CELL__tie_PINS` (`sky130_fd_sc_hd__nand4_2__tie_A_C` for A=B, C=D), and a name that is already taken gets `__2`, `__3` and so on.
 
@@ -317,10 +319,11 @@ The proof is a `miter -equiv` of the RTL and the netlist with `sat -verify -prov
 
 | case | library | result |
 |---|---|---|
-| committed sample | `liberty/tt/stackarc_tt.lib` | maps and proves |
-| a2bb2o_1 with `B1&!B2` for `B1&B2` (`a2bb2o_function_changed.patch`) | patched copy of the sample | proof fails |
-| inv_1 with `A` for `!A` (`inv_function_changed.patch`) | patched copy of the sample | ABC fails, because the library then has no inverter |
-| empty techmap | sample | variants stay in the netlist and are named |
+| committed whole library | `liberty/tt/stackarc_tt.lib` | maps and proves |
+| committed CI sample | `liberty/ci/stackarc_ci_tt.lib` | maps and proves |
+| a2bb2o_1 with `B1&!B2` for `B1&B2` (`a2bb2o_function_changed.patch`) | patched copy of the whole library | proof fails |
+| inv_1 with `A` for `!A` (`inv_function_changed.patch`) | patched copy of the whole library | ABC fails, because the library then has no inverter |
+| empty techmap | whole library | variants stay in the netlist and are named |
 | missing library | none | fails, naming the file |
 
-inv_1 cannot be given a wrong function that still maps, because it is the only inverter that ABC gets. The patch on a2bb2o_1 is therefore the one that reaches the proof, and it needs a sample library that holds a2bb2o_1.
+inv_1 cannot be given a wrong function that still maps, because it is the only inverter that ABC gets. The patch on a2bb2o_1 is therefore the one that reaches the proof, and it needs a library that holds a2bb2o_1.
