@@ -7,6 +7,7 @@
 #include <iostream>
 #include <set>
 #include <sstream>
+#include <stdexcept>
 
 #include "commands.h"
 #include "spice/measure.h"
@@ -312,6 +313,26 @@ std::map<std::string, double> output_max_loads(const std::vector<std::pair<std::
         if (found == loads.end() || load < found->second) loads[pin] = load;
     }
     return loads;
+}
+
+std::vector<SenseTables> default_arcs_by_sense(const std::vector<std::string>& senses,
+                                               const std::vector<std::map<std::string, StateTables>>& states) {
+    if (senses.size() != states.size())
+        throw std::invalid_argument("default_arcs_by_sense: " + std::to_string(senses.size()) + " senses for " +
+                                    std::to_string(states.size()) + " states");
+    std::vector<SenseTables> arcs;
+    for (std::string sense : {"positive_unate", "negative_unate"}) {
+        std::map<std::string, std::vector<StateTables>> by_edge;
+        for (size_t s = 0; s < states.size(); ++s) {
+            if (senses[s] != sense) continue;
+            for (const auto& edge : states[s]) by_edge[edge.first].push_back(edge.second);
+        }
+        if (by_edge.empty()) continue;
+        SenseTables arc{sense, {}};
+        for (const auto& edge : by_edge) arc.edges[edge.first] = slowest_state(edge.second);
+        arcs.push_back(arc);
+    }
+    return arcs;
 }
 
 std::pair<double, double> capacitance_from_charges(double charge_rise, double charge_fall, double vdd) {
@@ -763,17 +784,14 @@ int run_characterise(const CharacteriseOptions& options) {
                 add_group(states[s].at("timing_sense"), states[s].at("when"), states[s].at("sdf_cond"), tables[s]);
 
         // arcs without a condition, one a sense, from the slowest state at each entry
-        for (std::string sense : {"positive_unate", "negative_unate"}) {
-            std::map<std::string, std::vector<StateTables>> by_edge;
-            for (size_t s = 0; s < states.size(); ++s) {
-                if (states[s].at("timing_sense") != sense) continue;
-                for (const auto& edge : tables[s]) by_edge[edge.first].push_back(edge.second);
-            }
-            if (by_edge.empty()) continue;
-            std::map<std::string, StateTables> merged;
-            for (const auto& edge : by_edge) merged[edge.first] = slowest_state(edge.second);
-            add_group(sense, nullptr, nullptr, merged);
+        std::vector<std::string> senses;
+        std::vector<std::map<std::string, StateTables>> state_tables;
+        for (size_t s = 0; s < states.size(); ++s) {
+            senses.push_back(states[s].at("timing_sense"));
+            state_tables.push_back(tables[s]);
         }
+        for (const auto& merged : default_arcs_by_sense(senses, state_tables))
+            add_group(merged.sense, nullptr, nullptr, merged.edges);
     }
 
     // PIN CAPACITANCE

@@ -1,5 +1,6 @@
 #include <gtest/gtest.h>
 
+#include <algorithm>
 #include <cstdlib>
 #include <filesystem>
 #include <fstream>
@@ -7,6 +8,7 @@
 #include <nlohmann/json.hpp>
 
 #include "commands.h"
+#include "nldm/characterise.h"
 #include "nldm/config.h"
 #include "nldm/table.h"
 #include "spice/deck.h"
@@ -215,6 +217,116 @@ TEST(SlowestState, StatesOnDifferentGridsFail) {
     other.delay.index_2 = {0.02};
     EXPECT_THROW(slowest_state({state("one", 0.1, 0.1), other}), std::invalid_argument);
     EXPECT_THROW(slowest_state({}), std::invalid_argument);
+}
+
+// Four B1 states of o311ai_1 on a 2 by 2 grid, each the slowest at one entry. The entries are not
+// in the order of the states, so comparing a state with the one before it instead of the slowest so
+// far picks wrongly.
+TEST(SlowestState, SeveralStatesEachSlowestSomewhereInAnyOrder) {
+    auto grid_state = [](const std::string& label, std::vector<std::vector<double>> delay, double transition_base) {
+        StateTables tables;
+        tables.label = label;
+        tables.delay = {{0.1, 0.5}, {0.01, 0.05}, delay};
+        tables.transition = {{0.1, 0.5}, {0.01, 0.05}, {{transition_base, transition_base + 0.001},
+                                                         {transition_base + 0.002, transition_base + 0.003}}};
+        return tables;
+    };
+    const std::vector<StateTables> states = {
+        grid_state("A1&!A2&!A3&C1", {{0.50, 0.20}, {0.30, 0.10}}, 0.010),
+        grid_state("!A1&A2&!A3&C1", {{0.10, 0.60}, {0.40, 0.30}}, 0.020),
+        grid_state("!A1&!A2&A3&C1", {{0.40, 0.30}, {0.70, 0.20}}, 0.030),
+        grid_state("A1&A2&A3&C1", {{0.20, 0.10}, {0.50, 0.80}}, 0.040),
+    };
+    const std::vector<std::vector<size_t>> slowest = {{0, 1}, {2, 3}};
+
+    // given, reversed and rotated
+    std::vector<std::vector<size_t>> orders = {{0, 1, 2, 3}, {3, 2, 1, 0}, {2, 3, 0, 1}};
+    for (const auto& order : orders) {
+        std::vector<StateTables> ordered;
+        for (size_t k : order) ordered.push_back(states[k]);
+        std::vector<std::vector<size_t>> which;
+        auto merged = slowest_state(ordered, &which);
+        ASSERT_EQ(which.size(), 2u);
+        for (size_t i = 0; i < 2; ++i) {
+            ASSERT_EQ(which[i].size(), 2u);
+            for (size_t j = 0; j < 2; ++j) {
+                const StateTables& expected = states[slowest[i][j]];
+                SCOPED_TRACE("order " + std::to_string(order[0]) + std::to_string(order[1]) + std::to_string(order[2]) +
+                             std::to_string(order[3]) + ", entry " + std::to_string(i) + std::to_string(j));
+                EXPECT_EQ(ordered.at(which[i][j]).label, expected.label);
+                EXPECT_DOUBLE_EQ(merged.delay.values[i][j], expected.delay.values[i][j]);
+                EXPECT_DOUBLE_EQ(merged.transition.values[i][j], expected.transition.values[i][j]);
+            }
+        }
+    }
+}
+
+// DEFAULT ARCS BY SENSE
+namespace {
+// Rise and fall tables of one state on a 1 by 2 grid; the fall values are the rise values plus 1 ns
+std::map<std::string, StateTables> edge_tables(const std::string& label, double delay_0, double delay_1,
+                                               double transition_0, double transition_1) {
+    std::map<std::string, StateTables> edges;
+    for (const auto& [edge, offset] : std::vector<std::pair<std::string, double>>{{"rise", 0.0}, {"fall", 1.0}}) {
+        StateTables tables;
+        tables.label = label + "/" + edge;
+        tables.delay = {{0.1}, {0.01, 0.05}, {{delay_0 + offset, delay_1 + offset}}};
+        tables.transition = {{0.1}, {0.01, 0.05}, {{transition_0 + offset, transition_1 + offset}}};
+        edges[edge] = tables;
+    }
+    return edges;
+}
+}  // namespace
+
+// Two states of each sense, each the slower of its sense at one entry. The negative states are the
+// slower at both entries, so a merge across the senses would give the positive arc their values.
+TEST(DefaultArcsBySense, NonUnatePairMergesEachSenseOnItsOwnInBothOrders) {
+    std::vector<std::string> senses = {"positive_unate", "negative_unate", "positive_unate", "negative_unate"};
+    std::vector<std::map<std::string, StateTables>> states = {
+        edge_tables("positive 1", 0.30, 0.10, 0.05, 0.06), edge_tables("negative 1", 0.40, 0.12, 0.11, 0.12),
+        edge_tables("positive 2", 0.20, 0.25, 0.07, 0.08), edge_tables("negative 2", 0.15, 0.35, 0.13, 0.14)};
+
+    for (bool reversed : {false, true}) {
+        SCOPED_TRACE(reversed ? "reversed" : "given");
+        if (reversed) {
+            std::reverse(senses.begin(), senses.end());
+            std::reverse(states.begin(), states.end());
+        }
+        auto arcs = default_arcs_by_sense(senses, states);
+        ASSERT_EQ(arcs.size(), 2u);
+        EXPECT_EQ(arcs[0].sense, "positive_unate");
+        EXPECT_EQ(arcs[1].sense, "negative_unate");
+        for (const auto& [edge, offset] : std::vector<std::pair<std::string, double>>{{"rise", 0.0}, {"fall", 1.0}}) {
+            SCOPED_TRACE(edge);
+            const Table& positive_delay = arcs[0].edges.at(edge).delay;
+            const Table& positive_transition = arcs[0].edges.at(edge).transition;
+            EXPECT_DOUBLE_EQ(positive_delay.values[0][0], 0.30 + offset);
+            EXPECT_DOUBLE_EQ(positive_delay.values[0][1], 0.25 + offset);
+            EXPECT_DOUBLE_EQ(positive_transition.values[0][0], 0.05 + offset);
+            EXPECT_DOUBLE_EQ(positive_transition.values[0][1], 0.08 + offset);
+
+            const Table& negative_delay = arcs[1].edges.at(edge).delay;
+            const Table& negative_transition = arcs[1].edges.at(edge).transition;
+            EXPECT_DOUBLE_EQ(negative_delay.values[0][0], 0.40 + offset);
+            EXPECT_DOUBLE_EQ(negative_delay.values[0][1], 0.35 + offset);
+            EXPECT_DOUBLE_EQ(negative_transition.values[0][0], 0.11 + offset);
+            EXPECT_DOUBLE_EQ(negative_transition.values[0][1], 0.14 + offset);
+        }
+    }
+}
+
+TEST(DefaultArcsBySense, UnatePairGetsOneArc) {
+    auto arcs = default_arcs_by_sense({"negative_unate", "negative_unate"},
+                                      {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04), edge_tables("state 2", 0.10, 0.30, 0.05, 0.06)});
+    ASSERT_EQ(arcs.size(), 1u);
+    EXPECT_EQ(arcs[0].sense, "negative_unate");
+    EXPECT_DOUBLE_EQ(arcs[0].edges.at("rise").delay.values[0][0], 0.20);
+    EXPECT_DOUBLE_EQ(arcs[0].edges.at("rise").delay.values[0][1], 0.30);
+}
+
+TEST(DefaultArcsBySense, SenseCountUnlikeStateCountFails) {
+    EXPECT_THROW(default_arcs_by_sense({"negative_unate"}, {}), std::invalid_argument);
+    EXPECT_THROW(default_arcs_by_sense({}, {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04)}), std::invalid_argument);
 }
 
 // MEASURE READER

@@ -218,6 +218,73 @@ TEST(Recognise, Buf8IsTwoStagePositive) {
     }
 }
 
+// A1_N and A2_N reach X through the inner NOR, the AOI stage and the output inverter; B1 and B2
+// enter at the AOI stage. Both chains end in the same output stage.
+TEST(Recognise, A2bb2oInvertedInputsPassTheInnerStage) {
+    auto cell = sample_cell("a2bb2o_1");
+    auto found = arcs::find_arcs(cell);
+    EXPECT_EQ(found.size(), 4u);
+
+    std::set<int> output_stages;
+    for (const std::string pin : {"A1_N", "A2_N"}) {
+        const arcs::Arc* arc = find_arc(found, pin, "X", "combinational");
+        ASSERT_NE(arc, nullptr) << pin;
+        ASSERT_EQ(arc->states.size(), 3u) << pin;
+        for (const auto& state : arc->states) {
+            EXPECT_EQ(state.timing_sense, "negative_unate") << pin << " " << state.when;
+            ASSERT_EQ(state.edges.size(), 2u);
+            for (const auto& edge : state.edges) {
+                SCOPED_TRACE(pin + " " + state.when + " " + edge.input);
+                bool rise = edge.input == "rise";
+                EXPECT_EQ(edge.output, rise ? "fall" : "rise");
+                ASSERT_EQ(edge.chain.size(), 3u);
+                const auto& inner = edge.chain[0];
+                const auto& middle = edge.chain[1];
+                const auto& last = edge.chain[2];
+                EXPECT_EQ(inner.switching_input, pin);
+                EXPECT_EQ(middle.switching_input, inner.output);
+                EXPECT_EQ(last.switching_input, middle.output);
+                EXPECT_EQ(last.output, "X");
+                EXPECT_LT(inner.stage, middle.stage);
+                EXPECT_LT(middle.stage, last.stage);
+                output_stages.insert(last.stage);
+
+                // NOR: parallel pulldown, pullup with A2_N next to the output
+                EXPECT_EQ(inner.network, rise ? "pulldown" : "pullup");
+                EXPECT_EQ(inner.depth, rise ? 1 : 2);
+                EXPECT_EQ(inner.position, rise || pin == "A2_N" ? 1 : 2);
+
+                // AOI: pullup in series with the B1, B2 pair and next to the output, or its own pulldown
+                EXPECT_EQ(middle.network, rise ? "pullup" : "pulldown");
+                EXPECT_EQ(middle.depth, rise ? 2 : 1);
+                EXPECT_EQ(middle.position, 1);
+
+                EXPECT_EQ(last.network, rise ? "pulldown" : "pullup");
+                EXPECT_EQ(last.depth, 1);
+                EXPECT_EQ(last.position, 1);
+            }
+        }
+    }
+
+    for (const std::string pin : {"B1", "B2"}) {
+        const arcs::Arc* arc = find_arc(found, pin, "X", "combinational");
+        ASSERT_NE(arc, nullptr) << pin;
+        ASSERT_EQ(arc->states.size(), 3u) << pin;
+        for (const auto& state : arc->states) {
+            EXPECT_EQ(state.timing_sense, "positive_unate") << pin << " " << state.when;
+            for (const auto& edge : state.edges) {
+                SCOPED_TRACE(pin + " " + state.when + " " + edge.input);
+                ASSERT_EQ(edge.chain.size(), 2u);
+                EXPECT_EQ(edge.chain[0].switching_input, pin);
+                EXPECT_EQ(edge.chain[1].switching_input, edge.chain[0].output);
+                EXPECT_EQ(edge.chain[1].output, "X");
+                output_stages.insert(edge.chain[1].stage);
+            }
+        }
+    }
+    EXPECT_EQ(output_stages.size(), 1u);
+}
+
 TEST(Recognise, Mux2iSelectDependsOnState) {
     auto cell = sample_cell("mux2i_1");
     auto found = arcs::find_arcs(cell);
