@@ -320,6 +320,9 @@ std::vector<SenseTables> default_arcs_by_sense(const std::vector<std::string>& s
     if (senses.size() != states.size())
         throw std::invalid_argument("default_arcs_by_sense: " + std::to_string(senses.size()) + " senses for " +
                                     std::to_string(states.size()) + " states");
+    for (const auto& sense : senses)
+        if (sense != "positive_unate" && sense != "negative_unate")
+            throw std::invalid_argument("default_arcs_by_sense: a state's sense is '" + sense + "', not positive_unate or negative_unate");
     std::vector<SenseTables> arcs;
     for (std::string sense : {"positive_unate", "negative_unate"}) {
         std::map<std::string, std::vector<StateTables>> by_edge;

@@ -329,6 +329,15 @@ TEST(DefaultArcsBySense, SenseCountUnlikeStateCountFails) {
     EXPECT_THROW(default_arcs_by_sense({}, {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04)}), std::invalid_argument);
 }
 
+// A state holds one sense, so non_unate or a garbled word is bad input and not a state to leave out
+TEST(DefaultArcsBySense, StateWithoutAUnateSenseFails) {
+    for (const char* sense : {"non_unate", "negative", ""})
+        EXPECT_THROW(default_arcs_by_sense({"positive_unate", sense}, {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04),
+                                                                       edge_tables("state 2", 0.21, 0.11, 0.03, 0.04)}),
+                     std::invalid_argument)
+            << sense;
+}
+
 // MEASURE READER
 TEST(MeasureReader, ReadsEveryPoint) {
     auto values = read_points({"@point 0 1.5E-10 2.0E-10 1.8", "@point 1 3e-10 4e-10 0"}, {0, 1}, 3);
