@@ -430,3 +430,37 @@ Fits of ebufn_2 added three rules to the current-source model: the other-rail st
      - low
      - Not built. A law odd in Vds would keep the floor to the DC path alone. The toy was not the project's fitted model, and the playback list's smallest load is 2 fF.
      - The closing note of this step.
+
+Review of the CI sample and the whole-library run
+-------------------------------------------------
+
+Seven cells at tt took 54.8 minutes of CI on two cores, so CI now builds and judges a fixed sample (inv_1, nand4_2 and ebufn_2) and ``make check-library`` judges the whole library outside CI. One reviewer who had only the requirements and the changed plan reviewed the change by reading the plan, the locked files, signoff's manual and the measured CI reports. The plan and the lock were fixed for each finding, and the runs that cover them are in ``reports/ci_sample.md``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 16. A sample cell that misses had no row that the lock allows. ebufn_2's own median is 11.66% and it holds 28% of the sample's table points, so the sample's median can cross 10% while the whole library's stays near 6.3%. buf_8 at ss (21%) had no cell row either.
+     - high
+     - The locked list holds ``stackarc_ci:liberty:CELL/CORNER/present`` for the three sample cells at every corner and ``stackarc:liberty:CELL/CORNER/present`` for every cell at ss and ff. The project's list drops the rows under which nothing fails, as signoff requires.
+     - ``signoff lock`` inside ``signoff run`` of ``make check``, and the sample's median of the two-core CI run in ``reports/ci_sample.md``. Each cell's median at ss and ff comes with the corners step.
+   * - 17. Rows of arcs and models left out carry no corner, so a model that missed at tt and at ss would pass ``make check-csm`` at ss under tt's row and figure.
+     - medium
+     - Keys carry the corner (``arcs:CELL/CORNER/ARC``, ``csm:CELL/CORNER/ARC``) and both checks match them by corner.
+     - Not built. The corners step adds it with a unit test of each check that has a row at tt and a miss at ss. Only tt is built today, so no row can hide a miss at another corner yet.
+   * - 18. CI never held the committed whole library. A change to nand4_2's deck would refresh the sample's library while ``liberty/tt/stackarc_tt.lib`` kept the old tables with CI green, and a broken slowest-state merge shows only in cells outside the sample.
+     - medium
+     - The whole library's header names a hash of the flow inputs (``CMakeLists.txt``, ``config/``, ``extract/``, ``src/``, ``templates/``) and ``make check`` fails first when the checkout's differs. Every issue that touches the flow runs ``make check-library`` and commits its library. The merge rules that only other cells reach have unit tests with unequal values in both orders.
+     - ``FlowInputs.*`` (the hash against a ``sha256sum`` manifest, one changed template fails naming both hashes, a missing, garbled or repeated hash line fails), ``make check-inputs`` in ``.ci/run``, ``SlowestState.SeveralStatesEachSlowestSomewhereInAnyOrder``, ``DefaultArcsBySense.*`` and ``Recognise.A2bb2oInvertedInputsPassTheInnerStage``.
+   * - 19. The whole-library budget was about twice too small. Six cells at tt took 988 s on eight jobs, so three corners take about 49 minutes before ebufn_2, extraction and signoff, against 30 in the plan.
+     - medium
+     - The budget is 60 minutes on eight cores at three corners, and the performance goal stays the faster figure.
+     - The time of ``make check-library`` on eight cores by phase in ``reports/ci_sample.md``, and ``make bench`` in the corners step.
+   * - 20. The sample reached 40 minutes before the paths and the studies. From measured parts, the sample at three corners with nand4_2's models at ss and ff comes to 41 to 44 minutes on two cores, and the studies need cells outside the sample.
+     - low
+     - The current-source models at ss and ff are built in the whole-library run only, and the studies run in CI at a fixed reduced set of points within 3 minutes.
+     - The two-core CI time by phase in ``reports/ci_sample.md``, and again in every issue that adds runs.

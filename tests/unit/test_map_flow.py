@@ -7,6 +7,7 @@ import unittest
 ROOT = os.path.dirname(os.path.dirname(os.path.dirname(os.path.abspath(__file__))))
 CASES = os.path.join(ROOT, "tests", "cases", "synth")
 SAMPLE = os.path.join(ROOT, "liberty", "tt", "stackarc_tt.lib")
+CI_SAMPLE = os.path.join(ROOT, "liberty", "ci", "stackarc_ci_tt.lib")
 CHECK = os.path.join(ROOT, "synth", "check_map.sh")
 
 
@@ -52,6 +53,16 @@ class MapFlow(unittest.TestCase):
         with open(os.path.join(self.folder, "out", "adder_select.v")) as handle:
             netlist = handle.read()
         self.assertIn("sky130_fd_sc_hd__", netlist)
+        self.assertNotIn("__tie_", netlist)
+
+    # inv_1 and nand4_2 with its tied variants are all that ABC gets from the CI sample
+    def test_ci_sample_library_maps_and_proves(self):
+        status, text = self.run_check(CI_SAMPLE)
+        self.assertEqual(status, 0, text)
+        self.assertIn("check-map: PASS", text)
+        with open(os.path.join(self.folder, "out", "adder_select.v")) as handle:
+            netlist = handle.read()
+        self.assertIn("sky130_fd_sc_hd__nand4_2", netlist)
         self.assertNotIn("__tie_", netlist)
 
     def test_changed_function_fails_on_the_proof(self):
