@@ -269,7 +269,7 @@ ebufn_2's fit and playback from an empty cache (`make build/cells/tt/sky130_fd_s
 
 ### CI sample
 
-CI fits and plays back every model of the sample's three cells (16 models: inv_1 2, nand4_2 8, ebufn_2 6), and `make check-library` every model of the library. The sample holds both model forms, both planted faults and the three-state models. Rules that only the other cells reach (the merge of several states, the split of a non-unate pair by sense, two-stage chains) are held by unit tests.
+CI fits and plays back every model of the sample's three cells (16 models: inv_1 2, nand4_2 8, ebufn_2 6), and `make check-library` every model of the library. The sample holds both model forms, both planted faults and the three-state models. Rules that only the other cells reach (the merge of several states, the split of a non-unate pair by sense, chains of several stages) are held by unit tests.
 
 ### check-csm
 
