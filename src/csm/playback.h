@@ -9,8 +9,8 @@
 #include <nlohmann/json.hpp>
 
 #include "csm/playback_config.h"
-#include "nldm/characterise.h"
 #include "nldm/table.h"
+#include "spice/cell_deck.h"
 #include "spice/deck.h"
 
 namespace stackarc::csm {

@@ -41,7 +41,7 @@ std::string without_blanks(const std::string& text) {
     return result;
 }
 
-const Group& only_library(const Group& root, const std::string& source) {
+const LibertyGroup& only_library(const LibertyGroup& root, const std::string& source) {
     auto libraries = root.children("library");
     if (libraries.size() != 1)
         throw InputError(source, 0, "holds " + std::to_string(libraries.size()) + " library groups, not one");
@@ -52,13 +52,13 @@ const Group& only_library(const Group& root, const std::string& source) {
 
 // LIBRARIES
 
-LibraryArcs library_arcs(const Group& root, const std::string& source) {
+LibraryArcs library_arcs(const LibertyGroup& root, const std::string& source) {
     LibraryArcs result;
-    for (const Group* cell : only_library(root, source).children("cell")) {
+    for (const LibertyGroup* cell : only_library(root, source).children("cell")) {
         if (cell->args.empty()) throw InputError(source, cell->line, "cell group without a name");
         auto& arcs = result[cell->args.front()];
-        for (const Group* pin : cell->children("pin")) {
-            for (const Group* timing : pin->children("timing")) {
+        for (const LibertyGroup* pin : cell->children("pin")) {
+            for (const LibertyGroup* timing : pin->children("timing")) {
                 const std::string* related = timing->attribute("related_pin");
                 if (!related || words(*related).empty())
                     throw InputError(source, timing->line, "timing group without related_pin");
@@ -75,8 +75,8 @@ LibraryArcs library_arcs(const Group& root, const std::string& source) {
     return result;
 }
 
-std::string library_corner(const Group& root, const std::string& source) {
-    const Group& library = only_library(root, source);
+std::string library_corner(const LibertyGroup& root, const std::string& source) {
+    const LibertyGroup& library = only_library(root, source);
     if (const std::string* name = library.attribute("default_operating_conditions")) return *name;
     auto conditions = library.children("operating_conditions");
     if (conditions.size() == 1 && !conditions.front()->args.empty()) return conditions.front()->args.front();
@@ -180,7 +180,7 @@ PendingList read_pending_file(const std::string& path) { return read_pending_tex
 // CHECK
 
 int check_arcs(const CheckArcsOptions& options, std::ostream& report) {
-    Group written_root = read_liberty_file(options.lib);
+    LibertyGroup written_root = read_liberty_file(options.lib);
     LibraryArcs written = library_arcs(written_root, options.lib);
     std::string corner = library_corner(written_root, options.lib);
     LibraryArcs kit = library_arcs(read_liberty_file(options.kit_lib), options.kit_lib);

@@ -26,10 +26,10 @@ struct Arc {
 // combinational, and a related_pin list gives one arc for each of its pins. `when` is kept with its
 // blanks removed.
 using LibraryArcs = std::map<std::string, std::set<Arc>>;
-LibraryArcs library_arcs(const Group& root, const std::string& source);
+LibraryArcs library_arcs(const LibertyGroup& root, const std::string& source);
 
 // The corner is the library's default_operating_conditions, or its only operating_conditions.
-std::string library_corner(const Group& root, const std::string& source);
+std::string library_corner(const LibertyGroup& root, const std::string& source);
 
 struct DiscoveredCell {
     std::string cell;

@@ -34,7 +34,7 @@ std::string value_text(const std::string& value) {
 
 class GroupWriter {
 public:
-    void group(const Group& group, int depth) {
+    void group(const LibertyGroup& group, int depth) {
         line(depth, group.type + " (" + arguments(group.type, group.args, depth) + ") {");
         for (const auto& [name, value] : group.simple) line(depth + 1, name + " : " + value_text(value) + ";");
         for (const auto& [name, values] : group.complex)
@@ -64,7 +64,7 @@ private:
 
 }  // namespace
 
-std::string write_groups(const Group& root) {
+std::string write_groups(const LibertyGroup& root) {
     GroupWriter writer;
     for (const auto& group : root.groups) writer.group(group, 0);
     return writer.text();

@@ -8,26 +8,26 @@
 
 namespace stackarc::liberty {
 
-const std::string* Group::attribute(const std::string& name) const {
+const std::string* LibertyGroup::attribute(const std::string& name) const {
     for (const auto& [key, value] : simple)
         if (key == name) return &value;
     return nullptr;
 }
 
-const std::vector<std::string>* Group::complex_attribute(const std::string& name) const {
+const std::vector<std::string>* LibertyGroup::complex_attribute(const std::string& name) const {
     for (const auto& [key, values] : complex)
         if (key == name) return &values;
     return nullptr;
 }
 
-std::vector<const Group*> Group::children(const std::string& kind) const {
-    std::vector<const Group*> found;
+std::vector<const LibertyGroup*> LibertyGroup::children(const std::string& kind) const {
+    std::vector<const LibertyGroup*> found;
     for (const auto& group : groups)
         if (group.type == kind) found.push_back(&group);
     return found;
 }
 
-const Group* Group::child(const std::string& kind, const std::string& name) const {
+const LibertyGroup* LibertyGroup::child(const std::string& kind, const std::string& name) const {
     for (const auto& group : groups)
         if (group.type == kind && !group.args.empty() && group.args[0] == name) return &group;
     return nullptr;
@@ -39,8 +39,8 @@ class Parser {
 public:
     Parser(const std::string& text, const std::string& name) : text_(text), name_(name) {}
 
-    Group parse() {
-        Group root;
+    LibertyGroup parse() {
+        LibertyGroup root;
         root.line = 1;
         for (;;) {
             skip_blank();
@@ -193,7 +193,7 @@ private:
         }
     }
 
-    void statement(Group& parent) {
+    void statement(LibertyGroup& parent) {
         int start = line_;
         std::string key = name();
         skip_spaces();
@@ -215,7 +215,7 @@ private:
         skip_blank();
         if (!at_end() && peek() == '{') {
             ++position_;
-            Group group;
+            LibertyGroup group;
             group.type = std::move(key);
             group.args = std::move(values);
             group.line = start;
@@ -245,9 +245,9 @@ private:
 
 }  // namespace
 
-Group read_liberty_text(const std::string& text, const std::string& name) { return Parser(text, name).parse(); }
+LibertyGroup read_liberty_text(const std::string& text, const std::string& name) { return Parser(text, name).parse(); }
 
-Group read_liberty_file(const std::string& path) {
+LibertyGroup read_liberty_file(const std::string& path) {
     std::ifstream in(path, std::ios::binary);
     if (!in) throw InputError(path, 0, "cannot open Liberty file");
     std::ostringstream buffer;

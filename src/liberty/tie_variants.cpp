@@ -23,9 +23,9 @@ namespace {
 constexpr int kMaxInputs = 6;
 
 struct LogicCell {
-    const Group* cell = nullptr;
-    const Group* output = nullptr;
-    std::vector<const Group*> input_pins;
+    const LibertyGroup* cell = nullptr;
+    const LibertyGroup* output = nullptr;
+    std::vector<const LibertyGroup*> input_pins;
     std::vector<std::string> inputs;
     uint64_t truth = 0;  // row r: input k is (r >> k) & 1
     double area = 0;
@@ -96,7 +96,7 @@ std::vector<std::vector<int>> partitions(int inputs) {
     return found;
 }
 
-void set_simple(Group& group, const std::string& name, const std::string& value) {
+void set_simple(LibertyGroup& group, const std::string& name, const std::string& value) {
     for (auto& [key, old] : group.simple) {
         if (key == name) {
             old = value;
@@ -106,7 +106,7 @@ void set_simple(Group& group, const std::string& name, const std::string& value)
     group.simple.emplace_back(name, value);
 }
 
-void erase_simple(Group& group, const std::string& name) {
+void erase_simple(LibertyGroup& group, const std::string& name) {
     auto& entries = group.simple;
     entries.erase(std::remove_if(entries.begin(), entries.end(), [&](const auto& entry) { return entry.first == name; }),
                   entries.end());
@@ -125,7 +125,7 @@ bool verilog_name(const std::string& name) {
 }
 
 // CELL READING
-std::optional<LogicCell> logic_cell(const Group& cell, const std::string& source) {
+std::optional<LogicCell> logic_cell(const LibertyGroup& cell, const std::string& source) {
     const std::string& name = cell.args.empty() ? cell.type : cell.args[0];
     for (const char* sequential : {"ff", "latch", "statetable", "ff_bank", "latch_bank"})
         if (!cell.children(sequential).empty()) return std::nullopt;
@@ -133,7 +133,7 @@ std::optional<LogicCell> logic_cell(const Group& cell, const std::string& source
     LogicCell logic;
     logic.cell = &cell;
     if (const std::string* area = cell.attribute("area")) logic.area = std::strtod(area->c_str(), nullptr);
-    for (const Group* pin : cell.children("pin")) {
+    for (const LibertyGroup* pin : cell.children("pin")) {
         if (pin->args.size() != 1) throw InputError(source, pin->line, "pin of cell " + name + " needs one name");
         const std::string* direction = pin->attribute("direction");
         if (!direction) throw InputError(source, pin->line, "pin " + pin->args[0] + " of cell " + name + " has no direction");
@@ -161,26 +161,26 @@ std::optional<LogicCell> logic_cell(const Group& cell, const std::string& source
 }
 
 // VARIANT CELL
-Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t truth, const std::string& source) {
-    const Group& real = *logic.cell;
-    Group cell;
+LibertyGroup variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t truth, const std::string& source) {
+    const LibertyGroup& real = *logic.cell;
+    LibertyGroup cell;
     cell.type = real.type;
     cell.args = {variant.name};
     cell.simple = real.simple;
     cell.complex = real.complex;
-    for (const Group* pg_pin : real.children("pg_pin")) cell.groups.push_back(*pg_pin);
+    for (const LibertyGroup* pg_pin : real.children("pg_pin")) cell.groups.push_back(*pg_pin);
 
     // a tied pin drives every pin of its block, so its capacitances are the block's sums
     int count = static_cast<int>(variant.blocks.size());
     for (const auto& block : variant.blocks) {
-        Group joined;
-        for (const Group* pin : logic.input_pins)
+        LibertyGroup joined;
+        for (const LibertyGroup* pin : logic.input_pins)
             if (pin->args[0] == block[0]) joined = *pin;
         for (const char* name : {"capacitance", "rise_capacitance", "fall_capacitance"}) {
             if (!joined.attribute(name)) continue;
             double sum = 0;
             for (const auto& member : block)
-                for (const Group* pin : logic.input_pins)
+                for (const LibertyGroup* pin : logic.input_pins)
                     if (pin->args[0] == member) {
                         const std::string* value = pin->attribute(name);
                         char* end = nullptr;
@@ -196,7 +196,7 @@ Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t t
         cell.groups.push_back(joined);
     }
 
-    Group output;
+    LibertyGroup output;
     output.type = logic.output->type;
     output.args = logic.output->args;
     output.simple = logic.output->simple;
@@ -208,7 +208,7 @@ Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t t
     for (int k = 0; k < count; ++k) {
         const std::string& pin = variant.blocks[k][0];
         std::string sense = sense_of(truth, count, k);
-        for (const Group* timing : logic.output->children("timing")) {
+        for (const LibertyGroup* timing : logic.output->children("timing")) {
             const std::string* related = timing->attribute("related_pin");
             if (!related || timing->attribute("when")) continue;
             auto related_pins = words(*related);
@@ -216,7 +216,7 @@ Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t t
             const std::string* old_sense = timing->attribute("timing_sense");
             bool fits = sense == "non_unate" || !old_sense || *old_sense == sense || *old_sense == "non_unate";
             if (!fits) continue;
-            Group copy = *timing;
+            LibertyGroup copy = *timing;
             set_simple(copy, "related_pin", pin);
             set_simple(copy, "timing_sense", sense);
             erase_simple(copy, "sdf_cond");
@@ -229,15 +229,15 @@ Group variant_cell(const LogicCell& logic, const TieVariant& variant, uint64_t t
 
 }  // namespace
 
-TieVariants make_tie_variants(const Group& root, const std::string& source) {
+TieVariants make_tie_variants(const LibertyGroup& root, const std::string& source) {
     auto libraries = root.children("library");
     if (libraries.size() != 1)
         throw InputError(source, 0, "expected one library group, found " + std::to_string(libraries.size()));
-    const Group& library = *libraries[0];
+    const LibertyGroup& library = *libraries[0];
 
     std::vector<LogicCell> cells;
     std::set<std::string> names;
-    for (const Group* cell : library.children("cell")) {
+    for (const LibertyGroup* cell : library.children("cell")) {
         if (cell->args.size() != 1) throw InputError(source, cell->line, "cell needs one name");
         names.insert(cell->args[0]);
         if (auto logic = logic_cell(*cell, source)) cells.push_back(*logic);
@@ -253,7 +253,7 @@ TieVariants make_tie_variants(const Group& root, const std::string& source) {
 
     TieVariants result;
     result.root = root;
-    Group* written = nullptr;
+    LibertyGroup* written = nullptr;
     for (auto& group : result.root.groups)
         if (group.type == "library") written = &group;
 

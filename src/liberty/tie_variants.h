@@ -18,7 +18,7 @@ struct TieVariant {
 };
 
 struct TieVariants {
-    Group root;                        // as read, with the variants after the real cells
+    LibertyGroup root;                        // as read, with the variants after the real cells
     std::vector<TieVariant> variants;
 };
 
@@ -27,7 +27,7 @@ struct TieVariants {
 // earlier variant already has, up to a permutation of inputs, is skipped. Cells are taken
 // by increasing area, so the variant kept for a function is the smallest cell that gives it.
 // Throws InputError naming the source for a missing library, pin direction or a bad function.
-TieVariants make_tie_variants(const Group& root, const std::string& source);
+TieVariants make_tie_variants(const LibertyGroup& root, const std::string& source);
 
 // Yosys techmap file that maps each variant onto its real cell with the tied pins joined
 std::string tie_techmap(const std::vector<TieVariant>& variants);

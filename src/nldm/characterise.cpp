@@ -35,9 +35,9 @@ double stop_ns(double slew_ns, double load_pf, const Estimate& estimate) {
 // The held output releases within a few hundred ps of the input's end at every load
 double disable_stop_ns(double slew_ns) { return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 0.5; }
 
-bool is_disable(const Series& series) { return series.timing_type == "three_state_disable"; }
+bool is_disable(const StateEdgeTable& series) { return series.timing_type == "three_state_disable"; }
 
-struct Group {
+struct PinPairEdge {
     size_t arc = 0;
     std::string input_edge;
     std::vector<size_t> series;          // one per state
@@ -52,7 +52,7 @@ struct Group {
 
 using Key = std::pair<double, double>;
 
-struct SeriesData {
+struct StateEdgeResults {
     std::map<Key, PointResult> points;
     Estimate estimate;        // slowest input, for the stop time
     Estimate fast_estimate;   // fastest input, for the time step
@@ -64,7 +64,7 @@ struct SeriesData {
 
 double midpoint(double a, double b) { return 0.5 * (a + b); }
 
-Table table_of(const Group& group, const SeriesData& data, bool delay) {
+Table table_of(const PinPairEdge& group, const StateEdgeResults& data, bool delay) {
     Table table;
     table.index_1 = group.slews;
     table.index_2 = group.loads;
@@ -91,35 +91,8 @@ double expected_transition_ns(const Estimate& fast, const Estimate& slow, double
     return fast.at(load_pf) + share * (slow.at(load_pf) - fast.at(load_pf));
 }
 
-// DECK PARTS
-std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& side) {
-    std::ostringstream out;
-    for (const auto& entry : side)
-        out << "V_" << entry.first << " " << entry.first << " 0 " << (entry.second ? spice_number(setup.corner.vdd) : "0")
-            << "\n";
-    return out.str();
-}
-
-std::string port_list(const CellSetup& setup) {
-    std::string ports;
-    for (const auto& port : setup.ports) {
-        std::string net = port;
-        if (port == setup.power || port == setup.nwell) net = "vpwr";
-        if (port == setup.ground || port == setup.pwell) net = "vgnd";
-        ports += (ports.empty() ? "" : " ") + net;
-    }
-    return ports;
-}
-
-// The ramp's corners are breakpoints of the PWL source, so a fast input needs no small step of
-// its own. At six entries of buf_8 and nand4_2 this stayed within 0.18 ps of delay and 0.33 ps of
-// transition of a run with a 0.1 ps step.
-double max_step_s(double transition_ns) {
-    return std::clamp(std::max(transition_ns, 0.0) * 1e-9 / 8.0, 1e-12, 10e-12);
-}
-
 // DECKS
-Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+Deck table_deck(const CellSetup& setup, const StateEdgeTable& series, const std::vector<std::vector<double>>& points,
                 const std::string& name) {
     const double vdd = setup.corner.vdd;
     bool input_rises = series.input_edge == "rise";
@@ -174,7 +147,7 @@ double placed_load_pf(const CellSetup& setup, const std::string& pin, double loa
     return placed;
 }
 
-Deck disable_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+Deck disable_deck(const CellSetup& setup, const StateEdgeTable& series, const std::vector<std::vector<double>>& points,
                   const std::string& name) {
     const double vdd = setup.corner.vdd;
     bool input_rises = series.input_edge == "rise";
@@ -428,22 +401,22 @@ int run_characterise(const CharacteriseOptions& options) {
     }
 
     // SERIES AND GROUPS
-    std::vector<Series> series;
-    std::vector<Group> groups;
+    std::vector<StateEdgeTable> series;
+    std::vector<PinPairEdge> groups;
     json failures = json::array();
     const json& arc_list = arcs.at("arcs");
     for (size_t a = 0; a < arc_list.size(); ++a) {
         const json& arc = arc_list[a];
         std::string type = arc.at("timing_type");
         for (std::string edge : {"rise", "fall"}) {
-            Group group;
+            PinPairEdge group;
             group.arc = a;
             group.input_edge = edge;
             const json& states = arc.at("states");
             for (size_t s = 0; s < states.size(); ++s) {
                 for (const auto& entry : states[s].at("edges")) {
                     if (entry.at("input") != edge) continue;
-                    Series item;
+                    StateEdgeTable item;
                     item.arc = a;
                     item.state = s;
                     item.related_pin = arc.at("related_pin");
@@ -463,7 +436,7 @@ int run_characterise(const CharacteriseOptions& options) {
             if (!group.series.empty()) groups.push_back(group);
         }
     }
-    std::vector<SeriesData> data(series.size());
+    std::vector<StateEdgeResults> data(series.size());
     int simulated_points = 0;
 
     auto fail_group_of_series = [&](size_t index, const std::string& reason, const std::string& folder) {

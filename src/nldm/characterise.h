@@ -8,13 +8,14 @@
 #include <nlohmann/json.hpp>
 
 #include "nldm/config.h"
+#include "spice/cell_deck.h"
 #include "nldm/table.h"
 #include "spice/runner.h"
 
 namespace stackarc {
 
-// One measured edge of one sensitising state
-struct Series {
+// Table of one output edge of one sensitising state
+struct StateEdgeTable {
     size_t arc = 0;
     size_t state = 0;
     std::string related_pin;
@@ -45,35 +46,15 @@ struct Estimate {
 double expected_transition_ns(const Estimate& fast, const Estimate& slow, double slew_ns, double load_pf, double fastest_ns,
                               double slowest_ns);
 
-struct CellSetup {
-    std::string cell;
-    std::string netlist;
-    std::vector<std::string> ports;
-    std::string power, ground, nwell, pwell;
-    std::string model_file;
-    std::string template_dir;
-    Corner corner;
-    std::map<std::string, double> own_capacitance_pf;  // of three-state outputs, taken off the load index
-};
-
-// Port nets of the cell instance, with the wells tied to their rails
-std::string port_list(const CellSetup& setup);
-
-// DC sources that hold the side inputs at the state's levels
-std::string side_sources(const CellSetup& setup, const std::map<std::string, int>& side);
-
-// Largest time step: an eighth of the expected output transition, within 1 to 10 ps
-double max_step_s(double transition_ns);
-
 // Builds the deck of a list of (slew ns, load pF, stop ns) points for one series
-Deck table_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+Deck table_deck(const CellSetup& setup, const StateEdgeTable& series, const std::vector<std::vector<double>>& points,
                 const std::string& name);
 
 // Capacitor placed at an output for a load index: the index less the pin's own capacitance
 double placed_load_pf(const CellSetup& setup, const std::string& pin, double load_pf);
 
 // Builds the deck of a list of (slew ns, stop ns) points of a disable series, its output held at VDD/2
-Deck disable_deck(const CellSetup& setup, const Series& series, const std::vector<std::vector<double>>& points,
+Deck disable_deck(const CellSetup& setup, const StateEdgeTable& series, const std::vector<std::vector<double>>& points,
                   const std::string& name);
 
 // Why a disable point's measures (delay s, output current before the edge A, at the stop time A)

@@ -3,15 +3,9 @@
 #include <string>
 #include <vector>
 
-namespace stackarc {
+#include "spice/cell_deck.h"
 
-struct Corner {
-    std::string name;
-    std::string process;
-    double vdd = 0;
-    double temp = 0;
-    std::string kit_liberty;  // file name under the kit's liberty folder
-};
+namespace stackarc {
 
 struct Grid {
     double slew_min_ns = 0;

@@ -11,7 +11,7 @@ const std::vector<std::string>& flow_inputs();
 
 // sha256 over the lines "sha256(content)  path" of every file of the flow inputs, sorted by path.
 // It equals `find CMakeLists.txt config extract src templates -type f | LC_ALL=C sort | xargs sha256sum
-// | sha256sum` where no name starts with a dot, so it can be checked by hand. A missing input fails.
+// | sha256sum` where no name starts with a dot, so a shell can recompute it. A missing input fails.
 std::string flow_inputs_hash(const std::string& root);
 
 // Header comment of a library that names the hash

@@ -512,7 +512,7 @@ TEST(HandCheck, ClosedFormInverterDelayAgainstSimulation) {
     setup.template_dir = kSource + "/templates";
     setup.corner = config.corner("tt");
     setup.model_file = (fitted.folder / "models" / "tt.spice").string();
-    Series series;
+    StateEdgeTable series;
     series.related_pin = "A";
     series.pin = "Y";
     series.input_edge = "rise";

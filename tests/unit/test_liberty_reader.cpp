@@ -64,11 +64,11 @@ TEST(LibertyReader, SmallLibrary) {
     ASSERT_NE(library.complex_attribute("capacitive_load_unit"), nullptr);
     EXPECT_EQ(*library.complex_attribute("capacitive_load_unit"), (std::vector<std::string>{"1", "pf"}));
 
-    const liberty::Group* cell = library.child("cell", "inv");
+    const liberty::LibertyGroup* cell = library.child("cell", "inv");
     ASSERT_NE(cell, nullptr);
     EXPECT_EQ(*cell->attribute("area"), "3.75");
     EXPECT_EQ(cell->children("pin").size(), 2u);
-    const liberty::Group* output = cell->child("pin", "Y");
+    const liberty::LibertyGroup* output = cell->child("pin", "Y");
     ASSERT_NE(output, nullptr);
     EXPECT_EQ(*output->attribute("direction"), "output");
     EXPECT_EQ(*output->attribute("function"), "!A");
@@ -79,7 +79,7 @@ TEST(LibertyReader, SmallLibrary) {
     EXPECT_TRUE(timings[0]->args.empty());
     EXPECT_EQ(*timings[0]->attribute("related_pin"), "A");
     EXPECT_EQ(*timings[0]->attribute("timing_sense"), "negative_unate");
-    const liberty::Group* table = timings[0]->child("cell_rise", "del_1_7_7");
+    const liberty::LibertyGroup* table = timings[0]->child("cell_rise", "del_1_7_7");
     ASSERT_NE(table, nullptr);
     EXPECT_EQ(table->line, 15);
     EXPECT_EQ(*table->complex_attribute("values"), (std::vector<std::string>{"1, 2", "3, 4"}));
@@ -115,9 +115,9 @@ TEST(LibertyReader, ReadsKitLibraryQuickly) {
     auto libraries = root.children("library");
     ASSERT_EQ(libraries.size(), 1u);
     EXPECT_GT(libraries[0]->children("cell").size(), 400u);
-    const liberty::Group* cell = libraries[0]->child("cell", "sky130_fd_sc_hd__ebufn_2");
+    const liberty::LibertyGroup* cell = libraries[0]->child("cell", "sky130_fd_sc_hd__ebufn_2");
     ASSERT_NE(cell, nullptr);
-    const liberty::Group* output = cell->child("pin", "Z");
+    const liberty::LibertyGroup* output = cell->child("pin", "Z");
     ASSERT_NE(output, nullptr);
     EXPECT_EQ(*output->attribute("three_state"), "(TE_B)");
     EXPECT_EQ(*output->attribute("function"), "(A)");

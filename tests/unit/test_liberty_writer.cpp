@@ -149,15 +149,15 @@ std::vector<double> numbers(const std::vector<std::string>& strings) {
     return result;
 }
 
-double attribute_number(const liberty::Group& group, const std::string& name) {
+double attribute_number(const liberty::LibertyGroup& group, const std::string& name) {
     const std::string* value = group.attribute(name);
     if (!value) throw std::runtime_error(group.type + " lacks " + name);
     return std::stod(*value);
 }
 
 // Finds the written timing group of a pin that matches an nldm.json arc.
-const liberty::Group* written_timing(const liberty::Group& pin, const json& arc) {
-    for (const liberty::Group* timing : pin.children("timing")) {
+const liberty::LibertyGroup* written_timing(const liberty::LibertyGroup& pin, const json& arc) {
+    for (const liberty::LibertyGroup* timing : pin.children("timing")) {
         const std::string* when = timing->attribute("when");
         bool same_when = arc["when"].is_null() ? !when : (when && *when == arc["when"].get<std::string>());
         if (*timing->attribute("related_pin") == arc["related_pin"].get<std::string>() &&
@@ -172,22 +172,22 @@ const liberty::Group* written_timing(const liberty::Group& pin, const json& arc)
 
 TEST(LibertyWriter, ReadBackGivesSameNumbers) {
     std::string text = written_library();
-    liberty::Group root = liberty::read_liberty_text(text, "stackarc_tt.lib");
+    liberty::LibertyGroup root = liberty::read_liberty_text(text, "stackarc_tt.lib");
     auto libraries = root.children("library");
     ASSERT_EQ(libraries.size(), 1u);
-    const liberty::Group& library = *libraries.front();
+    const liberty::LibertyGroup& library = *libraries.front();
     EXPECT_EQ(library.args, std::vector<std::string>{"stackarc_tt"});
     EXPECT_EQ(attribute_number(library, "nom_voltage"), 1.8);
 
     int tables = 0;
     for (const char* name : {"test_nand2", "test_ebufn"}) {
         json document = json::parse(read_text(case_path(std::string(name) + ".nldm.json")));
-        const liberty::Group* cell = library.child("cell", name);
+        const liberty::LibertyGroup* cell = library.child("cell", name);
         ASSERT_NE(cell, nullptr) << name;
         EXPECT_EQ(attribute_number(*cell, "area"), document["area"].get<double>());
 
         for (const auto& [pin_name, pin_json] : document["pins"].items()) {
-            const liberty::Group* pin = cell->child("pin", pin_name);
+            const liberty::LibertyGroup* pin = cell->child("pin", pin_name);
             ASSERT_NE(pin, nullptr) << pin_name;
             EXPECT_EQ(*pin->attribute("direction"), pin_json["direction"].get<std::string>());
             for (const char* key : {"capacitance", "rise_capacitance", "fall_capacitance", "max_capacitance"}) {
@@ -197,9 +197,9 @@ TEST(LibertyWriter, ReadBackGivesSameNumbers) {
         }
 
         for (const auto& arc : document["arcs"]) {
-            const liberty::Group* pin = cell->child("pin", arc["pin"].get<std::string>());
+            const liberty::LibertyGroup* pin = cell->child("pin", arc["pin"].get<std::string>());
             ASSERT_NE(pin, nullptr);
-            const liberty::Group* timing = written_timing(*pin, arc);
+            const liberty::LibertyGroup* timing = written_timing(*pin, arc);
             ASSERT_NE(timing, nullptr) << arc.dump();
             for (const auto& table_name : liberty::kTableNames) {
                 if (!arc.contains(table_name)) continue;

@@ -46,8 +46,8 @@ uint64_t row_of(const logic::CellLogic& cell, const std::map<std::string, int>& 
 }
 
 // The kit's tt library, read once; null with the reason when it cannot be read
-const liberty::Group* kit_library(std::string& problem) {
-    static std::unique_ptr<liberty::Group> root;
+const liberty::LibertyGroup* kit_library(std::string& problem) {
+    static std::unique_ptr<liberty::LibertyGroup> root;
     static std::string failure;
     static bool tried = false;
     if (!tried) {
@@ -61,7 +61,7 @@ const liberty::Group* kit_library(std::string& problem) {
                 failure = path + " does not exist";
             } else {
                 try {
-                    root = std::make_unique<liberty::Group>(liberty::read_liberty_file(path));
+                    root = std::make_unique<liberty::LibertyGroup>(liberty::read_liberty_file(path));
                 } catch (const std::exception& error) {
                     failure = error.what();
                 }
@@ -93,13 +93,13 @@ std::string error_of_recognise(const std::string& netlist, const std::string& ce
 // FUNCTIONS AGAINST THE KIT
 TEST(Recognise, FunctionsEqualKitLiberty) {
     std::string problem;
-    const liberty::Group* library = kit_library(problem);
+    const liberty::LibertyGroup* library = kit_library(problem);
     ASSERT_NE(library, nullptr) << problem;
 
     for (const auto& name : kSampleCells) {
         SCOPED_TRACE(name);
         auto cell = sample_cell(name);
-        const liberty::Group* kit_cell = library->child("cell", "sky130_fd_sc_hd__" + name);
+        const liberty::LibertyGroup* kit_cell = library->child("cell", "sky130_fd_sc_hd__" + name);
         ASSERT_NE(kit_cell, nullptr);
 
         std::set<std::string> kit_inputs, kit_outputs;
@@ -114,7 +114,7 @@ TEST(Recognise, FunctionsEqualKitLiberty) {
         size_t rows = size_t(1) << cell.inputs.size();
         for (const auto& output : cell.outputs) {
             SCOPED_TRACE(output.pin);
-            const liberty::Group* kit_pin = kit_cell->child("pin", output.pin);
+            const liberty::LibertyGroup* kit_pin = kit_cell->child("pin", output.pin);
             ASSERT_NE(kit_pin, nullptr);
             ASSERT_NE(kit_pin->attribute("function"), nullptr);
             uint64_t kit_function = logic::truth_mask(logic::parse_expression(*kit_pin->attribute("function")), cell.inputs);

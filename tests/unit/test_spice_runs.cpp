@@ -127,7 +127,7 @@ TEST(SpiceRuns, ChargeOfTheWrongSignFails) {
 TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
     Bench bench = make_bench("stuck");
     Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 1);
-    Series series;
+    StateEdgeTable series;
     series.related_pin = "B";
     series.pin = "Y";
     series.input_edge = "rise";
@@ -148,7 +148,7 @@ TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
 TEST(SpiceRuns, SlowInputAndSmallLoadGiveANegativeDelay) {
     Bench bench = make_bench("negative", "sky130_fd_sc_hd__inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
     Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 1);
-    Series series;
+    StateEdgeTable series;
     series.related_pin = "A";
     series.pin = "Y";
     series.input_edge = "rise";

@@ -113,7 +113,7 @@ TEST(EnableStart, TableDeckStartsTheOutputAtTheOtherRail) {
     fs::path folder = scratch("start");
     CellSetup setup = ebufn_setup(folder);
     setup.own_capacitance_pf["Z"] = 0.005;
-    Series series;
+    StateEdgeTable series;
     series.related_pin = "TE_B";
     series.pin = "Z";
     series.input_edge = "fall";

@@ -20,7 +20,7 @@ namespace {
 
 std::string case_path(const std::string& name) { return std::string(STACKARC_SOURCE_DIR) + "/tests/cases/synth/" + name; }
 
-liberty::Group test_library() { return liberty::read_liberty_file(case_path("tie_test.lib")); }
+liberty::LibertyGroup test_library() { return liberty::read_liberty_file(case_path("tie_test.lib")); }
 
 std::vector<std::string> names_of(const liberty::TieVariants& tied) {
     std::vector<std::string> names;
@@ -28,9 +28,9 @@ std::vector<std::string> names_of(const liberty::TieVariants& tied) {
     return names;
 }
 
-const liberty::Group& library_of(const liberty::Group& root) { return *root.children("library").at(0); }
+const liberty::LibertyGroup& library_of(const liberty::LibertyGroup& root) { return *root.children("library").at(0); }
 
-void set_area(liberty::Group& root, const std::string& cell, const std::string& area) {
+void set_area(liberty::LibertyGroup& root, const std::string& cell, const std::string& area) {
     for (auto& library : root.groups)
         for (auto& group : library.groups)
             if (group.type == "cell" && group.args[0] == cell)
@@ -38,7 +38,7 @@ void set_area(liberty::Group& root, const std::string& cell, const std::string& 
                     if (key == "area") value = area;
 }
 
-std::string first_row(const liberty::Group& timing, const std::string& table) {
+std::string first_row(const liberty::LibertyGroup& timing, const std::string& table) {
     return timing.children(table).at(0)->complex_attribute("values")->at(0);
 }
 
@@ -93,7 +93,7 @@ TEST(TieVariants, CountFunctionAndPins) {
 
     const auto& library = library_of(tied.root);
     ASSERT_EQ(library.children("cell").size(), 5u);
-    const liberty::Group* cell = library.child("cell", "test_mux2i__tie_S_A1");
+    const liberty::LibertyGroup* cell = library.child("cell", "test_mux2i__tie_S_A1");
     ASSERT_NE(cell, nullptr);
     EXPECT_EQ(*cell->attribute("area"), "10");
     auto pins = cell->children("pin");
@@ -109,7 +109,7 @@ TEST(TieVariants, CountFunctionAndPins) {
 // variant is negative in S, so it keeps the negative one only.
 TEST(TieVariants, GroupWhoseSenseNoLongerFitsIsDropped) {
     auto tied = liberty::make_tie_variants(test_library(), "tie_test.lib");
-    const liberty::Group* output = library_of(tied.root).child("cell", "test_mux2i__tie_S_A1")->child("pin", "Y");
+    const liberty::LibertyGroup* output = library_of(tied.root).child("cell", "test_mux2i__tie_S_A1")->child("pin", "Y");
     auto timings = output->children("timing");
     ASSERT_EQ(timings.size(), 2u);
     EXPECT_EQ(*timings[0]->attribute("related_pin"), "S");
@@ -126,7 +126,7 @@ TEST(TieVariants, BinatePinKeepsBothGroups) {
     EXPECT_EQ(names_of(tied), (std::vector<std::string>{"test_ao__tie_A_C", "test_ao__tie_A_B"}));
     EXPECT_EQ(tied.variants[1].function, "(!A&!B) | (A&B)");
 
-    const liberty::Group* output = library_of(tied.root).child("cell", "test_ao__tie_A_B")->child("pin", "X");
+    const liberty::LibertyGroup* output = library_of(tied.root).child("cell", "test_ao__tie_A_B")->child("pin", "X");
     auto timings = output->children("timing");
     ASSERT_EQ(timings.size(), 3u);
     std::vector<std::string> kept;
@@ -136,7 +136,7 @@ TEST(TieVariants, BinatePinKeepsBothGroups) {
     }
     EXPECT_EQ(kept, (std::vector<std::string>{"A 0.11", "B 0.12", "B 0.13"}));
 
-    const liberty::Group* unate = library_of(tied.root).child("cell", "test_ao__tie_A_C")->child("pin", "X");
+    const liberty::LibertyGroup* unate = library_of(tied.root).child("cell", "test_ao__tie_A_C")->child("pin", "X");
     auto unate_timings = unate->children("timing");
     ASSERT_EQ(unate_timings.size(), 2u);
     EXPECT_EQ(*unate_timings[0]->attribute("timing_sense"), "negative_unate");
@@ -145,8 +145,8 @@ TEST(TieVariants, BinatePinKeepsBothGroups) {
 
 // A real NAND2 takes the function, so no variant repeats it
 TEST(TieVariants, VariantEqualToARealCellIsDropped) {
-    liberty::Group root = test_library();
-    liberty::Group nand2 = liberty::read_liberty_text(
+    liberty::LibertyGroup root = test_library();
+    liberty::LibertyGroup nand2 = liberty::read_liberty_text(
         "cell (test_nand2) { area : 20; pin (A) { direction : input; } pin (B) { direction : input; }\n"
         "  pin (Y) { direction : output; function : \"!(A&B)\"; } }\n", "nand2").groups.at(0);
     root.groups.at(0).groups.push_back(nand2);
@@ -160,7 +160,7 @@ TEST(TieVariants, SmallestCellGivesASharedFunction) {
     auto tied = liberty::make_tie_variants(test_library(), "tie_test.lib");
     EXPECT_EQ(tied.variants[0].name, "test_mux2i__tie_S_A1");
 
-    liberty::Group root = test_library();
+    liberty::LibertyGroup root = test_library();
     set_area(root, "test_mux2i", "12.6");
     tied = liberty::make_tie_variants(root, "tie_test.lib");
     EXPECT_EQ(names_of(tied),
@@ -198,10 +198,10 @@ TEST(TieVariants, TechmapJoinsTiedPins) {
 // GROUP WRITER
 TEST(TieVariants, WrittenLibraryReadsBackTheSame) {
     auto tied = liberty::make_tie_variants(test_library(), "tie_test.lib");
-    liberty::Group again = liberty::read_liberty_text(liberty::write_groups(tied.root), "again.lib");
+    liberty::LibertyGroup again = liberty::read_liberty_text(liberty::write_groups(tied.root), "again.lib");
 
-    std::function<void(const liberty::Group&, const liberty::Group&)> same = [&](const liberty::Group& a,
-                                                                                 const liberty::Group& b) {
+    std::function<void(const liberty::LibertyGroup&, const liberty::LibertyGroup&)> same = [&](const liberty::LibertyGroup& a,
+                                                                                 const liberty::LibertyGroup& b) {
         EXPECT_EQ(a.type, b.type);
         EXPECT_EQ(a.args, b.args);
         EXPECT_EQ(a.simple, b.simple) << a.type << " " << (a.args.empty() ? "" : a.args[0]);
