@@ -434,3 +434,185 @@ TEST_F(CheckCsmDisable, RowOfAnotherTimingTypeFails) {
     std::ostringstream report;
     expect_input_error([&] { check_csm(options_, report); }, (cell_dir_ / "playback.csv").string(), "timing type");
 }
+
+// STAGES
+
+namespace {
+
+class ReadCellFiles : public CheckCsm {};
+
+CsmModel nand_model(const std::string& name, const std::string& related, const std::string& timing_type = kCombinational) {
+    CsmModel model;
+    model.name = name;
+    model.related_pin = related;
+    model.pin = "Y";
+    model.timing_type = timing_type;
+    model.input_edge = "rise";
+    model.output_edge = "fall";
+    model.model_class = "chain/2+";
+    model.status = "fitted";
+    return model;
+}
+
+PlaybackPoint nand_row(const CsmModel& model, const std::string& shape, const std::string& load, double model_delay,
+                       double model_slew = 80) {
+    PlaybackPoint point;
+    point.model = model.name;
+    point.key = model.pending_key("test_nand2");
+    point.model_class = model.model_class;
+    point.timing_type = model.timing_type;
+    point.shape = shape;
+    point.load = load;
+    point.netlist_delay_ps = 100;
+    point.model_delay_ps = model_delay;
+    if (!model.releases()) {
+        point.netlist_slew_ps = 80;
+        point.model_slew_ps = model_slew;
+    }
+    judge(point);
+    return point;
+}
+
+std::vector<const PlaybackPoint*> pointers(const std::vector<PlaybackPoint>& rows) {
+    std::vector<const PlaybackPoint*> result;
+    for (const auto& row : rows) result.push_back(&row);
+    return result;
+}
+
+}  // namespace
+
+TEST_F(ReadCellFiles, SecondRowAtAPointFails) {
+    rows_.push_back(rows_.front());
+    write_files();
+    CellFiles files;
+    expect_input_error([&] { files = read_cell_files(options_.csm[0]); }, (cell_dir_ / "playback.csv").string(),
+                       "model nand2_a_rise has two rows at exp_20p/c2f");
+    rows_.pop_back();
+    write_files();
+    files = read_cell_files(options_.csm[0]);
+    EXPECT_EQ(files.rows.size(), 50u);
+    EXPECT_EQ(files.written.subcircuits.size(), 2u);
+    EXPECT_EQ(files.cell.models.size(), 3u);
+}
+
+TEST_F(ReadCellFiles, SecondCsmJsonOfACellFails) {
+    write_files();
+    fs::path copy = folder_ / "cells" / "ff" / "test_nand2";
+    fs::create_directories(copy.parent_path());
+    fs::copy(cell_dir_, copy);
+    std::vector<std::string> paths = {options_.csm[0], (copy / "csm.json").string()};
+    expect_input_error([&] { read_all_cell_files(paths); }, paths[1], "cell test_nand2 has a second csm.json");
+    EXPECT_EQ(read_all_cell_files({options_.csm[0]}).size(), 1u);
+}
+
+TEST(CheckWrittenPoints, PointJustPastItsBoundOrWithoutARowFails) {
+    PlaybackConfig playback = read_playback_text(kGoodPoints, "points.toml");
+    CsmModel model = nand_model("nand2_b_rise", "B");
+    std::string key = model.pending_key("test_nand2");
+    std::vector<PlaybackPoint> rows = {nand_row(model, "exp_80p", "c10f", 104.99), nand_row(model, "exp_80p", "pi_1k", 105.01),
+                                       nand_row(model, "fast_slow", "c10f", 100, 84.01), nand_row(model, "fast_slow", "pi_1k", 95.01)};
+    std::ostringstream report;
+    CheckTally tally;
+    check_written_points(model, key, pointers(rows), playback, report, tally);
+    EXPECT_EQ(tally.failing_points, 2) << report.str();
+    EXPECT_EQ(tally.unplayed, 0);
+    EXPECT_TRUE(contains(report.str(), "over its bound: csm:test_nand2/B->Y/always/rise at exp_80p/pi_1k: delay +5.01%"))
+        << report.str();
+    EXPECT_TRUE(contains(report.str(), "at fast_slow/c10f: delay +0.00% (+0.00 ps), slew +5.01% (+4.01 ps)")) << report.str();
+
+    // a row marked pass whose model value is missing fails, and a missing row is named
+    rows[3].model_delay_ps.reset();
+    rows.erase(rows.begin());
+    report.str("");
+    tally = CheckTally{};
+    check_written_points(model, key, pointers(rows), playback, report, tally);
+    EXPECT_EQ(tally.failing_points, 3) << report.str();
+    EXPECT_EQ(tally.unplayed, 1);
+    EXPECT_TRUE(contains(report.str(), "not played back: csm:test_nand2/B->Y/always/rise has no row at exp_80p/c10f")) << report.str();
+}
+
+TEST(CheckWrittenPoints, ReleaseJudgedAtFivePercentOnItsHeldPoints) {
+    PlaybackConfig playback =
+        read_playback_text(kGoodPoints + "[[playback.wider]]\nclass = \"chain/2+\"\npct = 10.0\nreason = \"coupling\"\n", "points.toml");
+    CsmModel model = nand_model("nand2_b_release", "B", kThreeStateDisable);
+    std::vector<PlaybackPoint> rows = {nand_row(model, "exp_80p", kHeldLoad, 104.99), nand_row(model, "fast_slow", kHeldLoad, 105.01)};
+    rows[1].status = "pass";
+    std::ostringstream report;
+    CheckTally tally;
+    check_written_points(model, "key", pointers(rows), playback, report, tally);
+    EXPECT_EQ(tally.failing_points, 1) << report.str();
+    EXPECT_EQ(tally.unplayed, 0) << report.str();
+    EXPECT_TRUE(contains(report.str(), "fast_slow/held_half_vdd: release +5.01% (+5.01 ps), bound 5% or 2 ps")) << report.str();
+}
+
+TEST(CheckOmittedModels, MissedModelNamesItsWorstPointInBothOrders) {
+    for (bool first_worse : {true, false}) {
+        CellFiles files;
+        files.path = "cells/tt/test_nand2/csm.json";
+        files.cell.cell = "test_nand2";
+        files.cell.models = {nand_model("nand2_a_rise", "A"), nand_model("nand2_b_rise", "B")};
+        files.cell.models.push_back(nand_model("nand2_a_fall", "A"));
+        files.cell.models.back().input_edge = "fall";
+        files.cell.models.back().status = "not_built";
+        files.cell.models.back().reason = "the fit is not built";
+        const CsmModel& missed = files.cell.models[1];
+        files.rows = {nand_row(missed, "exp_80p", "c10f", first_worse ? 108 : 106),
+                      nand_row(missed, "fast_slow", "c10f", first_worse ? 106 : 108)};
+        CellIndex index = index_cell(files);
+        liberty::PendingList pending;
+        pending.keys = {"csm:test_nand2/A->Y/always/fall"};
+        std::ostringstream report;
+        CheckTally tally;
+        check_omitted_models(files, index, {"nand2_a_rise"}, pending, report, tally);
+        EXPECT_EQ(tally.models, 3);
+        EXPECT_EQ(tally.written_models, 1);
+        EXPECT_EQ(tally.pending_models, 1);
+        EXPECT_EQ(tally.missing_models, 1);
+        EXPECT_EQ(tally.unplayed, 1) << report.str();
+        EXPECT_TRUE(contains(report.str(), "fitted model not played back: csm:test_nand2/A->Y/always/rise")) << report.str();
+        std::string worst = first_worse ? "exp_80p/c10f" : "fast_slow/c10f";
+        EXPECT_TRUE(contains(report.str(), "missing model: csm:test_nand2/B->Y/always/rise is not in csm.sp and has no pending row "
+                                           "(missed at " + worst + ": delay +8.00%"))
+            << report.str();
+    }
+}
+
+TEST(CheckStaleRows, RowOfAWrittenOrUnknownModelIsStale) {
+    CellFiles files;
+    files.path = "cells/tt/test_nand2/csm.json";
+    files.cell.cell = "test_nand2";
+    files.cell.models = {nand_model("nand2_a_rise", "A"), nand_model("nand2_b_rise", "B")};
+    CellIndex index = index_cell(files);
+    liberty::PendingList pending;
+    pending.keys = {"csm:test_nand2/A->Y/always/rise", "csm:test_nand2/B->Y/always/rise", "csm:test_nand2/C->Y/always/rise",
+                    "csm:test_nand2x/A->Y/always/rise", "csm:*"};
+    std::ostringstream report;
+    CheckTally tally;
+    check_stale_rows(files, index, {"nand2_a_rise"}, pending, report, tally);
+    EXPECT_EQ(tally.stale_rows, 2) << report.str();
+    EXPECT_TRUE(contains(report.str(), "stale pending row: csm:test_nand2/A->Y/always/rise names a model written in csm.sp"))
+        << report.str();
+    EXPECT_TRUE(contains(report.str(), "stale pending row: csm:test_nand2/C->Y/always/rise names no model of " + files.path))
+        << report.str();
+}
+
+TEST(CheckTally, EveryFindingCountsAndTheSummaryNamesThem) {
+    CheckTally tally;
+    tally.models = 7;
+    tally.written_models = 4;
+    tally.pending_models = 2;
+    EXPECT_EQ(tally.findings(), 0);
+    int CheckTally::*kinds[] = {&CheckTally::missing_models, &CheckTally::failing_points, &CheckTally::unplayed,
+                                &CheckTally::foreign, &CheckTally::changed, &CheckTally::stale_rows};
+    for (auto kind : kinds) {
+        CheckTally one = tally;
+        one.*kind = 1;
+        EXPECT_EQ(one.findings(), 1);
+    }
+    tally.missing_models = 1;
+    tally.stale_rows = 3;
+    std::ostringstream report;
+    print_check_summary(2, tally, report);
+    EXPECT_EQ(report.str(), "check-csm: 2 cells, 7 models: 4 written, 2 pending, 1 missing; 0 written points over their bound, "
+                            "0 not played back, 0 foreign, 0 changed since playback, 3 stale pending rows\n");
+}

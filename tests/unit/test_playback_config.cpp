@@ -11,8 +11,6 @@
 using namespace stackarc;
 using namespace stackarc::csm;
 using namespace playback_fixtures;
-using nlohmann::json;
-namespace fs = std::filesystem;
 
 namespace {
 
