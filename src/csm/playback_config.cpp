@@ -204,13 +204,13 @@ std::string input_source(const InputShape& shape, bool rising, double vdd) {
     if (shape.kind == ShapeKind::exponential) {
         // The second edge of EXP() is put at 1 s, far past any stop time, so the source never returns
         double tau = shape.tau_ns * 1e-9;
-        out << "EXP(" << spice_number(start) << " " << spice_number(end) << " " << spice_number(kInputStartNs * 1e-9) << " "
+        out << "EXP(" << spice_number(start) << " " << spice_number(end) << " " << spice_number(kRampStartNs * 1e-9) << " "
             << spice_number(tau) << " 1 " << spice_number(tau) << ")";
     } else {
-        double knee_time = (kInputStartNs + shape.first_ns) * 1e-9;
-        double end_time = (kInputStartNs + shape.first_ns + shape.second_ns) * 1e-9;
+        double knee_time = (kRampStartNs + shape.first_ns) * 1e-9;
+        double end_time = (kRampStartNs + shape.first_ns + shape.second_ns) * 1e-9;
         double knee_level = start + shape.knee * (end - start);
-        out << "PWL(0 " << spice_number(start) << " " << spice_number(kInputStartNs * 1e-9) << " " << spice_number(start) << " "
+        out << "PWL(0 " << spice_number(start) << " " << spice_number(kRampStartNs * 1e-9) << " " << spice_number(start) << " "
             << spice_number(knee_time) << " " << spice_number(knee_level) << " " << spice_number(end_time) << " "
             << spice_number(end) << ")";
     }
@@ -223,11 +223,11 @@ double input_time_ns(const InputShape& shape, double share) {
     return shape.first_ns + shape.second_ns * (share - shape.knee) / (1.0 - shape.knee);
 }
 
-double input_slew_ns(const InputShape& shape) { return input_time_ns(shape, 0.8) - input_time_ns(shape, 0.2); }
+double input_slew_ns(const InputShape& shape) { return input_time_ns(shape, kSlewUpperShare) - input_time_ns(shape, kSlewLowerShare); }
 
 double input_settled_ns(const InputShape& shape) {
-    if (shape.kind == ShapeKind::exponential) return kInputStartNs + 7.0 * shape.tau_ns;
-    return kInputStartNs + shape.first_ns + shape.second_ns;
+    if (shape.kind == ShapeKind::exponential) return kRampStartNs + 7.0 * shape.tau_ns;
+    return kRampStartNs + shape.first_ns + shape.second_ns;
 }
 
 }  // namespace stackarc::csm

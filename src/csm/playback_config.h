@@ -3,15 +3,14 @@
 #include <string>
 #include <vector>
 
+#include "spice/thresholds.h"
+
 namespace stackarc::csm {
 
 // The specification's playback bound and the widest bound a class may take
 constexpr double kBoundPct = 5.0;
 constexpr double kBoundFloorPs = 2.0;
 constexpr double kWidestBoundPct = 10.0;
-
-// Flat part of the input before its edge starts (ns)
-constexpr double kInputStartNs = 0.02;
 
 enum class ShapeKind { exponential, two_slope };
 

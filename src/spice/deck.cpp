@@ -3,6 +3,7 @@
 #include <cstdio>
 #include <set>
 
+#include "spice/thresholds.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -20,6 +21,8 @@ std::string fill_template(const std::string& text, const std::map<std::string, s
             out.append(text, position, std::string::npos);
             break;
         }
+        // a brace of a SPICE expression just before the field, as in {{{RAMP_START}}+slew}
+        while (open + 2 < text.size() && text[open + 2] == '{') ++open;
         for (size_t k = position; k < open; ++k)
             if (text[k] == '\n') ++line;
         out.append(text, position, open - position);
@@ -58,9 +61,9 @@ std::map<std::string, std::string> edge_measure_fields(const std::string& output
     return {{"OUTPUT", output},
             {"INPUT_EDGE", input_rises ? "rise" : "fall"},
             {"OUTPUT_EDGE", output_rises ? "rise" : "fall"},
-            {"V_HALF", spice_number(vdd * 0.5)},
-            {"V_FROM", spice_number(vdd * (output_rises ? 0.2 : 0.8))},
-            {"V_TO", spice_number(vdd * (output_rises ? 0.8 : 0.2))}};
+            {"V_HALF", spice_number(vdd * kDelayShare)},
+            {"V_FROM", spice_number(vdd * (output_rises ? kSlewLowerShare : kSlewUpperShare))},
+            {"V_TO", spice_number(vdd * (output_rises ? kSlewUpperShare : kSlewLowerShare))}};
 }
 
 }  // namespace stackarc

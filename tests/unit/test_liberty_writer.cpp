@@ -313,8 +313,49 @@ TEST(LibertyWriter, UnknownCornerInConfigFails) {
 
 TEST(LibertyWriter, RepeatedCellFails) {
     auto cell = liberty::read_nldm_file(case_path("test_nand2.nldm.json"));
-    liberty::LibraryHeader header{"stackarc_tt", "tt", 1.8, 25, ""};
+    liberty::LibraryHeader header{"stackarc_tt", "tt", 1.8, 25, "", 1.5};
+    EXPECT_NO_THROW(liberty::write_library(header, {cell}));
     EXPECT_ANY_THROW(liberty::write_library(header, {cell, cell}));
+}
+
+TEST(LibertyWriter, ThresholdsAndMaximumTransitionFromOnePlace) {
+    std::string text = written_library();
+    for (const char* edge : {"rise", "fall"}) {
+        EXPECT_TRUE(contains(text, std::string("input_threshold_pct_") + edge + " : 50;"));
+        EXPECT_TRUE(contains(text, std::string("output_threshold_pct_") + edge + " : 50;"));
+        EXPECT_TRUE(contains(text, std::string("slew_lower_threshold_pct_") + edge + " : 20;"));
+        EXPECT_TRUE(contains(text, std::string("slew_upper_threshold_pct_") + edge + " : 80;"));
+    }
+
+    // the limit follows the config's grid, in the header and on every input pin
+    fs::path folder = fresh_folder();
+    std::string config = read_text(source_path("config/sky130hd.toml"));
+    std::string from = "max_output_transition_ns = 1.5";
+    ASSERT_NE(config.find(from), std::string::npos);
+    config.replace(config.find(from), from.size(), "max_output_transition_ns = 1.25");
+    write_if_changed((folder / "sky130hd.toml").string(), config);
+    auto header = liberty::read_library_header((folder / "sky130hd.toml").string(), "tt");
+    EXPECT_EQ(header.max_transition_ns, 1.25);
+    std::string changed =
+        liberty::write_library(header, {liberty::read_nldm_file(case_path("test_nand2.nldm.json"))});
+    EXPECT_TRUE(contains(changed, "default_max_transition : 1.25;"));
+    EXPECT_TRUE(contains(changed, "max_transition : 1.25;"));
+    EXPECT_FALSE(contains(changed, "max_transition : 1.5;"));
+}
+
+TEST(LibertyWriter, MissingOrNonPositiveMaximumTransitionFails) {
+    fs::path folder = fresh_folder();
+    std::string config = read_text(source_path("config/sky130hd.toml"));
+    std::string from = "max_output_transition_ns = 1.5\n";
+    size_t at = config.find(from);
+    ASSERT_NE(at, std::string::npos);
+    write_if_changed((folder / "absent.toml").string(), std::string(config).erase(at, from.size()));
+    EXPECT_THROW(liberty::read_library_header((folder / "absent.toml").string(), "tt"), InputError);
+
+    auto cell = liberty::read_nldm_file(case_path("test_nand2.nldm.json"));
+    EXPECT_ANY_THROW(liberty::write_library(liberty::LibraryHeader{"stackarc_tt", "tt", 1.8, 25, "", 0}, {cell}));
+    EXPECT_ANY_THROW(liberty::write_library(liberty::LibraryHeader{"stackarc_tt", "tt", 1.8, 25, "", -1.5}, {cell}));
+    EXPECT_NO_THROW(liberty::write_library(liberty::LibraryHeader{"stackarc_tt", "tt", 1.8, 25, "", 1e-3}, {cell}));
 }
 
 // READERS
