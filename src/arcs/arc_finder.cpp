@@ -59,7 +59,7 @@ Switching switching_path(const CellLogic& cell, const logic::Stage& stage, const
         best.link.stage = stage.id;
         best.link.output = output;
         best.link.switching_input = cell.groups[path.groups[latest_position]].gate;
-        best.link.network = pullup ? "pullup" : "pulldown";
+        best.link.network = pullup ? Network::pullup : Network::pulldown;
         best.link.depth = static_cast<int>(path.groups.size());
         best.link.position = static_cast<int>(latest_position) + 1;
     }
@@ -85,8 +85,8 @@ std::string condition_sdf(const std::vector<std::pair<std::string, int>>& side) 
 Edge make_edge(const CellLogic& cell, const std::string& pin, uint64_t before, uint64_t after, bool input_rises,
                bool output_rises) {
     Edge edge;
-    edge.input = input_rises ? "rise" : "fall";
-    edge.output = output_rises ? "rise" : "fall";
+    edge.input = rise_fall(input_rises);
+    edge.output = rise_fall(output_rises);
     edge.chain = stage_chain(cell, pin, before, after);
     return edge;
 }
@@ -155,9 +155,9 @@ std::vector<Arc> find_arcs(const CellLogic& cell) {
     size_t rows = size_t(1) << cell.inputs.size();
     for (size_t k = 0; k < cell.inputs.size(); ++k) {
         for (const auto& output : cell.outputs) {
-            Arc combinational{cell.inputs[k], output.pin, "combinational", {}};
-            Arc enable{cell.inputs[k], output.pin, "three_state_enable", {}};
-            Arc disable{cell.inputs[k], output.pin, "three_state_disable", {}};
+            Arc combinational{cell.inputs[k], output.pin, TimingType::combinational, {}};
+            Arc enable{cell.inputs[k], output.pin, TimingType::three_state_enable, {}};
+            Arc disable{cell.inputs[k], output.pin, TimingType::three_state_disable, {}};
             uint64_t bit = uint64_t(1) << k;
 
             for (uint64_t low = 0; low < rows; ++low) {
@@ -174,7 +174,7 @@ std::vector<Arc> find_arcs(const CellLogic& cell) {
 
                 if (at_low != 'Z' && at_high != 'Z') {
                     bool positive = at_high == '1';
-                    state.timing_sense = positive ? "positive_unate" : "negative_unate";
+                    state.timing_sense = positive ? TimingSense::positive_unate : TimingSense::negative_unate;
                     state.edges.push_back(make_edge(cell, output.pin, low, high, true, positive));
                     state.edges.push_back(make_edge(cell, output.pin, high, low, false, !positive));
                     combinational.states.push_back(state);
@@ -187,12 +187,12 @@ std::vector<Arc> find_arcs(const CellLogic& cell) {
                 uint64_t enabled = enabled_high ? high : low, floating = enabled_high ? low : high;
 
                 State on = state;
-                on.timing_sense = enabled_high ? "positive_unate" : "negative_unate";
+                on.timing_sense = enabled_high ? TimingSense::positive_unate : TimingSense::negative_unate;
                 on.edges.push_back(make_edge(cell, output.pin, floating, enabled, enabled_high, level_high));
                 enable.states.push_back(on);
 
                 State off = state;
-                off.timing_sense = enabled_high ? "negative_unate" : "positive_unate";
+                off.timing_sense = enabled_high ? TimingSense::negative_unate : TimingSense::positive_unate;
                 // Liberty names a disable edge by the level it leaves: 1 to Z is a fall, 0 to Z a rise
                 off.edges.push_back(make_edge(cell, output.pin, enabled, floating, !enabled_high, !level_high));
                 disable.states.push_back(off);
@@ -246,7 +246,7 @@ nlohmann::ordered_json arcs_json(const CellLogic& cell, const std::vector<Arc>& 
         json entry;
         entry["related_pin"] = arc.related_pin;
         entry["pin"] = arc.pin;
-        entry["timing_type"] = arc.timing_type;
+        entry["timing_type"] = name(arc.timing_type);
         json states = json::array();
         for (const auto& state : arc.states) {
             json side = json::object();
@@ -255,7 +255,7 @@ nlohmann::ordered_json arcs_json(const CellLogic& cell, const std::vector<Arc>& 
             item["side"] = side;
             item["when"] = state.when.empty() ? json(nullptr) : json(state.when);
             item["sdf_cond"] = state.sdf_cond.empty() ? json(nullptr) : json(state.sdf_cond);
-            item["timing_sense"] = state.timing_sense;
+            item["timing_sense"] = name(state.timing_sense);
             json edges = json::array();
             for (const auto& edge : state.edges) {
                 json chain = json::array();
@@ -264,14 +264,14 @@ nlohmann::ordered_json arcs_json(const CellLogic& cell, const std::vector<Arc>& 
                     step["stage"] = link.stage;
                     step["output"] = link.output;
                     step["switching_input"] = link.switching_input;
-                    step["network"] = link.network;
+                    step["network"] = name(link.network);
                     step["depth"] = link.depth;
                     step["position"] = link.position;
                     chain.push_back(step);
                 }
                 json edge_entry;
-                edge_entry["input"] = edge.input;
-                edge_entry["output"] = edge.output;
+                edge_entry["input"] = name(edge.input);
+                edge_entry["output"] = name(edge.output);
                 edge_entry["chain"] = chain;
                 edges.push_back(edge_entry);
             }

@@ -8,6 +8,7 @@
 #include <nlohmann/json.hpp>
 
 #include "logic/cell_logic.h"
+#include "timing/words.h"
 
 namespace stackarc::arcs {
 
@@ -16,14 +17,14 @@ struct ChainLink {
     int stage = 0;
     std::string output;
     std::string switching_input;
-    std::string network;  // pulldown or pullup
+    Network network = Network::pulldown;
     int depth = 0;        // device groups in series
     int position = 0;     // of the switching input, 1 next to the output
 };
 
 struct Edge {
-    std::string input;   // rise or fall of the related pin
-    std::string output;  // rise or fall; for three-state arcs the level left toward or returned from
+    RiseFall input = RiseFall::rise;   // of the related pin
+    RiseFall output = RiseFall::rise;  // for three-state arcs the level left toward or returned from
     std::vector<ChainLink> chain;
 };
 
@@ -31,14 +32,14 @@ struct State {
     std::vector<std::pair<std::string, int>> side;  // other inputs in input order
     std::string when;                               // empty for a cell with one input
     std::string sdf_cond;
-    std::string timing_sense;
+    TimingSense timing_sense = TimingSense::positive_unate;
     std::vector<Edge> edges;
 };
 
 struct Arc {
     std::string related_pin;
     std::string pin;
-    std::string timing_type;  // combinational, three_state_enable or three_state_disable
+    TimingType timing_type = TimingType::combinational;
     std::vector<State> states;
 };
 

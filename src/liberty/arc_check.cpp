@@ -8,6 +8,7 @@
 #include <nlohmann/json.hpp>
 
 #include "logic/expression.h"
+#include "timing/words.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -67,7 +68,7 @@ LibraryArcs library_arcs(const LibertyGroup& root, const std::string& source) {
                 const std::string* when = timing->attribute("when");
                 for (const auto& pin_name : pin->args)
                     for (const auto& related_pin : words(*related))
-                        arcs.insert({cell->args.front(), related_pin, pin_name, type ? *type : "combinational",
+                        arcs.insert({cell->args.front(), related_pin, pin_name, type ? *type : name(TimingType::combinational),
                                      sense ? *sense : "", when ? without_blanks(*when) : ""});
             }
         }

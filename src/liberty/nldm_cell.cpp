@@ -18,9 +18,6 @@ const std::vector<std::string> kTableNames = {"cell_rise", "rise_transition", "c
 
 namespace {
 
-const std::set<std::string> kTimingTypes = {"combinational", "three_state_enable", "three_state_disable"};
-const std::set<std::string> kTimingSenses = {"positive_unate", "negative_unate", "non_unate"};
-
 class Reader {
 public:
     explicit Reader(std::string source) : source_(std::move(source)) {}
@@ -159,22 +156,25 @@ NldmCell read_nldm_text(const std::string& text, const std::string& source) {
     // TIMING GROUPS
     const json& arcs = reader.member(document, "arcs", "top level");
     if (!arcs.is_array()) reader.fail("arcs", "is not a list");
-    std::set<std::tuple<std::string, std::string, std::string, std::string, std::string>> seen;
+    std::set<std::tuple<std::string, std::string, TimingType, TimingSense, std::string>> seen;
     for (size_t n = 0; n < arcs.size(); ++n) {
         const json& entry = arcs[n];
         std::string where = "arc " + std::to_string(n);
         NldmTiming timing;
         timing.related_pin = reader.text(entry, "related_pin", where);
         timing.pin = reader.text(entry, "pin", where);
-        timing.timing_type = reader.text(entry, "timing_type", where);
-        timing.timing_sense = reader.text(entry, "timing_sense", where);
+        std::string type = reader.text(entry, "timing_type", where);
+        std::string sense = reader.text(entry, "timing_sense", where);
         timing.when = reader.text_or_null(entry, "when", where);
         timing.sdf_cond = reader.text_or_null(entry, "sdf_cond", where);
         where += " (" + timing.related_pin + " -> " + timing.pin + ")";
 
-        if (!kTimingTypes.count(timing.timing_type)) reader.fail(where, "unknown timing_type '" + timing.timing_type + "'");
-        if (!kTimingSenses.count(timing.timing_sense))
-            reader.fail(where, "unknown timing_sense '" + timing.timing_sense + "'");
+        auto found_type = find_timing_type(type);
+        if (!found_type) reader.fail(where, "unknown timing_type '" + type + "'");
+        timing.timing_type = *found_type;
+        auto found_sense = find_timing_sense(sense);
+        if (!found_sense) reader.fail(where, "unknown timing_sense '" + sense + "'");
+        timing.timing_sense = *found_sense;
         if (timing.when.has_value() != timing.sdf_cond.has_value())
             reader.fail(where, "has only one of when and sdf_cond");
 

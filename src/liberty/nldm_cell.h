@@ -5,6 +5,8 @@
 #include <string>
 #include <vector>
 
+#include "timing/words.h"
+
 namespace stackarc::liberty {
 
 // A scalar table has no indices and one value.
@@ -18,8 +20,8 @@ struct NldmTable {
 struct NldmTiming {
     std::string related_pin;
     std::string pin;
-    std::string timing_type;
-    std::string timing_sense;
+    TimingType timing_type = TimingType::combinational;
+    TimingSense timing_sense = TimingSense::positive_unate;
     std::optional<std::string> when;
     std::optional<std::string> sdf_cond;
     std::map<std::string, NldmTable> tables;  // cell_rise, rise_transition, cell_fall, fall_transition

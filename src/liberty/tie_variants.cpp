@@ -14,6 +14,7 @@
 
 #include "logic/expression.h"
 #include "logic/sum_of_products.h"
+#include "timing/words.h"
 #include "util/error.h"
 
 namespace stackarc::liberty {
@@ -64,7 +65,7 @@ FunctionKey function_key(uint64_t truth, int inputs) {
     return {count, least};
 }
 
-std::string sense_of(uint64_t truth, int inputs, int input) {
+TimingSense sense_of(uint64_t truth, int inputs, int input) {
     bool positive = true, negative = true;
     uint64_t flip = uint64_t(1) << input;
     for (uint64_t row = 0; row < (uint64_t(1) << inputs); ++row) {
@@ -73,9 +74,9 @@ std::string sense_of(uint64_t truth, int inputs, int input) {
         if (low && !high) positive = false;
         if (!low && high) negative = false;
     }
-    if (positive) return "positive_unate";
-    if (negative) return "negative_unate";
-    return "non_unate";
+    if (positive) return TimingSense::positive_unate;
+    if (negative) return TimingSense::negative_unate;
+    return TimingSense::non_unate;
 }
 
 // Restricted growth strings: input k is in block labels[k], and blocks are numbered by first input
@@ -207,18 +208,19 @@ LibertyGroup variant_cell(const LogicCell& logic, const TieVariant& variant, uin
     // Each variant pin takes the unconditioned groups of its first pin whose sense still fits
     for (int k = 0; k < count; ++k) {
         const std::string& pin = variant.blocks[k][0];
-        std::string sense = sense_of(truth, count, k);
+        TimingSense sense = sense_of(truth, count, k);
         for (const LibertyGroup* timing : logic.output->children("timing")) {
             const std::string* related = timing->attribute("related_pin");
             if (!related || timing->attribute("when")) continue;
             auto related_pins = words(*related);
             if (std::find(related_pins.begin(), related_pins.end(), pin) == related_pins.end()) continue;
             const std::string* old_sense = timing->attribute("timing_sense");
-            bool fits = sense == "non_unate" || !old_sense || *old_sense == sense || *old_sense == "non_unate";
+            bool fits = sense == TimingSense::non_unate || !old_sense || *old_sense == name(sense) ||
+                        *old_sense == name(TimingSense::non_unate);
             if (!fits) continue;
             LibertyGroup copy = *timing;
             set_simple(copy, "related_pin", pin);
-            set_simple(copy, "timing_sense", sense);
+            set_simple(copy, "timing_sense", name(sense));
             erase_simple(copy, "sdf_cond");
             output.groups.push_back(std::move(copy));
         }

@@ -60,8 +60,8 @@ public:
     void timing(int depth, const NldmTiming& timing) {
         line(depth, "timing () {");
         simple(depth + 1, "related_pin", quoted(timing.related_pin));
-        simple(depth + 1, "timing_sense", quoted(timing.timing_sense));
-        simple(depth + 1, "timing_type", quoted(timing.timing_type));
+        simple(depth + 1, "timing_sense", quoted(name(timing.timing_sense)));
+        simple(depth + 1, "timing_type", quoted(name(timing.timing_type)));
         if (timing.when) simple(depth + 1, "when", quoted(*timing.when));
         if (timing.sdf_cond) simple(depth + 1, "sdf_cond", quoted(*timing.sdf_cond));
         for (const auto& name : kTableNames) {
@@ -191,7 +191,8 @@ std::string write_library(const LibraryHeader& header, std::vector<NldmCell> cel
     out.simple(1, "pulling_resistance_unit", quoted("1kohm"));
     out.simple(1, "leakage_power_unit", quoted("1nW"));
     out.line(1, "capacitive_load_unit (1, \"pf\");");
-    for (const char* edge : {"rise", "fall"}) {
+    for (RiseFall rise_fall : {RiseFall::rise, RiseFall::fall}) {
+        const std::string& edge = name(rise_fall);
         out.simple(1, std::string("input_threshold_pct_") + edge, std::to_string(kDelayThresholdPct));
         out.simple(1, std::string("output_threshold_pct_") + edge, std::to_string(kDelayThresholdPct));
         out.simple(1, std::string("slew_lower_threshold_pct_") + edge, std::to_string(kSlewLowerPct));

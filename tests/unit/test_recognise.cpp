@@ -34,7 +34,7 @@ logic::CellLogic sample_cell(const std::string& cell) {
 const arcs::Arc* find_arc(const std::vector<arcs::Arc>& found, const std::string& related, const std::string& pin,
                           const std::string& type) {
     for (const auto& arc : found)
-        if (arc.related_pin == related && arc.pin == pin && arc.timing_type == type) return &arc;
+        if (arc.related_pin == related && arc.pin == pin && name(arc.timing_type) == type) return &arc;
     return nullptr;
 }
 
@@ -234,8 +234,8 @@ TEST(Recognise, A2bb2oInvertedInputsPassTheInnerStage) {
             EXPECT_EQ(state.timing_sense, "negative_unate") << pin << " " << state.when;
             ASSERT_EQ(state.edges.size(), 2u);
             for (const auto& edge : state.edges) {
-                SCOPED_TRACE(pin + " " + state.when + " " + edge.input);
-                bool rise = edge.input == "rise";
+                SCOPED_TRACE(pin + " " + state.when + " " + name(edge.input));
+                bool rise = edge.input == RiseFall::rise;
                 EXPECT_EQ(edge.output, rise ? "fall" : "rise");
                 ASSERT_EQ(edge.chain.size(), 3u);
                 const auto& inner = edge.chain[0];
@@ -273,7 +273,7 @@ TEST(Recognise, A2bb2oInvertedInputsPassTheInnerStage) {
         for (const auto& state : arc->states) {
             EXPECT_EQ(state.timing_sense, "positive_unate") << pin << " " << state.when;
             for (const auto& edge : state.edges) {
-                SCOPED_TRACE(pin + " " + state.when + " " + edge.input);
+                SCOPED_TRACE(pin + " " + state.when + " " + name(edge.input));
                 ASSERT_EQ(edge.chain.size(), 2u);
                 EXPECT_EQ(edge.chain[0].switching_input, pin);
                 EXPECT_EQ(edge.chain[1].switching_input, edge.chain[0].output);
@@ -299,21 +299,21 @@ TEST(Recognise, Mux2iSelectDependsOnState) {
     for (const auto& state : arc->states) {
         std::map<std::string, int> values(state.side.begin(), state.side.end());
         for (const auto& edge : state.edges) {
-            SCOPED_TRACE(state.when + " " + edge.input);
+            SCOPED_TRACE(state.when + " " + name(edge.input));
             ASSERT_EQ(edge.chain.size(), 2u);
             const auto& last = edge.chain.back();
             EXPECT_EQ(last.output, "Y");
             EXPECT_EQ(edge.chain.front().switching_input, "S");
             last_inputs.insert(last.switching_input);
 
-            values["S"] = edge.input == "rise" ? 0 : 1;
+            values["S"] = edge.input == RiseFall::rise ? 0 : 1;
             auto before = cell.simulate(row_of(cell, values));
-            values["S"] = edge.input == "rise" ? 1 : 0;
+            values["S"] = edge.input == RiseFall::rise ? 1 : 0;
             auto after = cell.simulate(row_of(cell, values));
 
             // Gates that change on the output stage's paths that turn on
             const auto& stage = cell.stages.at(last.stage);
-            const auto& paths = last.network == "pullup" ? stage.pullup.at("Y") : stage.pulldown.at("Y");
+            const auto& paths = last.network == Network::pullup ? stage.pullup.at("Y") : stage.pulldown.at("Y");
             std::set<std::string> switching;
             for (const auto& path : paths) {
                 if (!cell.conducts(path, after) || cell.conducts(path, before)) continue;

@@ -48,13 +48,6 @@ std::string written_library() {
     return read_text(out.string());
 }
 
-// Reads the good case, lets the test change it and parses the result.
-liberty::NldmCell read_changed(const std::function<void(json&)>& change) {
-    json document = json::parse(read_text(case_path("test_nand2.nldm.json")));
-    change(document);
-    return liberty::read_nldm_text(document.dump(), "changed test_nand2");
-}
-
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
