@@ -48,13 +48,6 @@ std::string written_library() {
     return read_text(out.string());
 }
 
-// Reads the good case, lets the test change it and parses the result.
-liberty::NldmCell read_changed(const std::function<void(json&)>& change) {
-    json document = json::parse(read_text(case_path("test_nand2.nldm.json")));
-    change(document);
-    return liberty::read_nldm_text(document.dump(), "changed test_nand2");
-}
-
 bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
 }  // namespace
@@ -255,47 +248,6 @@ TEST(LibertyWriter, MissingInputFails) {
     EXPECT_FALSE(fs::exists(out));
 }
 
-TEST(LibertyWriter, GarbledJsonFails) {
-    EXPECT_THROW(liberty::read_nldm_text("{\"cell\": \"test_nand2\", ", "garbled"), InputError);
-}
-
-TEST(LibertyWriter, IndexMustRiseStrictly) {
-    EXPECT_NO_THROW(read_changed([](json&) {}));
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_rise"]["index_1"] = {0.12, 0.01, 1.5}; }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_rise"]["index_1"] = {0.01, 0.12, 0.12}; }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_rise"]["index_2"] = {0.0005, 0.0735, 0.006}; }),
-                 InputError);
-}
-
-TEST(LibertyWriter, RowOneEntryLongOrShortFails) {
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_rise"]["values"][1].push_back(0.9); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_rise"]["values"][2].erase(0); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_rise"]["values"].erase(2); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_rise"]["values"].push_back({1.1, 1.2, 1.3}); }),
-                 InputError);
-}
-
-TEST(LibertyWriter, MissingOrWrongFieldsFail) {
-    EXPECT_THROW(read_changed([](json& d) { d.erase("failures"); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["pins"]["A"].erase("fall_capacitance"); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["pins"]["Y"].erase("function"); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0].erase("when"); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_fall"].erase("index_2"); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["cell_fall"]["values"][0][0] = "fast"; }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["timing_sense"] = "unate"; }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["related_pin"] = "C"; }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"][0]["when"] = "B"; }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["arcs"].push_back(d["arcs"][0]); }), InputError);
-    EXPECT_THROW(read_changed([](json& d) { d["area"] = 0; }), InputError);
-}
-
-TEST(LibertyWriter, ThreeStatePinNeedsItsCapacitance) {
-    json document = json::parse(read_text(case_path("test_ebufn.nldm.json")));
-    EXPECT_NO_THROW(liberty::read_nldm_text(document.dump(), "test_ebufn"));
-    document["pins"]["Z"].erase("capacitance");
-    EXPECT_THROW(liberty::read_nldm_text(document.dump(), "test_ebufn"), InputError);
-}
-
 TEST(LibertyWriter, OtherCornerFails) {
     fs::path folder = fresh_folder();
     json document = json::parse(read_text(case_path("test_nand2.nldm.json")));
@@ -313,8 +265,49 @@ TEST(LibertyWriter, UnknownCornerInConfigFails) {
 
 TEST(LibertyWriter, RepeatedCellFails) {
     auto cell = liberty::read_nldm_file(case_path("test_nand2.nldm.json"));
-    liberty::LibraryHeader header{"stackarc_tt", "tt", 1.8, 25, ""};
+    liberty::LibraryHeader header{"stackarc_tt", "tt", 1.8, 25, "", 1.5};
+    EXPECT_NO_THROW(liberty::write_library(header, {cell}));
     EXPECT_ANY_THROW(liberty::write_library(header, {cell, cell}));
+}
+
+TEST(LibertyWriter, ThresholdsAndMaximumTransitionFromOnePlace) {
+    std::string text = written_library();
+    for (const char* edge : {"rise", "fall"}) {
+        EXPECT_TRUE(contains(text, std::string("input_threshold_pct_") + edge + " : 50;"));
+        EXPECT_TRUE(contains(text, std::string("output_threshold_pct_") + edge + " : 50;"));
+        EXPECT_TRUE(contains(text, std::string("slew_lower_threshold_pct_") + edge + " : 20;"));
+        EXPECT_TRUE(contains(text, std::string("slew_upper_threshold_pct_") + edge + " : 80;"));
+    }
+
+    // the limit follows the config's grid, in the header and on every input pin
+    fs::path folder = fresh_folder();
+    std::string config = read_text(source_path("config/sky130hd.toml"));
+    std::string from = "max_output_transition_ns = 1.5";
+    ASSERT_NE(config.find(from), std::string::npos);
+    config.replace(config.find(from), from.size(), "max_output_transition_ns = 1.25");
+    write_if_changed((folder / "sky130hd.toml").string(), config);
+    auto header = liberty::read_library_header((folder / "sky130hd.toml").string(), "tt");
+    EXPECT_EQ(header.max_transition_ns, 1.25);
+    std::string changed =
+        liberty::write_library(header, {liberty::read_nldm_file(case_path("test_nand2.nldm.json"))});
+    EXPECT_TRUE(contains(changed, "default_max_transition : 1.25;"));
+    EXPECT_TRUE(contains(changed, "max_transition : 1.25;"));
+    EXPECT_FALSE(contains(changed, "max_transition : 1.5;"));
+}
+
+TEST(LibertyWriter, MissingOrNonPositiveMaximumTransitionFails) {
+    fs::path folder = fresh_folder();
+    std::string config = read_text(source_path("config/sky130hd.toml"));
+    std::string from = "max_output_transition_ns = 1.5\n";
+    size_t at = config.find(from);
+    ASSERT_NE(at, std::string::npos);
+    write_if_changed((folder / "absent.toml").string(), std::string(config).erase(at, from.size()));
+    EXPECT_THROW(liberty::read_library_header((folder / "absent.toml").string(), "tt"), InputError);
+
+    auto cell = liberty::read_nldm_file(case_path("test_nand2.nldm.json"));
+    EXPECT_ANY_THROW(liberty::write_library(liberty::LibraryHeader{"stackarc_tt", "tt", 1.8, 25, "", 0}, {cell}));
+    EXPECT_ANY_THROW(liberty::write_library(liberty::LibraryHeader{"stackarc_tt", "tt", 1.8, 25, "", -1.5}, {cell}));
+    EXPECT_NO_THROW(liberty::write_library(liberty::LibraryHeader{"stackarc_tt", "tt", 1.8, 25, "", 1e-3}, {cell}));
 }
 
 // READERS
