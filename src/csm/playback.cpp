@@ -19,7 +19,7 @@ using nlohmann::json;
 // CSM.JSON
 
 std::string CsmModel::label() const {
-    return related_pin + "->" + pin + "/" + (when ? *when : "always") + "/" + input_edge;
+    return related_pin + "->" + pin + "/" + (when ? *when : "always") + "/" + stackarc::name(input_edge);
 }
 
 std::string CsmModel::pending_key(const std::string& cell) const { return "csm:" + cell + "/" + label(); }
@@ -63,8 +63,9 @@ CsmCell read_csm_text(const std::string& text, const std::string& source) {
     };
     auto edge_of = [&](const json& object, const char* key, const std::string& where) {
         std::string edge = text_of(object, key, where);
-        if (edge != "rise" && edge != "fall") throw InputError(source, 0, where + ": '" + key + "' is '" + edge + "', not rise or fall");
-        return edge;
+        auto found = find_rise_fall(edge);
+        if (!found) throw InputError(source, 0, where + ": '" + key + "' is '" + edge + "', not rise or fall");
+        return *found;
     };
 
     CsmCell cell;
@@ -101,10 +102,11 @@ CsmCell read_csm_text(const std::string& text, const std::string& source) {
         model.pin = text_of(entry, "pin", where);
         if (!is_port(model.related_pin) || !is_port(model.pin))
             throw InputError(source, 0, where + ": pin " + model.related_pin + " or " + model.pin + " is not a port");
-        model.timing_type = text_of(entry, "timing_type", where);
-        if (model.timing_type != kCombinational && model.timing_type != kThreeStateEnable && model.timing_type != kThreeStateDisable)
-            throw InputError(source, 0, where + ": timing_type '" + model.timing_type + "' is not " + kCombinational + ", " +
-                                            kThreeStateEnable + " or " + kThreeStateDisable);
+        try {
+            model.timing_type = timing_type_of(text_of(entry, "timing_type", where), where + ": timing_type");
+        } catch (const std::invalid_argument& error) {
+            throw InputError(source, 0, error.what());
+        }
         if (!entry.contains("state") || !entry.at("state").is_number_unsigned())
             throw InputError(source, 0, where + ": missing or negative 'state'");
         model.state = entry.at("state").get<size_t>();
@@ -380,7 +382,7 @@ std::string playback_csv(const std::vector<PlaybackPoint>& points) {
         std::vector<std::string> fields = {point.model,
                                            point.key,
                                            point.model_class,
-                                           point.timing_type,
+                                           name(point.timing_type),
                                            point.shape,
                                            point.load,
                                            fixed(point.netlist_delay_ps, 4),
@@ -433,13 +435,13 @@ std::vector<PlaybackPoint> read_playback_csv_text(const std::string& text, const
         point.model = fields[0];
         point.key = fields[1];
         point.model_class = fields[2];
-        point.timing_type = fields[3];
         point.shape = fields[4];
         point.load = fields[5];
         for (size_t column = 0; column < 6; ++column)
             if (fields[column].empty()) throw InputError(source, number, "empty " + kPlaybackColumns[column]);
-        if (point.timing_type != kCombinational && point.timing_type != kThreeStateEnable && !point.releases())
-            throw InputError(source, number, "unknown timing_type '" + point.timing_type + "'");
+        auto type = find_timing_type(fields[3]);
+        if (!type) throw InputError(source, number, "unknown timing_type '" + fields[3] + "'");
+        point.timing_type = *type;
         point.netlist_delay_ps = number_of(6, false);
         point.model_delay_ps = number_of(7, false);
         point.netlist_slew_ps = number_of(8, false);
@@ -522,8 +524,8 @@ Deck playback_deck(const CellSetup& setup, const CsmModel& model, const InputSha
                    const std::vector<PointRequest>& points, Side side, const std::string& model_path,
                    const std::string& name) {
     const double vdd = setup.corner.vdd;
-    bool input_rises = model.input_edge == "rise";
-    bool output_rises = model.output_edge == "rise";
+    bool input_rises = model.input_edge == RiseFall::rise;
+    bool output_rises = model.output_edge == RiseFall::rise;
     std::string point_template = read_template(setup.template_dir, "playback_point.sp");
 
     std::string lines;
@@ -576,7 +578,7 @@ Deck release_deck(const CellSetup& setup, const CsmModel& model, const InputShap
                   const std::string& model_path, const std::string& name) {
     if (!model.releases()) throw RunError(model.label() + ": only a disable edge is played back with its output held");
     const double vdd = setup.corner.vdd;
-    bool input_rises = model.input_edge == "rise";
+    bool input_rises = model.input_edge == RiseFall::rise;
     double step = max_step_s(0);
     DeviceUnderTest under_test = device_under_test(setup, model, side, model_path);
     Deck deck;
@@ -597,7 +599,7 @@ Deck release_deck(const CellSetup& setup, const CsmModel& model, const InputShap
                                {"OUTPUT", model.pin},
                                {"V_HOLD", spice_number(0.5 * vdd)},
                                {"V_HALF", spice_number(kDelayShare * vdd)},
-                               {"INPUT_EDGE", input_rises ? "rise" : "fall"},
+                               {"INPUT_EDGE", stackarc::name(model.input_edge)},
                                {"SHARE", spice_number(kReleaseShare)},
                                {"T_BEFORE", spice_number(0.5 * kRampStartNs * 1e-9)},
                                {"TSTEP", spice_number(step)},
@@ -644,14 +646,15 @@ ReleaseOutcome read_release(const std::vector<std::string>& lines) {
 std::optional<Table> transition_table(const json& nldm, const CsmModel& model, const std::string& source) {
     if (!nldm.contains("arcs") || !nldm.at("arcs").is_array()) throw InputError(source, 0, "missing list 'arcs'");
     // A three-state arc has one sense for both output edges and at most one group without a condition
-    std::string sense = model.input_edge == model.output_edge ? "positive_unate" : "negative_unate";
-    bool any_sense = model.timing_type != kCombinational;
-    std::string key = model.output_edge + "_transition";
+    const std::string& sense =
+        name(model.input_edge == model.output_edge ? TimingSense::positive_unate : TimingSense::negative_unate);
+    bool any_sense = model.timing_type != TimingType::combinational;
+    std::string key = name(model.output_edge) + "_transition";
     const json* conditional = nullptr;
     const json* plain = nullptr;
     for (const auto& arc : nldm.at("arcs")) {
         if (!arc.is_object() || arc.value("related_pin", "") != model.related_pin || arc.value("pin", "") != model.pin ||
-            arc.value("timing_type", "") != model.timing_type || !arc.contains(key))
+            arc.value("timing_type", "") != name(model.timing_type) || !arc.contains(key))
             continue;
         const json& when = arc.contains("when") ? arc.at("when") : json();
         if (model.when && when.is_string() && when.get<std::string>() == *model.when) conditional = &arc;

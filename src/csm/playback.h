@@ -12,12 +12,9 @@
 #include "nldm/table.h"
 #include "spice/cell_deck.h"
 #include "spice/deck.h"
+#include "timing/words.h"
 
 namespace stackarc::csm {
-
-constexpr const char* kCombinational = "combinational";
-constexpr const char* kThreeStateEnable = "three_state_enable";
-constexpr const char* kThreeStateDisable = "three_state_disable";
 
 // Load name of a disable point: the output is held at VDD/2, so the placed loads play no part and
 // each input shape gives one point
@@ -31,12 +28,12 @@ struct CsmModel {
     std::string name;  // subcircuit name in csm_fitted.sp
     std::string related_pin;
     std::string pin;
-    std::string timing_type;
+    TimingType timing_type = TimingType::combinational;
     size_t state = 0;
     std::map<std::string, int> side;
     std::optional<std::string> when;
-    std::string input_edge;   // rise or fall
-    std::string output_edge;
+    RiseFall input_edge = RiseFall::rise;
+    RiseFall output_edge = RiseFall::rise;
     std::string model_class;  // single/1, chain/2+
     std::string status;       // fitted, not_built or failed
     std::string reason;
@@ -44,8 +41,8 @@ struct CsmModel {
     std::string label() const;                                // A->Y/always/rise
     std::string pending_key(const std::string& cell) const;  // csm:CELL/A->Y/always/rise
     bool fitted() const { return status == "fitted"; }
-    bool enables() const { return timing_type == kThreeStateEnable; }
-    bool releases() const { return timing_type == kThreeStateDisable; }
+    bool enables() const { return timing_type == TimingType::three_state_enable; }
+    bool releases() const { return timing_type == TimingType::three_state_disable; }
 };
 
 struct CsmCell {
@@ -92,7 +89,7 @@ struct PlaybackPoint {
     std::string model;
     std::string key;
     std::string model_class;
-    std::string timing_type = kCombinational;
+    TimingType timing_type = TimingType::combinational;
     std::string shape;
     std::string load;
     std::optional<double> netlist_delay_ps, model_delay_ps;
@@ -102,7 +99,7 @@ struct PlaybackPoint {
     std::string status;  // pass, miss, no_crossing, not_settled
     std::string reason;
 
-    bool releases() const { return timing_type == kThreeStateDisable; }
+    bool releases() const { return timing_type == TimingType::three_state_disable; }
     bool measured() const {
         return netlist_delay_ps && model_delay_ps && (releases() || (netlist_slew_ps && model_slew_ps));
     }

@@ -94,7 +94,7 @@ void plan_playback(PlaybackRun& run) {
         ++run.fitted_count;
         auto table = transition_table(run.nldm, model, run.nldm_path);
         if (!table) {
-            run.unplayable[m] = "nldm.json has no " + model.output_edge + "_transition table of " + model.related_pin + "->" +
+            run.unplayable[m] = "nldm.json has no " + name(model.output_edge) + "_transition table of " + model.related_pin + "->" +
                                 model.pin + ", so the time step is unknown";
             continue;
         }
@@ -178,7 +178,7 @@ PointOutcome point_outcome(const CsmModel& model, const DeckResult& result, cons
         outcome.reason = release.reason;
     } else if (values.values.count(id)) {
         const auto& v = values.values.at(id);
-        double final_level = model.output_edge == "rise" ? vdd : 0.0;
+        double final_level = model.output_edge == RiseFall::rise ? vdd : 0.0;
         if (std::fabs(v[2] - final_level) <= kSettledShare * vdd) {
             outcome.measured = true;
             outcome.delay_ps = rounded_ps(v[0]);

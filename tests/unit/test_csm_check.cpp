@@ -361,7 +361,7 @@ protected:
         csm_["models"].push_back({{"name", "nand2_b_release"},
                                   {"related_pin", "B"},
                                   {"pin", "Y"},
-                                  {"timing_type", kThreeStateDisable},
+                                  {"timing_type", "three_state_disable"},
                                   {"state", 0},
                                   {"side", {{"A", 1}}},
                                   {"when", "A"},
@@ -375,7 +375,7 @@ protected:
             point.model = "nand2_b_release";
             point.key = "csm:test_nand2/B->Y/A/fall";
             point.model_class = "chain/2+";
-            point.timing_type = kThreeStateDisable;
+            point.timing_type = TimingType::three_state_disable;
             point.shape = shape.name;
             point.load = kHeldLoad;
             point.netlist_delay_ps = 100;
@@ -426,7 +426,7 @@ TEST_F(CheckCsmDisable, MissingHeldPointFails) {
 }
 
 TEST_F(CheckCsmDisable, RowOfAnotherTimingTypeFails) {
-    rows_.back().timing_type = kThreeStateEnable;
+    rows_.back().timing_type = TimingType::three_state_enable;
     rows_.back().load = "c2f";
     rows_.back().netlist_slew_ps = 80;
     rows_.back().model_slew_ps = 80;
@@ -441,14 +441,14 @@ namespace {
 
 class ReadCellFiles : public CheckCsm {};
 
-CsmModel nand_model(const std::string& name, const std::string& related, const std::string& timing_type = kCombinational) {
+CsmModel nand_model(const std::string& name, const std::string& related, TimingType timing_type = TimingType::combinational) {
     CsmModel model;
     model.name = name;
     model.related_pin = related;
     model.pin = "Y";
     model.timing_type = timing_type;
-    model.input_edge = "rise";
-    model.output_edge = "fall";
+    model.input_edge = RiseFall::rise;
+    model.output_edge = RiseFall::fall;
     model.model_class = "chain/2+";
     model.status = "fitted";
     return model;
@@ -534,7 +534,7 @@ TEST(CheckWrittenPoints, PointJustPastItsBoundOrWithoutARowFails) {
 TEST(CheckWrittenPoints, ReleaseJudgedAtFivePercentOnItsHeldPoints) {
     PlaybackConfig playback =
         read_playback_text(kGoodPoints + "[[playback.wider]]\nclass = \"chain/2+\"\npct = 10.0\nreason = \"coupling\"\n", "points.toml");
-    CsmModel model = nand_model("nand2_b_release", "B", kThreeStateDisable);
+    CsmModel model = nand_model("nand2_b_release", "B", TimingType::three_state_disable);
     std::vector<PlaybackPoint> rows = {nand_row(model, "exp_80p", kHeldLoad, 104.99), nand_row(model, "fast_slow", kHeldLoad, 105.01)};
     rows[1].status = "pass";
     std::ostringstream report;
@@ -552,7 +552,7 @@ TEST(CheckOmittedModels, MissedModelNamesItsWorstPointInBothOrders) {
         files.cell.cell = "test_nand2";
         files.cell.models = {nand_model("nand2_a_rise", "A"), nand_model("nand2_b_rise", "B")};
         files.cell.models.push_back(nand_model("nand2_a_fall", "A"));
-        files.cell.models.back().input_edge = "fall";
+        files.cell.models.back().input_edge = RiseFall::fall;
         files.cell.models.back().status = "not_built";
         files.cell.models.back().reason = "the fit is not built";
         const CsmModel& missed = files.cell.models[1];

@@ -104,7 +104,7 @@ PlaybackPoint release_point(double netlist_release, double model_release) {
     point.model = "m";
     point.key = "csm:cell/EN_B->Y/A/rise";
     point.model_class = "chain/2+";
-    point.timing_type = kThreeStateDisable;
+    point.timing_type = TimingType::three_state_disable;
     point.shape = "exp_80p";
     point.load = kHeldLoad;
     point.netlist_delay_ps = netlist_release;
@@ -178,11 +178,11 @@ CsmModel ebufn_model(const std::string& timing_type, const std::string& input_ed
     model.name = "m";
     model.related_pin = "TE_B";
     model.pin = "Z";
-    model.timing_type = timing_type;
+    model.timing_type = timing_type_of(timing_type, "test timing_type");
     model.side = {{"A", a}};
     model.when = a ? "A" : "!A";
-    model.input_edge = input_edge;
-    model.output_edge = output_edge;
+    model.input_edge = rise_fall_of(input_edge, "test input_edge");
+    model.output_edge = rise_fall_of(output_edge, "test output_edge");
     model.model_class = "chain/2+";
     model.status = "fitted";
     return model;
@@ -210,10 +210,10 @@ TEST(ThreeStateTables, LoadIndexOfAThreeStatePinAddsItsCapacitance) {
 TEST(ThreeStateTables, EnableAndDisableGroupsAreFoundForBothOutputEdges) {
     json nldm = json::parse(read_text(kEbufnCase + "/nldm.json"));
     for (const auto& [output_edge, a] : std::vector<std::pair<std::string, int>>{{"rise", 1}, {"fall", 0}}) {
-        auto enable = transition_table(nldm, ebufn_model(kThreeStateEnable, "fall", output_edge, a), "nldm.json");
+        auto enable = transition_table(nldm, ebufn_model("three_state_enable", "fall", output_edge, a), "nldm.json");
         ASSERT_TRUE(enable.has_value()) << output_edge;
         EXPECT_EQ(enable->index_1.size(), 3u);
-        auto disable = transition_table(nldm, ebufn_model(kThreeStateDisable, "rise", output_edge == "rise" ? "fall" : "rise", a),
+        auto disable = transition_table(nldm, ebufn_model("three_state_disable", "rise", output_edge == "rise" ? "fall" : "rise", a),
                                         "nldm.json");
         ASSERT_TRUE(disable.has_value()) << output_edge;
         EXPECT_DOUBLE_EQ(interpolate(*disable, 0.1, 0.01), 0.0);
@@ -235,20 +235,20 @@ TEST(ThreeStateDecks, EnabledOutputStartsAtTheOtherRailOnBothSides) {
     InputShape shape{"exp_80p", ShapeKind::exponential, 0.08, 0, 0, 0};
     OutputLoad load{"c10f", LoadKind::capacitor, 0.010, 0, 0, 0};
     for (Side side : {Side::netlist, Side::model}) {
-        std::string rising = playback_deck(setup, ebufn_model(kThreeStateEnable, "fall", "rise", 1), shape, {{load, 1, 0.1}}, side,
+        std::string rising = playback_deck(setup, ebufn_model("three_state_enable", "fall", "rise", 1), shape, {{load, 1, 0.1}}, side,
                                            "model.sp", "deck").text;
-        std::string falling = playback_deck(setup, ebufn_model(kThreeStateEnable, "fall", "fall", 0), shape, {{load, 1, 0.1}}, side,
+        std::string falling = playback_deck(setup, ebufn_model("three_state_enable", "fall", "fall", 0), shape, {{load, 1, 0.1}}, side,
                                             "model.sp", "deck").text;
-        std::string plain = playback_deck(setup, ebufn_model(kCombinational, "fall", "fall", 0), shape, {{load, 1, 0.1}}, side,
+        std::string plain = playback_deck(setup, ebufn_model("combinational", "fall", "fall", 0), shape, {{load, 1, 0.1}}, side,
                                           "model.sp", "deck").text;
         EXPECT_TRUE(contains(rising, "\n.ic v(Z)=0\n")) << rising;
         EXPECT_TRUE(contains(falling, "\n.ic v(Z)=1.8\n")) << falling;
         EXPECT_FALSE(contains(plain, ".ic")) << plain;
     }
-    EXPECT_THROW(playback_deck(setup, ebufn_model(kThreeStateDisable, "rise", "fall", 1), shape, {{load, 1, 0.1}}, Side::model,
+    EXPECT_THROW(playback_deck(setup, ebufn_model("three_state_disable", "rise", "fall", 1), shape, {{load, 1, 0.1}}, Side::model,
                                "model.sp", "deck"),
                  RunError);
-    std::string held = release_deck(setup, ebufn_model(kThreeStateDisable, "rise", "fall", 1), shape, 1.0, Side::netlist, "", "deck").text;
+    std::string held = release_deck(setup, ebufn_model("three_state_disable", "rise", "fall", 1), shape, 1.0, Side::netlist, "", "deck").text;
     EXPECT_TRUE(contains(held, "Vhold Z 0 0.9\n")) << held;
     EXPECT_FALSE(contains(held, "Cnear")) << held;
 }
@@ -295,7 +295,7 @@ TEST(PlaybackCsv, RowsSurviveTheRoundTrip) {
     PlaybackPoint released = release_point(30.5, 31.25);
     auto rows = read_playback_csv_text(playback_csv({pass, missed, released}), "playback.csv");
     ASSERT_EQ(rows.size(), 3u);
-    EXPECT_EQ(rows[2].timing_type, kThreeStateDisable);
+    EXPECT_EQ(rows[2].timing_type, TimingType::three_state_disable);
     EXPECT_EQ(rows[2].load, kHeldLoad);
     EXPECT_DOUBLE_EQ(*rows[2].model_delay_ps, 31.25);
     EXPECT_FALSE(rows[2].netlist_slew_ps.has_value());

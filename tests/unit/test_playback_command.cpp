@@ -143,7 +143,7 @@ TEST(ThreeStatePlayback, EnabledPassThroughMatchesTheNetlist) {
     ASSERT_EQ(rows.size(), 1u);
     ASSERT_TRUE(rows[0].measured()) << rows[0].reason;
     EXPECT_EQ(rows[0].status, "pass") << rows[0].reason;
-    EXPECT_EQ(rows[0].timing_type, kThreeStateEnable);
+    EXPECT_EQ(rows[0].timing_type, TimingType::three_state_enable);
     EXPECT_NEAR(*rows[0].model_delay_ps, *rows[0].netlist_delay_ps, 0.1);
     EXPECT_NEAR(*rows[0].model_slew_ps, *rows[0].netlist_slew_ps, 0.1);
     EXPECT_GT(*rows[0].netlist_delay_ps, 10.0);
@@ -200,9 +200,9 @@ CsmModel stage_model(const std::string& name, const std::string& timing_type, co
     model.name = name;
     model.related_pin = "A";
     model.pin = "Y";
-    model.timing_type = timing_type;
-    model.input_edge = output_edge == "rise" ? "fall" : "rise";
-    model.output_edge = output_edge;
+    model.timing_type = timing_type_of(timing_type, "test timing_type");
+    model.output_edge = rise_fall_of(output_edge, "test output_edge");
+    model.input_edge = opposite(model.output_edge);
     model.model_class = "chain/2+";
     model.status = status;
     model.reason = status == "fitted" ? "" : "the fit is not built";
@@ -230,8 +230,8 @@ JudgedRun judged_run() {
     run.cell.cell = "test_inv";
     run.corner.name = "tt";
     run.playback = read_playback_text(kGoodPoints, "points.toml");
-    run.cell.models = {stage_model("inv_a_fall", kCombinational, "fall"), stage_model("inv_a_rise", kCombinational, "rise"),
-                       stage_model("inv_a_none", kCombinational, "rise", "not_built")};
+    run.cell.models = {stage_model("inv_a_fall", "combinational", "fall"), stage_model("inv_a_rise", "combinational", "rise"),
+                       stage_model("inv_a_none", "combinational", "rise", "not_built")};
     run.fitted_count = 2;
     for (size_t m = 0; m < 2; ++m)
         for (size_t s = 0; s < 2; ++s)
@@ -291,7 +291,7 @@ TEST(DeckValues, DeckThatDidNotRunFailsEveryPoint) {
 // The output must end within 10% of VDD (0.18 V at 1.8 V) of the rail it moves to
 TEST(PointOutcome, SettledJustInsideTenPercentOfVddAndNotJustPast) {
     for (const std::string edge : {"rise", "fall"}) {
-        CsmModel model = stage_model("m", kCombinational, edge);
+        CsmModel model = stage_model("m", "combinational", edge);
         double rail = edge == "rise" ? 1.8 : 0.0;
         double inside = edge == "rise" ? rail - 0.179 : rail + 0.179;
         double past = edge == "rise" ? rail - 0.181 : rail + 0.181;
@@ -309,7 +309,7 @@ TEST(PointOutcome, SettledJustInsideTenPercentOfVddAndNotJustPast) {
 }
 
 TEST(PointOutcome, MissingOrGarbledPointHasNoCrossing) {
-    CsmModel model = stage_model("m", kCombinational, "fall");
+    CsmModel model = stage_model("m", "combinational", "fall");
     DeckResult result = ran_deck({"@point 0 2.5e-11 garbled 0.01"});
     PointValues values = deck_values(result, 2);
     PointOutcome garbled = point_outcome(model, result, values, 0, 1.8);
@@ -320,7 +320,7 @@ TEST(PointOutcome, MissingOrGarbledPointHasNoCrossing) {
 }
 
 TEST(PointOutcome, ReleaseIsMeasuredAndADeckThatDidNotRunHasNoCrossing) {
-    CsmModel model = stage_model("m", kThreeStateDisable, "rise");
+    CsmModel model = stage_model("m", "three_state_disable", "rise");
     DeckResult result = ran_deck({"@point 0 0.0999 1.07e-4", "@point 1 3.2e-11"});
     PointOutcome released = point_outcome(model, result, deck_values(result, 1), 0, 1.8);
     ASSERT_TRUE(released.measured) << released.reason;
@@ -389,7 +389,7 @@ TEST(ModelPoints, DisableModelKeepsFivePercentAndHoldsItsOutput) {
     JudgedRun judged = judged_run();
     judged.run.playback = read_playback_text(kGoodPoints + "[[playback.wider]]\nclass = \"chain/2+\"\npct = 10.0\nreason = \"coupling\"\n",
                                              "points.toml");
-    judged.run.cell.models[1] = stage_model("inv_a_release", kThreeStateDisable, "rise");
+    judged.run.cell.models[1] = stage_model("inv_a_release", "three_state_disable", "rise");
     judged.model_side.outcomes[{1, 0, 0}] = measured_outcome(105.01, 0);
     judged.model_side.outcomes[{1, 1, 0}] = measured_outcome(104.99, 0);
     auto held = model_points(judged.run, 1, judged.netlist_side, judged.model_side);
