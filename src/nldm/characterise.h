@@ -1,77 +1,30 @@
 #pragma once
 
-#include <algorithm>
 #include <map>
 #include <string>
 #include <vector>
 
 #include <nlohmann/json.hpp>
 
+#include "nldm/characterise_decks.h"
 #include "nldm/config.h"
-#include "spice/cell_deck.h"
 #include "nldm/table.h"
 #include "spice/runner.h"
 
 namespace stackarc {
-
-// Table of one output edge of one sensitising state
-struct StateEdgeTable {
-    size_t arc = 0;
-    size_t state = 0;
-    std::string related_pin;
-    std::string pin;
-    std::string input_edge;   // rise or fall
-    std::string output_edge;
-    std::map<std::string, int> side;
-    std::string label;        // A->Y/B&C&D/rise
-    std::string timing_type = "combinational";
-    double output_start_v = -1;  // level an enabled three-state output starts from, or -1
-};
 
 struct PointResult {
     double delay_ns = 0;
     double transition_ns = 0;
 };
 
-// A line of output transition against load at one input transition
-struct Estimate {
-    double intercept_ns = 0;  // output transition at zero load
-    double slope_ns_per_pf = 0;
-
-    double at(double load_pf) const { return std::max(intercept_ns + slope_ns_per_pf * load_pf, 0.0); }
-};
-
-// Output transition expected between the fastest-input and the slowest-input lines, linear in the
-// input transition, which is clamped to the axis
-double expected_transition_ns(const Estimate& fast, const Estimate& slow, double slew_ns, double load_pf, double fastest_ns,
-                              double slowest_ns);
-
-// Builds the deck of a list of (slew ns, load pF, stop ns) points for one series
-Deck table_deck(const CellSetup& setup, const StateEdgeTable& series, const std::vector<std::vector<double>>& points,
-                const std::string& name);
-
-// Capacitor placed at an output for a load index: the index less the pin's own capacitance
-double placed_load_pf(const CellSetup& setup, const std::string& pin, double load_pf);
-
-// Builds the deck of a list of (slew ns, stop ns) points of a disable series, its output held at VDD/2
-Deck disable_deck(const CellSetup& setup, const StateEdgeTable& series, const std::vector<std::vector<double>>& points,
-                  const std::string& name);
-
 // Why a disable point's measures (delay s, output current before the edge A, at the stop time A)
 // are not taken, or an empty string
 std::string disable_point_failure(const std::vector<double>& measures);
 
-// Builds the rise and fall charge deck of a three-state output with the driver off; levels holds every input
-Deck off_capacitance_deck(const CellSetup& setup, const std::string& output, const std::map<std::string, int>& levels,
-                          double slew_ns);
-
 // Capacitance of a three-state output from its (rise, fall) pairs, one per driver-off state: the
 // larger of the states' mean values
 double larger_off_capacitance(const std::vector<std::pair<double, double>>& states);
-
-// Builds the rise and fall charge deck of one input pin; the state is that of an arc from the pin
-Deck capacitance_deck(const CellSetup& setup, const std::string& input, const std::string& output,
-                      const std::map<std::string, int>& side, double load_pf, double slew_ns);
 
 // Why a table point's measures (cell delay s, transition s, output level V at the stop time) are
 // not taken, or an empty string
