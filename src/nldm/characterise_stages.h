@@ -70,7 +70,8 @@ void read_cell_inputs(CharacteriseContext& context, const CharacteriseOptions& o
 
 // DRIVER-OFF CAPACITANCE
 // Input levels of every truth-table row in which the output floats, by row
-std::map<size_t, std::map<std::string, int>> floating_states(const CharacteriseContext& context, const std::string& pin);
+std::map<size_t, std::map<std::string, int>> floating_states(const CharacteriseContext& context,
+                                                             const std::vector<std::string>& inputs, const std::string& pin);
 
 // Runs charge decks and reads (rise, fall) capacitance in pF from each; a failed deck is kept
 // and stops the run with its subject in the message

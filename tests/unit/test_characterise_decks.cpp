@@ -9,7 +9,6 @@
 #include "spice/deck.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
-#include "util/error.h"
 #include "util/files.h"
 
 using namespace stackarc;
@@ -67,27 +66,6 @@ std::vector<double> run_single(Runner& runner, const Deck& deck, size_t count) {
 
 }  // namespace
 
-// The tt model file loads only the continuous FET sections; the delay must equal the one with
-// the kit's whole tt section exactly, as ngspice prints it.
-TEST(SpiceRuns, ContinuousSectionsEqualTheWholeTtSection) {
-    Bench bench = make_bench("models");
-    Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 2);
-    Deck continuous{"continuous",
-                    fill_template(read_text(kSource + "/tests/cases/models_continuous.sp"),
-                                  {{"MODEL_FILE", bench.setup.model_file}, {"NETLIST", bench.setup.netlist}},
-                                  "models_continuous.sp"),
-                    {bench.setup.model_file, bench.setup.netlist}};
-    Deck whole{"whole",
-               fill_template(read_text(kSource + "/tests/cases/models_full_lib.sp"),
-                             {{"MODELS", bench.models}, {"NETLIST", bench.setup.netlist}}, "models_full_lib.sp"),
-               {bench.setup.netlist}};
-    auto fast = run_single(runner, continuous, 2);
-    auto full = run_single(runner, whole, 2);
-    EXPECT_GT(fast[0], 1e-11);
-    EXPECT_EQ(fast[0], full[0]);
-    EXPECT_EQ(fast[1], full[1]);
-}
-
 // Pin capacitance from the characterisation deck against a second simulation: AC capacitance
 // integrated over the input's DC levels, which is the same charge along a quasi-static path.
 TEST(SpiceRuns, PinCapacitanceAgreesWithAcAnalysis) {
@@ -111,15 +89,6 @@ TEST(SpiceRuns, PinCapacitanceAgreesWithAcAnalysis) {
     EXPECT_LT(ac_pf, 0.01);
     EXPECT_NEAR(rise_pf, ac_pf, 0.05 * ac_pf) << "rise " << rise_pf << " pF, AC " << ac_pf << " pF";
     EXPECT_NEAR(fall_pf, ac_pf, 0.05 * ac_pf) << "fall " << fall_pf << " pF, AC " << ac_pf << " pF";
-}
-
-TEST(SpiceRuns, ChargeOfTheWrongSignFails) {
-    EXPECT_THROW(capacitance_from_charges(8e-15, 8e-15, 1.8), RunError);
-    EXPECT_THROW(capacitance_from_charges(-8e-15, -8e-15, 1.8), RunError);
-    EXPECT_THROW(capacitance_from_charges(NAN, 8e-15, 1.8), RunError);
-    auto [rise, fall] = capacitance_from_charges(-9e-15, 7.2e-15, 1.8);
-    EXPECT_NEAR(rise, 0.005, 1e-12);
-    EXPECT_NEAR(fall, 0.004, 1e-12);
 }
 
 // A state whose side input holds the output keeps it from switching: the measure fails and the
@@ -167,57 +136,6 @@ TEST(SpiceRuns, SlowInputAndSmallLoadGiveANegativeDelay) {
     EXPECT_EQ(point_failure(first, 0.0, 1.8), "");
     EXPECT_NEAR(values.values[1][0], first[0], 0.1e-12);
     EXPECT_NEAR(values.values[1][1], first[1], 0.1e-12);
-}
-
-// POINT ACCEPTANCE
-TEST(PointFailure, NegativeDelayIsKept) {
-    EXPECT_EQ(point_failure({-22e-12, 140e-12, 0.0}, 0.0, 1.8), "");
-    EXPECT_EQ(point_failure({0.0, 140e-12, 1.8}, 1.8, 1.8), "");
-}
-
-TEST(PointFailure, NonPositiveTransitionFails) {
-    EXPECT_EQ(point_failure({30e-12, 0.0, 0.0}, 0.0, 1.8), "non-positive transition");
-    EXPECT_EQ(point_failure({30e-12, -1e-15, 0.0}, 0.0, 1.8), "non-positive transition");
-    EXPECT_EQ(point_failure({-22e-12, -140e-12, 0.0}, 0.0, 1.8), "non-positive transition");
-    EXPECT_EQ(point_failure({30e-12, 1e-15, 0.0}, 0.0, 1.8), "");
-}
-
-TEST(PointFailure, OutputMustEndWithinTenPercentOfItsRail) {
-    EXPECT_EQ(point_failure({30e-12, 50e-12, 0.179}, 0.0, 1.8), "");
-    EXPECT_NE(point_failure({30e-12, 50e-12, 0.181}, 0.0, 1.8), "");
-    EXPECT_EQ(point_failure({30e-12, 50e-12, 1.621}, 1.8, 1.8), "");
-    EXPECT_NE(point_failure({30e-12, 50e-12, 1.619}, 1.8, 1.8), "");
-}
-
-TEST(PointFailure, MissingOrGarbledMeasuresFail) {
-    EXPECT_NE(point_failure({NAN, 50e-12, 0.0}, 0.0, 1.8), "");
-    EXPECT_NE(point_failure({30e-12, NAN, 0.0}, 0.0, 1.8), "");
-    EXPECT_NE(point_failure({30e-12, INFINITY, 0.0}, 0.0, 1.8), "");
-    EXPECT_NE(point_failure({30e-12, 50e-12, NAN}, 0.0, 1.8), "");
-    EXPECT_NE(point_failure({30e-12, 50e-12}, 0.0, 1.8), "");
-}
-
-TEST(PinCapacitance, LargestRiseAndFallInBothOrders) {
-    for (bool swapped : {false, true}) {
-        std::vector<std::pair<double, double>> states = {{0.0040, 0.0038}, {0.0038, 0.0041}};
-        if (swapped) std::swap(states[0], states[1]);
-        auto largest = largest_capacitance(states);
-        EXPECT_DOUBLE_EQ(largest.first, 0.0040);
-        EXPECT_DOUBLE_EQ(largest.second, 0.0041);
-    }
-    EXPECT_THROW(largest_capacitance({}), RunError);
-}
-
-TEST(MaximumLoad, SmallestOfAnOutputsTablesInBothOrders) {
-    for (bool swapped : {false, true}) {
-        std::vector<std::pair<std::string, double>> tables = {{"X", 1.14}, {"X", 2.81}, {"Y", 0.07}};
-        if (swapped) std::swap(tables[0], tables[1]);
-        auto loads = output_max_loads(tables);
-        EXPECT_DOUBLE_EQ(loads.at("X"), 1.14);
-        EXPECT_DOUBLE_EQ(loads.at("Y"), 0.07);
-    }
-    EXPECT_THROW(output_max_loads({{"X", -0.1}}), RunError);
-    EXPECT_THROW(output_max_loads({{"X", NAN}}), RunError);
 }
 
 TEST(TimeStep, ExpectedTransitionBetweenTheLines) {

@@ -1,0 +1,117 @@
+#include <gtest/gtest.h>
+
+#include <cmath>
+#include <cstdlib>
+#include <filesystem>
+#include <fstream>
+
+#include "nldm/config.h"
+#include "spice/deck.h"
+#include "spice/measure.h"
+#include "spice/runner.h"
+#include "util/error.h"
+#include "util/files.h"
+
+using namespace stackarc;
+namespace fs = std::filesystem;
+
+namespace {
+
+const std::string kSource = STACKARC_SOURCE_DIR;
+
+fs::path scratch(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / ("stackarc_test_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
+struct Bench {
+    fs::path folder;
+    CellSetup setup;
+    std::string models;
+};
+
+// The extracted nand4_2 of tests/cases with the tt model file that characterise writes
+Bench make_bench(const std::string& name) {
+    if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
+    Bench bench;
+    bench.folder = fs::temp_directory_path() / ("stackarc_spice_" + name);
+    fs::remove_all(bench.folder);
+    fs::create_directories(bench.folder);
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    bench.models = config.models;
+    bench.setup.netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__nand4_2.spice";
+    bench.setup.template_dir = kSource + "/templates";
+    bench.setup.model_file = (bench.folder / "tt.spice").string();
+    write_if_changed(bench.setup.model_file,
+                     fill_template(read_template(bench.setup.template_dir, "models.sp"),
+                                   {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
+    return bench;
+}
+
+std::vector<double> run_single(Runner& runner, const Deck& deck, size_t count) {
+    auto results = runner.run({deck}, deck.name);
+    EXPECT_TRUE(results[0].ran) << results[0].message;
+    PointValues values = read_points(results[0].lines, {0}, count);
+    if (!values.values.count(0)) {
+        ADD_FAILURE() << deck.name << ": " << (values.failed.count(0) ? values.failed[0] : "no values");
+        return std::vector<double>(count, NAN);
+    }
+    return values.values[0];
+}
+
+}  // namespace
+
+// CONFIGURATION
+TEST(Config, ReadsTheProjectConfiguration) {
+    Config config = read_config(std::string(STACKARC_SOURCE_DIR) + "/config/sky130hd.toml");
+    EXPECT_EQ(config.kit, "sky130hd");
+    EXPECT_EQ(config.corner("tt").vdd, 1.8);
+    EXPECT_EQ(config.corner("tt").temp, 25);
+    EXPECT_EQ(config.grid.max_points, 14);
+    EXPECT_THROW(config.corner("nokit"), InputError);
+}
+
+TEST(Config, UnknownKitFailsWithItsName) {
+    fs::path folder = scratch("config_kit");
+    std::string text = read_text(std::string(STACKARC_SOURCE_DIR) + "/config/sky130hd.toml");
+    text.replace(text.find("\"sky130hd\""), 10, "\"nokit\"");
+    std::ofstream(folder / "nokit.toml") << text;
+    try {
+        read_config((folder / "nokit.toml").string());
+        FAIL() << "nokit was accepted";
+    } catch (const InputError& error) {
+        EXPECT_NE(std::string(error.what()).find("unknown kit 'nokit'"), std::string::npos) << error.what();
+    }
+}
+
+TEST(Config, GarbledOrMissingConfigurationFails) {
+    fs::path folder = scratch("config_bad");
+    std::ofstream(folder / "garbled.toml") << "[kit\nname = 1\n";
+    EXPECT_THROW(read_config((folder / "garbled.toml").string()), InputError);
+    std::ofstream(folder / "short.toml") << "[kit]\nname = \"sky130hd\"\n";
+    EXPECT_THROW(read_config((folder / "short.toml").string()), InputError);
+    EXPECT_THROW(read_config((folder / "absent.toml").string()), InputError);
+}
+
+// The tt model file loads only the continuous FET sections; the delay must equal the one with
+// the kit's whole tt section exactly, as ngspice prints it.
+TEST(SpiceRuns, ContinuousSectionsEqualTheWholeTtSection) {
+    Bench bench = make_bench("models");
+    Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 2);
+    Deck continuous{"continuous",
+                    fill_template(read_text(kSource + "/tests/cases/models_continuous.sp"),
+                                  {{"MODEL_FILE", bench.setup.model_file}, {"NETLIST", bench.setup.netlist}},
+                                  "models_continuous.sp"),
+                    {bench.setup.model_file, bench.setup.netlist}};
+    Deck whole{"whole",
+               fill_template(read_text(kSource + "/tests/cases/models_full_lib.sp"),
+                             {{"MODELS", bench.models}, {"NETLIST", bench.setup.netlist}}, "models_full_lib.sp"),
+               {bench.setup.netlist}};
+    auto fast = run_single(runner, continuous, 2);
+    auto full = run_single(runner, whole, 2);
+    EXPECT_GT(fast[0], 1e-11);
+    EXPECT_EQ(fast[0], full[0]);
+    EXPECT_EQ(fast[1], full[1]);
+}
