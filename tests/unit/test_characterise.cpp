@@ -124,7 +124,7 @@ TEST(Characterise, GarbledOrIncompleteArcsFileFailsAndWritesNothing) {
     }
 }
 
-// FAILED SERIES
+// FAILED TABLES
 // Both B edges of the held case fail after their last stop doubling, one failure each. The run
 // uses a 2 by 2 grid with a probe bound that is never missed, to keep the A arc from failing.
 TEST(Characterise, SeriesThatFailsAfterItsLastDoublingFailsOnlyItsArc) {
