@@ -150,32 +150,39 @@ bool is_model_node(const ArcModel& model, size_t stage, const std::string& net) 
 std::string chain_node(size_t stage, size_t kept) { return "k" + std::to_string(stage) + "_" + std::to_string(kept); }
 
 // SUBCIRCUIT
-std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
-    if (model.status != "fitted") throw RunError(model.name + ": only a fitted model is written");
-    if (model.stages.empty()) throw RunError(model.name + ": a model needs at least one stage");
-    size_t count = model.stages.size();
-    std::vector<std::string> nodes{"in"};
-    for (size_t k = 1; k < count; ++k) nodes.push_back("s" + std::to_string(k));
-    nodes.push_back("out");
-    auto volts = [](const std::string& node) { return node == "vgnd" ? std::string("0") : "v(" + node + ",vgnd)"; };
-    const std::string supply = "v(vpwr,vgnd)";
+namespace {
 
-    // a stage's input is the arc's input or an earlier stage's output, which need not be the stage
-    // just before it (a side stage such as mux2i_1's inverter on S)
+std::string volts(const std::string& node) { return node == "vgnd" ? std::string("0") : "v(" + node + ",vgnd)"; }
+
+const std::string kSupply = "v(vpwr,vgnd)";
+
+// Subcircuit nodes of a model: in, s1, s2 ... between the stages, out, and the input node of each stage
+struct ModelNodes {
+    const ArcModel& model;
+    std::vector<std::string> nodes;
     std::vector<std::string> inputs;
-    for (size_t k = 0; k < count; ++k) {
-        const auto& stage = model.stages[k];
-        std::string node;
-        if (stage.input == model.related_pin) node = nodes[0];
-        for (size_t earlier = 0; earlier < k; ++earlier)
-            if (stage.input == model.stages[earlier].output) node = nodes[earlier + 1];
-        if (node.empty()) throw RunError(model.name + ": input " + stage.input + " of stage " + std::to_string(stage.stage) +
-                                         " is neither the arc's input nor an earlier stage's output");
-        inputs.push_back(node);
+
+    explicit ModelNodes(const ArcModel& arc_model) : model(arc_model) {
+        size_t count = model.stages.size();
+        nodes.push_back("in");
+        for (size_t k = 1; k < count; ++k) nodes.push_back("s" + std::to_string(k));
+        nodes.push_back("out");
+        // a stage's input is the arc's input or an earlier stage's output, which need not be the stage
+        // just before it (a side stage such as mux2i_1's inverter on S)
+        for (size_t k = 0; k < count; ++k) {
+            const auto& stage = model.stages[k];
+            std::string node;
+            if (stage.input == model.related_pin) node = nodes[0];
+            for (size_t earlier = 0; earlier < k; ++earlier)
+                if (stage.input == model.stages[earlier].output) node = nodes[earlier + 1];
+            if (node.empty()) throw RunError(model.name + ": input " + stage.input + " of stage " + std::to_string(stage.stage) +
+                                             " is neither the arc's input nor an earlier stage's output");
+            inputs.push_back(node);
+        }
     }
 
     // subcircuit node of a cell net as stage k sees it
-    auto node_of = [&](size_t k, const std::string& net) -> std::string {
+    std::string node_of(size_t k, const std::string& net) const {
         const auto& stage = model.stages[k];
         if (net == stage.input) return inputs[k];
         if (net == stage.output) return nodes[k + 1];
@@ -188,12 +195,13 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         for (size_t earlier = 0; earlier < k; ++earlier)
             if (net == model.stages[earlier].output) return nodes[earlier + 1];
         throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has no node for net " + net);
-    };
+    }
+};
 
-    std::ostringstream out;
+void write_comments(std::ostream& out, const ArcModel& model) {
     out << "* " << model.related_pin << " to " << model.pin << ", " << (model.when.empty() ? "no condition" : model.when)
         << ", input " << model.input_edge << ", output " << model.output_edge << ", " << model.model_class << "\n";
-    for (size_t k = 0; k < count; ++k) {
+    for (size_t k = 0; k < model.stages.size(); ++k) {
         const auto& stage = model.stages[k];
         out << "* stage " << stage.stage << " " << stage.input << " to " << stage.output << ": " << stage.form << ", "
             << stage.network << " depth " << stage.depth << " position " << stage.position;
@@ -202,88 +210,71 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         out << "\n";
         for (size_t n = 0; n < stage.kept.size(); ++n) out << "*   node " << chain_node(k, n) << " is net " << stage.kept[n] << "\n";
     }
-    out << ".subckt " << model.name << " in out vpwr vgnd\n";
+}
 
-    // STAGE CURRENTS
-    std::vector<std::string> copied = nodes;
-    for (size_t k = 0; k < count; ++k) {
-        const auto& stage = model.stages[k];
-        std::string vin = volts(inputs[k]), vout = volts(nodes[k + 1]);
-        if (stage.form == "single") {
-            LawText down = law_text(stage.pulldown.law, Channel::n, bias, vin, vout, "0", "", "down" + std::to_string(k));
-            LawText up = law_text(stage.pullup.law, Channel::p, bias, vin, vout, supply, supply, "up" + std::to_string(k));
-            out << down.helpers << "Bdown" << k << " " << nodes[k + 1] << " vgnd I = " << down.current << "\n";
-            out << up.helpers << "Bup" << k << " vpwr " << nodes[k + 1] << " I = " << up.current << "\n";
-        } else if (stage.form == "chain") {
-            if (stage.devices.empty()) throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " has no devices");
-            for (size_t n = 0; n < stage.kept.size(); ++n) copied.push_back(chain_node(k, n));
-            // an NMOS source runs from its top to its bottom end, a PMOS one from its bottom to its top
-            for (size_t d = 0; d < stage.devices.size(); ++d) {
-                const auto& device = stage.devices[d];
-                std::string top = node_of(k, device.top), bottom = node_of(k, device.bottom);
-                std::string gate = device.gate_level < 0 ? volts(node_of(k, device.gate)) : device.gate_level ? supply : "0";
-                if (device.gate_level < 0 && !is_model_node(model, k, device.gate))
-                    throw RunError(model.name + ": device gate " + device.gate + " switches but is no node of the model");
-                bool nmos = device.channel == Channel::n;
-                std::string name = "dev" + std::to_string(k) + "_" + std::to_string(d);
-                LawText law = law_text(device.law.law, device.channel, bias, gate, volts(top), volts(bottom), nmos ? "" : supply, name);
-                out << law.helpers << "B" << name << " " << (nmos ? top : bottom) << " " << (nmos ? bottom : top) << " I = "
-                    << law.current << "\n";
-            }
-            if (stage.leak.size() != stage.kept.size())
-                throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " lacks the leakage of its kept nets");
-            // A kept net whose devices all stay off floats on pA, and with the flat ends of its
-            // leakage curve and of the laws Newton could leave it far past a rail (mux2i_1's Y then
-            // settled at 3.0 V). The model therefore holds it within about half a volt of the rails,
-            // where the netlist's junctions start to conduct on the sides where it has them.
-            for (size_t n = 0; n < stage.kept.size(); ++n) {
-                std::string v = volts(chain_node(k, n));
-                out << "Bleak" << k << "_" << n << " " << chain_node(k, n) << " vgnd I = "
-                    << curve_expression(stage.leak_volts, stage.leak[n], v) << "+" << spice_number(kJunctionSiemens)
-                    << "*(max(" << v << "-" << supply << "-" << spice_number(kJunctionOnset) << ",0)+min(" << v << "+"
-                    << spice_number(kJunctionOnset) << ",0))\n";
-            }
-            // A kept net whose devices all sit at Vds = 0 or stay off has no slope at the first
-            // Newton step, and ngspice fell back to a pseudo-transient operating point that left
-            // mux2i_1's a_193_47# at 2.22 V against 1.41 V in the netlist. The floor lets gmin
-            // stepping reach the true operating point.
-            for (size_t n = 0; n < stage.kept.size(); ++n)
-                out << "Rfloor" << k << "_" << n << " " << chain_node(k, n) << " vgnd " << spice_number(kFloorOhm) << "\n";
-        } else {
-            throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has an unknown form " + stage.form);
-        }
+void write_single_stage(std::ostream& out, const ModelNodes& layout, size_t k, const Bias& bias) {
+    const auto& stage = layout.model.stages[k];
+    std::string vin = volts(layout.inputs[k]), vout = volts(layout.nodes[k + 1]);
+    LawText down = law_text(stage.pulldown.law, Channel::n, bias, vin, vout, "0", "", "down" + std::to_string(k));
+    LawText up = law_text(stage.pullup.law, Channel::p, bias, vin, vout, kSupply, kSupply, "up" + std::to_string(k));
+    out << down.helpers << "Bdown" << k << " " << layout.nodes[k + 1] << " vgnd I = " << down.current << "\n";
+    out << up.helpers << "Bup" << k << " vpwr " << layout.nodes[k + 1] << " I = " << up.current << "\n";
+}
+
+void write_chain_stage(std::ostream& out, const ModelNodes& layout, size_t k, const Bias& bias) {
+    const ArcModel& model = layout.model;
+    const auto& stage = model.stages[k];
+    if (stage.devices.empty()) throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " has no devices");
+    // an NMOS source runs from its top to its bottom end, a PMOS one from its bottom to its top
+    for (size_t d = 0; d < stage.devices.size(); ++d) {
+        const auto& device = stage.devices[d];
+        std::string top = layout.node_of(k, device.top), bottom = layout.node_of(k, device.bottom);
+        std::string gate = device.gate_level < 0 ? volts(layout.node_of(k, device.gate)) : device.gate_level ? kSupply : "0";
+        if (device.gate_level < 0 && !is_model_node(model, k, device.gate))
+            throw RunError(model.name + ": device gate " + device.gate + " switches but is no node of the model");
+        bool nmos = device.channel == Channel::n;
+        std::string name = "dev" + std::to_string(k) + "_" + std::to_string(d);
+        LawText law = law_text(device.law.law, device.channel, bias, gate, volts(top), volts(bottom), nmos ? "" : kSupply, name);
+        out << law.helpers << "B" << name << " " << (nmos ? top : bottom) << " " << (nmos ? bottom : top) << " I = "
+            << law.current << "\n";
     }
+    if (stage.leak.size() != stage.kept.size())
+        throw RunError(model.name + ": chain stage " + std::to_string(stage.stage) + " lacks the leakage of its kept nets");
+    // A kept net whose devices all stay off floats on pA, and with the flat ends of its
+    // leakage curve and of the laws Newton could leave it far past a rail (mux2i_1's Y then
+    // settled at 3.0 V). The model therefore holds it within about half a volt of the rails,
+    // where the netlist's junctions start to conduct on the sides where it has them.
+    for (size_t n = 0; n < stage.kept.size(); ++n) {
+        std::string v = volts(chain_node(k, n));
+        out << "Bleak" << k << "_" << n << " " << chain_node(k, n) << " vgnd I = "
+            << curve_expression(stage.leak_volts, stage.leak[n], v) << "+" << spice_number(kJunctionSiemens)
+            << "*(max(" << v << "-" << kSupply << "-" << spice_number(kJunctionOnset) << ",0)+min(" << v << "+"
+            << spice_number(kJunctionOnset) << ",0))\n";
+    }
+    // A kept net whose devices all sit at Vds = 0 or stay off has no slope at the first
+    // Newton step, and ngspice fell back to a pseudo-transient operating point that left
+    // mux2i_1's a_193_47# at 2.22 V against 1.41 V in the netlist. The floor lets gmin
+    // stepping reach the true operating point.
+    for (size_t n = 0; n < stage.kept.size(); ++n)
+        out << "Rfloor" << k << "_" << n << " " << chain_node(k, n) << " vgnd " << spice_number(kFloorOhm) << "\n";
+}
 
-    // A node between stages whose driving source sits at Vds = 0 has no slope there, because the law
-    // takes |Vds|. With ebufn_2's enable output held at VDD by .ic, every stepping method then failed
-    // on s1 and the pseudo-transient operating point left Z at 0 V. The floor lets source stepping
-    // reach the netlist's rest state.
-    for (size_t k = 1; k < count; ++k)
-        out << "Rfloor_" << nodes[k] << " " << nodes[k] << " vgnd " << spice_number(kFloorOhm) << "\n";
-
-    // NODE COPIES
-    // The current of a fixed capacitor on a copy of each node is dV/dt times its value; the node's
-    // own capacitance rows scale those currents, so no ddt() is needed.
-    for (const auto& node : copied)
-        out << "Ecopy_" << node << " copy_" << node << " 0 " << node << " vgnd 1\n"
-            << "Vdot_" << node << " copy_" << node << " dot_" << node << " 0\n"
-            << "Cdot_" << node << " dot_" << node << " 0 " << spice_number(kCopyFarad) << "\n";
-
-    // CAPACITANCE
-    // Each entry is a table over two of the stage's node voltages. A later stage's input
-    // is the earlier stage's output, whose own entry already holds everything on that node at AC
-    // ground, so the later stage adds only its input's coupling to its other nodes.
+// Each entry is a table over two of the stage's node voltages. A later stage's input
+// is the earlier stage's output, whose own entry already holds everything on that node at AC
+// ground, so the later stage adds only its input's coupling to its other nodes.
+void write_capacitance(std::ostream& out, const ModelNodes& layout, const std::vector<std::string>& copied) {
+    const ArcModel& model = layout.model;
     std::map<std::string, std::vector<std::string>> terms;
     int tables = 0;
-    for (size_t k = 0; k < count; ++k) {
+    for (size_t k = 0; k < model.stages.size(); ++k) {
         const auto& stage = model.stages[k];
         if (stage.capacitance.empty()) throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has no capacitance");
         for (const auto& entry : stage.capacitance) {
-            std::string node = node_of(k, entry.node), from = node_of(k, entry.from);
+            std::string node = layout.node_of(k, entry.node), from = layout.node_of(k, entry.from);
             if (node == "vpwr" || node == "vgnd" || from == "vpwr" || from == "vgnd")
                 throw RunError(model.name + ": capacitance entry on a rail");
             if (k > 0 && entry.node == stage.input && entry.from == stage.input) continue;
-            std::string x = volts(node_of(k, entry.x)), y = volts(node_of(k, entry.y));
+            std::string x = volts(layout.node_of(k, entry.x)), y = volts(layout.node_of(k, entry.y));
             // each table is a voltage in fF on a node of its own, so that ngspice differentiates the
             // table and the product apart; one expression for both ran about ten times slower
             std::string value = "cap" + std::to_string(tables++);
@@ -299,6 +290,51 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         for (size_t t = 0; t < found->second.size(); ++t) out << (t ? "+" : "") << found->second[t];
         out << ")*" << spice_number(kCapacitanceScale / kCopyFarad) << "\n";
     }
+}
+
+}  // namespace
+
+std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
+    if (model.status != "fitted") throw RunError(model.name + ": only a fitted model is written");
+    if (model.stages.empty()) throw RunError(model.name + ": a model needs at least one stage");
+    size_t count = model.stages.size();
+    ModelNodes layout(model);
+
+    std::ostringstream out;
+    write_comments(out, model);
+    out << ".subckt " << model.name << " in out vpwr vgnd\n";
+
+    // STAGE CURRENTS
+    std::vector<std::string> copied = layout.nodes;
+    for (size_t k = 0; k < count; ++k) {
+        const auto& stage = model.stages[k];
+        if (stage.form == "single") {
+            write_single_stage(out, layout, k, bias);
+        } else if (stage.form == "chain") {
+            for (size_t n = 0; n < stage.kept.size(); ++n) copied.push_back(chain_node(k, n));
+            write_chain_stage(out, layout, k, bias);
+        } else {
+            throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has an unknown form " + stage.form);
+        }
+    }
+
+    // A node between stages whose driving source sits at Vds = 0 has no slope there, because the law
+    // takes |Vds|. With ebufn_2's enable output held at VDD by .ic, every stepping method then failed
+    // on s1 and the pseudo-transient operating point left Z at 0 V. The floor lets source stepping
+    // reach the netlist's rest state.
+    for (size_t k = 1; k < count; ++k)
+        out << "Rfloor_" << layout.nodes[k] << " " << layout.nodes[k] << " vgnd " << spice_number(kFloorOhm) << "\n";
+
+    // NODE COPIES
+    // The current of a fixed capacitor on a copy of each node is dV/dt times its value; the node's
+    // own capacitance rows scale those currents, so no ddt() is needed.
+    for (const auto& node : copied)
+        out << "Ecopy_" << node << " copy_" << node << " 0 " << node << " vgnd 1\n"
+            << "Vdot_" << node << " copy_" << node << " dot_" << node << " 0\n"
+            << "Cdot_" << node << " dot_" << node << " 0 " << spice_number(kCopyFarad) << "\n";
+
+    // CAPACITANCE
+    write_capacitance(out, layout, copied);
     out << ".ends " << model.name << "\n";
     return out.str();
 }
