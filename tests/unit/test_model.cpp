@@ -1,0 +1,208 @@
+#include <gtest/gtest.h>
+
+#include <algorithm>
+
+#include "csm/model.h"
+#include "csm_fixtures.h"
+#include "csm_sample.h"
+#include "nldm/config.h"
+#include "util/error.h"
+#include "util/files.h"
+
+using namespace stackarc;
+using namespace stackarc::csm;
+namespace fs = std::filesystem;
+
+// MODEL NAMES AND CLASSES
+TEST(ModelClass, FormAndPosition) {
+    StageModel near_single, far_single, chain;
+    near_single.form = far_single.form = "single";
+    near_single.position = 1;
+    far_single.position = 3;
+    chain.form = "chain";
+    chain.position = 1;
+    EXPECT_EQ(model_class({near_single}), "single/1");
+    EXPECT_EQ(model_class({near_single, far_single}), "single/2+");
+    EXPECT_EQ(model_class({near_single, chain}), "chain/1");
+    EXPECT_EQ(model_key("sky130_fd_sc_hd__nand4_2", "B", "Y", "", "rise"), "csm:sky130_fd_sc_hd__nand4_2/B->Y/always/rise");
+    EXPECT_EQ(model_key("c", "S", "Y", "A0&!A1", "fall"), "csm:c/S->Y/A0&!A1/fall");
+}
+
+TEST(ModelWriter, OnlyFittedModelsWithStagesAreWritten) {
+    ArcModel model;
+    model.name = "m";
+    model.status = "not_built";
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    model.status = "fitted";
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    StageModel stage;
+    stage.form = "chain";
+    model.stages.push_back(stage);
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// A two-high NMOS stack under a PMOS, D switching at the bottom and A held high above it
+ArcModel chain_model() {
+    ArcModel model;
+    model.name = "chain";
+    model.related_pin = "D";
+    model.status = "fitted";
+    model.power = "VPWR";
+    model.ground = "VGND";
+    StageModel stage;
+    stage.form = "chain";
+    stage.input = "D";
+    stage.output = "Y";
+    stage.kept = {"n1"};
+    FittedLaw law{sample_law(), {}, 0, false, {}};
+    stage.devices.push_back({Channel::n, "D", "n1", "VGND", -1, law});
+    stage.devices.push_back({Channel::n, "A", "Y", "n1", 1, law});
+    stage.devices.push_back({Channel::p, "D", "Y", "VPWR", -1, law});
+    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
+    for (const char* node : {"D", "Y", "n1"})
+        for (const char* from : {"D", "Y", "n1"}) stage.capacitance.push_back({node, from, table, "D", node == std::string("n1") ? "n1" : "Y"});
+    stage.leak_volts = {0.0, 1.8};
+    stage.leak = {{0.0, 1e-11}};
+    model.stages.push_back(stage);
+    return model;
+}
+
+TEST(ModelWriter, ChainKeepsItsInnerNetWithDevicesLeakageAndCapacitance) {
+    std::string text = model_subcircuit(chain_model(), kBias);
+    for (const char* card : {"Bdev0_0 k0_0 vgnd", "Bdev0_1 out k0_0", "Bdev0_2 vpwr out", "Bleak0_0 k0_0 vgnd", "Bcap_k0_0 k0_0 vgnd"})
+        EXPECT_NE(text.find(card), std::string::npos) << card;
+    EXPECT_NE(text.find("node k0_0 is net n1"), std::string::npos);
+    // a kept net is held within half a volt of the rails, as the netlist's junctions hold it
+    size_t leak = text.find("Bleak0_0");
+    ASSERT_NE(leak, std::string::npos);
+    std::string card = text.substr(leak, text.find('\n', leak) - leak);
+    EXPECT_NE(card.find("0.001*(max(v(k0_0,vgnd)-v(vpwr,vgnd)-0.5,0)+min(v(k0_0,vgnd)+0.5,0))"), std::string::npos) << card;
+    // and has a floor to vgnd, so that ngspice's operating point does not end in a pseudo-transient
+    EXPECT_NE(text.find("Rfloor0_0 k0_0 vgnd 1e+15\n"), std::string::npos) << text;
+}
+
+// An inner net whose capacitance the AC runs did not give stops the writer with its name
+TEST(ModelWriter, ChainWithoutInnerNetCapacitanceFails) {
+    ArcModel model = chain_model();
+    auto& entries = model.stages[0].capacitance;
+    entries.erase(std::remove_if(entries.begin(), entries.end(), [](const CapacitanceEntry& entry) { return entry.node == "n1"; }),
+                  entries.end());
+    try {
+        model_subcircuit(model, kBias);
+        ADD_FAILURE() << "a kept net without capacitance was written";
+    } catch (const RunError& error) {
+        EXPECT_NE(std::string(error.what()).find("node k0_0 has no capacitance"), std::string::npos) << error.what();
+    }
+}
+
+TEST(ModelWriter, ChainWithoutLeakageOrWithAFloatingGateFails) {
+    ArcModel model = chain_model();
+    model.stages[0].leak.clear();
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    model = chain_model();
+    model.stages[0].devices[1].gate_level = -1;  // A would switch but is not the stage input
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+    model = chain_model();
+    model.stages[0].devices[0].bottom = "n9";  // a net the stage does not keep
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// In a two-stage model whose second stage also has a device gated by the arc's input (as mux2i_1's
+// S reaches Y directly and through its inverter), that gate is bound to the model's input node
+TEST(ModelWriter, ChainGateOnTheArcInputIsBoundToTheModelInput) {
+    ArcModel model = chain_model();
+    model.related_pin = "S";
+    StageModel inverter;
+    inverter.form = "single";
+    inverter.input = "S";
+    inverter.output = "D";
+    inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
+    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
+    for (const char* node : {"S", "D"})
+        for (const char* from : {"S", "D"}) inverter.capacitance.push_back({node, from, table, "S", "D"});
+    model.stages.insert(model.stages.begin(), inverter);
+    model.stages[1].devices[1].gate = "S";
+    model.stages[1].devices[1].gate_level = -1;
+    std::string text = model_subcircuit(model, kBias);
+    size_t card = text.find("Bdev1_1_vgs");
+    ASSERT_NE(card, std::string::npos);
+    EXPECT_NE(text.substr(card, text.find('\n', card) - card).find("v(in,vgnd)"), std::string::npos);
+    model.stages[1].devices[1].gate = "T";  // a gate that switches and is no node of the model
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// mux2i_1 S to Y in the state where S reaches Y directly: the inverter on S comes first as a side
+// stage, and the output stage takes S, not the inverter's output, as its input
+TEST(ModelWriter, StageAfterASideStageTakesTheArcInput) {
+    ArcModel model = chain_model();
+    model.related_pin = "S";
+    StageModel inverter;
+    inverter.form = "single";
+    inverter.input = "S";
+    inverter.output = "SB";
+    inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
+    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
+    for (const char* node : {"S", "SB"})
+        for (const char* from : {"S", "SB"}) inverter.capacitance.push_back({node, from, table, "S", "SB"});
+    model.stages.insert(model.stages.begin(), inverter);
+    StageModel& output = model.stages[1];
+    output.input = "S";
+    for (auto& device : output.devices)
+        if (device.gate == "D") device.gate = "S";
+    output.devices[1].gate = "SB";
+    output.devices[1].gate_level = -1;
+    for (auto& entry : output.capacitance)
+        for (std::string* net : {&entry.node, &entry.from, &entry.x, &entry.y})
+            if (*net == "D") *net = "S";
+
+    std::string text = model_subcircuit(model, kBias);
+    auto card_of = [&](const std::string& name) {
+        size_t at = text.find(name);
+        return at == std::string::npos ? std::string() : text.substr(at, text.find('\n', at) - at);
+    };
+    EXPECT_NE(card_of("Bdev1_0_vgs").find("v(in,vgnd)"), std::string::npos) << text;
+    EXPECT_NE(card_of("Bdev1_1_vgs").find("v(s1,vgnd)"), std::string::npos) << text;
+    EXPECT_NE(card_of("Bdown0 s1 vgnd"), "") << text;
+
+    model.stages[1].input = "T";  // neither the arc's input nor an earlier output
+    EXPECT_THROW(model_subcircuit(model, kBias), RunError);
+}
+
+// WRITTEN MODEL IN NGSPICE
+
+// The enable model of ebufn_2 with A low, as fit wrote it, starts with Z held at VDD by .ic and
+// a_392_47# where the netlist rests it, one threshold below. Without the floor on its node between
+// stages, every stepping method fails and the pseudo-transient operating point leaves Z away from
+// VDD (near 0 V in the playback decks, 2.13 V in this one).
+TEST(FittedModels, EnableModelStartsAtTheOtherRail) {
+    fs::path folder = scratch("enable_start");
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    std::string model = read_text(kSource + "/tests/cases/csm/ebufn_2/enable_fall_model.sp");
+    std::string floor = "Rfloor_s1 s1 vgnd 1e+15\n";
+    ASSERT_NE(model.find(floor), std::string::npos);
+    std::string without = model;
+    without.erase(without.find(floor), floor.size());
+    write_if_changed((folder / "with.sp").string(), model);
+    write_if_changed((folder / "without.sp").string(), without);
+
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    std::string models = write_model_file(config, config.corner("tt"), kSource + "/templates", folder.string());
+    std::string netlist = "* netlist start\n.include " + models + "\n.include " + kSource +
+                          "/tests/cases/netlists/sky130_fd_sc_hd__ebufn_2.spice\n.temp 25\nVpwr vpwr 0 1.8\nVte te 0 1.8\n"
+                          "Xc 0 te 0 0 vpwr vpwr z sky130_fd_sc_hd__ebufn_2\n.ic v(z)=1.8\n.control\ntran 1p 2p\n"
+                          "let z = v(z)[0]\nlet inner = v(xc.a_392_47#)[0]\necho \"@point 0 $&z $&inner\"\n.endc\n.end\n";
+    auto deck = [](const std::string& file) {
+        return "* model start\n.include " + file + "\nVpwr vpwr 0 1.8\nVte te 0 1.8\n"
+               "Xm te z vpwr 0 sky130_fd_sc_hd__ebufn_2__csm__TE_B__Z__s0__fall\n.ic v(z)=1.8\n.control\ntran 1p 2p\n"
+               "let z = v(z)[0]\nlet inner = v(xm.k1_1)[0]\necho \"@point 0 $&z $&inner\"\n.endc\n.end\n";
+    };
+    auto reference = run_point(runner, "netlist", netlist, 2);
+    auto with = run_point(runner, "with", deck((folder / "with.sp").string()), 2);
+    auto planted = run_point(runner, "without", deck((folder / "without.sp").string()), 2);
+    std::cerr << "Z and a_392_47# at the start: netlist " << reference[0] << " and " << reference[1] << " V, model " << with[0]
+              << " and " << with[1] << " V, model without the floor " << planted[0] << " and " << planted[1] << " V\n";
+    EXPECT_NEAR(reference[0], 1.8, 0.01);
+    EXPECT_NEAR(with[0], 1.8, 0.01);
+    EXPECT_NEAR(with[1], reference[1], 0.02);
+    EXPECT_GT(std::fabs(planted[0] - 1.8), 0.1);
+}
