@@ -5,11 +5,14 @@
 #include <set>
 #include <stdexcept>
 
+#include <unistd.h>
+
 #include <nlohmann/json.hpp>
 
 #include "commands.h"
 #include "csm/fit_stages.h"
 #include "csm/form.h"
+#include "csm/sweeps.h"
 #include "csm_fixtures.h"
 #include "csm_sample.h"
 #include "util/error.h"
@@ -22,9 +25,10 @@ using nlohmann::json;
 
 namespace {
 
-// The arcs that recognise finds in a committed netlist
+// The arcs that recognise finds in a committed netlist, in a folder of this process because ctest
+// runs the tests of this file side by side
 json recognised_arcs(const std::string& cell, std::string& arcs_file) {
-    fs::path folder = scratch("stages_" + cell);
+    fs::path folder = scratch("stages_" + cell + "_" + std::to_string(getpid()));
     std::string name = "sky130_fd_sc_hd__" + cell;
     arcs_file = (folder / "arcs.json").string();
     if (run_recognise({cell_path(cell), name, arcs_file}) != 0) throw std::runtime_error("recognise failed");
@@ -367,4 +371,38 @@ TEST(FitStages, FailedLeakageSweepFailsTheModel) {
     EXPECT_EQ(written_outputs.fitted, 1);
     EXPECT_TRUE(written(written_outputs, model.name));
     EXPECT_TRUE(written_outputs.document.at("failures").empty());
+}
+
+// STAGE SWEEPS IN NGSPICE
+// A deck that ngspice cannot run, here for want of the kit's models, is kept in the failed folder
+// and listed, and its key takes the failure, which the model then takes as its reason
+TEST(FitStages, FailedStageSweepDeckIsKeptAndListed) {
+    FitContext context = with_model("nand4_2", "A", "rise");
+    fs::path folder = scratch("stages_runs_" + std::to_string(getpid()));
+    SweepSetup& setup = context.setup;
+    setup.cell = context.cell_name;
+    setup.corner = context.corner;
+    setup.template_dir = kSource + "/templates";
+    setup.model_file = (folder / "no_models.spice").string();
+    write_if_changed(setup.model_file, "* no models\n");
+    setup.probe = probe_netlist(read_text(context.netlist_path), context.netlist_path, context.cell);
+    setup.probe_file = (folder / "probe.spice").string();
+    write_if_changed(setup.probe_file, setup.probe.text);
+    context.failed_dir = folder / "failed_csm";
+
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 1);
+    run_stage_sweeps(context, runner);
+    const SweepKey& key = context.models[0].links[0].key;
+    EXPECT_TRUE(context.sweeps.empty());
+    ASSERT_EQ(context.sweep_failure.size(), 1u);
+    ASSERT_TRUE(context.sweep_failure.count(key));
+    ASSERT_EQ(context.failures.size(), 1u);
+    EXPECT_EQ(context.failures[0].at("run"), "stage0_dc0");
+    EXPECT_EQ(context.failures[0].at("reason"), context.sweep_failure.at(key));
+    EXPECT_TRUE(fs::exists(folder / "failed_csm" / "stage0_dc0"));
+
+    fill_grids(context);
+    build_models(context, 1);
+    EXPECT_EQ(context.models[0].model.status, "failed");
+    EXPECT_EQ(context.models[0].model.reason, "stage sweep failed: " + context.sweep_failure.at(key));
 }
