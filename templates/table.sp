@@ -10,7 +10,7 @@ Vgnd vgnd 0 0
 
 * SWITCHING INPUT
 * The ramp starts after a short flat part, and its 20 to 80% time is the slew index.
-Vin {{INPUT}} 0 PWL(0 {{V_START}} 20p {{V_START}} {20p+slew/0.6} {{V_END}})
+Vin {{INPUT}} 0 PWL(0 {{V_START}} {{RAMP_START}} {{V_START}} {{{RAMP_START}}+slew/{{SLEW_TO_RAMP}}} {{V_END}})
 
 * SIDE INPUTS
 {{SIDE_SOURCES}}

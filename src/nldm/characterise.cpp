@@ -56,17 +56,18 @@ std::map<std::string, double> output_max_loads(const std::vector<std::pair<std::
 }
 
 // DEFAULT ARCS
-std::vector<SenseTables> default_arcs_by_sense(const std::vector<std::string>& senses,
-                                               const std::vector<std::map<std::string, StateTables>>& states) {
+std::vector<SenseTables> default_arcs_by_sense(const std::vector<TimingSense>& senses,
+                                               const std::vector<std::map<RiseFall, StateTables>>& states) {
     if (senses.size() != states.size())
         throw std::invalid_argument("default_arcs_by_sense: " + std::to_string(senses.size()) + " senses for " +
                                     std::to_string(states.size()) + " states");
     for (const auto& sense : senses)
-        if (sense != "positive_unate" && sense != "negative_unate")
-            throw std::invalid_argument("default_arcs_by_sense: a state's sense is '" + sense + "', not positive_unate or negative_unate");
+        if (sense == TimingSense::non_unate)
+            throw std::invalid_argument("default_arcs_by_sense: a state's sense is '" + name(sense) +
+                                        "', not positive_unate or negative_unate");
     std::vector<SenseTables> arcs;
-    for (std::string sense : {"positive_unate", "negative_unate"}) {
-        std::map<std::string, std::vector<StateTables>> by_edge;
+    for (TimingSense sense : {TimingSense::positive_unate, TimingSense::negative_unate}) {
+        std::map<RiseFall, std::vector<StateTables>> by_edge;
         for (size_t s = 0; s < states.size(); ++s) {
             if (senses[s] != sense) continue;
             for (const auto& edge : states[s]) by_edge[edge.first].push_back(edge.second);

@@ -8,6 +8,7 @@
 
 #include "nldm/characterise_decks.h"
 #include "nldm/config.h"
+#include "timing/words.h"
 #include "nldm/table.h"
 #include "spice/runner.h"
 
@@ -39,14 +40,14 @@ std::map<std::string, double> output_max_loads(const std::vector<std::pair<std::
 
 // Merged tables of one sense
 struct SenseTables {
-    std::string sense;
-    std::map<std::string, StateTables> edges;  // by output edge
+    TimingSense sense = TimingSense::positive_unate;
+    std::map<RiseFall, StateTables> edges;  // by output edge
 };
 
 // Arcs without a condition of one pin pair, positive_unate first: one for each sense among the
 // states, merging only that sense's states by slowest_state. A non-unate pair (mux2i_1 S to Y) gets both.
-std::vector<SenseTables> default_arcs_by_sense(const std::vector<std::string>& senses,
-                                               const std::vector<std::map<std::string, StateTables>>& states);
+std::vector<SenseTables> default_arcs_by_sense(const std::vector<TimingSense>& senses,
+                                               const std::vector<std::map<RiseFall, StateTables>>& states);
 
 // Pin capacitance in pF from the charges of a capacitance deck's point line (rise, fall)
 std::pair<double, double> capacitance_from_charges(double charge_rise, double charge_fall, double vdd);

@@ -2,15 +2,14 @@
 
 #include <algorithm>
 
+#include "spice/thresholds.h"
 #include "util/error.h"
 
 namespace stackarc {
 
 namespace {
 
-constexpr double kRampStart = 20e-12;  // flat part before the input ramp (s)
-
-double full_ramp_ns(double slew_ns) { return slew_ns / 0.6; }
+double full_ramp_ns(double slew_ns) { return slew_ns / kSlewToRamp; }
 
 // Fields of a charge deck: one pin ramped up and back down, each long after the other has settled
 std::map<std::string, std::string> charge_deck_fields(const CellSetup& setup, const std::map<std::string, int>& levels,
@@ -36,7 +35,7 @@ std::map<std::string, std::string> charge_deck_fields(const CellSetup& setup, co
 
 }  // namespace
 
-bool is_disable(const StateEdgeTable& table) { return table.timing_type == "three_state_disable"; }
+bool is_disable(const StateEdgeTable& table) { return table.timing_type == TimingType::three_state_disable; }
 
 double expected_transition_ns(const Estimate& fast, const Estimate& slow, double slew_ns, double load_pf, double fastest_ns,
                               double slowest_ns) {
@@ -46,18 +45,18 @@ double expected_transition_ns(const Estimate& fast, const Estimate& slow, double
 
 // STOP TIMES
 double stop_ns(double slew_ns, double load_pf, const Estimate& estimate) {
-    return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 2.5 * estimate.at(load_pf) + 0.1;
+    return kRampStartNs + full_ramp_ns(slew_ns) + 2.5 * estimate.at(load_pf) + 0.1;
 }
 
 // The held output releases within a few hundred ps of the input's end at every load
-double disable_stop_ns(double slew_ns) { return kRampStart * 1e9 + full_ramp_ns(slew_ns) + 0.5; }
+double disable_stop_ns(double slew_ns) { return kRampStartNs + full_ramp_ns(slew_ns) + 0.5; }
 
 // TABLE DECKS
 Deck table_deck(const CellSetup& setup, const StateEdgeTable& table, const std::vector<std::vector<double>>& points,
                 const std::string& name) {
     const double vdd = setup.corner.vdd;
-    bool input_rises = table.input_edge == "rise";
-    bool output_rises = table.output_edge == "rise";
+    bool input_rises = table.input_edge == RiseFall::rise;
+    bool output_rises = table.output_edge == RiseFall::rise;
     std::string point_template = read_template(setup.template_dir, "table_point.sp");
 
     std::string lines;
@@ -77,25 +76,25 @@ Deck table_deck(const CellSetup& setup, const StateEdgeTable& table, const std::
         lines += fill_template(point_template, fields, "table_point.sp");
     }
 
+    std::map<std::string, std::string> fields = input_ramp_fields();
+    fields.insert({{"CELL", setup.cell},
+                   {"ARC", table.label},
+                   {"MODEL_FILE", setup.model_file},
+                   {"NETLIST", setup.netlist},
+                   {"TEMP", spice_number(setup.corner.temp)},
+                   {"PORTS", port_list(setup)},
+                   {"VDD", spice_number(vdd)},
+                   {"INPUT", table.related_pin},
+                   {"V_START", input_rises ? "0" : spice_number(vdd)},
+                   {"V_END", input_rises ? spice_number(vdd) : "0"},
+                   {"SIDE_SOURCES", side_sources(setup, table.side)},
+                   {"OUTPUT", table.pin},
+                   {"OUTPUT_START", table.output_start_v < 0 ? ""
+                                        : ".ic v(" + table.pin + ")=" + spice_number(table.output_start_v)},
+                   {"POINTS", lines}});
     Deck deck;
     deck.name = name;
-    deck.text = fill_template(read_template(setup.template_dir, "table.sp"),
-                              {{"CELL", setup.cell},
-                               {"ARC", table.label},
-                               {"MODEL_FILE", setup.model_file},
-                               {"NETLIST", setup.netlist},
-                               {"TEMP", spice_number(setup.corner.temp)},
-                               {"PORTS", port_list(setup)},
-                               {"VDD", spice_number(vdd)},
-                               {"INPUT", table.related_pin},
-                               {"V_START", input_rises ? "0" : spice_number(vdd)},
-                               {"V_END", input_rises ? spice_number(vdd) : "0"},
-                               {"SIDE_SOURCES", side_sources(setup, table.side)},
-                               {"OUTPUT", table.pin},
-                               {"OUTPUT_START", table.output_start_v < 0 ? ""
-                                                    : ".ic v(" + table.pin + ")=" + spice_number(table.output_start_v)},
-                               {"POINTS", lines}},
-                              "table.sp");
+    deck.text = fill_template(read_template(setup.template_dir, "table.sp"), fields, "table.sp");
     deck.includes = {setup.model_file, setup.netlist};
     return deck;
 }
@@ -111,7 +110,7 @@ double placed_load_pf(const CellSetup& setup, const std::string& pin, double loa
 Deck disable_deck(const CellSetup& setup, const StateEdgeTable& table, const std::vector<std::vector<double>>& points,
                   const std::string& name) {
     const double vdd = setup.corner.vdd;
-    bool input_rises = table.input_edge == "rise";
+    bool input_rises = table.input_edge == RiseFall::rise;
     std::string point_template = read_template(setup.template_dir, "disable_point.sp");
     std::string lines;
     for (size_t k = 0; k < points.size(); ++k) {
@@ -122,32 +121,32 @@ Deck disable_deck(const CellSetup& setup, const StateEdgeTable& table, const std
                                 {"TSTEP", spice_number(step)},
                                 {"TSTOP", spice_number(stop * 1e-9)},
                                 {"TMAX", spice_number(step)},
-                                {"T_BEFORE", spice_number(kRampStart * 0.95)},
+                                {"T_BEFORE", spice_number(kRampStartS * 0.95)},
                                 {"T_SETTLED", spice_number(stop * 0.999e-9)},
                                 {"INPUT", table.related_pin},
-                                {"INPUT_EDGE", input_rises ? "rise" : "fall"},
-                                {"V_HALF", spice_number(vdd * 0.5)},
+                                {"INPUT_EDGE", stackarc::name(table.input_edge)},
+                                {"V_HALF", spice_number(vdd * kDelayShare)},
                                 {"ID", std::to_string(k)}},
                                "disable_point.sp");
     }
+    std::map<std::string, std::string> fields = input_ramp_fields();
+    fields.insert({{"CELL", setup.cell},
+                   {"ARC", table.label},
+                   {"MODEL_FILE", setup.model_file},
+                   {"NETLIST", setup.netlist},
+                   {"TEMP", spice_number(setup.corner.temp)},
+                   {"PORTS", port_list(setup)},
+                   {"VDD", spice_number(vdd)},
+                   {"INPUT", table.related_pin},
+                   {"V_START", input_rises ? "0" : spice_number(vdd)},
+                   {"V_END", input_rises ? spice_number(vdd) : "0"},
+                   {"SIDE_SOURCES", side_sources(setup, table.side)},
+                   {"OUTPUT", table.pin},
+                   {"V_HOLD", spice_number(0.5 * vdd)},
+                   {"POINTS", lines}});
     Deck deck;
     deck.name = name;
-    deck.text = fill_template(read_template(setup.template_dir, "disable.sp"),
-                              {{"CELL", setup.cell},
-                               {"ARC", table.label},
-                               {"MODEL_FILE", setup.model_file},
-                               {"NETLIST", setup.netlist},
-                               {"TEMP", spice_number(setup.corner.temp)},
-                               {"PORTS", port_list(setup)},
-                               {"VDD", spice_number(vdd)},
-                               {"INPUT", table.related_pin},
-                               {"V_START", input_rises ? "0" : spice_number(vdd)},
-                               {"V_END", input_rises ? spice_number(vdd) : "0"},
-                               {"SIDE_SOURCES", side_sources(setup, table.side)},
-                               {"OUTPUT", table.pin},
-                               {"V_HOLD", spice_number(0.5 * vdd)},
-                               {"POINTS", lines}},
-                              "disable.sp");
+    deck.text = fill_template(read_template(setup.template_dir, "disable.sp"), fields, "disable.sp");
     deck.includes = {setup.model_file, setup.netlist};
     return deck;
 }

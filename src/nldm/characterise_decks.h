@@ -7,6 +7,7 @@
 
 #include "spice/cell_deck.h"
 #include "spice/deck.h"
+#include "timing/words.h"
 
 namespace stackarc {
 
@@ -16,11 +17,11 @@ struct StateEdgeTable {
     size_t state = 0;
     std::string related_pin;
     std::string pin;
-    std::string input_edge;   // rise or fall
-    std::string output_edge;
+    RiseFall input_edge = RiseFall::rise;
+    RiseFall output_edge = RiseFall::rise;
     std::map<std::string, int> side;
     std::string label;        // A->Y/B&C&D/rise
-    std::string timing_type = "combinational";
+    TimingType timing_type = TimingType::combinational;
     double output_start_v = -1;  // level an enabled three-state output starts from, or -1
 };
 

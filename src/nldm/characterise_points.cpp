@@ -36,7 +36,7 @@ std::string point_reason(const StateEdgeTable& table, PointValues& values, int i
         result = {measures[0] * 1e9, 0.0};
         return disable_point_failure(measures);
     }
-    double final_level = table.output_edge == "rise" ? vdd : 0.0;
+    double final_level = table.output_edge == RiseFall::rise ? vdd : 0.0;
     result = {measures[0] * 1e9, measures[1] * 1e9};
     return point_failure(measures, final_level, vdd);
 }
@@ -338,7 +338,7 @@ void fail_unrefined_pair_edges(CharacteriseContext& context) {
                << grid.probe_pct << "% or " << grid.probe_ps << " ps with " << pair_edge.slews.size() << " by "
                << pair_edge.loads.size() << " points";
         const StateEdgeTable& first = context.tables[pair_edge.tables.front()];
-        pair_edge.reason = first.related_pin + "->" + first.pin + "/" + pair_edge.input_edge + ": " + reason.str();
+        pair_edge.reason = first.related_pin + "->" + first.pin + "/" + name(pair_edge.input_edge) + ": " + reason.str();
     }
 }
 

@@ -36,14 +36,14 @@ std::set<size_t> list_failed_pair_edges(CharacteriseContext& context) {
 
 // Tables of one arc by state and output edge; adds each pin-pair edge of the arc to the
 // refinement summary
-std::map<size_t, std::map<std::string, StateTables>> arc_state_tables(CharacteriseContext& context, size_t a) {
+std::map<size_t, std::map<RiseFall, StateTables>> arc_state_tables(CharacteriseContext& context, size_t a) {
     const json& arc = context.arcs.at("arcs")[a];
-    std::map<size_t, std::map<std::string, StateTables>> tables;
+    std::map<size_t, std::map<RiseFall, StateTables>> tables;
     for (const auto& pair_edge : context.pair_edges) {
         if (pair_edge.arc != a) continue;
         context.refinement.push_back(
             {{"arc", arc.at("related_pin").get<std::string>() + "->" + arc.at("pin").get<std::string>()},
-             {"input_edge", pair_edge.input_edge},
+             {"input_edge", name(pair_edge.input_edge)},
              {"slews", pair_edge.slews.size()},
              {"loads", pair_edge.loads.size()},
              {"rounds", pair_edge.rounds},
@@ -61,19 +61,20 @@ json table_json(const Table& table) {
     return json{{"index_1", table.index_1}, {"index_2", table.index_2}, {"values", table.values}};
 }
 
-void add_timing_group(json& timing, const json& arc, const std::string& sense, const json& when, const json& sdf_cond,
-                      const std::map<std::string, StateTables>& edges) {
-    const std::string type = arc.at("timing_type");
+void add_timing_group(json& timing, const json& arc, TimingSense sense, const json& when, const json& sdf_cond,
+                      const std::map<RiseFall, StateTables>& edges) {
+    TimingType type = timing_type_of(arc.at("timing_type").get<std::string>(), "timing_type");
     json entry = {{"related_pin", arc.at("related_pin")},
                   {"pin", arc.at("pin")},
-                  {"timing_type", type},
-                  {"timing_sense", sense},
+                  {"timing_type", name(type)},
+                  {"timing_sense", name(sense)},
                   {"when", when},
                   {"sdf_cond", sdf_cond}};
     // a disable edge ends in Z, so its transition is a scalar 0
     for (const auto& edge : edges) {
-        entry["cell_" + edge.first] = table_json(edge.second.delay);
-        entry[edge.first + "_transition"] = type == "three_state_disable" ? json(0) : table_json(edge.second.transition);
+        entry["cell_" + name(edge.first)] = table_json(edge.second.delay);
+        entry[name(edge.first) + "_transition"] =
+            type == TimingType::three_state_disable ? json(0) : table_json(edge.second.transition);
     }
     timing.push_back(entry);
 }
@@ -167,30 +168,30 @@ void plan_tables(CharacteriseContext& context) {
     const json& arc_list = context.arcs.at("arcs");
     for (size_t a = 0; a < arc_list.size(); ++a) {
         const json& arc = arc_list[a];
-        std::string type = arc.at("timing_type");
-        for (std::string edge : {"rise", "fall"}) {
+        TimingType type = timing_type_of(arc.at("timing_type").get<std::string>(), "timing_type");
+        for (RiseFall edge : {RiseFall::rise, RiseFall::fall}) {
             PinPairEdge pair_edge;
             pair_edge.arc = a;
             pair_edge.input_edge = edge;
             const json& states = arc.at("states");
             for (size_t s = 0; s < states.size(); ++s) {
                 for (const auto& entry : states[s].at("edges")) {
-                    if (entry.at("input") != edge) continue;
+                    if (rise_fall_of(entry.at("input").get<std::string>(), "edge input") != edge) continue;
                     StateEdgeTable table;
                     table.arc = a;
                     table.state = s;
                     table.related_pin = arc.at("related_pin");
                     table.pin = arc.at("pin");
                     table.input_edge = edge;
-                    table.output_edge = entry.at("output");
+                    table.output_edge = rise_fall_of(entry.at("output").get<std::string>(), "edge output");
                     table.side = states[s].at("side").get<std::map<std::string, int>>();
                     table.timing_type = type;
                     // an enabled output leaves Z from the other rail
-                    if (type == "three_state_enable")
-                        table.output_start_v = table.output_edge == "rise" ? 0.0 : context.setup.corner.vdd;
+                    if (type == TimingType::three_state_enable)
+                        table.output_start_v = table.output_edge == RiseFall::rise ? 0.0 : context.setup.corner.vdd;
                     const json& when = states[s].at("when");
                     table.label = table.related_pin + "->" + table.pin + "/" +
-                                  (when.is_null() ? "always" : when.get<std::string>()) + "/" + edge;
+                                  (when.is_null() ? "always" : when.get<std::string>()) + "/" + name(edge);
                     pair_edge.tables.push_back(context.tables.size());
                     context.tables.push_back(table);
                 }
@@ -202,6 +203,10 @@ void plan_tables(CharacteriseContext& context) {
 }
 
 // TIMING GROUPS
+TimingSense sense_of(const json& state) {
+    return timing_sense_of(state.at("timing_sense").get<std::string>(), "timing_sense");
+}
+
 void merge_states(CharacteriseContext& context) {
     std::set<size_t> failed_arcs = list_failed_pair_edges(context);
     const json& arc_list = context.arcs.at("arcs");
@@ -214,14 +219,14 @@ void merge_states(CharacteriseContext& context) {
         // conditional arcs, one a state, where a pin pair has more than one state
         if (states.size() > 1)
             for (size_t s = 0; s < states.size(); ++s)
-                add_timing_group(context.timing, arc, states[s].at("timing_sense"), states[s].at("when"),
+                add_timing_group(context.timing, arc, sense_of(states[s]), states[s].at("when"),
                                  states[s].at("sdf_cond"), tables[s]);
 
         // arcs without a condition, one a sense, from the slowest state at each entry
-        std::vector<std::string> senses;
-        std::vector<std::map<std::string, StateTables>> state_tables;
+        std::vector<TimingSense> senses;
+        std::vector<std::map<RiseFall, StateTables>> state_tables;
         for (size_t s = 0; s < states.size(); ++s) {
-            senses.push_back(states[s].at("timing_sense"));
+            senses.push_back(sense_of(states[s]));
             state_tables.push_back(tables[s]);
         }
         for (const auto& merged : default_arcs_by_sense(senses, state_tables))

@@ -17,7 +17,7 @@ namespace stackarc {
 // Pin pair and input edge whose states share one grid
 struct PinPairEdge {
     size_t arc = 0;
-    std::string input_edge;
+    RiseFall input_edge = RiseFall::rise;
     std::vector<size_t> tables;          // one per state
     std::vector<double> slews;           // ns
     std::vector<double> loads;           // pF

@@ -30,12 +30,12 @@ fs::path scratch(const std::string& name) {
 // DEFAULT ARCS BY SENSE
 namespace {
 // Rise and fall tables of one state on a 1 by 2 grid; the fall values are the rise values plus 1 ns
-std::map<std::string, StateTables> edge_tables(const std::string& label, double delay_0, double delay_1,
-                                               double transition_0, double transition_1) {
-    std::map<std::string, StateTables> edges;
-    for (const auto& [edge, offset] : std::vector<std::pair<std::string, double>>{{"rise", 0.0}, {"fall", 1.0}}) {
+std::map<RiseFall, StateTables> edge_tables(const std::string& label, double delay_0, double delay_1,
+                                            double transition_0, double transition_1) {
+    std::map<RiseFall, StateTables> edges;
+    for (const auto& [edge, offset] : std::vector<std::pair<RiseFall, double>>{{RiseFall::rise, 0.0}, {RiseFall::fall, 1.0}}) {
         StateTables tables;
-        tables.label = label + "/" + edge;
+        tables.label = label + "/" + name(edge);
         tables.delay = {{0.1}, {0.01, 0.05}, {{delay_0 + offset, delay_1 + offset}}};
         tables.transition = {{0.1}, {0.01, 0.05}, {{transition_0 + offset, transition_1 + offset}}};
         edges[edge] = tables;
@@ -47,8 +47,9 @@ std::map<std::string, StateTables> edge_tables(const std::string& label, double 
 // Two states of each sense, each the slower of its sense at one entry. The negative states are the
 // slower at both entries, so a merge across the senses would give the positive arc their values.
 TEST(DefaultArcsBySense, NonUnatePairMergesEachSenseOnItsOwnInBothOrders) {
-    std::vector<std::string> senses = {"positive_unate", "negative_unate", "positive_unate", "negative_unate"};
-    std::vector<std::map<std::string, StateTables>> states = {
+    std::vector<TimingSense> senses = {TimingSense::positive_unate, TimingSense::negative_unate,
+                                       TimingSense::positive_unate, TimingSense::negative_unate};
+    std::vector<std::map<RiseFall, StateTables>> states = {
         edge_tables("positive 1", 0.30, 0.10, 0.05, 0.06), edge_tables("negative 1", 0.40, 0.12, 0.11, 0.12),
         edge_tables("positive 2", 0.20, 0.25, 0.07, 0.08), edge_tables("negative 2", 0.15, 0.35, 0.13, 0.14)};
 
@@ -60,10 +61,10 @@ TEST(DefaultArcsBySense, NonUnatePairMergesEachSenseOnItsOwnInBothOrders) {
         }
         auto arcs = default_arcs_by_sense(senses, states);
         ASSERT_EQ(arcs.size(), 2u);
-        EXPECT_EQ(arcs[0].sense, "positive_unate");
-        EXPECT_EQ(arcs[1].sense, "negative_unate");
-        for (const auto& [edge, offset] : std::vector<std::pair<std::string, double>>{{"rise", 0.0}, {"fall", 1.0}}) {
-            SCOPED_TRACE(edge);
+        EXPECT_EQ(arcs[0].sense, TimingSense::positive_unate);
+        EXPECT_EQ(arcs[1].sense, TimingSense::negative_unate);
+        for (const auto& [edge, offset] : std::vector<std::pair<RiseFall, double>>{{RiseFall::rise, 0.0}, {RiseFall::fall, 1.0}}) {
+            SCOPED_TRACE(name(edge));
             const Table& positive_delay = arcs[0].edges.at(edge).delay;
             const Table& positive_transition = arcs[0].edges.at(edge).transition;
             EXPECT_DOUBLE_EQ(positive_delay.values[0][0], 0.30 + offset);
@@ -82,26 +83,26 @@ TEST(DefaultArcsBySense, NonUnatePairMergesEachSenseOnItsOwnInBothOrders) {
 }
 
 TEST(DefaultArcsBySense, UnatePairGetsOneArc) {
-    auto arcs = default_arcs_by_sense({"negative_unate", "negative_unate"},
+    auto arcs = default_arcs_by_sense({TimingSense::negative_unate, TimingSense::negative_unate},
                                       {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04), edge_tables("state 2", 0.10, 0.30, 0.05, 0.06)});
     ASSERT_EQ(arcs.size(), 1u);
-    EXPECT_EQ(arcs[0].sense, "negative_unate");
-    EXPECT_DOUBLE_EQ(arcs[0].edges.at("rise").delay.values[0][0], 0.20);
-    EXPECT_DOUBLE_EQ(arcs[0].edges.at("rise").delay.values[0][1], 0.30);
+    EXPECT_EQ(arcs[0].sense, TimingSense::negative_unate);
+    EXPECT_DOUBLE_EQ(arcs[0].edges.at(RiseFall::rise).delay.values[0][0], 0.20);
+    EXPECT_DOUBLE_EQ(arcs[0].edges.at(RiseFall::rise).delay.values[0][1], 0.30);
 }
 
 TEST(DefaultArcsBySense, SenseCountUnlikeStateCountFails) {
-    EXPECT_THROW(default_arcs_by_sense({"negative_unate"}, {}), std::invalid_argument);
+    EXPECT_THROW(default_arcs_by_sense({TimingSense::negative_unate}, {}), std::invalid_argument);
     EXPECT_THROW(default_arcs_by_sense({}, {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04)}), std::invalid_argument);
 }
 
 // A state holds one sense, so non_unate or a garbled word is bad input and not a state to leave out
 TEST(DefaultArcsBySense, StateWithoutAUnateSenseFails) {
-    for (const char* sense : {"non_unate", "negative", ""})
-        EXPECT_THROW(default_arcs_by_sense({"positive_unate", sense}, {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04),
-                                                                       edge_tables("state 2", 0.21, 0.11, 0.03, 0.04)}),
-                     std::invalid_argument)
-            << sense;
+    EXPECT_THROW(default_arcs_by_sense({TimingSense::positive_unate, TimingSense::non_unate},
+                                       {edge_tables("state 1", 0.20, 0.10, 0.03, 0.04),
+                                        edge_tables("state 2", 0.21, 0.11, 0.03, 0.04)}),
+                 std::invalid_argument);
+    for (const char* sense : {"negative", ""}) EXPECT_THROW(timing_sense_of(sense, "state 2 timing_sense"), std::invalid_argument) << sense;
 }
 
 // CHARACTERISE INPUTS

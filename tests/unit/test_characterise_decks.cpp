@@ -99,8 +99,8 @@ TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
     StateEdgeTable series;
     series.related_pin = "B";
     series.pin = "Y";
-    series.input_edge = "rise";
-    series.output_edge = "fall";
+    series.input_edge = RiseFall::rise;
+    series.output_edge = RiseFall::fall;
     series.side = {{"A", 0}, {"C", 1}, {"D", 1}};
     series.label = "B->Y/stuck";
     Deck deck = table_deck(bench.setup, series, {{0.1, 0.005, 1.0, 0.05}}, "stuck");
@@ -120,8 +120,8 @@ TEST(SpiceRuns, SlowInputAndSmallLoadGiveANegativeDelay) {
     StateEdgeTable series;
     series.related_pin = "A";
     series.pin = "Y";
-    series.input_edge = "rise";
-    series.output_edge = "fall";
+    series.input_edge = RiseFall::rise;
+    series.output_edge = RiseFall::fall;
     series.label = "A->Y/always/rise";
     Deck deck = table_deck(bench.setup, series, {{1.5, 0.0005, 3.2, 0.15}, {1.5, 0.0005, 6.4, 0.15}}, "negative");
     auto results = runner.run({deck}, "negative");

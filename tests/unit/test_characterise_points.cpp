@@ -25,10 +25,10 @@ StateEdgeTable edge_table(const std::string& label, const std::string& pin, cons
     StateEdgeTable table;
     table.related_pin = "A";
     table.pin = pin;
-    table.input_edge = "rise";
-    table.output_edge = "fall";
+    table.input_edge = RiseFall::rise;
+    table.output_edge = RiseFall::fall;
     table.label = label;
-    table.timing_type = type;
+    table.timing_type = timing_type_of(type, "test timing_type");
     return table;
 }
 
@@ -323,7 +323,7 @@ TEST(RefinementLimit, ExcessJustPastOneFailsThePairEdge) {
     context.pair_edges.resize(3);
     for (auto& pair_edge : context.pair_edges) {
         pair_edge.tables = {0};
-        pair_edge.input_edge = "rise";
+        pair_edge.input_edge = RiseFall::rise;
         pair_edge.slews = std::vector<double>(14, 0.1);
         pair_edge.loads = std::vector<double>(9, 0.01);
     }

@@ -228,8 +228,8 @@ TEST(HandCheck, ClosedFormInverterDelayAgainstSimulation) {
     StateEdgeTable series;
     series.related_pin = "A";
     series.pin = "Y";
-    series.input_edge = "rise";
-    series.output_edge = "fall";
+    series.input_edge = RiseFall::rise;
+    series.output_edge = RiseFall::fall;
     series.label = "A->Y/always/rise";
     Runner runner((fitted.folder / "hand_runs").string(), (fitted.folder / "hand_cache").string(), 2);
     Deck deck = table_deck(setup, series, {{0.6 * ramp_ns, load_pf, 3.0, 0.2}}, "hand_delay");
