@@ -6,6 +6,7 @@
 #include <set>
 #include <tuple>
 
+#include "logic/cell_logic_stages.h"
 #include "logic/sum_of_products.h"
 #include "util/error.h"
 
@@ -44,31 +45,18 @@ private:
     std::vector<int> parent_;
 };
 
-std::vector<DeviceGroup> merge_parallel(const netlist::Subcircuit& subcircuit) {
-    std::vector<DeviceGroup> groups;
-    std::map<std::tuple<Polarity, std::string, std::string, std::string>, size_t> index;
-    for (const auto& fet : subcircuit.transistors) {
-        const std::string& low = std::min(fet.drain, fet.source);
-        const std::string& high = std::max(fet.drain, fet.source);
-        auto key = std::make_tuple(fet.polarity, fet.gate, low, high);
-        auto found = index.find(key);
-        if (found == index.end()) {
-            DeviceGroup group;
-            group.polarity = fet.polarity;
-            group.gate = fet.gate;
-            group.first = fet.drain;
-            group.second = fet.source;
-            group.length = fet.length;
-            index[key] = groups.size();
-            groups.push_back(group);
-            found = index.find(key);
-        }
-        DeviceGroup& group = groups[found->second];
-        group.devices += fet.multiplier;
-        group.width += fet.width * fet.multiplier;
-        group.names.push_back(fet.name);
-    }
-    return groups;
+size_t port_index(const CellLogic& cell, const std::string& net) {
+    auto found = std::find(cell.ports.begin(), cell.ports.end(), net);
+    return found == cell.ports.end() ? cell.ports.size() : static_cast<size_t>(found - cell.ports.begin());
+}
+
+bool is_port(const CellLogic& cell, const std::string& net) { return port_index(cell, net) < cell.ports.size(); }
+
+// Port order first, then name order for internal nets
+bool pin_order(const CellLogic& cell, const std::string& a, const std::string& b) {
+    size_t ia = port_index(cell, a), ib = port_index(cell, b);
+    if (ia != ib) return ia < ib;
+    return a < b;
 }
 
 }  // namespace
@@ -124,22 +112,51 @@ std::map<std::string, Level> CellLogic::simulate(uint64_t row) const {
     return levels;
 }
 
-CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
-    CellLogic cell;
+CellAnalysis start_analysis(const netlist::Subcircuit& subcircuit) {
+    CellAnalysis analysis;
+    CellLogic& cell = analysis.cell;
     cell.cell = subcircuit.name;
     cell.file = subcircuit.file;
     cell.line = subcircuit.line;
     cell.ports = subcircuit.ports;
-    const std::string& file = subcircuit.file;
-
-    // RAILS
     for (const auto& rail : {cell.power, cell.ground, cell.nwell, cell.pwell}) {
         if (std::find(cell.ports.begin(), cell.ports.end(), rail) == cell.ports.end())
-            throw InputError(file, subcircuit.line, "subcircuit '" + cell.cell + "' has no port " + rail);
+            throw InputError(cell.file, cell.line, "subcircuit '" + cell.cell + "' has no port " + rail);
     }
+    return analysis;
+}
 
-    // DEVICE GROUPS
-    cell.groups = merge_parallel(subcircuit);
+std::vector<DeviceGroup> merge_parallel(const netlist::Subcircuit& subcircuit) {
+    std::vector<DeviceGroup> groups;
+    std::map<std::tuple<Polarity, std::string, std::string, std::string>, size_t> index;
+    for (const auto& fet : subcircuit.transistors) {
+        const std::string& low = std::min(fet.drain, fet.source);
+        const std::string& high = std::max(fet.drain, fet.source);
+        auto key = std::make_tuple(fet.polarity, fet.gate, low, high);
+        auto found = index.find(key);
+        if (found == index.end()) {
+            DeviceGroup group;
+            group.polarity = fet.polarity;
+            group.gate = fet.gate;
+            group.first = fet.drain;
+            group.second = fet.source;
+            group.length = fet.length;
+            index[key] = groups.size();
+            groups.push_back(group);
+            found = index.find(key);
+        }
+        DeviceGroup& group = groups[found->second];
+        group.devices += fet.multiplier;
+        group.width += fet.width * fet.multiplier;
+        group.names.push_back(fet.name);
+    }
+    return groups;
+}
+
+void find_stages(CellAnalysis& analysis) {
+    const CellLogic& cell = analysis.cell;
+    std::vector<Stage>& stages = analysis.stages;
+    std::map<std::string, int>& stage_of_net = analysis.stage_of_net;
 
     // CHANNEL-CONNECTED COMPONENTS
     UnionFind components;
@@ -150,8 +167,6 @@ CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
         if (first_signal && second_signal) components.join(components.add(group.first), components.add(group.second));
     }
     std::map<int, int> stage_of_root;
-    std::vector<Stage> stages;
-    std::map<std::string, int> stage_of_net;
     for (const auto& [net, id] : components.nets()) {
         int root = components.root(id);
         if (!stage_of_root.count(root)) {
@@ -163,76 +178,72 @@ CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
     }
 
     // Groups with both channel ends on rails belong to no stage and only load their gate
-    std::map<std::string, std::set<int>> gate_users;
     for (size_t g = 0; g < cell.groups.size(); ++g) {
         const DeviceGroup& group = cell.groups[g];
         std::string signal = !cell.is_rail(group.first) ? group.first : group.second;
         if (cell.is_rail(signal)) continue;
         int s = stage_of_net.at(signal);
         stages[s].groups.push_back(static_cast<int>(g));
-        gate_users[group.gate].insert(s);
+        analysis.gate_users[group.gate].insert(s);
         (group.polarity == Polarity::nmos ? stages[s].nmos : stages[s].pmos)++;
     }
+}
 
-    // PINS
-    auto port_index = [&](const std::string& net) {
-        auto found = std::find(cell.ports.begin(), cell.ports.end(), net);
-        return found == cell.ports.end() ? cell.ports.size() : static_cast<size_t>(found - cell.ports.begin());
-    };
-    auto is_port = [&](const std::string& net) { return port_index(net) < cell.ports.size(); };
-    std::vector<std::string> output_ports;
+void find_pins(CellAnalysis& analysis) {
+    CellLogic& cell = analysis.cell;
     for (const auto& port : cell.ports) {
         if (cell.is_rail(port)) continue;
-        if (stage_of_net.count(port)) {
-            output_ports.push_back(port);
-        } else if (gate_users.count(port)) {
+        if (analysis.stage_of_net.count(port)) {
+            analysis.output_ports.push_back(port);
+        } else if (analysis.gate_users.count(port)) {
             cell.inputs.push_back(port);
         } else {
-            throw InputError(file, subcircuit.line, "port '" + port + "' reaches neither a gate nor a channel");
+            throw InputError(cell.file, cell.line, "port '" + port + "' reaches neither a gate nor a channel");
         }
     }
     if (cell.inputs.size() > 6)
-        throw InputError(file, subcircuit.line,
+        throw InputError(cell.file, cell.line,
                          "cell has " + std::to_string(cell.inputs.size()) + " inputs, at most 6 are supported");
+}
 
-    // STAGE INPUTS AND OUTPUTS
-    auto pin_order = [&](const std::string& a, const std::string& b) {
-        size_t ia = port_index(a), ib = port_index(b);
-        if (ia != ib) return ia < ib;
-        return a < b;
-    };
-    for (size_t s = 0; s < stages.size(); ++s) {
-        Stage& stage = stages[s];
+void connect_stages(CellAnalysis& analysis) {
+    const CellLogic& cell = analysis.cell;
+    auto by_pin = [&](const std::string& a, const std::string& b) { return pin_order(cell, a, b); };
+    for (size_t s = 0; s < analysis.stages.size(); ++s) {
+        Stage& stage = analysis.stages[s];
         std::set<std::string> gates;
         for (int g : stage.groups)
             if (!cell.is_rail(cell.groups[g].gate)) gates.insert(cell.groups[g].gate);
         stage.inputs.assign(gates.begin(), gates.end());
-        std::sort(stage.inputs.begin(), stage.inputs.end(), pin_order);
+        std::sort(stage.inputs.begin(), stage.inputs.end(), by_pin);
 
         for (const auto& net : stage.nets) {
             bool feeds_other = false;
-            auto users = gate_users.find(net);
-            if (users != gate_users.end())
+            auto users = analysis.gate_users.find(net);
+            if (users != analysis.gate_users.end())
                 for (int user : users->second) feeds_other = feeds_other || user != static_cast<int>(s);
-            if (is_port(net) || feeds_other) stage.outputs.push_back(net);
+            if (is_port(cell, net) || feeds_other) stage.outputs.push_back(net);
         }
-        std::sort(stage.outputs.begin(), stage.outputs.end(), pin_order);
+        std::sort(stage.outputs.begin(), stage.outputs.end(), by_pin);
     }
-    for (const auto& [net, users] : gate_users) {
-        if (cell.is_rail(net) || stage_of_net.count(net) ||
+    for (const auto& [net, users] : analysis.gate_users) {
+        if (cell.is_rail(net) || analysis.stage_of_net.count(net) ||
             std::find(cell.inputs.begin(), cell.inputs.end(), net) != cell.inputs.end())
             continue;
-        throw InputError(file, subcircuit.line, "gate net '" + net + "' has no driver");
+        throw InputError(cell.file, cell.line, "gate net '" + net + "' has no driver");
     }
+}
 
-    // ORDER
+void order_stages(CellAnalysis& analysis) {
+    CellLogic& cell = analysis.cell;
+    std::vector<Stage>& stages = analysis.stages;
     size_t count = stages.size();
     std::vector<std::set<size_t>> successors(count);
     std::vector<int> waiting(count, 0), level(count, 0);
     for (size_t s = 0; s < count; ++s) {
         for (const auto& input : stages[s].inputs) {
-            auto driver = stage_of_net.find(input);
-            if (driver == stage_of_net.end()) continue;
+            auto driver = analysis.stage_of_net.find(input);
+            if (driver == analysis.stage_of_net.end()) continue;
             if (successors[driver->second].insert(s).second) ++waiting[s];
         }
     }
@@ -252,17 +263,17 @@ CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
         std::vector<std::string> looped;
         for (size_t s = 0; s < count; ++s)
             if (waiting[s] > 0) looped.insert(looped.end(), stages[s].nets.begin(), stages[s].nets.end());
-        throw InputError(file, subcircuit.line,
+        throw InputError(cell.file, cell.line,
                          "stages on nets " + joined_names(looped) +
                              " form a loop (sequential, not supported)");
     }
     for (const auto& stage : stages)
         if (stage.outputs.empty())
-            throw InputError(file, subcircuit.line,
+            throw InputError(cell.file, cell.line,
                              "devices on nets " + joined_names(stage.nets) + " drive no gate and no port");
     std::sort(order.begin(), order.end(), [&](size_t a, size_t b) {
         if (level[a] != level[b]) return level[a] < level[b];
-        return pin_order(stages[a].outputs[0], stages[b].outputs[0]);
+        return pin_order(cell, stages[a].outputs[0], stages[b].outputs[0]);
     });
     for (size_t position = 0; position < order.size(); ++position) {
         Stage stage = std::move(stages[order[position]]);
@@ -270,8 +281,10 @@ CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
         for (const auto& output : stage.outputs) cell.driver[output] = stage.id;
         cell.stages.push_back(std::move(stage));
     }
+    stages.clear();
+}
 
-    // CONDUCTION PATHS
+void find_conduction_paths(CellLogic& cell) {
     for (auto& stage : cell.stages) {
         for (const auto& output : stage.outputs) {
             for (Polarity polarity : {Polarity::pmos, Polarity::nmos}) {
@@ -303,8 +316,9 @@ CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
             }
         }
     }
+}
 
-    // TRUTH TABLES AND FUNCTIONS
+void find_functions(CellLogic& cell, const std::vector<std::string>& output_ports) {
     size_t rows = size_t(1) << cell.inputs.size();
     std::vector<std::map<std::string, Level>> levels;
     for (size_t row = 0; row < rows; ++row) levels.push_back(cell.simulate(row));
@@ -322,7 +336,18 @@ CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
         if (floating) output.three_state = liberty_function(floating, 0, cell.inputs);
         cell.outputs.push_back(output);
     }
-    return cell;
+}
+
+CellLogic analyse_cell(const netlist::Subcircuit& subcircuit) {
+    CellAnalysis analysis = start_analysis(subcircuit);
+    analysis.cell.groups = merge_parallel(subcircuit);
+    find_stages(analysis);
+    find_pins(analysis);
+    connect_stages(analysis);
+    order_stages(analysis);
+    find_conduction_paths(analysis.cell);
+    find_functions(analysis.cell, analysis.output_ports);
+    return std::move(analysis.cell);
 }
 
 }  // namespace stackarc::logic
