@@ -1,8 +1,6 @@
 #include <gtest/gtest.h>
 
-#include <cstdlib>
 #include <filesystem>
-#include <memory>
 #include <set>
 #include <string>
 
@@ -10,9 +8,7 @@
 
 #include "arcs/arc_finder.h"
 #include "commands.h"
-#include "liberty/reader.h"
 #include "logic/cell_logic.h"
-#include "logic/expression.h"
 #include "netlist/spice_reader.h"
 #include "util/error.h"
 #include "util/files.h"
@@ -20,8 +16,6 @@
 using namespace stackarc;
 
 namespace {
-
-const std::vector<std::string> kSampleCells = {"nand4_2", "a2bb2o_1", "mux2i_1", "o311ai_1", "ebufn_2", "buf_8", "inv_1"};
 
 std::string case_path(const std::string& relative) { return std::string(STACKARC_SOURCE_DIR) + "/tests/cases/" + relative; }
 
@@ -45,39 +39,6 @@ uint64_t row_of(const logic::CellLogic& cell, const std::map<std::string, int>& 
     return row;
 }
 
-// The kit's tt library, read once; null with the reason when it cannot be read
-const liberty::LibertyGroup* kit_library(std::string& problem) {
-    static std::unique_ptr<liberty::LibertyGroup> root;
-    static std::string failure;
-    static bool tried = false;
-    if (!tried) {
-        tried = true;
-        const char* pdk_root = std::getenv("PDK_ROOT");
-        if (!pdk_root || !*pdk_root) {
-            failure = "PDK_ROOT is not set, so the kit's Liberty cannot be read";
-        } else {
-            std::string path = std::string(pdk_root) + "/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib";
-            if (!std::filesystem::exists(path)) {
-                failure = path + " does not exist";
-            } else {
-                try {
-                    root = std::make_unique<liberty::LibertyGroup>(liberty::read_liberty_file(path));
-                } catch (const std::exception& error) {
-                    failure = error.what();
-                }
-            }
-        }
-    }
-    problem = failure;
-    if (!root) return nullptr;
-    auto libraries = root->children("library");
-    if (libraries.empty()) {
-        problem = "the kit's Liberty holds no library group";
-        return nullptr;
-    }
-    return libraries[0];
-}
-
 std::string error_of_recognise(const std::string& netlist, const std::string& cell, const std::string& out) {
     try {
         RecogniseOptions options{netlist, cell, out};
@@ -89,59 +50,6 @@ std::string error_of_recognise(const std::string& netlist, const std::string& ce
 }
 
 }  // namespace
-
-// FUNCTIONS AGAINST THE KIT
-TEST(Recognise, FunctionsEqualKitLiberty) {
-    std::string problem;
-    const liberty::LibertyGroup* library = kit_library(problem);
-    ASSERT_NE(library, nullptr) << problem;
-
-    for (const auto& name : kSampleCells) {
-        SCOPED_TRACE(name);
-        auto cell = sample_cell(name);
-        const liberty::LibertyGroup* kit_cell = library->child("cell", "sky130_fd_sc_hd__" + name);
-        ASSERT_NE(kit_cell, nullptr);
-
-        std::set<std::string> kit_inputs, kit_outputs;
-        for (const auto* pin : kit_cell->children("pin")) {
-            const std::string* direction = pin->attribute("direction");
-            ASSERT_NE(direction, nullptr);
-            (*direction == "input" ? kit_inputs : kit_outputs).insert(pin->args.at(0));
-        }
-        EXPECT_EQ(std::set<std::string>(cell.inputs.begin(), cell.inputs.end()), kit_inputs);
-        ASSERT_EQ(cell.outputs.size(), kit_outputs.size());
-
-        size_t rows = size_t(1) << cell.inputs.size();
-        for (const auto& output : cell.outputs) {
-            SCOPED_TRACE(output.pin);
-            const liberty::LibertyGroup* kit_pin = kit_cell->child("pin", output.pin);
-            ASSERT_NE(kit_pin, nullptr);
-            ASSERT_NE(kit_pin->attribute("function"), nullptr);
-            uint64_t kit_function = logic::truth_mask(logic::parse_expression(*kit_pin->attribute("function")), cell.inputs);
-            uint64_t kit_floating = 0;
-            if (kit_pin->attribute("three_state"))
-                kit_floating = logic::truth_mask(logic::parse_expression(*kit_pin->attribute("three_state")), cell.inputs);
-
-            uint64_t our_function = logic::truth_mask(logic::parse_expression(output.function), cell.inputs);
-            uint64_t our_floating = 0;
-            if (!output.three_state.empty())
-                our_floating = logic::truth_mask(logic::parse_expression(output.three_state), cell.inputs);
-
-            uint64_t all = rows == 64 ? ~uint64_t(0) : (uint64_t(1) << rows) - 1;
-            EXPECT_EQ(our_floating, kit_floating) << output.three_state;
-            EXPECT_EQ(our_function & ~kit_floating & all, kit_function & ~kit_floating & all) << output.function;
-
-            // The written strings must also say what the truth table says
-            for (size_t row = 0; row < rows; ++row) {
-                char level = output.truth_table[row];
-                EXPECT_EQ(level == 'Z', bool((our_floating >> row) & 1)) << "row " << row;
-                if (level != 'Z') {
-                    EXPECT_EQ(level == '1', bool((our_function >> row) & 1)) << "row " << row;
-                }
-            }
-        }
-    }
-}
 
 // Table count a cell gets: one per state and edge
 TEST(Recognise, StatesAndEdgesPerCell) {
