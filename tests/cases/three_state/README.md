@@ -9,4 +9,4 @@
 | `ebufn_2.nldm.json` | the timing groups and pins of a characterised ebufn_2, with 3 by 3 tables of made-up values |
 | `inv_1.nldm.json` | an NLDM file of inv_1 with no pins and no timing groups |
 
-The table values are not timing data. Every entry differs from its neighbours, so that an interpolation at a grid point returns that point's own entry.
+The table values are not timing data. Every entry of a table differs from the others, so a point read from the wrong row or column shows.
