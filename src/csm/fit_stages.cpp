@@ -175,7 +175,7 @@ void add_link(const FitContext& context, Pending& entry, const json& step, const
     link.stage = step.at("stage").get<int>();
     link.input = step.at("switching_input").get<std::string>();
     link.output = step.at("output").get<std::string>();
-    link.network = step.at("network").get<std::string>();
+    link.network = network_of(step.at("network").get<std::string>(), context.arcs_file + ": chain network");
     link.depth = step.at("depth").get<int>();
     link.position = step.at("position").get<int>();
     link.key = {link.stage, link.input, link.output, held};
@@ -191,7 +191,7 @@ void add_link(const FitContext& context, Pending& entry, const json& step, const
     stage.depth = link.depth;
     stage.position = link.position;
     stage.joined_inner_nets = joined_inner_nets(cell, cell.stages[link.stage], link.output, entry.before, entry.after);
-    stage.form = stage.joined_inner_nets.empty() ? "single" : "chain";
+    stage.form = stage.joined_inner_nets.empty() ? ModelForm::single : ModelForm::chain;
     entry.model.stages.push_back(stage);
     entry.links.push_back(link);
 }
@@ -203,7 +203,7 @@ void keep_inner_nets(const FitContext& context, Pending& entry) {
     ArcModel& model = entry.model;
     for (size_t l = 0; l < model.stages.size(); ++l) {
         StageModel& stage = model.stages[l];
-        if (stage.form != "chain") continue;
+        if (stage.form != ModelForm::chain) continue;
         const logic::Stage& logic_stage = cell.stages[stage.stage];
         for (const auto& net : logic_stage.nets)
             if (net != stage.output && !cell.is_rail(net)) stage.kept.push_back(net);
@@ -225,13 +225,13 @@ Pending plan_model(const FitContext& context, const ArcModel& arc, const json& e
     Pending entry;
     ArcModel& model = entry.model;
     model = arc;
-    model.input_edge = text_at(edge, "input", context.arcs_file);
-    model.output_edge = text_at(edge, "output", context.arcs_file);
+    model.input_edge = rise_fall_of(text_at(edge, "input", context.arcs_file), context.arcs_file + ": edge input");
+    model.output_edge = rise_fall_of(text_at(edge, "output", context.arcs_file), context.arcs_file + ": edge output");
     model.name = model_name(context.cell_name, model.related_pin, model.pin, model.state, model.input_edge);
     model.key = model_key(context.cell_name, model.related_pin, model.pin, model.when, model.input_edge);
 
     std::map<std::string, int> start = model.side, end = model.side;
-    start[model.related_pin] = model.input_edge == "rise" ? 0 : 1;
+    start[model.related_pin] = model.input_edge == RiseFall::rise ? 0 : 1;
     end[model.related_pin] = 1 - start[model.related_pin];
     entry.before = cell.simulate(input_row(cell, start));
     entry.after = cell.simulate(input_row(cell, end));
@@ -437,7 +437,7 @@ void build_model(const FitContext& context, Pending& entry, const std::map<int, 
         const Link& link = entry.links[l];
         StageModel& stage = model.stages[l];
         add_capacitance(context, entry, l, written, stage);
-        if (stage.form == "chain") {
+        if (stage.form == ModelForm::chain) {
             add_chain_devices(context, entry, l, device_of_group, stage);
             add_chain_leakage(context, link, stage);
             continue;
@@ -445,7 +445,7 @@ void build_model(const FitContext& context, Pending& entry, const std::map<int, 
         if (context.sweep_failure.count(link.key)) throw RunError("stage sweep failed: " + context.sweep_failure.at(link.key));
         const StageSweep& sweep = context.sweeps.at(link.key);
         // a stage's own output edge sets its weights, and the path that turns on gives it
-        bool stage_falls = link.network == "pulldown";
+        bool stage_falls = link.network == Network::pulldown;
         stage.pulldown = fit_network(sweep, true, stage_falls, false, context.bias);
         stage.pullup = fit_network(sweep, false, stage_falls, false, context.bias);
     }
@@ -456,7 +456,7 @@ json compound_list(FitContext& context) {
     json list = json::array();
     for (const auto& compound : context.compounds) {
         json item = {{"stage", compound.key.stage},
-                     {"network", compound.network},
+                     {"network", name(compound.network)},
                      {"switching_input", compound.switching_input},
                      {"depth", compound.depth},
                      {"position", compound.position},
@@ -511,7 +511,7 @@ void plan_models(FitContext& context, const json& arcs) {
         ArcModel model;
         model.related_pin = text_at(arc, "related_pin", context.arcs_file);
         model.pin = text_at(arc, "pin", context.arcs_file);
-        model.timing_type = text_at(arc, "timing_type", context.arcs_file);
+        model.timing_type = timing_type_of(text_at(arc, "timing_type", context.arcs_file), context.arcs_file + ": timing_type");
         const json& states = arc.at("states");
         for (size_t s = 0; s < states.size(); ++s) {
             model.state = static_cast<int>(s);
@@ -529,10 +529,10 @@ std::vector<SweepKey> stage_sweep_keys(const FitContext& context) {
     std::set<SweepKey> seen;
     std::vector<SweepKey> keys;
     for (const auto& entry : context.models) {
-        bool combinational = entry.model.timing_type == "combinational";
+        bool combinational = entry.model.timing_type == TimingType::combinational;
         for (size_t l = 0; l < entry.links.size(); ++l) {
             const Link& link = entry.links[l];
-            if (!combinational && entry.model.stages[l].form != "single") continue;
+            if (!combinational && entry.model.stages[l].form != ModelForm::single) continue;
             if (seen.insert(link.key).second) keys.push_back(link.key);
         }
     }
@@ -730,9 +730,9 @@ void run_device_sweeps(FitContext& context, Runner& runner) {
 // Compound laws of every stacked position, device laws and then the models that use them, each
 // law an independent Levenberg-Marquardt run, spread over the jobs.
 void fit_compounds(FitContext& context, int jobs) {
-    std::set<std::pair<SweepKey, std::string>> seen;
+    std::set<std::pair<SweepKey, Network>> seen;
     for (const auto& entry : context.models) {
-        if (entry.model.timing_type != "combinational" || entry.links.empty()) continue;
+        if (entry.model.timing_type != TimingType::combinational || entry.links.empty()) continue;
         const Link& link = entry.links.back();
         if (link.depth < 2 || !seen.insert({link.key, link.network}).second) continue;
         context.compounds.push_back({link.key, link.network, link.input, link.depth, link.position, {}, ""});
@@ -742,7 +742,7 @@ void fit_compounds(FitContext& context, int jobs) {
         try {
             if (context.sweep_failure.count(compound.key))
                 throw RunError("stage sweep failed: " + context.sweep_failure.at(compound.key));
-            bool pulldown = compound.network == "pulldown";
+            bool pulldown = compound.network == Network::pulldown;
             compound.fitted = fit_network(context.sweeps.at(compound.key), pulldown, pulldown, true, context.bias);
         } catch (const RunError& error) {
             compound.failure = error.what();

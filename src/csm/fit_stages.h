@@ -55,7 +55,8 @@ struct LeakKey {
 // One link of an edge's stage chain, with the sweep that its stage needs
 struct Link {
     int stage = 0;
-    std::string input, output, network;
+    std::string input, output;
+    Network network = Network::pulldown;
     int depth = 0, position = 0;
     SweepKey key;
     std::vector<std::string> kept;   // empty for a single-source stage
@@ -94,7 +95,8 @@ struct DeviceSweeps {
 // Compound law of one stacked position
 struct Compound {
     SweepKey key;
-    std::string network, switching_input;
+    Network network = Network::pulldown;
+    std::string switching_input;
     int depth = 0, position = 0;
     FittedLaw fitted;
     std::string failure;

@@ -59,8 +59,8 @@ std::map<std::string, double> held_gates(const logic::CellLogic& cell, const log
     return held;
 }
 
-bool output_held(const std::string& timing_type, const std::string& output, const std::string& pin) {
-    return timing_type == "three_state_disable" && output == pin;
+bool output_held(TimingType timing_type, const std::string& output, const std::string& pin) {
+    return timing_type == TimingType::three_state_disable && output == pin;
 }
 
 bool from_kept_grid(const std::string& node, const std::string& from, const std::vector<std::string>& kept,

@@ -5,6 +5,7 @@
 #include <vector>
 
 #include "logic/cell_logic.h"
+#include "timing/words.h"
 
 namespace stackarc::csm {
 
@@ -24,7 +25,7 @@ std::map<std::string, double> held_gates(const logic::CellLogic& cell, const log
                                          const std::map<std::string, logic::Level>& after, double vdd);
 
 // Whether a stage output is the pin of a disable edge, which the release runs hold at VDD/2
-bool output_held(const std::string& timing_type, const std::string& output, const std::string& pin);
+bool output_held(TimingType timing_type, const std::string& output, const std::string& pin);
 
 // Whether an entry of a chain stage's capacitance matrix is taken from the grid over its kept nets,
 // indexed by the kept net: a kept net's row, a switching gate's coupling to a kept net and, where the

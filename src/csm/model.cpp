@@ -29,22 +29,22 @@ json table_json(const VoltageTable& table) {
 }  // namespace
 
 std::string model_name(const std::string& cell, const std::string& related_pin, const std::string& pin, int state,
-                       const std::string& input_edge) {
-    return cell + "__csm__" + related_pin + "__" + pin + "__s" + std::to_string(state) + "__" + input_edge;
+                       RiseFall input_edge) {
+    return cell + "__csm__" + related_pin + "__" + pin + "__s" + std::to_string(state) + "__" + name(input_edge);
 }
 
 std::string model_key(const std::string& cell, const std::string& related_pin, const std::string& pin, const std::string& when,
-                      const std::string& input_edge) {
-    return "csm:" + cell + "/" + related_pin + "->" + pin + "/" + (when.empty() ? "always" : when) + "/" + input_edge;
+                      RiseFall input_edge) {
+    return "csm:" + cell + "/" + related_pin + "->" + pin + "/" + (when.empty() ? "always" : when) + "/" + name(input_edge);
 }
 
 std::string model_class(const std::vector<StageModel>& stages) {
     bool chain = false, far = false;
     for (const auto& stage : stages) {
-        chain = chain || stage.form == "chain";
+        chain = chain || stage.form == ModelForm::chain;
         far = far || stage.position > 1;
     }
-    return std::string(chain ? "chain" : "single") + (far ? "/2+" : "/1");
+    return name(chain ? ModelForm::chain : ModelForm::single) + (far ? "/2+" : "/1");
 }
 
 // JSON
@@ -87,13 +87,13 @@ json model_json(const ArcModel& model) {
         json entry = {{"stage", stage.stage},
                       {"input", stage.input},
                       {"output", stage.output},
-                      {"form", stage.form},
-                      {"network", stage.network},
+                      {"form", name(stage.form)},
+                      {"network", name(stage.network)},
                       {"depth", stage.depth},
                       {"position", stage.position},
                       {"joined_inner_nets", stage.joined_inner_nets}};
         if (model.status == "fitted") {
-            if (stage.form == "single") {
+            if (stage.form == ModelForm::single) {
                 entry["pulldown"] = fitted_json(stage.pulldown);
                 entry["pullup"] = fitted_json(stage.pullup);
             } else {
@@ -128,12 +128,12 @@ json model_json(const ArcModel& model) {
                 {"key", model.key},
                 {"related_pin", model.related_pin},
                 {"pin", model.pin},
-                {"timing_type", model.timing_type},
+                {"timing_type", name(model.timing_type)},
                 {"state", model.state},
                 {"side", model.side},
                 {"when", model.when.empty() ? json(nullptr) : json(model.when)},
-                {"input_edge", model.input_edge},
-                {"output_edge", model.output_edge},
+                {"input_edge", name(model.input_edge)},
+                {"output_edge", name(model.output_edge)},
                 {"class", model.model_class},
                 {"status", model.status},
                 {"reason", model.reason.empty() ? json(nullptr) : json(model.reason)},
@@ -200,12 +200,12 @@ struct ModelNodes {
 
 void write_comments(std::ostream& out, const ArcModel& model) {
     out << "* " << model.related_pin << " to " << model.pin << ", " << (model.when.empty() ? "no condition" : model.when)
-        << ", input " << model.input_edge << ", output " << model.output_edge << ", " << model.model_class << "\n";
+        << ", input " << name(model.input_edge) << ", output " << name(model.output_edge) << ", " << model.model_class << "\n";
     for (size_t k = 0; k < model.stages.size(); ++k) {
         const auto& stage = model.stages[k];
-        out << "* stage " << stage.stage << " " << stage.input << " to " << stage.output << ": " << stage.form << ", "
-            << stage.network << " depth " << stage.depth << " position " << stage.position;
-        if (stage.form == "single")
+        out << "* stage " << stage.stage << " " << stage.input << " to " << stage.output << ": " << name(stage.form) << ", "
+            << name(stage.network) << " depth " << stage.depth << " position " << stage.position;
+        if (stage.form == ModelForm::single)
             out << ", n pull-down " << spice_number(stage.pulldown.law.n) << " pull-up " << spice_number(stage.pullup.law.n);
         out << "\n";
         for (size_t n = 0; n < stage.kept.size(); ++n) out << "*   node " << chain_node(k, n) << " is net " << stage.kept[n] << "\n";
@@ -308,13 +308,11 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
     std::vector<std::string> copied = layout.nodes;
     for (size_t k = 0; k < count; ++k) {
         const auto& stage = model.stages[k];
-        if (stage.form == "single") {
+        if (stage.form == ModelForm::single) {
             write_single_stage(out, layout, k, bias);
-        } else if (stage.form == "chain") {
+        } else {
             for (size_t n = 0; n < stage.kept.size(); ++n) copied.push_back(chain_node(k, n));
             write_chain_stage(out, layout, k, bias);
-        } else {
-            throw RunError(model.name + ": stage " + std::to_string(stage.stage) + " has an unknown form " + stage.form);
         }
     }
 

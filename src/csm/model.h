@@ -9,6 +9,7 @@
 #include "csm/capacitance.h"
 #include "csm/fit.h"
 #include "csm/law.h"
+#include "timing/words.h"
 
 namespace stackarc::csm {
 
@@ -42,8 +43,8 @@ struct CapacitanceEntry {
 struct StageModel {
     int stage = 0;
     std::string input, output;             // cell nets
-    std::string form;                      // single or chain
-    std::string network;                   // the path that turns on: pulldown or pullup
+    ModelForm form = ModelForm::single;
+    Network network = Network::pulldown;   // the path that turns on
     int depth = 0, position = 0;
     std::vector<std::string> joined_inner_nets;
     FittedLaw pulldown, pullup;            // single source: network currents seen from the input
@@ -59,11 +60,12 @@ struct StageModel {
 struct ArcModel {
     std::string name;                      // subcircuit name in csm.sp
     std::string key;                       // pending key, csm:CELL/RELATED->PIN/WHEN/INPUT_EDGE
-    std::string related_pin, pin, timing_type;
+    std::string related_pin, pin;
+    TimingType timing_type = TimingType::combinational;
     int state = 0;
     std::map<std::string, int> side;
     std::string when;                      // empty when the arc has no condition
-    std::string input_edge, output_edge;
+    RiseFall input_edge = RiseFall::rise, output_edge = RiseFall::rise;
     std::string power, ground;             // the cell's rail nets
     std::string model_class;               // form and position, such as single/1
     std::string status;                    // fitted or not_built
@@ -72,9 +74,9 @@ struct ArcModel {
 };
 
 std::string model_name(const std::string& cell, const std::string& related_pin, const std::string& pin, int state,
-                       const std::string& input_edge);
+                       RiseFall input_edge);
 std::string model_key(const std::string& cell, const std::string& related_pin, const std::string& pin, const std::string& when,
-                      const std::string& input_edge);
+                      RiseFall input_edge);
 
 // Form and position of a model: chain when any stage takes the chain, and 2+ when the switching input
 // of any stage sits away from its output

@@ -13,6 +13,7 @@
 #include "spice/deck.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
+#include "spice/thresholds.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -121,16 +122,17 @@ std::vector<ThreeStatePoint> three_state_points(const json& arcs, const json& nl
                 std::string where = nldm_path + " " + label + " cell_" + out;
                 if (!group->contains("cell_" + out)) throw InputError(nldm_path, 0, "has no table cell_" + out + " of " + label);
                 Table delay = table_from(group->at("cell_" + out), where);
-                bool disable = arc.at("timing_type") == "three_state_disable";
+                TimingType type = timing_type_of(arc.at("timing_type").get<std::string>(), cell + " timing_type");
+                bool disable = type == TimingType::three_state_disable;
                 Table transition;
                 if (!disable) transition = table_from(group->at(out + "_transition"), where);
                 for (const auto& [slew, load] : three_state_check_points(delay)) {
                     ThreeStatePoint point;
                     point.cell = cell;
                     point.label = label + " " + edge.at("input").get<std::string>() + "/" + out;
-                    point.type = arc.at("timing_type");
-                    point.input_edge = edge.at("input");
-                    point.output_edge = out;
+                    point.type = type;
+                    point.input_edge = rise_fall_of(edge.at("input").get<std::string>(), cell + " edge input");
+                    point.output_edge = rise_fall_of(out, cell + " edge output");
                     point.related_pin = arc.at("related_pin");
                     point.pin = pin;
                     point.side = state.at("side").get<std::map<std::string, int>>();
@@ -168,9 +170,9 @@ void read_three_state_cell(ThreeStateRun& run, const std::string& arcs_path, con
 
 Deck three_state_deck(const ThreeStatePoint& point, const CellSetup& setup, size_t index) {
     const double vdd = setup.corner.vdd;
-    bool rises = point.input_edge == "rise";
-    bool output_rises = point.output_edge == "rise";
-    double ramp = point.slew_ns * 1e-9 / 0.6;
+    bool rises = point.input_edge == RiseFall::rise;
+    bool output_rises = point.output_edge == RiseFall::rise;
+    double ramp = point.slew_ns * 1e-9 / kSlewToRamp;
     double expected = point.table_delay_ns + point.table_transition_ns;
     double stop = kStart + ramp + std::max(5.0 * expected * 1e-9, 0.0) + 1e-9;
     double step = std::clamp(std::min(point.slew_ns, std::max(point.table_transition_ns, 0.01)) * 1e-9 / 20.0, 0.2e-12, 2e-12);
@@ -190,21 +192,21 @@ Deck three_state_deck(const ThreeStatePoint& point, const CellSetup& setup, size
                                                  {"OUTPUT", point.pin},
                                                  {"TSTEP", spice_number(step)},
                                                  {"TSTOP", spice_number(stop)},
-                                                 {"V_HALF", spice_number(0.5 * vdd)},
-                                                 {"INPUT_EDGE", rises ? "rise" : "fall"}};
+                                                 {"V_HALF", spice_number(kDelayShare * vdd)},
+                                                 {"INPUT_EDGE", stackarc::name(point.input_edge)}};
     std::string name;
-    if (point.type == "three_state_disable") {
+    if (point.type == TimingType::three_state_disable) {
         fields["V_HOLD"] = spice_number(0.5 * vdd);
         fields["T_BEFORE"] = spice_number(0.9 * kStart);
         name = "check_disable.sp";
     } else {
         fields["C_PLACED"] = spice_number(point.placed_pf * 1e-12);
-        fields["OUTPUT_START"] = point.type == "three_state_enable"
+        fields["OUTPUT_START"] = point.type == TimingType::three_state_enable
                                      ? ".ic v(" + point.pin + ")=" + (output_rises ? "0" : spice_number(vdd))
                                      : "";
-        fields["OUTPUT_EDGE"] = output_rises ? "rise" : "fall";
-        fields["V_FROM"] = spice_number(vdd * (output_rises ? 0.2 : 0.8));
-        fields["V_TO"] = spice_number(vdd * (output_rises ? 0.8 : 0.2));
+        fields["OUTPUT_EDGE"] = stackarc::name(point.output_edge);
+        fields["V_FROM"] = spice_number(vdd * (output_rises ? kSlewLowerShare : kSlewUpperShare));
+        fields["V_TO"] = spice_number(vdd * (output_rises ? kSlewUpperShare : kSlewLowerShare));
         name = "check_point.sp";
     }
     Deck deck;
@@ -226,10 +228,10 @@ void report_three_state_point(const ThreeStatePoint& point, const DeckResult& re
     std::ostringstream head;
     head << point.cell << " " << point.label << " at slew " << point.slew_ns * 1e3 << " ps, index " << point.load_pf * 1e3
          << " fF";
-    if (point.type != "three_state_disable") head << " (" << point.placed_pf * 1e3 << " fF placed)";
+    if (point.type != TimingType::three_state_disable) head << " (" << point.placed_pf * 1e3 << " fF placed)";
     if (!result.ran || !values.values.count(0)) {
         ++tally.failures;
-        out << "  fail " << head.str() << ": " << (values.failed.count(0) ? values.failed[0] : result.message) << "\n";
+        out << "  fail " << head.str() << ": " << (result.ran && values.failed.count(0) ? values.failed[0] : result.message) << "\n";
         return;
     }
     const auto& v = values.values[0];

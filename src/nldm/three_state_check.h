@@ -13,6 +13,7 @@
 #include "spice/cell_deck.h"
 #include "spice/deck.h"
 #include "spice/runner.h"
+#include "timing/words.h"
 
 namespace stackarc {
 
@@ -41,7 +42,9 @@ std::string three_state_point_miss(double table_ns, double simulated_ns);
 
 // One point of one state and edge, and the table values it is held against
 struct ThreeStatePoint {
-    std::string cell, label, type, input_edge, output_edge, related_pin, pin;
+    std::string cell, label, related_pin, pin;
+    TimingType type = TimingType::combinational;
+    RiseFall input_edge = RiseFall::rise, output_edge = RiseFall::rise;
     std::map<std::string, int> side;
     double slew_ns = 0, load_pf = 0, placed_pf = 0;
     double table_delay_ns = 0, table_transition_ns = 0;

@@ -4,6 +4,7 @@
 #include <set>
 
 #include "spice/thresholds.h"
+#include "timing/words.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -59,8 +60,8 @@ std::string spice_number(double value) {
 std::map<std::string, std::string> edge_measure_fields(const std::string& output, bool input_rises, bool output_rises,
                                                        double vdd) {
     return {{"OUTPUT", output},
-            {"INPUT_EDGE", input_rises ? "rise" : "fall"},
-            {"OUTPUT_EDGE", output_rises ? "rise" : "fall"},
+            {"INPUT_EDGE", name(rise_fall(input_rises))},
+            {"OUTPUT_EDGE", name(rise_fall(output_rises))},
             {"V_HALF", spice_number(vdd * kDelayShare)},
             {"V_FROM", spice_number(vdd * (output_rises ? kSlewLowerShare : kSlewUpperShare))},
             {"V_TO", spice_number(vdd * (output_rises ? kSlewUpperShare : kSlewLowerShare))}};

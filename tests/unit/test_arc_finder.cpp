@@ -77,22 +77,22 @@ TEST(Recognise, Nand4InputPositions) {
     EXPECT_EQ(state.side, (std::vector<std::pair<std::string, int>>{{"A", 1}, {"C", 1}, {"D", 1}}));
     EXPECT_EQ(state.when, "A&C&D");
     EXPECT_EQ(state.sdf_cond, "A == 1'b1 && C == 1'b1 && D == 1'b1");
-    EXPECT_EQ(state.timing_sense, "negative_unate");
+    EXPECT_EQ(state.timing_sense, TimingSense::negative_unate);
     ASSERT_EQ(state.edges.size(), 2u);
 
     const auto& rise = state.edges[0];
-    EXPECT_EQ(rise.input, "rise");
-    EXPECT_EQ(rise.output, "fall");
+    EXPECT_EQ(rise.input, RiseFall::rise);
+    EXPECT_EQ(rise.output, RiseFall::fall);
     ASSERT_EQ(rise.chain.size(), 1u);
-    EXPECT_EQ(rise.chain[0].network, "pulldown");
+    EXPECT_EQ(rise.chain[0].network, Network::pulldown);
     EXPECT_EQ(rise.chain[0].depth, 4);
     EXPECT_EQ(rise.chain[0].position, 2);
     EXPECT_EQ(rise.chain[0].switching_input, "B");
 
     const auto& fall = state.edges[1];
-    EXPECT_EQ(fall.output, "rise");
+    EXPECT_EQ(fall.output, RiseFall::rise);
     ASSERT_EQ(fall.chain.size(), 1u);
-    EXPECT_EQ(fall.chain[0].network, "pullup");
+    EXPECT_EQ(fall.chain[0].network, Network::pullup);
     EXPECT_EQ(fall.chain[0].depth, 1);
 
     std::map<std::string, int> positions{{"A", 1}, {"B", 2}, {"C", 3}, {"D", 4}};
@@ -110,11 +110,11 @@ TEST(Recognise, Buf8IsTwoStagePositive) {
     const auto& arc = found[0];
     EXPECT_EQ(arc.related_pin, "A");
     EXPECT_EQ(arc.pin, "X");
-    EXPECT_EQ(arc.timing_type, "combinational");
+    EXPECT_EQ(arc.timing_type, TimingType::combinational);
     ASSERT_EQ(arc.states.size(), 1u);
     EXPECT_TRUE(arc.states[0].side.empty());
     EXPECT_EQ(arc.states[0].when, "");
-    EXPECT_EQ(arc.states[0].timing_sense, "positive_unate");
+    EXPECT_EQ(arc.states[0].timing_sense, TimingSense::positive_unate);
     for (const auto& edge : arc.states[0].edges) {
         EXPECT_EQ(edge.input, edge.output);
         ASSERT_EQ(edge.chain.size(), 2u);
@@ -139,12 +139,12 @@ TEST(Recognise, A2bb2oInvertedInputsPassTheInnerStage) {
         ASSERT_NE(arc, nullptr) << pin;
         ASSERT_EQ(arc->states.size(), 3u) << pin;
         for (const auto& state : arc->states) {
-            EXPECT_EQ(state.timing_sense, "negative_unate") << pin << " " << state.when;
+            EXPECT_EQ(state.timing_sense, TimingSense::negative_unate) << pin << " " << state.when;
             ASSERT_EQ(state.edges.size(), 2u);
             for (const auto& edge : state.edges) {
                 SCOPED_TRACE(pin + " " + state.when + " " + name(edge.input));
                 bool rise = edge.input == RiseFall::rise;
-                EXPECT_EQ(edge.output, rise ? "fall" : "rise");
+                EXPECT_EQ(edge.output, rise ? RiseFall::fall : RiseFall::rise);
                 ASSERT_EQ(edge.chain.size(), 3u);
                 const auto& inner = edge.chain[0];
                 const auto& middle = edge.chain[1];
@@ -158,16 +158,16 @@ TEST(Recognise, A2bb2oInvertedInputsPassTheInnerStage) {
                 output_stages.insert(last.stage);
 
                 // NOR: parallel pulldown, pullup with A2_N next to the output
-                EXPECT_EQ(inner.network, rise ? "pulldown" : "pullup");
+                EXPECT_EQ(inner.network, rise ? Network::pulldown : Network::pullup);
                 EXPECT_EQ(inner.depth, rise ? 1 : 2);
                 EXPECT_EQ(inner.position, rise || pin == "A2_N" ? 1 : 2);
 
                 // AOI: pullup in series with the B1, B2 pair and next to the output, or its own pulldown
-                EXPECT_EQ(middle.network, rise ? "pullup" : "pulldown");
+                EXPECT_EQ(middle.network, rise ? Network::pullup : Network::pulldown);
                 EXPECT_EQ(middle.depth, rise ? 2 : 1);
                 EXPECT_EQ(middle.position, 1);
 
-                EXPECT_EQ(last.network, rise ? "pulldown" : "pullup");
+                EXPECT_EQ(last.network, rise ? Network::pulldown : Network::pullup);
                 EXPECT_EQ(last.depth, 1);
                 EXPECT_EQ(last.position, 1);
             }
@@ -179,7 +179,7 @@ TEST(Recognise, A2bb2oInvertedInputsPassTheInnerStage) {
         ASSERT_NE(arc, nullptr) << pin;
         ASSERT_EQ(arc->states.size(), 3u) << pin;
         for (const auto& state : arc->states) {
-            EXPECT_EQ(state.timing_sense, "positive_unate") << pin << " " << state.when;
+            EXPECT_EQ(state.timing_sense, TimingSense::positive_unate) << pin << " " << state.when;
             for (const auto& edge : state.edges) {
                 SCOPED_TRACE(pin + " " + state.when + " " + name(edge.input));
                 ASSERT_EQ(edge.chain.size(), 2u);
@@ -246,7 +246,7 @@ TEST(Recognise, Ebufn2EnableAndDisable) {
     ASSERT_NE(data, nullptr);
     ASSERT_EQ(data->states.size(), 1u);
     EXPECT_EQ(data->states[0].when, "!TE_B");
-    EXPECT_EQ(data->states[0].timing_sense, "positive_unate");
+    EXPECT_EQ(data->states[0].timing_sense, TimingSense::positive_unate);
 
     const arcs::Arc* enable = find_arc(found, "TE_B", "Z", "three_state_enable");
     const arcs::Arc* disable = find_arc(found, "TE_B", "Z", "three_state_disable");
@@ -256,17 +256,17 @@ TEST(Recognise, Ebufn2EnableAndDisable) {
     ASSERT_EQ(enable->states.size(), 2u);
     ASSERT_EQ(disable->states.size(), 2u);
     for (const auto& state : enable->states) {
-        EXPECT_EQ(state.timing_sense, "negative_unate");
+        EXPECT_EQ(state.timing_sense, TimingSense::negative_unate);
         ASSERT_EQ(state.edges.size(), 1u);
-        EXPECT_EQ(state.edges[0].input, "fall");
-        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? "rise" : "fall");
+        EXPECT_EQ(state.edges[0].input, RiseFall::fall);
+        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? RiseFall::rise : RiseFall::fall);
         EXPECT_EQ(state.edges[0].chain.back().output, "Z");
     }
     for (const auto& state : disable->states) {
-        EXPECT_EQ(state.timing_sense, "positive_unate");
+        EXPECT_EQ(state.timing_sense, TimingSense::positive_unate);
         ASSERT_EQ(state.edges.size(), 1u);
-        EXPECT_EQ(state.edges[0].input, "rise");
-        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? "fall" : "rise");
+        EXPECT_EQ(state.edges[0].input, RiseFall::rise);
+        EXPECT_EQ(state.edges[0].output, state.side.at(0).second ? RiseFall::fall : RiseFall::rise);
     }
 }
 
@@ -277,9 +277,9 @@ TEST(Recognise, BridgeInputInTheMiddle) {
     ASSERT_NE(arc, nullptr);
     ASSERT_FALSE(arc->states.empty());
     for (const auto& state : arc->states) {
-        EXPECT_EQ(state.timing_sense, "negative_unate");
+        EXPECT_EQ(state.timing_sense, TimingSense::negative_unate);
         const auto& link = state.edges.at(0).chain.at(0);
-        EXPECT_EQ(link.network, "pulldown");
+        EXPECT_EQ(link.network, Network::pulldown);
         EXPECT_EQ(link.depth, 3);
         EXPECT_EQ(link.position, 2);
     }

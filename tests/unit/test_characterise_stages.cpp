@@ -157,12 +157,12 @@ TEST(CharacteriseStages, PlanTablesOneForEachStateAndEdge) {
     ASSERT_EQ(context.pair_edges.size(), 4u);
     EXPECT_EQ(context.results.size(), 4u);
     EXPECT_EQ(context.tables[0].label, "A->Y/B&C&D/rise");
-    EXPECT_EQ(context.tables[0].output_edge, "fall");
+    EXPECT_EQ(context.tables[0].output_edge, RiseFall::fall);
     EXPECT_EQ(context.tables[3].label, "B->Y/!A&C&D/fall");
     EXPECT_EQ(context.tables[3].side.at("A"), 0);
     EXPECT_DOUBLE_EQ(context.tables[3].output_start_v, -1);
     EXPECT_EQ(context.pair_edges[2].arc, 1u);
-    EXPECT_EQ(context.pair_edges[2].input_edge, "rise");
+    EXPECT_EQ(context.pair_edges[2].input_edge, RiseFall::rise);
     EXPECT_EQ(context.pair_edges[2].tables, std::vector<size_t>{2});
 }
 

@@ -62,7 +62,7 @@ size_t model_index(const FitContext& context, const std::string& related, const 
                    const std::string& input_edge) {
     for (size_t k = 0; k < context.models.size(); ++k) {
         const ArcModel& model = context.models[k].model;
-        if (model.related_pin == related && model.timing_type == timing_type && model.input_edge == input_edge) return k;
+        if (model.related_pin == related && name(model.timing_type) == timing_type && name(model.input_edge) == input_edge) return k;
     }
     throw std::runtime_error("no model of " + related + " " + timing_type + " " + input_edge);
 }
@@ -133,13 +133,13 @@ TEST(FitStages, ModelsTakeTheFormOfTheirStages) {
     EXPECT_EQ(single.model.name, "sky130_fd_sc_hd__nand4_2__csm__A__Y__s0__rise");
     EXPECT_EQ(single.model.status, "fitted");
     ASSERT_EQ(single.links.size(), 1u);
-    EXPECT_EQ(single.model.stages[0].form, "single");
+    EXPECT_EQ(single.model.stages[0].form, ModelForm::single);
     EXPECT_TRUE(single.links[0].kept.empty());
     EXPECT_EQ(single.links[0].key.held, (std::map<std::string, double>{{"B", 1.8}, {"C", 1.8}, {"D", 1.8}}));
 
     for (const char* edge : {"rise", "fall"}) {
         const Pending& chain = context.models[model_index(context, "D", "combinational", edge)];
-        EXPECT_EQ(chain.model.stages[0].form, "chain") << edge;
+        EXPECT_EQ(chain.model.stages[0].form, ModelForm::chain) << edge;
         EXPECT_EQ(chain.model.stages[0].kept.size(), 3u) << edge;
         EXPECT_EQ(chain.links[0].kept, chain.model.stages[0].kept) << edge;
         // D rising turns on the NMOS stack from its far end, D falling its own PMOS beside the output
@@ -180,7 +180,7 @@ TEST(FitStages, SweepKeysOfThreeStateArcsTakeSingleLinksOnly) {
     int chains_left_out = 0;
     for (const auto& entry : ebufn.models)
         for (size_t l = 0; l < entry.links.size(); ++l) {
-            bool wanted = entry.model.timing_type == "combinational" || entry.model.stages[l].form == "single";
+            bool wanted = entry.model.timing_type == TimingType::combinational || entry.model.stages[l].form == ModelForm::single;
             if (wanted) EXPECT_TRUE(swept.count(entry.links[l].key)) << entry.model.name << " link " << l;
             else chains_left_out += !swept.count(entry.links[l].key);
         }
@@ -210,7 +210,7 @@ TEST(FitStages, ChainLinksTakeASecondGridOverTheirKeptNets) {
     FitContext ebufn = planned("ebufn_2");
     int held = 0;
     for (const auto& entry : ebufn.models) {
-        if (entry.model.timing_type != "three_state_disable") continue;
+        if (entry.model.timing_type != TimingType::three_state_disable) continue;
         for (size_t l = 0; l < entry.links.size(); ++l) {
             auto keys = capacitance_keys(ebufn, entry, l);
             if (keys.size() < 2 || !output_held(entry.model.timing_type, entry.links[l].output, entry.model.pin)) continue;

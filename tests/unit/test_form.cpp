@@ -72,10 +72,10 @@ TEST(HeldGates, InnerGatesOffTheModelAreHeldAtTheirRail) {
 // and takes its coupling to the kept nets from that grid. Any other output moves and keeps the grid
 // over the input and itself for its own row.
 TEST(KeptGrid, HeldOutputOfADisableEdge) {
-    EXPECT_TRUE(output_held("three_state_disable", "Z", "Z"));
-    EXPECT_FALSE(output_held("three_state_disable", "a_214_47#", "Z"));
-    EXPECT_FALSE(output_held("three_state_enable", "Z", "Z"));
-    EXPECT_FALSE(output_held("combinational", "Y", "Y"));
+    EXPECT_TRUE(output_held(TimingType::three_state_disable, "Z", "Z"));
+    EXPECT_FALSE(output_held(TimingType::three_state_disable, "a_214_47#", "Z"));
+    EXPECT_FALSE(output_held(TimingType::three_state_enable, "Z", "Z"));
+    EXPECT_FALSE(output_held(TimingType::combinational, "Y", "Y"));
 
     const std::vector<std::string> kept{"a_320_309#", "a_392_47#"}, gates{"a_214_47#"};
     for (bool held : {false, true}) {

@@ -16,16 +16,16 @@ namespace fs = std::filesystem;
 // MODEL NAMES AND CLASSES
 TEST(ModelClass, FormAndPosition) {
     StageModel near_single, far_single, chain;
-    near_single.form = far_single.form = "single";
+    near_single.form = far_single.form = ModelForm::single;
     near_single.position = 1;
     far_single.position = 3;
-    chain.form = "chain";
+    chain.form = ModelForm::chain;
     chain.position = 1;
     EXPECT_EQ(model_class({near_single}), "single/1");
     EXPECT_EQ(model_class({near_single, far_single}), "single/2+");
     EXPECT_EQ(model_class({near_single, chain}), "chain/1");
-    EXPECT_EQ(model_key("sky130_fd_sc_hd__nand4_2", "B", "Y", "", "rise"), "csm:sky130_fd_sc_hd__nand4_2/B->Y/always/rise");
-    EXPECT_EQ(model_key("c", "S", "Y", "A0&!A1", "fall"), "csm:c/S->Y/A0&!A1/fall");
+    EXPECT_EQ(model_key("sky130_fd_sc_hd__nand4_2", "B", "Y", "", RiseFall::rise), "csm:sky130_fd_sc_hd__nand4_2/B->Y/always/rise");
+    EXPECT_EQ(model_key("c", "S", "Y", "A0&!A1", RiseFall::fall), "csm:c/S->Y/A0&!A1/fall");
 }
 
 TEST(ModelWriter, OnlyFittedModelsWithStagesAreWritten) {
@@ -36,7 +36,7 @@ TEST(ModelWriter, OnlyFittedModelsWithStagesAreWritten) {
     model.status = "fitted";
     EXPECT_THROW(model_subcircuit(model, kBias), RunError);
     StageModel stage;
-    stage.form = "chain";
+    stage.form = ModelForm::chain;
     model.stages.push_back(stage);
     EXPECT_THROW(model_subcircuit(model, kBias), RunError);
 }
@@ -50,7 +50,7 @@ ArcModel chain_model() {
     model.power = "VPWR";
     model.ground = "VGND";
     StageModel stage;
-    stage.form = "chain";
+    stage.form = ModelForm::chain;
     stage.input = "D";
     stage.output = "Y";
     stage.kept = {"n1"};
@@ -113,7 +113,7 @@ TEST(ModelWriter, ChainGateOnTheArcInputIsBoundToTheModelInput) {
     ArcModel model = chain_model();
     model.related_pin = "S";
     StageModel inverter;
-    inverter.form = "single";
+    inverter.form = ModelForm::single;
     inverter.input = "S";
     inverter.output = "D";
     inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
@@ -137,7 +137,7 @@ TEST(ModelWriter, StageAfterASideStageTakesTheArcInput) {
     ArcModel model = chain_model();
     model.related_pin = "S";
     StageModel inverter;
-    inverter.form = "single";
+    inverter.form = ModelForm::single;
     inverter.input = "S";
     inverter.output = "SB";
     inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};

@@ -78,9 +78,9 @@ ThreeStatePoint combinational_point() {
     ThreeStatePoint point;
     point.cell = kEbufn;
     point.label = "A->Z combinational rise/rise";
-    point.type = "combinational";
-    point.input_edge = "rise";
-    point.output_edge = "rise";
+    point.type = TimingType::combinational;
+    point.input_edge = RiseFall::rise;
+    point.output_edge = RiseFall::rise;
     point.related_pin = "A";
     point.pin = "Z";
     point.side = {{"TE_B", 0}};
@@ -96,8 +96,8 @@ ThreeStatePoint combinational_point() {
 ThreeStatePoint disable_point() {
     ThreeStatePoint point = combinational_point();
     point.label = "TE_B->Z three_state_disable when A rise/fall";
-    point.type = "three_state_disable";
-    point.output_edge = "fall";
+    point.type = TimingType::three_state_disable;
+    point.output_edge = RiseFall::fall;
     point.related_pin = "TE_B";
     point.side = {{"A", 1}};
     point.placed_pf = 0;
@@ -178,16 +178,16 @@ TEST(EnableStart, TableDeckStartsTheOutputAtTheOtherRail) {
     StateEdgeTable series;
     series.related_pin = "TE_B";
     series.pin = "Z";
-    series.input_edge = "fall";
-    series.output_edge = "rise";
+    series.input_edge = RiseFall::fall;
+    series.output_edge = RiseFall::rise;
     series.side = {{"A", 1}};
     series.label = "TE_B->Z/A/fall";
-    series.timing_type = "three_state_enable";
+    series.timing_type = TimingType::three_state_enable;
     series.output_start_v = 0;
     Deck deck = table_deck(setup, series, {{0.1, 0.0105, 2.0}}, "start");
     EXPECT_NE(deck.text.find(".ic v(Z)=0\n"), std::string::npos);
     EXPECT_NE(deck.text.find("alterparam cload=5.5e-15"), std::string::npos) << deck.text;
-    series.output_edge = "fall";
+    series.output_edge = RiseFall::fall;
     series.output_start_v = 1.8;
     deck = table_deck(setup, series, {{0.1, 0.0105, 2.0}}, "start");
     EXPECT_NE(deck.text.find(".ic v(Z)=1.8\n"), std::string::npos);
@@ -337,7 +337,7 @@ TEST(ThreeStateCheck, PointsOfEveryStateAndEdge) {
     auto points = three_state_points(arcs, nldm, {"Z"}, kEbufn, "nldm.json");
     ASSERT_EQ(points.size(), 12u);
     std::map<std::string, int> per_type;
-    for (const auto& point : points) ++per_type[point.type];
+    for (const auto& point : points) ++per_type[name(point.type)];
     EXPECT_EQ(per_type, (std::map<std::string, int>{{"combinational", 4}, {"three_state_disable", 4}, {"three_state_enable", 4}}));
 
     // Grid point of the first edge, where the tables give their own entries
@@ -353,11 +353,11 @@ TEST(ThreeStateCheck, PointsOfEveryStateAndEdge) {
 
     for (const auto& point : points) {
         SCOPED_TRACE(point.label);
-        if (point.type == "three_state_enable") {
+        if (point.type == TimingType::three_state_enable) {
             EXPECT_NE(point.label.find(" when "), std::string::npos);
             EXPECT_GT(point.placed_pf, 0);
         }
-        if (point.type == "three_state_disable") {
+        if (point.type == TimingType::three_state_disable) {
             EXPECT_EQ(point.placed_pf, 0);
             EXPECT_FALSE(point.has_transition);
             EXPECT_EQ(point.table_transition_ns, 0);
@@ -429,9 +429,9 @@ TEST(ThreeStateCheck, DeckPerTimingType) {
     EXPECT_EQ(deck.text.find(".ic"), std::string::npos);
 
     ThreeStatePoint enable = combinational_point();
-    enable.type = "three_state_enable";
+    enable.type = TimingType::three_state_enable;
     EXPECT_NE(three_state_deck(enable, setup, 0).text.find(".ic v(Z)=0\n"), std::string::npos);
-    enable.output_edge = "fall";
+    enable.output_edge = RiseFall::fall;
     deck = three_state_deck(enable, setup, 0);
     EXPECT_NE(deck.text.find(".ic v(Z)=1.8\n"), std::string::npos);
     EXPECT_NE(deck.text.find("val=1.44 fall=1 targ v(Z) val=0.36 fall=1"), std::string::npos) << deck.text;
