@@ -12,6 +12,7 @@
 #include "csm/capacitance.h"
 #include "csm/fit.h"
 #include "csm/form.h"
+#include "spice/thresholds.h"
 #include "util/error.h"
 
 namespace stackarc::csm {
@@ -567,7 +568,7 @@ std::vector<AcKey> capacitance_keys(const FitContext& context, const Pending& en
         AcKey key = main;
         key.kept_on_axis = true;
         bool held = output_held(entry.model.timing_type, link.output, entry.model.pin);
-        key.output_level = held ? context.corner.vdd / 2 : level_before(entry, link.output, context.corner.vdd);
+        key.output_level = held ? kHeldOutputShare * context.corner.vdd : level_before(entry, link.output, context.corner.vdd);
         keys.push_back(key);
     }
     return keys;

@@ -597,7 +597,7 @@ Deck release_deck(const CellSetup& setup, const CsmModel& model, const InputShap
                                {"INPUT_SOURCE", input_source(shape, input_rises, vdd)},
                                {"SIDE_SOURCES", under_test.sources},
                                {"OUTPUT", model.pin},
-                               {"V_HOLD", spice_number(0.5 * vdd)},
+                               {"V_HOLD", spice_number(kHeldOutputShare * vdd)},
                                {"V_HALF", spice_number(kDelayShare * vdd)},
                                {"INPUT_EDGE", stackarc::name(model.input_edge)},
                                {"SHARE", spice_number(kReleaseShare)},

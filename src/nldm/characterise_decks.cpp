@@ -142,7 +142,7 @@ Deck disable_deck(const CellSetup& setup, const StateEdgeTable& table, const std
                    {"V_END", input_rises ? spice_number(vdd) : "0"},
                    {"SIDE_SOURCES", side_sources(setup, table.side)},
                    {"OUTPUT", table.pin},
-                   {"V_HOLD", spice_number(0.5 * vdd)},
+                   {"V_HOLD", spice_number(kHeldOutputShare * vdd)},
                    {"POINTS", lines}});
     Deck deck;
     deck.name = name;

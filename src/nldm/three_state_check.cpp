@@ -196,7 +196,7 @@ Deck three_state_deck(const ThreeStatePoint& point, const CellSetup& setup, size
                                                  {"INPUT_EDGE", stackarc::name(point.input_edge)}};
     std::string name;
     if (point.type == TimingType::three_state_disable) {
-        fields["V_HOLD"] = spice_number(0.5 * vdd);
+        fields["V_HOLD"] = spice_number(kHeldOutputShare * vdd);
         fields["T_BEFORE"] = spice_number(0.9 * kStart);
         name = "check_disable.sp";
     } else {

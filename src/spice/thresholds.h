@@ -16,6 +16,9 @@ constexpr double kDelayShare = kDelayThresholdPct / 100.0;
 constexpr double kSlewLowerShare = kSlewLowerPct / 100.0;
 constexpr double kSlewUpperShare = kSlewUpperPct / 100.0;
 
+// The output of a disable edge is held at mid-rail, so that neither rail's current hides the release
+constexpr double kHeldOutputShare = 0.5;
+
 // INPUT RAMP
 // A linear ramp spends this share of its full time between the slew thresholds, so a ramp of
 // slew s runs for s / kSlewToRamp.
