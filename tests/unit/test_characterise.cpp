@@ -244,3 +244,35 @@ TEST(MaximumLoad, SmallestOfAnOutputsTablesInBothOrders) {
     EXPECT_THROW(output_max_loads({{"X", -0.1}}), RunError);
     EXPECT_THROW(output_max_loads({{"X", NAN}}), RunError);
 }
+
+// DRIVER-OFF CAPACITANCE AND DISABLE POINTS
+// DRIVER-OFF CAPACITANCE
+TEST(OffCapacitance, LargerStateInBothOrders) {
+    EXPECT_DOUBLE_EQ(larger_off_capacitance({{0.0044, 0.0046}, {0.0052, 0.0048}}), 0.005);
+    EXPECT_DOUBLE_EQ(larger_off_capacitance({{0.0052, 0.0048}, {0.0044, 0.0046}}), 0.005);
+}
+
+TEST(OffCapacitance, NoStateOrNonPositiveChargeFails) {
+    EXPECT_THROW(larger_off_capacitance({}), RunError);
+    EXPECT_THROW(larger_off_capacitance({{0.004, 0.0}}), RunError);
+    EXPECT_THROW(larger_off_capacitance({{NAN, 0.004}}), RunError);
+}
+
+// DISABLE POINTS
+TEST(DisablePoint, CurrentThatStaysAtThirtyPercentFails) {
+    EXPECT_NE(disable_point_failure({30e-12, 100e-6, 30e-6}), "");
+    EXPECT_NE(disable_point_failure({30e-12, -100e-6, -30e-6}), "");
+}
+
+TEST(DisablePoint, TenPercentOfTheStartIsTheLimit) {
+    EXPECT_EQ(disable_point_failure({30e-12, 100e-6, 9.9e-6}), "");
+    EXPECT_EQ(disable_point_failure({-80e-12, -300e-6, 1e-9}), "");
+    EXPECT_NE(disable_point_failure({30e-12, 100e-6, 10.1e-6}), "");
+}
+
+TEST(DisablePoint, MissingOrGarbledMeasuresFail) {
+    EXPECT_NE(disable_point_failure({30e-12, 100e-6}), "");
+    EXPECT_NE(disable_point_failure({NAN, 100e-6, 1e-9}), "");
+    EXPECT_NE(disable_point_failure({30e-12, 0.0, 0.0}), "");
+    EXPECT_NE(disable_point_failure({30e-12, NAN, 0.0}), "");
+}

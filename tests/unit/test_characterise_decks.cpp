@@ -9,6 +9,7 @@
 #include "spice/deck.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
+#include "util/error.h"
 #include "util/files.h"
 
 using namespace stackarc;
@@ -64,6 +65,34 @@ std::vector<double> run_single(Runner& runner, const Deck& deck, size_t count) {
     return values.values[0];
 }
 
+
+const std::string kEbufn = "sky130_fd_sc_hd__ebufn_2";
+
+CellSetup ebufn_setup(const fs::path& folder) {
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    CellSetup setup;
+    setup.cell = kEbufn;
+    setup.netlist = kSource + "/tests/cases/netlists/" + kEbufn + ".spice";
+    setup.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
+    setup.power = "VPWR";
+    setup.ground = "VGND";
+    setup.nwell = "VPB";
+    setup.pwell = "VNB";
+    setup.template_dir = kSource + "/templates";
+    setup.corner = config.corner("tt");
+    setup.model_file = (folder / "tt.spice").string();
+    write_if_changed(setup.model_file, fill_template(read_template(setup.template_dir, "models.sp"),
+                                                     {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
+    return setup;
+}
+
+fs::path scratch(const std::string& name) {
+    fs::path folder = fs::temp_directory_path() / ("stackarc_three_state_" + name);
+    fs::remove_all(folder);
+    fs::create_directories(folder);
+    return folder;
+}
+
 }  // namespace
 
 // Pin capacitance from the characterisation deck against a second simulation: AC capacitance
@@ -96,14 +125,14 @@ TEST(SpiceRuns, PinCapacitanceAgreesWithAcAnalysis) {
 TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
     Bench bench = make_bench("stuck");
     Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 1);
-    StateEdgeTable series;
-    series.related_pin = "B";
-    series.pin = "Y";
-    series.input_edge = RiseFall::rise;
-    series.output_edge = RiseFall::fall;
-    series.side = {{"A", 0}, {"C", 1}, {"D", 1}};
-    series.label = "B->Y/stuck";
-    Deck deck = table_deck(bench.setup, series, {{0.1, 0.005, 1.0, 0.05}}, "stuck");
+    StateEdgeTable table;
+    table.related_pin = "B";
+    table.pin = "Y";
+    table.input_edge = RiseFall::rise;
+    table.output_edge = RiseFall::fall;
+    table.side = {{"A", 0}, {"C", 1}, {"D", 1}};
+    table.label = "B->Y/stuck";
+    Deck deck = table_deck(bench.setup, table, {{0.1, 0.005, 1.0, 0.05}}, "stuck");
     auto results = runner.run({deck}, "stuck");
     ASSERT_TRUE(results[0].ran) << results[0].message;
     PointValues values = read_points(results[0].lines, {0}, 3);
@@ -117,13 +146,13 @@ TEST(SpiceRuns, OutputThatNeverSwitchesFailsItsMeasure) {
 TEST(SpiceRuns, SlowInputAndSmallLoadGiveANegativeDelay) {
     Bench bench = make_bench("negative", "sky130_fd_sc_hd__inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
     Runner runner((bench.folder / "runs").string(), (bench.folder / "cache").string(), 1);
-    StateEdgeTable series;
-    series.related_pin = "A";
-    series.pin = "Y";
-    series.input_edge = RiseFall::rise;
-    series.output_edge = RiseFall::fall;
-    series.label = "A->Y/always/rise";
-    Deck deck = table_deck(bench.setup, series, {{1.5, 0.0005, 3.2, 0.15}, {1.5, 0.0005, 6.4, 0.15}}, "negative");
+    StateEdgeTable table;
+    table.related_pin = "A";
+    table.pin = "Y";
+    table.input_edge = RiseFall::rise;
+    table.output_edge = RiseFall::fall;
+    table.label = "A->Y/always/rise";
+    Deck deck = table_deck(bench.setup, table, {{1.5, 0.0005, 3.2, 0.15}, {1.5, 0.0005, 6.4, 0.15}}, "negative");
     auto results = runner.run({deck}, "negative");
     ASSERT_TRUE(results[0].ran) << results[0].message;
     PointValues values = read_points(results[0].lines, {0, 1}, 3);
@@ -151,4 +180,64 @@ TEST(TimeStep, ExpectedTransitionBetweenTheLines) {
     EXPECT_NEAR(expected_transition_ns(slow, fast, 1.5, 0.0005, 0.01, 1.5), 0.0105, 1e-12);
     // a line that falls below zero gives zero, not a negative edge
     EXPECT_DOUBLE_EQ(Estimate({-0.05, 1.0}).at(0.001), 0.0);
+}
+
+// THREE-STATE OUTPUTS
+// The transient charge over the swing against a second simulation: AC capacitance integrated
+// over Z's DC levels with the driver off.
+TEST(OffCapacitance, AgreesWithAcAnalysis) {
+    if (!std::getenv("PDK_ROOT")) GTEST_FAIL() << "PDK_ROOT is not set";
+    fs::path folder = scratch("ac");
+    CellSetup setup = ebufn_setup(folder);
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    for (int level : {0, 1}) {
+        Deck transient = off_capacitance_deck(setup, "Z", {{"A", level}, {"TE_B", 1}}, 0.1224744871);
+        Deck ac{"ac",
+                fill_template(read_text(kSource + "/tests/cases/ac_off_capacitance.sp"),
+                              {{"MODEL_FILE", setup.model_file}, {"NETLIST", setup.netlist}, {"A_LEVEL", level ? "1.8" : "0"}},
+                              "ac_off_capacitance.sp"),
+                {setup.model_file, setup.netlist}};
+        auto results = runner.run({transient, ac}, "off capacitance");
+        PointValues charges = read_points(results[0].lines, {0}, 2);
+        PointValues integrated = read_points(results[1].lines, {0}, 1);
+        ASSERT_TRUE(charges.values.count(0) && integrated.values.count(0)) << "A at " << level;
+        auto [rise_pf, fall_pf] = capacitance_from_charges(charges.values[0][0], charges.values[0][1], 1.8);
+        double ac_pf = integrated.values[0][0] / 1.8 * 1e12;
+        double mean_pf = 0.5 * (rise_pf + fall_pf);
+        EXPECT_GT(ac_pf, 0.003) << "A at " << level;
+        EXPECT_LT(ac_pf, 0.008) << "A at " << level;
+        EXPECT_NEAR(mean_pf, ac_pf, 0.1 * ac_pf) << "A at " << level << ": rise " << rise_pf << " fall " << fall_pf;
+    }
+}
+
+// LOADS
+TEST(PlacedLoad, IndexLessTheOwnCapacitance) {
+    CellSetup setup;
+    setup.own_capacitance_pf["Z"] = 0.005;
+    EXPECT_NEAR(placed_load_pf(setup, "Z", 0.0055), 0.0005, 1e-15);
+    EXPECT_NEAR(placed_load_pf(setup, "Y", 0.0055), 0.0055, 1e-15);
+    EXPECT_THROW(placed_load_pf(setup, "Z", 0.005), RunError);
+    EXPECT_THROW(placed_load_pf(setup, "Z", 0.004), RunError);
+}
+
+TEST(EnableStart, TableDeckStartsTheOutputAtTheOtherRail) {
+    fs::path folder = scratch("start");
+    CellSetup setup = ebufn_setup(folder);
+    setup.own_capacitance_pf["Z"] = 0.005;
+    StateEdgeTable table;
+    table.related_pin = "TE_B";
+    table.pin = "Z";
+    table.input_edge = RiseFall::fall;
+    table.output_edge = RiseFall::rise;
+    table.side = {{"A", 1}};
+    table.label = "TE_B->Z/A/fall";
+    table.timing_type = TimingType::three_state_enable;
+    table.output_start_v = 0;
+    Deck deck = table_deck(setup, table, {{0.1, 0.0105, 2.0}}, "start");
+    EXPECT_NE(deck.text.find(".ic v(Z)=0\n"), std::string::npos);
+    EXPECT_NE(deck.text.find("alterparam cload=5.5e-15"), std::string::npos) << deck.text;
+    table.output_edge = RiseFall::fall;
+    table.output_start_v = 1.8;
+    deck = table_deck(setup, table, {{0.1, 0.0105, 2.0}}, "start");
+    EXPECT_NE(deck.text.find(".ic v(Z)=1.8\n"), std::string::npos);
 }

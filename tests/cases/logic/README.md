@@ -1,6 +1,6 @@
 # Netlists of the cell analysis steps
 
-Each subcircuit is small enough to follow by hand, and `tests/unit/test_cell_logic.cpp` runs the steps of the cell analysis on it one at a time.
+Each subcircuit is small enough to read whole, and `tests/unit/test_cell_logic.cpp` runs the steps of the cell analysis on it one at a time.
 
 `faults.spice` holds one fault per subcircuit. The error names the `.subckt` line.
 

@@ -1,6 +1,6 @@
 # Netlists that recognition must refuse
 
-Each file holds one small subcircuit with a single fault, and `tests/unit/test_netlist.cpp` and `tests/unit/test_recognise.cpp` expect the error that names it.
+Each file holds one small subcircuit with a single fault, and the unit tests of the netlist reader and of the recognise command expect the error that names it.
 
 | file | fault | line named |
 |---|---|---|
