@@ -33,6 +33,26 @@ std::map<std::string, std::string> charge_deck_fields(const CellSetup& setup, co
             {"TMAX", spice_number(step)}};
 }
 
+// Fields of a table or disable deck that ramps the related pin with the side inputs held
+std::map<std::string, std::string> ramp_deck_fields(const CellSetup& setup, const StateEdgeTable& table) {
+    const double vdd = setup.corner.vdd;
+    bool input_rises = table.input_edge == RiseFall::rise;
+    std::map<std::string, std::string> fields = input_ramp_fields();
+    fields.insert({{"CELL", setup.cell},
+                   {"ARC", table.label},
+                   {"MODEL_FILE", setup.model_file},
+                   {"NETLIST", setup.netlist},
+                   {"TEMP", spice_number(setup.corner.temp)},
+                   {"PORTS", port_list(setup)},
+                   {"VDD", spice_number(vdd)},
+                   {"INPUT", table.related_pin},
+                   {"V_START", input_rises ? "0" : spice_number(vdd)},
+                   {"V_END", input_rises ? spice_number(vdd) : "0"},
+                   {"SIDE_SOURCES", side_sources(setup, table.side)},
+                   {"OUTPUT", table.pin}});
+    return fields;
+}
+
 }  // namespace
 
 bool is_disable(const StateEdgeTable& table) { return table.timing_type == TimingType::three_state_disable; }
@@ -76,22 +96,10 @@ Deck table_deck(const CellSetup& setup, const StateEdgeTable& table, const std::
         lines += fill_template(point_template, fields, "table_point.sp");
     }
 
-    std::map<std::string, std::string> fields = input_ramp_fields();
-    fields.insert({{"CELL", setup.cell},
-                   {"ARC", table.label},
-                   {"MODEL_FILE", setup.model_file},
-                   {"NETLIST", setup.netlist},
-                   {"TEMP", spice_number(setup.corner.temp)},
-                   {"PORTS", port_list(setup)},
-                   {"VDD", spice_number(vdd)},
-                   {"INPUT", table.related_pin},
-                   {"V_START", input_rises ? "0" : spice_number(vdd)},
-                   {"V_END", input_rises ? spice_number(vdd) : "0"},
-                   {"SIDE_SOURCES", side_sources(setup, table.side)},
-                   {"OUTPUT", table.pin},
-                   {"OUTPUT_START", table.output_start_v < 0 ? ""
-                                        : ".ic v(" + table.pin + ")=" + spice_number(table.output_start_v)},
-                   {"POINTS", lines}});
+    auto fields = ramp_deck_fields(setup, table);
+    fields["OUTPUT_START"] =
+        table.output_start_v < 0 ? "" : ".ic v(" + table.pin + ")=" + spice_number(table.output_start_v);
+    fields["POINTS"] = lines;
     Deck deck;
     deck.name = name;
     deck.text = fill_template(read_template(setup.template_dir, "table.sp"), fields, "table.sp");
@@ -110,7 +118,6 @@ double placed_load_pf(const CellSetup& setup, const std::string& pin, double loa
 Deck disable_deck(const CellSetup& setup, const StateEdgeTable& table, const std::vector<std::vector<double>>& points,
                   const std::string& name) {
     const double vdd = setup.corner.vdd;
-    bool input_rises = table.input_edge == RiseFall::rise;
     std::string point_template = read_template(setup.template_dir, "disable_point.sp");
     std::string lines;
     for (size_t k = 0; k < points.size(); ++k) {
@@ -129,21 +136,9 @@ Deck disable_deck(const CellSetup& setup, const StateEdgeTable& table, const std
                                 {"ID", std::to_string(k)}},
                                "disable_point.sp");
     }
-    std::map<std::string, std::string> fields = input_ramp_fields();
-    fields.insert({{"CELL", setup.cell},
-                   {"ARC", table.label},
-                   {"MODEL_FILE", setup.model_file},
-                   {"NETLIST", setup.netlist},
-                   {"TEMP", spice_number(setup.corner.temp)},
-                   {"PORTS", port_list(setup)},
-                   {"VDD", spice_number(vdd)},
-                   {"INPUT", table.related_pin},
-                   {"V_START", input_rises ? "0" : spice_number(vdd)},
-                   {"V_END", input_rises ? spice_number(vdd) : "0"},
-                   {"SIDE_SOURCES", side_sources(setup, table.side)},
-                   {"OUTPUT", table.pin},
-                   {"V_HOLD", spice_number(kHeldOutputShare * vdd)},
-                   {"POINTS", lines}});
+    auto fields = ramp_deck_fields(setup, table);
+    fields["V_HOLD"] = spice_number(kHeldOutputShare * vdd);
+    fields["POINTS"] = lines;
     Deck deck;
     deck.name = name;
     deck.text = fill_template(read_template(setup.template_dir, "disable.sp"), fields, "disable.sp");

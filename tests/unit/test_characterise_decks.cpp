@@ -12,79 +12,14 @@
 #include "util/error.h"
 #include "util/files.h"
 
+#include "spice_fixtures.h"
+
 using namespace stackarc;
+using namespace stackarc::test;
 namespace fs = std::filesystem;
 
 namespace {
 
-const std::string kSource = STACKARC_SOURCE_DIR;
-const std::string kCell = "sky130_fd_sc_hd__nand4_2";
-
-struct Bench {
-    fs::path folder;
-    CellSetup setup;
-    std::string models;
-};
-
-const std::vector<std::string> kNand4Ports = {"A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"};
-
-// An extracted cell of tests/cases with the tt model file that characterise writes
-Bench make_bench(const std::string& name, const std::string& cell = kCell,
-                 const std::vector<std::string>& ports = kNand4Ports) {
-    if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
-    Bench bench;
-    bench.folder = fs::temp_directory_path() / ("stackarc_spice_" + name);
-    fs::remove_all(bench.folder);
-    fs::create_directories(bench.folder);
-    Config config = read_config(kSource + "/config/sky130hd.toml");
-    bench.models = config.models;
-    bench.setup.cell = cell;
-    bench.setup.netlist = kSource + "/tests/cases/netlists/" + cell + ".spice";
-    bench.setup.ports = ports;
-    bench.setup.power = "VPWR";
-    bench.setup.ground = "VGND";
-    bench.setup.nwell = "VPB";
-    bench.setup.pwell = "VNB";
-    bench.setup.template_dir = kSource + "/templates";
-    bench.setup.corner = config.corner("tt");
-    bench.setup.model_file = (bench.folder / "tt.spice").string();
-    write_if_changed(bench.setup.model_file,
-                     fill_template(read_template(bench.setup.template_dir, "models.sp"),
-                                   {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
-    return bench;
-}
-
-std::vector<double> run_single(Runner& runner, const Deck& deck, size_t count) {
-    auto results = runner.run({deck}, deck.name);
-    EXPECT_TRUE(results[0].ran) << results[0].message;
-    PointValues values = read_points(results[0].lines, {0}, count);
-    if (!values.values.count(0)) {
-        ADD_FAILURE() << deck.name << ": " << (values.failed.count(0) ? values.failed[0] : "no values");
-        return std::vector<double>(count, NAN);
-    }
-    return values.values[0];
-}
-
-
-const std::string kEbufn = "sky130_fd_sc_hd__ebufn_2";
-
-CellSetup ebufn_setup(const fs::path& folder) {
-    Config config = read_config(kSource + "/config/sky130hd.toml");
-    CellSetup setup;
-    setup.cell = kEbufn;
-    setup.netlist = kSource + "/tests/cases/netlists/" + kEbufn + ".spice";
-    setup.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
-    setup.power = "VPWR";
-    setup.ground = "VGND";
-    setup.nwell = "VPB";
-    setup.pwell = "VNB";
-    setup.template_dir = kSource + "/templates";
-    setup.corner = config.corner("tt");
-    setup.model_file = (folder / "tt.spice").string();
-    write_if_changed(setup.model_file, fill_template(read_template(setup.template_dir, "models.sp"),
-                                                     {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
-    return setup;
-}
 
 fs::path scratch(const std::string& name) {
     fs::path folder = fs::temp_directory_path() / ("stackarc_three_state_" + name);

@@ -12,53 +12,19 @@
 #include "util/error.h"
 #include "util/files.h"
 
+#include "spice_fixtures.h"
+
 using namespace stackarc;
+using namespace stackarc::test;
 namespace fs = std::filesystem;
 
 namespace {
-
-const std::string kSource = STACKARC_SOURCE_DIR;
 
 fs::path scratch(const std::string& name) {
     fs::path folder = fs::temp_directory_path() / ("stackarc_test_" + name);
     fs::remove_all(folder);
     fs::create_directories(folder);
     return folder;
-}
-
-struct Bench {
-    fs::path folder;
-    CellSetup setup;
-    std::string models;
-};
-
-// The extracted nand4_2 of tests/cases with the tt model file that characterise writes
-Bench make_bench(const std::string& name) {
-    if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
-    Bench bench;
-    bench.folder = fs::temp_directory_path() / ("stackarc_spice_" + name);
-    fs::remove_all(bench.folder);
-    fs::create_directories(bench.folder);
-    Config config = read_config(kSource + "/config/sky130hd.toml");
-    bench.models = config.models;
-    bench.setup.netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__nand4_2.spice";
-    bench.setup.template_dir = kSource + "/templates";
-    bench.setup.model_file = (bench.folder / "tt.spice").string();
-    write_if_changed(bench.setup.model_file,
-                     fill_template(read_template(bench.setup.template_dir, "models.sp"),
-                                   {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
-    return bench;
-}
-
-std::vector<double> run_single(Runner& runner, const Deck& deck, size_t count) {
-    auto results = runner.run({deck}, deck.name);
-    EXPECT_TRUE(results[0].ran) << results[0].message;
-    PointValues values = read_points(results[0].lines, {0}, count);
-    if (!values.values.count(0)) {
-        ADD_FAILURE() << deck.name << ": " << (values.failed.count(0) ? values.failed[0] : "no values");
-        return std::vector<double>(count, NAN);
-    }
-    return values.values[0];
 }
 
 }  // namespace

@@ -15,32 +15,14 @@
 #include "util/error.h"
 #include "util/files.h"
 
+#include "spice_fixtures.h"
+
 using namespace stackarc;
+using namespace stackarc::test;
 namespace fs = std::filesystem;
 using nlohmann::json;
 
 namespace {
-
-const std::string kSource = STACKARC_SOURCE_DIR;
-const std::string kEbufn = "sky130_fd_sc_hd__ebufn_2";
-
-CellSetup ebufn_setup(const fs::path& folder) {
-    Config config = read_config(kSource + "/config/sky130hd.toml");
-    CellSetup setup;
-    setup.cell = kEbufn;
-    setup.netlist = kSource + "/tests/cases/netlists/" + kEbufn + ".spice";
-    setup.ports = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
-    setup.power = "VPWR";
-    setup.ground = "VGND";
-    setup.nwell = "VPB";
-    setup.pwell = "VNB";
-    setup.template_dir = kSource + "/templates";
-    setup.corner = config.corner("tt");
-    setup.model_file = (folder / "tt.spice").string();
-    write_if_changed(setup.model_file, fill_template(read_template(setup.template_dir, "models.sp"),
-                                                     {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));
-    return setup;
-}
 
 fs::path scratch(const std::string& name) {
     fs::path folder = fs::temp_directory_path() / ("stackarc_three_state_" + name);
