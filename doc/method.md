@@ -33,6 +33,8 @@ Every figure is read from ngspice `.measure` output of decks generated from `tem
 | three-state pin capacitance | charge into the output from a ramp source over the swing, up and down, with every input at a level where the output floats and no other load; the larger of the states' means of rise and fall is written as `capacitance` |
 | disable delay | the output is held at VDD/2 by a voltage source, and the delay runs from 50% of the enable input to the current in that source falling to 10% of its value before the edge; transitions are scalar 0 |
 
+The 50, 20 and 80% points, the 20 ps flat part before the input edge of the table and playback decks, the factor 0.6 between a ramp's slew and its full time, and the VDD/2 hold of a disable edge are defined once in `src/spice/thresholds.h`. The table, disable and playback decks and the stand-in three-state check take their deck fields from there, and the Liberty header writes the same percentages. The three-state check keeps a flat part of 50 ps of its own. The `max_transition` of every input pin and the library's `default_max_transition` are the grid's `max_output_transition_ns` in `config/sky130hd.toml`.
+
 A point whose measure fails, or whose output is not within 10% of its final rail at the stop time, is run again with the stop time doubled, at most twice. A point that still fails fails its arc. The arc is left out of the library and listed in `build/cells/CORNER/CELL/failures.json`, with its deck and log kept under `failed/` beside it. No failed point is given a value.
 
 The cell delay may be negative, and the transition may not. With a slow input and a small load the output can pass 50% before the input does. On commit 552f202, with inv_1 added to the library, `stackarc characterise` at tt lost the whole A to Y arc at exactly such a point (A rising at 1.5 ns, 0.5 fF), because any delay of zero or less then failed its point. ngspice finds the trigger and the target of the delay measure each on its own, so the measure returns the negative value. In the build that added inv_1, Y falls through 50% 22.4 ps before A rises through it at that point, and a run with twice the stop time gives the same delay. A transition of zero or less fails its point like a failed measure.
