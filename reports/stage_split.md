@@ -24,7 +24,7 @@ The unit tests went from 322 to 410 (ctest 326 to 414). Each new stage function 
 
 signoff passed lock, rebuilt, logic, reference and faults (2 of 2) on the whole library. Liberty stays open at 25 of 27 items (ss and ff) and arcs at 435 of 452 (the 17 ebufn_2 items under the `tool:` rows), as in the run of a33a7f5.
 
-The CI run's phases were 187 s for the tool and `make check-inputs`, 232 s for the sample's library, 311 s for its 16 current-source models, and 793 s for `make check` (414 of 414 unit tests in 130 s, signoff's faults 444 s). signoff passed the same checks on the sample as in a33a7f5's run and left liberty (13 of 15) and arcs (54 of 71) open under the same rows. The run was 102 s longer than the CI run of 79b7b0a, most of it in the tool's build (187 s against 152 s, more source files) and the sample's library (232 s against 195 s).
+The CI run's phases were 187 s for the tool and `make check-inputs`, 232 s for the sample's library, 311 s for its 16 current-source models, and 793 s for `make check` (414 of 414 unit tests in 130 s, signoff's faults 444 s). signoff passed the same checks on the sample as in a33a7f5's run and left liberty (13 of 15) and arcs (54 of 71) open under the same rows. The run was 102 s longer than the CI run of 79b7b0a. The tool's build took 187 s against 152 s and the sample's library 232 s against 195 s, while other builds and tests ran on the machine's other six cores.
 
 ### Equal to the library before
 
