@@ -13,6 +13,7 @@
 #include "spice/deck.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
+#include "test_folder.h"
 
 namespace stackarc::csm {
 
@@ -27,12 +28,10 @@ inline logic::CellLogic sample_cell(const std::string& cell) {
     return logic::analyse_cell(netlist::read_subcircuit(cell_path(cell), "sky130_fd_sc_hd__" + cell));
 }
 
-inline std::filesystem::path scratch(const std::string& name) {
-    std::filesystem::path folder = std::filesystem::temp_directory_path() / ("stackarc_csm_" + name);
-    std::filesystem::remove_all(folder);
-    std::filesystem::create_directories(folder);
-    return folder;
-}
+using test::process_folder;
+using test::test_folder;
+
+inline std::filesystem::path scratch(const std::string& name) { return test_folder(name); }
 
 // Runs one deck and returns the numbers of its "@point 0 ..." line
 inline std::vector<double> run_point(Runner& runner, const std::string& name, const std::string& text, size_t count) {

@@ -15,6 +15,7 @@
 #include "commands.h"
 #include "csm/playback.h"
 #include "spice/deck.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -23,6 +24,7 @@ namespace playback_fixtures {
 using namespace stackarc;
 using namespace stackarc::csm;
 using nlohmann::json;
+using stackarc::test::test_folder;
 namespace fs = std::filesystem;
 
 inline const std::string kSource = STACKARC_SOURCE_DIR;
@@ -31,13 +33,6 @@ inline const std::string kEbufnCase = kSource + "/tests/cases/csm/ebufn_2";
 
 inline bool contains(const std::string& text, const std::string& part) { return text.find(part) != std::string::npos; }
 
-inline fs::path fresh_folder(const std::string& prefix) {
-    auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    fs::path folder = fs::temp_directory_path() / (prefix + std::string(info->test_suite_name()) + "_" + info->name());
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
 
 // Runs `action`, which must throw an InputError whose message names `file` and holds `part`
 inline void expect_input_error(const std::function<void()>& action, const std::string& file, const std::string& part = "") {
@@ -95,7 +90,7 @@ struct Bench {
 inline Bench make_bench(const std::string& points) {
     if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
     Bench bench;
-    bench.folder = fresh_folder("stackarc_");
+    bench.folder = test_folder();
     fs::create_directories(bench.folder / "config");
     fs::copy(kSource + "/templates", bench.folder / "templates");
     std::string config = read_text(kConfig);
@@ -161,7 +156,7 @@ inline EbufnBench make_ebufn_bench(const std::string& points) {
     if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
     EbufnBench result;
     Bench& bench = result.bench;
-    bench.folder = fresh_folder("stackarc_");
+    bench.folder = test_folder();
     fs::create_directories(bench.folder / "config");
     fs::copy(kSource + "/templates", bench.folder / "templates");
     std::string config = read_text(kConfig);

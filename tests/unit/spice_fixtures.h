@@ -14,6 +14,7 @@
 #include "spice/deck.h"
 #include "spice/measure.h"
 #include "spice/runner.h"
+#include "test_folder.h"
 #include "util/files.h"
 
 namespace stackarc::test {
@@ -55,13 +56,11 @@ struct Bench {
     std::string models;
 };
 
-// A fresh folder under the temp folder with a cell set up in it
+// A fresh folder of the running test with a cell set up in it
 inline Bench make_bench(const std::string& name, const std::string& cell = kNand4,
                         const std::vector<std::string>& ports = kNand4Ports) {
     Bench bench;
-    bench.folder = fs::temp_directory_path() / ("stackarc_spice_" + name);
-    fs::remove_all(bench.folder);
-    fs::create_directories(bench.folder);
+    bench.folder = test_folder(name);
     bench.setup = cell_setup(bench.folder, cell, ports);
     bench.models = read_config(kSource + "/config/sky130hd.toml").models;
     return bench;

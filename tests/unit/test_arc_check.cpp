@@ -9,6 +9,7 @@
 
 #include "commands.h"
 #include "liberty/arc_check.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -37,10 +38,7 @@ struct Outcome {
 class CheckArcs : public ::testing::Test {
 protected:
     void SetUp() override {
-        auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-        folder_ = fs::temp_directory_path() / ("stackarc_check_arcs_" + std::string(info->name()));
-        fs::remove_all(folder_);
-        fs::create_directories(folder_);
+        folder_ = test::test_folder();
 
         options_.lib = (folder_ / "stackarc_tt.lib").string();
         options_.kit_lib = case_path("kit_like.lib");

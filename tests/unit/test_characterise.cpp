@@ -10,22 +10,13 @@
 
 #include "commands.h"
 #include "nldm/characterise.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 
 using namespace stackarc;
+using stackarc::test::test_folder;
 namespace fs = std::filesystem;
-
-namespace {
-
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("stackarc_test_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
-
-}  // namespace
 
 // DEFAULT ARCS BY SENSE
 namespace {
@@ -107,7 +98,7 @@ TEST(DefaultArcsBySense, StateWithoutAUnateSenseFails) {
 
 // CHARACTERISE INPUTS
 TEST(Characterise, GarbledOrIncompleteArcsFileFailsAndWritesNothing) {
-    fs::path folder = scratch("characterise_bad");
+    fs::path folder = test_folder("characterise_bad");
     std::ofstream(folder / "garbled.json") << "{\"cell\": \"sky130_fd_sc_hd__nand4_2\", \"arcs\": [";
     std::ofstream(folder / "short.json") << "{\"cell\": \"sky130_fd_sc_hd__nand4_2\"}";
     std::ofstream(folder / "nonetlist.json")
@@ -132,7 +123,7 @@ TEST(Characterise, SeriesThatFailsAfterItsLastDoublingFailsOnlyItsArc) {
     if (!std::getenv("PDK_ROOT")) FAIL() << "PDK_ROOT is not set";
     const std::string source = STACKARC_SOURCE_DIR;
     const std::string cell = "sky130_fd_sc_hd__nand4_2";
-    fs::path folder = scratch("characterise_held");
+    fs::path folder = test_folder("characterise_held");
 
     fs::create_directories(folder / "netlist");
     fs::copy_file(source + "/tests/cases/netlists/" + cell + ".spice", folder / "netlist" / (cell + ".spice"));

@@ -18,18 +18,6 @@ using namespace stackarc;
 using namespace stackarc::test;
 namespace fs = std::filesystem;
 
-namespace {
-
-
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("stackarc_three_state_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
-
-}  // namespace
-
 // Pin capacitance from the characterisation deck against a second simulation: AC capacitance
 // integrated over the input's DC levels, which is the same charge along a quasi-static path.
 TEST(SpiceRuns, PinCapacitanceAgreesWithAcAnalysis) {
@@ -122,7 +110,7 @@ TEST(TimeStep, ExpectedTransitionBetweenTheLines) {
 // over Z's DC levels with the driver off.
 TEST(OffCapacitance, AgreesWithAcAnalysis) {
     if (!std::getenv("PDK_ROOT")) GTEST_FAIL() << "PDK_ROOT is not set";
-    fs::path folder = scratch("ac");
+    fs::path folder = test_folder("ac");
     CellSetup setup = ebufn_setup(folder);
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
     for (int level : {0, 1}) {
@@ -156,7 +144,7 @@ TEST(PlacedLoad, IndexLessTheOwnCapacitance) {
 }
 
 TEST(EnableStart, TableDeckStartsTheOutputAtTheOtherRail) {
-    fs::path folder = scratch("start");
+    fs::path folder = test_folder("start");
     CellSetup setup = ebufn_setup(folder);
     setup.own_capacitance_pf["Z"] = 0.005;
     StateEdgeTable table;

@@ -6,20 +6,15 @@
 
 #include "nldm/characterise_stages.h"
 #include "spice/runner.h"
+#include "test_folder.h"
 
 using namespace stackarc;
+using stackarc::test::test_folder;
 namespace fs = std::filesystem;
 
 namespace {
 
 const std::string kSource = STACKARC_SOURCE_DIR;
-
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("stackarc_test_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
 
 StateEdgeTable edge_table(const std::string& label, const std::string& pin, const std::string& type = "combinational") {
     StateEdgeTable table;
@@ -91,7 +86,7 @@ TEST(PointRuns, FailedTableFailsItsPinPairEdgeWithItsReason) {
 // A point that fails is retried with its stop time doubled, and on the last attempt its table
 // fails with the point, the reason and the kept run.
 TEST(PointRuns, FailedPointIsRetriedThenFailsItsTable) {
-    fs::path folder = scratch("point_results");
+    fs::path folder = test_folder("point_results");
     CharacteriseContext context = bare_context();
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 1);
     context.runner = &runner;
@@ -126,7 +121,7 @@ TEST(PointRuns, FailedPointIsRetriedThenFailsItsTable) {
 }
 
 TEST(PointRuns, GarbledLineOrDeckThatDidNotRunFailsItsPoints) {
-    fs::path folder = scratch("point_garbled");
+    fs::path folder = test_folder("point_garbled");
     CharacteriseContext context = bare_context();
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 1);
     context.runner = &runner;

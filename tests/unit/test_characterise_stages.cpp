@@ -7,10 +7,12 @@
 
 #include "nldm/characterise_stages.h"
 #include "spice/runner.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 
 using namespace stackarc;
+using stackarc::test::test_folder;
 using nlohmann::json;
 namespace fs = std::filesystem;
 
@@ -18,13 +20,6 @@ namespace {
 
 const std::string kSource = STACKARC_SOURCE_DIR;
 const std::string kHeldArcs = kSource + "/tests/cases/characterise/nand4_2_held_b.arcs.json";
-
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("stackarc_test_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
 
 CharacteriseContext context_of(const json& arcs) {
     CharacteriseContext context;
@@ -75,7 +70,7 @@ CharacteriseContext merged_context(const json& arcs, double state_0_d0, double s
 
 // ARCS
 TEST(CharacteriseStages, CellAreaMissingOrGarbledFails) {
-    fs::path folder = scratch("stages_area");
+    fs::path folder = test_folder("stages_area");
     fs::copy_file(kSource + "/tests/cases/netlists/sky130_fd_sc_hd__nand4_2.spice", folder / "nand4_2.spice");
     json arcs = json::parse(read_text(kHeldArcs));
     arcs["netlist"] = (folder / "nand4_2.spice").string();
@@ -124,7 +119,7 @@ TEST(CharacteriseStages, FloatingStatesOfTheTruthTable) {
 // A deck that echoes its charges gives a capacitance; one without a result line stops the run
 // and is kept
 TEST(CharacteriseStages, ChargeDeckWithoutAResultStopsTheRun) {
-    fs::path folder = scratch("stages_charge");
+    fs::path folder = test_folder("stages_charge");
     CharacteriseContext context = context_of(json::object());
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 1);
     context.runner = &runner;
@@ -299,7 +294,7 @@ TEST(PinCapacitance, PinListTakesTheLargestRiseAndFallInBothOrders) {
 
 // WRITE
 TEST(CharacteriseStages, WritesNldmAndFailuresFromTheResults) {
-    fs::path folder = scratch("stages_write");
+    fs::path folder = test_folder("stages_write");
     json arcs = two_state_arc();
     arcs["outputs"] = json::parse(R"([{"pin": "Y", "function": "!A", "three_state": null}])");
     CharacteriseContext context = merged_context(arcs, 0.3, 0.1, 0.2, 0.4);

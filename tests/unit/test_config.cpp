@@ -18,17 +18,6 @@ using namespace stackarc;
 using namespace stackarc::test;
 namespace fs = std::filesystem;
 
-namespace {
-
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("stackarc_test_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
-
-}  // namespace
-
 // CONFIGURATION
 TEST(Config, ReadsTheProjectConfiguration) {
     Config config = read_config(std::string(STACKARC_SOURCE_DIR) + "/config/sky130hd.toml");
@@ -40,7 +29,7 @@ TEST(Config, ReadsTheProjectConfiguration) {
 }
 
 TEST(Config, UnknownKitFailsWithItsName) {
-    fs::path folder = scratch("config_kit");
+    fs::path folder = test_folder("config_kit");
     std::string text = read_text(std::string(STACKARC_SOURCE_DIR) + "/config/sky130hd.toml");
     text.replace(text.find("\"sky130hd\""), 10, "\"nokit\"");
     std::ofstream(folder / "nokit.toml") << text;
@@ -53,7 +42,7 @@ TEST(Config, UnknownKitFailsWithItsName) {
 }
 
 TEST(Config, GarbledOrMissingConfigurationFails) {
-    fs::path folder = scratch("config_bad");
+    fs::path folder = test_folder("config_bad");
     std::ofstream(folder / "garbled.toml") << "[kit\nname = 1\n";
     EXPECT_THROW(read_config((folder / "garbled.toml").string()), InputError);
     std::ofstream(folder / "short.toml") << "[kit]\nname = \"sky130hd\"\n";

@@ -28,7 +28,7 @@ struct Outcome {
 class CheckCsm : public ::testing::Test {
 protected:
     void SetUp() override {
-        folder_ = fresh_folder("stackarc_");
+        folder_ = test_folder();
         cell_dir_ = folder_ / "cells" / "tt" / "test_nand2";
         fs::create_directories(cell_dir_);
         options_.config = kConfig;

@@ -2,9 +2,11 @@
 
 #include <filesystem>
 
+#include "test_folder.h"
 #include "util/files.h"
 
 using namespace stackarc;
+using stackarc::test::test_folder;
 
 TEST(Files, Sha256KnownVectors) {
     EXPECT_EQ(sha256_hex(""), "e3b0c44298fc1c149afbf4c8996fb92427ae41e4649b934ca495991b7852b855");
@@ -12,11 +14,9 @@ TEST(Files, Sha256KnownVectors) {
 }
 
 TEST(Files, WriteIfChangedLeavesEqualFileAlone) {
-    auto path = (std::filesystem::temp_directory_path() / "stackarc_write_test.txt").string();
-    std::filesystem::remove(path);
+    auto path = (test_folder() / "write_test.txt").string();
     EXPECT_TRUE(write_if_changed(path, "one"));
     EXPECT_FALSE(write_if_changed(path, "one"));
     EXPECT_TRUE(write_if_changed(path, "two"));
     EXPECT_EQ(read_text(path), "two");
-    std::filesystem::remove(path);
 }

@@ -29,9 +29,9 @@ using nlohmann::json;
 
 namespace {
 
-// Fits inv_1, buf_8 and nand4_2 from the committed extracted netlists into a scratch build folder of this
-// process. ctest runs each test in a process of its own, so the fits take a lock and share one deck
-// cache, and a second process finds every deck there.
+// Fits inv_1, buf_8 and nand4_2 from the committed extracted netlists into a folder of this process,
+// which the tests that read the fits share. ctest runs each test in a process of its own, so the fits
+// take a lock and share one deck cache, and a second process finds every deck there.
 struct Fitted {
     fs::path folder;
     json inverter, buffer, nand;
@@ -41,7 +41,7 @@ const Fitted& fitted_cells() {
     static Fitted fitted = [] {
         if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
         Fitted result;
-        result.folder = scratch("fit_" + std::to_string(getpid()));
+        result.folder = process_folder("fitted_cells");
         fs::path shared = fs::temp_directory_path() / "stackarc_csm_shared";
         fs::create_directories(shared / "cache");
         int lock = open((shared / "lock").c_str(), O_CREAT | O_RDWR, 0644);

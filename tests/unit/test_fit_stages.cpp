@@ -5,8 +5,6 @@
 #include <set>
 #include <stdexcept>
 
-#include <unistd.h>
-
 #include <nlohmann/json.hpp>
 
 #include "commands.h"
@@ -25,10 +23,9 @@ using nlohmann::json;
 
 namespace {
 
-// The arcs that recognise finds in a committed netlist, in a folder of this process because ctest
-// runs the tests of this file side by side
+// The arcs that recognise finds in a committed netlist, in a folder of the running test
 json recognised_arcs(const std::string& cell, std::string& arcs_file) {
-    fs::path folder = scratch("stages_" + cell + "_" + std::to_string(getpid()));
+    fs::path folder = scratch("arcs_" + cell);
     std::string name = "sky130_fd_sc_hd__" + cell;
     arcs_file = (folder / "arcs.json").string();
     if (run_recognise({cell_path(cell), name, arcs_file}) != 0) throw std::runtime_error("recognise failed");
@@ -378,7 +375,7 @@ TEST(FitStages, FailedLeakageSweepFailsTheModel) {
 // and listed, and its key takes the failure, which the model then takes as its reason
 TEST(FitStages, FailedStageSweepDeckIsKeptAndListed) {
     FitContext context = with_model("nand4_2", "A", "rise");
-    fs::path folder = scratch("stages_runs_" + std::to_string(getpid()));
+    fs::path folder = scratch("stages_runs");
     SweepSetup& setup = context.setup;
     setup.cell = context.cell_name;
     setup.corner = context.corner;

@@ -7,6 +7,7 @@
 #include <string>
 
 #include "commands.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 #include "util/inputs_hash.h"
@@ -24,9 +25,7 @@ bool contains(const std::string& text, const std::string& part) { return text.fi
 class FlowInputs : public ::testing::Test {
 protected:
     void SetUp() override {
-        std::string pattern = (fs::temp_directory_path() / "stackarc_inputs_XXXXXX").string();
-        ASSERT_NE(mkdtemp(pattern.data()), nullptr);
-        root_ = pattern;
+        root_ = test::test_folder("project");
         write("CMakeLists.txt", "project(stackarc CXX)\n");
         write("config/sky130hd.toml", "[library]\nname = \"stackarc\"\n");
         write("extract/extract_cell.tcl", "extract all\n");
@@ -34,10 +33,6 @@ protected:
         write("src/liberty/writer.cpp", "// writer\n");
         write("templates/table.sp", "* table deck\n.end\n");
         write("tests/unit/test_a.cpp", "// not a flow input\n");
-    }
-
-    void TearDown() override {
-        if (!HasFailure()) fs::remove_all(root_);
     }
 
     void write(const std::string& relative, const std::string& text) {

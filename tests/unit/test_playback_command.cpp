@@ -425,7 +425,7 @@ TEST(JudgePlayback, WorstPointOfAMissedModelInBothOrders) {
 
 TEST(WritePlayback, CsvHoldsEveryRowAndCsmSpThePassingModels) {
     JudgedRun judged = judged_run();
-    judged.run.cell_dir = fresh_folder("stackarc_");
+    judged.run.cell_dir = test_folder();
     judged.run.fitted = read_model_file_text("* models of test_inv\n.subckt inv_a_fall in out vpwr vgnd\nR1 in out 1k\n.ends\n"
                                              ".subckt inv_a_rise in out vpwr vgnd\nR1 in out 2k\n.ends\n",
                                              "csm_fitted.sp");

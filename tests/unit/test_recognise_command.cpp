@@ -6,9 +6,11 @@
 #include <nlohmann/json.hpp>
 
 #include "commands.h"
+#include "test_folder.h"
 #include "util/files.h"
 
 using namespace stackarc;
+using stackarc::test::test_folder;
 
 namespace {
 
@@ -29,8 +31,7 @@ std::string error_of_recognise(const std::string& netlist, const std::string& ce
 }  // namespace
 
 TEST(Recognise, CommandWritesArcsJson) {
-    auto out = (std::filesystem::temp_directory_path() / "stackarc_recognise_test" / "arcs.json").string();
-    std::filesystem::remove_all(std::filesystem::path(out).parent_path());
+    auto out = (test_folder() / "recognise" / "arcs.json").string();
     RecogniseOptions options{cell_path("ebufn_2"), "sky130_fd_sc_hd__ebufn_2", out};
     ASSERT_EQ(run_recognise(options), 0);
 
@@ -60,12 +61,10 @@ TEST(Recognise, CommandWritesArcsJson) {
     auto written = std::filesystem::last_write_time(out);
     ASSERT_EQ(run_recognise(options), 0);
     EXPECT_EQ(std::filesystem::last_write_time(out), written);
-    std::filesystem::remove_all(std::filesystem::path(out).parent_path());
 }
 
 TEST(Recognise, BadNetlistsFailAndWriteNothing) {
-    auto folder = std::filesystem::temp_directory_path() / "stackarc_recognise_bad";
-    std::filesystem::remove_all(folder);
+    auto folder = test_folder() / "bad";
     struct Case {
         std::string file, cell;
         int line;
@@ -90,5 +89,4 @@ TEST(Recognise, BadNetlistsFailAndWriteNothing) {
         EXPECT_NE(message.find(item.words), std::string::npos) << message;
         EXPECT_FALSE(std::filesystem::exists(out));
     }
-    std::filesystem::remove_all(folder);
 }

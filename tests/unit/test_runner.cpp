@@ -5,18 +5,14 @@
 
 #include "spice/deck.h"
 #include "spice/runner.h"
+#include "test_folder.h"
 
 using namespace stackarc;
 namespace fs = std::filesystem;
 
 namespace {
 
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("stackarc_test_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
+fs::path scratch(const std::string& name) { return test::test_folder(name); }
 
 }  // namespace
 

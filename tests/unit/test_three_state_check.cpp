@@ -24,13 +24,6 @@ using nlohmann::json;
 
 namespace {
 
-fs::path scratch(const std::string& name) {
-    fs::path folder = fs::temp_directory_path() / ("stackarc_three_state_" + name);
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
-
 Table corners_table() {
     // every corner differs
     return {{0.01, 0.1, 0.5, 1.5}, {0.005, 0.02, 0.08}, {{1, 2, 3}, {4, 5, 7}, {8, 11, 13}, {17, 19, 23}}};
@@ -136,7 +129,7 @@ TEST(ThreeStateCheck, FivePercentOrTwoPicosecondsInBothSenses) {
 }
 
 TEST(ThreeStateCheck, MissingMismatchedOrGarbledInputsFail) {
-    fs::path folder = scratch("inputs");
+    fs::path folder = test_folder("inputs");
     CheckThreeStateOptions options;
     options.config = kSource + "/config/sky130hd.toml";
     options.corner = "tt";
@@ -156,7 +149,7 @@ TEST(ThreeStateCheck, MissingMismatchedOrGarbledInputsFail) {
 }
 
 TEST(ThreeStateCheck, ListWithoutAThreeStateCellFails) {
-    fs::path folder = scratch("none");
+    fs::path folder = test_folder("none");
     CheckThreeStateOptions options;
     options.config = kSource + "/config/sky130hd.toml";
     options.corner = "tt";
@@ -169,7 +162,7 @@ TEST(ThreeStateCheck, ListWithoutAThreeStateCellFails) {
 
 // STEPS OF THE CHECK
 TEST(ThreeStateCheck, StartNeedsOneNldmPerArcs) {
-    fs::path folder = scratch("start_run");
+    fs::path folder = test_folder("start_run");
     CheckThreeStateOptions options;
     options.config = kSource + "/config/sky130hd.toml";
     options.corner = "tt";
@@ -310,7 +303,7 @@ TEST(ThreeStateCheck, ReadCellAddsOnlyThreeStateCells) {
 }
 
 TEST(ThreeStateCheck, DeckPerTimingType) {
-    fs::path folder = scratch("decks");
+    fs::path folder = test_folder("decks");
     CellSetup setup = ebufn_setup(folder);
 
     Deck deck = three_state_deck(combinational_point(), setup, 3);
@@ -339,7 +332,7 @@ TEST(ThreeStateCheck, DeckPerTimingType) {
 
 // The time step is a twentieth of the lesser of the slew and the transition, within 0.2 to 2 ps
 TEST(ThreeStateCheck, DeckStepFollowsTheFasterEdge) {
-    CellSetup setup = ebufn_setup(scratch("steps"));
+    CellSetup setup = ebufn_setup(test_folder("steps"));
     auto step_of = [&](double slew_ns, double transition_ns) {
         ThreeStatePoint point = combinational_point();
         point.slew_ns = slew_ns;
@@ -406,7 +399,7 @@ TEST(ThreeStateCheck, RunThatDidNotRunGivesItsReason) {
 // One disable point through ngspice, on one thread
 TEST(ThreeStateCheck, RunGivesOneResultPerDeck) {
     if (!std::getenv("PDK_ROOT")) GTEST_FAIL() << "PDK_ROOT is not set";
-    fs::path folder = scratch("run");
+    fs::path folder = test_folder("run");
     ThreeStateRun run;
     run.corner.name = "tt";
     run.work = folder.string();

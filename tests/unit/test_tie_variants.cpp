@@ -10,10 +10,12 @@
 #include "liberty/group_writer.h"
 #include "liberty/reader.h"
 #include "liberty/tie_variants.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 
 using namespace stackarc;
+using stackarc::test::test_folder;
 namespace fs = std::filesystem;
 
 namespace {
@@ -219,18 +221,16 @@ TEST(TieVariants, WrittenLibraryReadsBackTheSame) {
 
 // COMMAND AND BAD INPUT
 TEST(TieVariants, CommandWritesLibraryAndTechmap) {
-    fs::path folder = fs::temp_directory_path() / "stackarc_TieVariantsCommand";
-    fs::remove_all(folder);
+    fs::path folder = test_folder() / "tie";
     TieVariantsOptions options{case_path("tie_test.lib"), (folder / "tied.lib").string(), (folder / "tie.v").string()};
     ASSERT_EQ(run_tie_variants(options), 0);
     auto root = liberty::read_liberty_file(options.out);
     EXPECT_EQ(library_of(root).children("cell").size(), 5u);
     EXPECT_NE(read_text(options.techmap).find("module test_nand4__tie_A_C_D"), std::string::npos);
-    fs::remove_all(folder);
 }
 
 TEST(TieVariants, MissingOrGarbledFileFailsNamingIt) {
-    fs::path folder = fs::temp_directory_path() / "stackarc_TieVariantsBad";
+    fs::path folder = test_folder() / "bad";
     std::string out = (folder / "tied.lib").string(), techmap = (folder / "tie.v").string();
 
     std::string missing = case_path("absent.lib");

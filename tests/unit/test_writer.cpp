@@ -12,11 +12,13 @@
 #include "liberty/nldm_cell.h"
 #include "liberty/reader.h"
 #include "liberty/writer.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 
 using namespace stackarc;
 using nlohmann::json;
+using stackarc::test::test_folder;
 namespace fs = std::filesystem;
 
 namespace {
@@ -24,14 +26,6 @@ namespace {
 std::string source_path(const std::string& relative) { return std::string(STACKARC_SOURCE_DIR) + "/" + relative; }
 
 std::string case_path(const std::string& name) { return source_path("tests/cases/liberty/" + name); }
-
-fs::path fresh_folder() {
-    auto* info = ::testing::UnitTest::GetInstance()->current_test_info();
-    fs::path folder = fs::temp_directory_path() / ("stackarc_" + std::string(info->name()));
-    fs::remove_all(folder);
-    fs::create_directories(folder);
-    return folder;
-}
 
 LibertyOptions options_for(const fs::path& out, std::vector<std::string> inputs) {
     LibertyOptions options;
@@ -43,7 +37,7 @@ LibertyOptions options_for(const fs::path& out, std::vector<std::string> inputs)
 }
 
 std::string written_library() {
-    fs::path out = fresh_folder() / "stackarc_tt.lib";
+    fs::path out = test_folder() / "stackarc_tt.lib";
     EXPECT_EQ(run_liberty(options_for(out, {case_path("test_nand2.nldm.json"), case_path("test_ebufn.nldm.json")})), 0);
     return read_text(out.string());
 }
@@ -114,7 +108,7 @@ TEST(LibertyWriter, LeavesFailuresOut) {
 }
 
 TEST(LibertyWriter, SecondRunLeavesEqualFileAlone) {
-    fs::path out = fresh_folder() / "stackarc_tt.lib";
+    fs::path out = test_folder() / "stackarc_tt.lib";
     auto options = options_for(out, {case_path("test_nand2.nldm.json")});
     run_liberty(options);
     EXPECT_FALSE(write_if_changed(out.string(), liberty::write_library(
@@ -221,21 +215,21 @@ TEST(LibertyWriter, ReadBackGivesSameNumbers) {
 // BAD INPUT
 
 TEST(LibertyWriter, ValuesNotMatchingIndicesFailAndWriteNothing) {
-    fs::path out = fresh_folder() / "stackarc_tt.lib";
+    fs::path out = test_folder() / "stackarc_tt.lib";
     auto options = options_for(out, {case_path("test_nand2.nldm.json"), case_path("values_not_matching_indices.nldm.json")});
     EXPECT_THROW(run_liberty(options), InputError);
     EXPECT_FALSE(fs::exists(out));
 }
 
 TEST(LibertyWriter, MissingKeyFailsAndWritesNothing) {
-    fs::path out = fresh_folder() / "stackarc_tt.lib";
+    fs::path out = test_folder() / "stackarc_tt.lib";
     auto options = options_for(out, {case_path("missing_key.nldm.json")});
     EXPECT_THROW(run_liberty(options), InputError);
     EXPECT_FALSE(fs::exists(out));
 }
 
 TEST(LibertyWriter, BadInputLeavesOldLibraryAlone) {
-    fs::path out = fresh_folder() / "stackarc_tt.lib";
+    fs::path out = test_folder() / "stackarc_tt.lib";
     write_if_changed(out.string(), "old");
     auto options = options_for(out, {case_path("test_nand2.nldm.json"), case_path("missing_key.nldm.json")});
     EXPECT_THROW(run_liberty(options), InputError);
@@ -243,13 +237,13 @@ TEST(LibertyWriter, BadInputLeavesOldLibraryAlone) {
 }
 
 TEST(LibertyWriter, MissingInputFails) {
-    fs::path out = fresh_folder() / "stackarc_tt.lib";
+    fs::path out = test_folder() / "stackarc_tt.lib";
     EXPECT_ANY_THROW(run_liberty(options_for(out, {case_path("absent.nldm.json")})));
     EXPECT_FALSE(fs::exists(out));
 }
 
 TEST(LibertyWriter, OtherCornerFails) {
-    fs::path folder = fresh_folder();
+    fs::path folder = test_folder();
     json document = json::parse(read_text(case_path("test_nand2.nldm.json")));
     document["corner"] = "ss";
     write_if_changed((folder / "nldm.json").string(), document.dump());
@@ -280,7 +274,7 @@ TEST(LibertyWriter, ThresholdsAndMaximumTransitionFromOnePlace) {
     }
 
     // the limit follows the config's grid, in the header and on every input pin
-    fs::path folder = fresh_folder();
+    fs::path folder = test_folder();
     std::string config = read_text(source_path("config/sky130hd.toml"));
     std::string from = "max_output_transition_ns = 1.5";
     ASSERT_NE(config.find(from), std::string::npos);
@@ -296,7 +290,7 @@ TEST(LibertyWriter, ThresholdsAndMaximumTransitionFromOnePlace) {
 }
 
 TEST(LibertyWriter, MissingOrNonPositiveMaximumTransitionFails) {
-    fs::path folder = fresh_folder();
+    fs::path folder = test_folder();
     std::string config = read_text(source_path("config/sky130hd.toml"));
     std::string from = "max_output_transition_ns = 1.5\n";
     size_t at = config.find(from);
@@ -333,7 +327,7 @@ CommandResult run_command(const std::string& command) {
 }  // namespace
 
 TEST(LibertyWriter, OpenStaReadsLibraryCleanly) {
-    fs::path folder = fresh_folder();
+    fs::path folder = test_folder();
     fs::path out = folder / "stackarc_tt.lib";
     ASSERT_EQ(run_liberty(options_for(out, {case_path("test_nand2.nldm.json"), case_path("test_ebufn.nldm.json")})), 0);
     write_if_changed((folder / "read.tcl").string(),
@@ -347,7 +341,7 @@ TEST(LibertyWriter, OpenStaReadsLibraryCleanly) {
 }
 
 TEST(LibertyWriter, YosysReadsLibraryCleanly) {
-    fs::path out = fresh_folder() / "stackarc_tt.lib";
+    fs::path out = test_folder() / "stackarc_tt.lib";
     ASSERT_EQ(run_liberty(options_for(out, {case_path("test_nand2.nldm.json"), case_path("test_ebufn.nldm.json")})), 0);
 
     CommandResult yosys = run_command("yosys -p 'read_liberty -lib " + out.string() + "'");
