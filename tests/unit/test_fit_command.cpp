@@ -247,6 +247,43 @@ TEST(HandCheck, ClosedFormInverterDelayAgainstSimulation) {
     EXPECT_GT(std::fabs(swapped_ns - simulated_ns), 0.2 * simulated_ns) << "a swapped edge must show";
 }
 
+// DEVICE LAWS
+namespace {
+
+// Subthreshold parameters that the device laws of one polarity left on an end of their range, each
+// named with its cell and device; every law must carry the term and have points judged in log
+std::string subthreshold_on_bounds(const Fitted& fitted, const std::string& polarity) {
+    std::string found;
+    int laws = 0;
+    for (const json* document : {&fitted.inverter, &fitted.buffer, &fitted.nand}) {
+        for (const auto& device : document->at("device_laws")) {
+            if (device.at("polarity") != polarity) continue;
+            ++laws;
+            std::string where = document->at("cell").get<std::string>() + " " + device.at("gate").get<std::string>() + " " +
+                                device.at("top").get<std::string>() + " to " + device.at("bottom").get<std::string>();
+            const json& fit = device.at("fit");
+            std::cerr << polarity << " " << where << ": subthreshold rms " << fit.at("log_rms_decades").get<double>()
+                      << " decades over " << fit.at("log_samples").get<int>() << " points\n";
+            EXPECT_GT(device.at("law").at("sub_n").get<double>(), 0) << where;
+            EXPECT_GT(fit.at("log_samples").get<int>(), 0) << where;
+            for (const auto& name : fit.at("at_bound"))
+                if (name.get<std::string>().rfind("sub_", 0) == 0) found += where + ": " + name.get<std::string>() + "\n";
+        }
+    }
+    EXPECT_EQ(laws, 7) << polarity << " laws of inv_1, buf_8 and nand4_2";
+    return found;
+}
+
+}  // namespace
+
+TEST(DeviceLaws, NmosSubthresholdTermEndsOffItsBounds) {
+    EXPECT_EQ(subthreshold_on_bounds(fitted_cells(), "nmos"), "");
+}
+
+TEST(DeviceLaws, PmosSubthresholdTermEndsOffItsBounds) {
+    EXPECT_EQ(subthreshold_on_bounds(fitted_cells(), "pmos"), "");
+}
+
 // BAD INPUT
 TEST(FitCommand, MissingOrGarbledArcsFail) {
     fs::path folder = scratch("fit_bad");

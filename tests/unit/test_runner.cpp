@@ -51,3 +51,48 @@ TEST(ResultCache, MissingIncludeFails) {
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 1);
     EXPECT_ANY_THROW(runner.cache_key(deck));
 }
+
+// SERVED COUNT
+// Decks named by their resistor so that each has its own key
+namespace {
+
+Deck tiny_deck(int ohms) {
+    std::string name = "r" + std::to_string(ohms);
+    return Deck{name, "* served count " + name + "\nV1 a 0 1\nR1 a 0 " + std::to_string(ohms) + "\n.op\n.end\n", {}};
+}
+
+int cached_count(const std::vector<DeckResult>& results) {
+    int count = 0;
+    for (const auto& result : results) {
+        EXPECT_TRUE(result.ran) << result.name << ": " << result.message;
+        if (result.cached) ++count;
+    }
+    return count;
+}
+
+}  // namespace
+
+TEST(ResultCache, ServedCountsTheDecksFromTheCache) {
+    fs::path folder = scratch("served_count");
+    std::string runs = (folder / "runs").string(), cache = (folder / "cache").string();
+
+    // none of 3 in the cache
+    Runner first(runs, cache, 1);
+    auto results = first.run({tiny_deck(1000), tiny_deck(2000), tiny_deck(3000)}, "empty cache");
+    EXPECT_EQ(cached_count(results), 0);
+    EXPECT_EQ(first.served(), 0);
+    EXPECT_EQ(first.simulated(), 3);
+
+    // 2 of 4, then 4 of 5 on the same runner
+    Runner second(runs, cache, 1);
+    results = second.run({tiny_deck(1000), tiny_deck(4000), tiny_deck(3000), tiny_deck(5000)}, "two cached");
+    EXPECT_EQ(cached_count(results), 2);
+    EXPECT_TRUE(results[0].cached && !results[1].cached && results[2].cached && !results[3].cached);
+    EXPECT_EQ(second.served(), 2);
+    EXPECT_EQ(second.simulated(), 2);
+    results = second.run({tiny_deck(5000), tiny_deck(6000), tiny_deck(4000), tiny_deck(2000), tiny_deck(1000)}, "four cached");
+    EXPECT_EQ(cached_count(results), 4);
+    EXPECT_FALSE(results[1].cached);
+    EXPECT_EQ(second.served(), 2 + 4);
+    EXPECT_EQ(second.simulated(), 2 + 1);
+}

@@ -113,6 +113,22 @@ TEST(SweepReaders, LeakSweepNeedsEveryLevel) {
     EXPECT_THROW(read_leak_sweep(lines, 3, 1.8, 3, "too few nets"), RunError);
 }
 
+// The message names the run, then the level read from it, then the level of the axis
+TEST(SweepReaders, OffAxisLeakLevelNamesRunFoundAndExpected) {
+    auto message = [](const std::vector<std::string>& lines, const std::string& source) {
+        try {
+            read_leak_sweep(lines, 3, 1.8, 2, source);
+        } catch (const RunError& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    std::vector<std::string> low{"@leak 0 0 0 0", "@leak 1 0.8 1e-12 2e-12", "@leak 2 1.8 2e-12 4e-12"};
+    EXPECT_EQ(message(low, "stage1_leak0"), "stage1_leak0: level 0.8 V where the grid has 0.9 V");
+    std::vector<std::string> high{"@leak 0 0 0 0", "@leak 1 0.9 1e-12 2e-12", "@leak 2 1.85 2e-12 4e-12"};
+    EXPECT_EQ(message(high, "stage2_leak3"), "stage2_leak3: level 1.85 V where the grid has 1.8 V");
+}
+
 TEST(SweepReaders, DeviceSweepChecksItsBottomLevels) {
     DeviceRequest request;
     request.points = 2;
