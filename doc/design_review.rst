@@ -315,7 +315,7 @@ Bringing a2bb2o_1, mux2i_1 and o311ai_1 in changed the plan in four places: a st
    * - Playback counts disagreed in the plan, and 88 models at 20 points scale to about 39 minutes on two cores, which with characterisation and signoff would pass 60 minutes.
      - low
      - One list of 25 points. With the whole set, a two-core CI run of 38fe531 took 64.7 minutes, so CI fits and plays back the first sensitising state of each pin pair and edge (36 of 82 models), and the others are printed as outside the CI list.
-     - ``CheckCsm.ModelOutsideTheCiListIsPrintedAndNeedsNoRow``, and the CI times in ``reports/tt_three_cells.md``.
+     - The CI times in ``reports/tt_three_cells.md``. The CI list and its test were later replaced by the fixed CI sample (findings 16 to 20 below), whose two-core time is in ``reports/ci_sample.md``.
 
 Review of the changes after that review
 ---------------------------------------

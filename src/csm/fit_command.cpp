@@ -54,10 +54,11 @@ int run_fit(const FitOptions& options) {
     Config config = read_config(options.config);
     const Corner& corner = config.corner(options.corner);
     json arcs = read_json_file(options.arcs, "arcs file");
-    FitContext context = open_cell(options, config, corner, arcs);
-    const std::string& cell_name = context.cell_name;
+    // the run folder is held before any file of the cell is touched
+    std::string cell_name = text_at(arcs, "cell", options.arcs);
     fs::path work = fs::absolute(options.work);
     Runner runner((work / "runs" / corner.name / (cell_name + "_csm")).string(), (work / "cache").string(), options.jobs);
+    FitContext context = open_cell(options, config, corner, arcs);
     std::cerr << cell_name << " at " << corner.name << ": fitting current-source models with " << runner.jobs()
               << " runs at a time\n";
 

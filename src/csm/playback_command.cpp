@@ -74,10 +74,14 @@ PlaybackRun read_playback_inputs(const PlaybackOptions& options) {
     return run;
 }
 
+fs::path playback_run_folder(const PlaybackRun& run, const std::string& work) {
+    return fs::absolute(work) / "runs" / run.corner.name / run.cell.cell / "playback";
+}
+
 void prepare_playback_folders(PlaybackRun& run, const std::string& work) {
     run.work = fs::absolute(work);
     run.setup.model_file = write_model_file(run.config, run.corner, run.setup.template_dir, run.work.string());
-    run.run_dir = run.work / "runs" / run.corner.name / run.cell.cell / "playback";
+    run.run_dir = playback_run_folder(run, work);
     run.failed_dir = run.cell_dir / "playback_failed";
     fs::remove_all(run.failed_dir);
 }
@@ -333,8 +337,10 @@ namespace stackarc {
 int run_playback(const PlaybackOptions& options) {
     using namespace csm;
     PlaybackRun run = read_playback_inputs(options);
+    // the run folder is held before any file of the cell is touched
+    Runner runner(playback_run_folder(run, options.work).string(), (fs::absolute(options.work) / "cache").string(),
+                  options.jobs);
     prepare_playback_folders(run, options.work);
-    Runner runner(run.run_dir.string(), (run.work / "cache").string(), options.jobs);
 
     plan_playback(run);
     print_playback_plan(run, runner.jobs(), std::cerr);

@@ -87,6 +87,9 @@ struct PlaybackJudgement {
 PlaybackRun read_playback_inputs(const PlaybackOptions& options);
 
 // Writes the corner's model file and clears the folder of kept failures
+// Run folder of a cell's playback under the work folder
+std::filesystem::path playback_run_folder(const PlaybackRun& run, const std::string& work);
+
 void prepare_playback_folders(PlaybackRun& run, const std::string& work);
 
 // One job a shape and load of every fitted model, one a shape of a disable model; a model without

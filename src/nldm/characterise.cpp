@@ -118,13 +118,14 @@ int run_characterise(const CharacteriseOptions& options) {
     context.grid = config.grid;
     read_cell_inputs(context, options, corner);
 
-    // MODELS
+    // RUN FOLDER AND MODELS
+    // the run folder is held before any file of the cell is touched
     fs::path work = fs::absolute(options.work);
+    Runner runner((work / "runs" / corner.name / context.setup.cell).string(), (work / "cache").string(), options.jobs);
+    context.runner = &runner;
     context.setup.model_file = write_model_file(config, corner, context.setup.template_dir, work.string());
     context.failed_dir = fs::path(options.out).parent_path() / "failed";
     fs::remove_all(context.failed_dir);
-    Runner runner((work / "runs" / corner.name / context.setup.cell).string(), (work / "cache").string(), options.jobs);
-    context.runner = &runner;
     std::cerr << context.setup.cell << " at " << corner.name << ": characterising with " << runner.jobs()
               << " ngspice runs at a time\n";
 

@@ -1,5 +1,7 @@
 #include "spice/runner.h"
 
+#include <fcntl.h>
+#include <sys/file.h>
 #include <sys/resource.h>
 #include <sys/wait.h>
 #include <unistd.h>
@@ -12,15 +14,45 @@
 #include <thread>
 
 #include "spice/measure.h"
+#include "util/error.h"
 #include "util/files.h"
 
 namespace stackarc {
 
 namespace fs = std::filesystem;
 
+// RUN FOLDER LOCK
+// flock() belongs to the open file, so it also keeps out a second runner of the same process. The
+// lock file stays behind, because removing it would let a third run lock a fresh file beside it.
 Runner::Runner(std::string work_dir, std::string cache_dir, int jobs)
     : work_dir_(std::move(work_dir)), cache_dir_(std::move(cache_dir)), jobs_(jobs) {
     if (jobs_ <= 0) jobs_ = std::max(1u, std::thread::hardware_concurrency());
+    fs::create_directories(work_dir_);
+    std::string lock_path = (fs::path(work_dir_) / "run.lock").string();
+    lock_fd_ = ::open(lock_path.c_str(), O_RDWR | O_CREAT | O_CLOEXEC, 0644);
+    if (lock_fd_ < 0) throw RunError(lock_path + ": cannot open the run folder's lock");
+    if (::flock(lock_fd_, LOCK_EX | LOCK_NB) != 0) {
+        std::string holder;
+        try {
+            holder = read_text(lock_path);
+        } catch (const std::exception&) {
+        }
+        while (!holder.empty() && holder.back() == '\n') holder.pop_back();
+        ::close(lock_fd_);
+        lock_fd_ = -1;
+        throw RunError("run folder " + work_dir_ + " is in use by another run" +
+                       (holder.empty() ? "" : " (" + holder + ")") +
+                       "; wait for it to end, or give this run another work folder");
+    }
+    std::string holder = "process " + std::to_string(::getpid()) + "\n";
+    if (::ftruncate(lock_fd_, 0) != 0 || ::write(lock_fd_, holder.data(), holder.size()) < 0) {
+        ::close(lock_fd_);
+        throw RunError(lock_path + ": cannot write the run folder's lock");
+    }
+}
+
+Runner::~Runner() {
+    if (lock_fd_ >= 0) ::close(lock_fd_);
 }
 
 std::string Runner::file_hash(const std::string& path) {

@@ -17,9 +17,15 @@ struct DeckResult {
     std::string run_folder;               // where the deck and its log are kept after a failure
 };
 
+// A runner holds its run folder for its whole life: a second runner on the same folder, in this
+// process or another, stops at once with an error that names the holder, so two runs never share
+// worker folders.
 class Runner {
 public:
     Runner(std::string work_dir, std::string cache_dir, int jobs);
+    ~Runner();
+    Runner(const Runner&) = delete;
+    Runner& operator=(const Runner&) = delete;
 
     // Runs every deck once, or serves it from the cache; results come back in the decks' order
     std::vector<DeckResult> run(const std::vector<Deck>& decks, const std::string& label);
@@ -38,6 +44,7 @@ private:
 
     std::string work_dir_;
     std::string cache_dir_;
+    int lock_fd_ = -1;
     int jobs_;
     int simulated_ = 0;
     int served_ = 0;

@@ -77,7 +77,7 @@ const char* kBinateText = R"lib(library (binate) {
 // By increasing area: test_mux2i (S, A0, A1) gives NAND2 (A0 tied to S) and NOR2 (A1 tied to S),
 // and the third partition does not depend on S. test_nand4 then adds only NAND3, because every
 // two-block partition of it is NAND2.
-TEST(TieVariants, CountFunctionAndPins) {
+TEST(TieVariants, CountFunctionPinsAndCapacitance) {
     auto tied = liberty::make_tie_variants(test_library(), "tie_test.lib");
     EXPECT_EQ(names_of(tied),
               (std::vector<std::string>{"test_mux2i__tie_S_A1", "test_mux2i__tie_S_A0", "test_nand4__tie_A_C_D"}));
