@@ -31,8 +31,6 @@ inline logic::CellLogic sample_cell(const std::string& cell) {
 using test::process_folder;
 using test::test_folder;
 
-inline std::filesystem::path scratch(const std::string& name) { return test_folder(name); }
-
 // Runs one deck and returns the numbers of its "@point 0 ..." line
 inline std::vector<double> run_point(Runner& runner, const std::string& name, const std::string& text, size_t count) {
     auto results = runner.run({Deck{name, text, {}}}, name);

@@ -123,7 +123,7 @@ TEST(CouplingTable, InterpolatesOffTheGridAndInTheLastInterval) {
 // grid in both axes, in the last interval of both and beyond the rails, on a table whose corners
 // all differ.
 TEST(CapacitanceExpression, NgspiceInterpolatesAsTheTable) {
-    fs::path folder = scratch("capacitance_expression");
+    fs::path folder = test_folder("capacitance_expression");
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
     VoltageTable table;
     table.vin = {0.0, 0.9, 1.8};
@@ -145,7 +145,7 @@ TEST(CapacitanceExpression, NgspiceInterpolatesAsTheTable) {
 // The leakage curve of a kept net in ngspice equals linear interpolation off its points and in its
 // last interval, and holds its end values beyond them
 TEST(CurveExpression, NgspiceInterpolatesAsTheCurve) {
-    fs::path folder = scratch("curve_expression");
+    fs::path folder = test_folder("curve_expression");
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
     const std::vector<double> volts = {0.0, 0.6, 1.2, 1.8}, current = {1.0, 3.0, 4.0, 9.0};
     const std::vector<std::pair<double, double>> points = {{0.3, 2.0}, {1.5, 6.5}, {1.7, 49.0 / 6}, {2.2, 9.0}, {-0.3, 1.0}};

@@ -286,7 +286,7 @@ TEST(DeviceLaws, PmosSubthresholdTermEndsOffItsBounds) {
 
 // BAD INPUT
 TEST(FitCommand, MissingOrGarbledArcsFail) {
-    fs::path folder = scratch("fit_bad");
+    fs::path folder = test_folder("fit_bad");
     FitOptions options{(folder / "none.json").string(), kSource + "/config/sky130hd.toml", "tt",
                        (folder / "out" / "csm.json").string(), folder.string(), 1};
     EXPECT_THROW(run_fit(options), InputError);

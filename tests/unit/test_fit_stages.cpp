@@ -25,7 +25,7 @@ namespace {
 
 // The arcs that recognise finds in a committed netlist, in a folder of the running test
 json recognised_arcs(const std::string& cell, std::string& arcs_file) {
-    fs::path folder = scratch("arcs_" + cell);
+    fs::path folder = test_folder("arcs_" + cell);
     std::string name = "sky130_fd_sc_hd__" + cell;
     arcs_file = (folder / "arcs.json").string();
     if (run_recognise({cell_path(cell), name, arcs_file}) != 0) throw std::runtime_error("recognise failed");
@@ -375,7 +375,7 @@ TEST(FitStages, FailedLeakageSweepFailsTheModel) {
 // and listed, and its key takes the failure, which the model then takes as its reason
 TEST(FitStages, FailedStageSweepDeckIsKeptAndListed) {
     FitContext context = with_model("nand4_2", "A", "rise");
-    fs::path folder = scratch("stages_runs");
+    fs::path folder = test_folder("stages_runs");
     SweepSetup& setup = context.setup;
     setup.cell = context.cell_name;
     setup.corner = context.corner;

@@ -150,7 +150,7 @@ TEST(SweepReaders, DeviceSweepChecksItsBottomLevels) {
 // the output's own capacitance. At nand4_2 A with the input high and the output at 0.3 V, holding
 // them would hide a large part of it.
 TEST(CapacitanceGrid, InnerNetsOfASingleSourceStageStayFree) {
-    fs::path folder = scratch("inner_nets");
+    fs::path folder = test_folder("inner_nets");
     Config config = read_config(kSource + "/config/sky130hd.toml");
     std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__nand4_2.spice";
     logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__nand4_2"));
@@ -186,7 +186,7 @@ TEST(CapacitanceGrid, InnerNetsOfASingleSourceStageStayFree) {
 // in the extraction). Left free, it followed S through the inverter, whose gain near 0.8 V showed
 // as several fF in S's column of the kept nets.
 TEST(CapacitanceGrid, SwitchingGateBesideTheInputIsExcited) {
-    fs::path folder = scratch("side_gate");
+    fs::path folder = test_folder("side_gate");
     Config config = read_config(kSource + "/config/sky130hd.toml");
     std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__mux2i_1.spice";
     logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__mux2i_1"));
@@ -247,7 +247,7 @@ TEST(CapacitanceGrid, SwitchingGateBesideTheInputIsExcited) {
 // adds shows as a negative own capacitance of a_392_47#. The model ties that gate to VDD, and so
 // does the grid.
 TEST(CapacitanceGrid, GateOffTheModelIsHeld) {
-    fs::path folder = scratch("held_gate");
+    fs::path folder = test_folder("held_gate");
     Config config = read_config(kSource + "/config/sky130hd.toml");
     std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__ebufn_2.spice";
     logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__ebufn_2"));
