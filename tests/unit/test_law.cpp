@@ -133,7 +133,7 @@ TEST(Law, ParametersRoundTripAndCountIsChecked) {
 // reversed, with the body effect, with the limit factor (knee above and below 1) and with the
 // subthreshold term; it must give the C++ value.
 TEST(LawExpression, NgspiceGivesTheSameCurrent) {
-    fs::path folder = scratch("law_expression");
+    fs::path folder = test_folder("law_expression");
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
     Law law = sample_law();
     Law limited = law;

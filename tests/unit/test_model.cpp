@@ -175,7 +175,7 @@ TEST(ModelWriter, StageAfterASideStageTakesTheArcInput) {
 // stages, every stepping method fails and the pseudo-transient operating point leaves Z away from
 // VDD (near 0 V in the playback decks, 2.13 V in this one).
 TEST(FittedModels, EnableModelStartsAtTheOtherRail) {
-    fs::path folder = scratch("enable_start");
+    fs::path folder = test_folder("enable_start");
     Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
     std::string model = read_text(kSource + "/tests/cases/csm/ebufn_2/enable_fall_model.sp");
     std::string floor = "Rfloor_s1 s1 vgnd 1e+15\n";

@@ -113,6 +113,22 @@ TEST(SweepReaders, LeakSweepNeedsEveryLevel) {
     EXPECT_THROW(read_leak_sweep(lines, 3, 1.8, 3, "too few nets"), RunError);
 }
 
+// The message names the run, then the level read from it, then the level of the axis
+TEST(SweepReaders, OffAxisLeakLevelNamesRunFoundAndExpected) {
+    auto message = [](const std::vector<std::string>& lines, const std::string& source) {
+        try {
+            read_leak_sweep(lines, 3, 1.8, 2, source);
+        } catch (const RunError& error) {
+            return std::string(error.what());
+        }
+        return std::string("no error");
+    };
+    std::vector<std::string> low{"@leak 0 0 0 0", "@leak 1 0.8 1e-12 2e-12", "@leak 2 1.8 2e-12 4e-12"};
+    EXPECT_EQ(message(low, "stage1_leak0"), "stage1_leak0: level 0.8 V where the grid has 0.9 V");
+    std::vector<std::string> high{"@leak 0 0 0 0", "@leak 1 0.9 1e-12 2e-12", "@leak 2 1.85 2e-12 4e-12"};
+    EXPECT_EQ(message(high, "stage2_leak3"), "stage2_leak3: level 1.85 V where the grid has 1.8 V");
+}
+
 TEST(SweepReaders, DeviceSweepChecksItsBottomLevels) {
     DeviceRequest request;
     request.points = 2;
@@ -134,7 +150,7 @@ TEST(SweepReaders, DeviceSweepChecksItsBottomLevels) {
 // the output's own capacitance. At nand4_2 A with the input high and the output at 0.3 V, holding
 // them would hide a large part of it.
 TEST(CapacitanceGrid, InnerNetsOfASingleSourceStageStayFree) {
-    fs::path folder = scratch("inner_nets");
+    fs::path folder = test_folder("inner_nets");
     Config config = read_config(kSource + "/config/sky130hd.toml");
     std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__nand4_2.spice";
     logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__nand4_2"));
@@ -170,7 +186,7 @@ TEST(CapacitanceGrid, InnerNetsOfASingleSourceStageStayFree) {
 // in the extraction). Left free, it followed S through the inverter, whose gain near 0.8 V showed
 // as several fF in S's column of the kept nets.
 TEST(CapacitanceGrid, SwitchingGateBesideTheInputIsExcited) {
-    fs::path folder = scratch("side_gate");
+    fs::path folder = test_folder("side_gate");
     Config config = read_config(kSource + "/config/sky130hd.toml");
     std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__mux2i_1.spice";
     logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__mux2i_1"));
@@ -231,7 +247,7 @@ TEST(CapacitanceGrid, SwitchingGateBesideTheInputIsExcited) {
 // adds shows as a negative own capacitance of a_392_47#. The model ties that gate to VDD, and so
 // does the grid.
 TEST(CapacitanceGrid, GateOffTheModelIsHeld) {
-    fs::path folder = scratch("held_gate");
+    fs::path folder = test_folder("held_gate");
     Config config = read_config(kSource + "/config/sky130hd.toml");
     std::string netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__ebufn_2.spice";
     logic::CellLogic cell = logic::analyse_cell(netlist::read_subcircuit(netlist, "sky130_fd_sc_hd__ebufn_2"));

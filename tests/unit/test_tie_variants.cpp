@@ -10,10 +10,12 @@
 #include "liberty/group_writer.h"
 #include "liberty/reader.h"
 #include "liberty/tie_variants.h"
+#include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
 
 using namespace stackarc;
+using stackarc::test::test_folder;
 namespace fs = std::filesystem;
 
 namespace {
@@ -77,7 +79,7 @@ const char* kBinateText = R"lib(library (binate) {
 // By increasing area: test_mux2i (S, A0, A1) gives NAND2 (A0 tied to S) and NOR2 (A1 tied to S),
 // and the third partition does not depend on S. test_nand4 then adds only NAND3, because every
 // two-block partition of it is NAND2.
-TEST(TieVariants, CountFunctionAndPins) {
+TEST(TieVariants, CountFunctionPinsAndCapacitance) {
     auto tied = liberty::make_tie_variants(test_library(), "tie_test.lib");
     EXPECT_EQ(names_of(tied),
               (std::vector<std::string>{"test_mux2i__tie_S_A1", "test_mux2i__tie_S_A0", "test_nand4__tie_A_C_D"}));
@@ -219,18 +221,16 @@ TEST(TieVariants, WrittenLibraryReadsBackTheSame) {
 
 // COMMAND AND BAD INPUT
 TEST(TieVariants, CommandWritesLibraryAndTechmap) {
-    fs::path folder = fs::temp_directory_path() / "stackarc_TieVariantsCommand";
-    fs::remove_all(folder);
+    fs::path folder = test_folder() / "tie";
     TieVariantsOptions options{case_path("tie_test.lib"), (folder / "tied.lib").string(), (folder / "tie.v").string()};
     ASSERT_EQ(run_tie_variants(options), 0);
     auto root = liberty::read_liberty_file(options.out);
     EXPECT_EQ(library_of(root).children("cell").size(), 5u);
     EXPECT_NE(read_text(options.techmap).find("module test_nand4__tie_A_C_D"), std::string::npos);
-    fs::remove_all(folder);
 }
 
 TEST(TieVariants, MissingOrGarbledFileFailsNamingIt) {
-    fs::path folder = fs::temp_directory_path() / "stackarc_TieVariantsBad";
+    fs::path folder = test_folder() / "bad";
     std::string out = (folder / "tied.lib").string(), techmap = (folder / "tie.v").string();
 
     std::string missing = case_path("absent.lib");
