@@ -40,7 +40,11 @@ A runner takes an exclusive `flock` on `run.lock` in its run folder and holds it
 
 | run | commit | machine | command | exit | verdict | wall time |
 |---|---|---|---|---|---|---|
-| whole library | LIB16_COMMIT | 8 cores | `make check-library` on a fresh clone | LIB16_EXIT | LIB16_VERDICT | LIB16_TIME |
-| CI sample | CI16_COMMIT | 2 cores (`taskset -c 0,1`), empty HOME | `bash .ci/run` on a fresh clone | CI16_EXIT | CI16_VERDICT | CI16_TIME |
+| whole library | 01f3ecb | 8 cores | `make check-library` on a fresh clone | 0 | SIGNOFF OPEN | 1389 s (23.2 min) |
+| CI sample | 1e1b523 | 2 cores (`taskset -c 0,1`), empty HOME | `bash .ci/run` on a fresh clone | 0 | SIGNOFF OPEN | 1649 s (27.5 min) |
 
-The unit tests went from 410 to 430 (ctest 414 to 434, one of them the listed miss).
+The unit tests went from 410 to 430 (ctest 414 to 434, one of them the listed miss), and all 434 passed in the whole-library run. signoff passed lock, rebuilt, logic, reference and faults (2 of 2) and left liberty (25 of 27) and arcs (435 of 452) open under the same rows as before. The first try of this run, on 7ebd8d9, failed signoff's lock check because the miss stood under a key `tests:` that the locked list does not hold.
+
+The library of 01f3ecb is committed. Its tables are those of the run of ca46efc but for two entries of mux2i_1's A0 to Y `cell_fall` (0.0293768 and 0.0508111 ns against 0.0293767 and 0.050811 ns), which move with the order in which Magic writes the extracted capacitors (`reports/stage_split.md`). Every `csm.json`, `csm.sp`, `csm_fitted.sp` and `playback.csv` is the same as in the run of a33a7f5.
+
+The CI run's phases were 180 s for the tool and `make check-inputs`, 228 s for the sample's library, 354 s for its 16 current-source models, and 886 s for `make check` (434 of 434 unit tests in 170 s, the listed miss among them, and signoff's faults in 468 s). That is 125 s more than the run of 3d3e239. The unit tests took 40 s more. The two new `DeviceLaws` tests, which build the fitted cells each in its own ctest process, took 52 s and 32 s on these two cores. The sample's fit and playback took 43 s more, with no change to their decks.
