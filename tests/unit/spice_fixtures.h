@@ -27,21 +27,27 @@ inline const std::string kEbufn = "sky130_fd_sc_hd__ebufn_2";
 inline const std::vector<std::string> kNand4Ports = {"A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"};
 inline const std::vector<std::string> kEbufnPorts = {"A", "TE_B", "VGND", "VNB", "VPB", "VPWR", "Z"};
 
-// An extracted cell of tests/cases at tt, with the model file that characterise writes placed in
-// `folder`
-inline CellSetup cell_setup(const fs::path& folder, const std::string& cell, const std::vector<std::string>& ports) {
-    if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
-    Config config = read_config(kSource + "/config/sky130hd.toml");
+// A cell of the kit at tt with its rails and the project's templates, naming no file of its own
+inline CellSetup rail_setup(const std::string& cell, const std::vector<std::string>& ports) {
     CellSetup setup;
     setup.cell = cell;
-    setup.netlist = kSource + "/tests/cases/netlists/" + cell + ".spice";
     setup.ports = ports;
     setup.power = "VPWR";
     setup.ground = "VGND";
     setup.nwell = "VPB";
     setup.pwell = "VNB";
     setup.template_dir = kSource + "/templates";
-    setup.corner = config.corner("tt");
+    setup.corner = read_config(kSource + "/config/sky130hd.toml").corner("tt");
+    return setup;
+}
+
+// An extracted cell of tests/cases at tt, with the model file that characterise writes placed in
+// `folder`
+inline CellSetup cell_setup(const fs::path& folder, const std::string& cell, const std::vector<std::string>& ports) {
+    if (!std::getenv("PDK_ROOT")) throw std::runtime_error("PDK_ROOT is not set");
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    CellSetup setup = rail_setup(cell, ports);
+    setup.netlist = kSource + "/tests/cases/netlists/" + cell + ".spice";
     setup.model_file = (folder / "tt.spice").string();
     write_if_changed(setup.model_file, fill_template(read_template(setup.template_dir, "models.sp"),
                                                      {{"MODELS", config.models}, {"PROCESS", "tt"}}, "models.sp"));

@@ -6,6 +6,7 @@
 
 #include "nldm/characterise_stages.h"
 #include "spice/runner.h"
+#include "spice_fixtures.h"
 #include "test_folder.h"
 
 using namespace stackarc;
@@ -30,17 +31,9 @@ StateEdgeTable edge_table(const std::string& label, const std::string& pin, cons
 // A context with the project's grid and templates and no runner
 CharacteriseContext bare_context() {
     CharacteriseContext context;
-    context.setup.cell = "sky130_fd_sc_hd__inv_1";
+    context.setup = test::rail_setup("sky130_fd_sc_hd__inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
     context.setup.netlist = "inv_1.spice";
     context.setup.model_file = "tt.spice";
-    context.setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    context.setup.power = "VPWR";
-    context.setup.ground = "VGND";
-    context.setup.nwell = "VPB";
-    context.setup.pwell = "VNB";
-    context.setup.template_dir = kSource + "/templates";
-    context.setup.corner.name = "tt";
-    context.setup.corner.vdd = 1.8;
     context.grid = read_config(kSource + "/config/sky130hd.toml").grid;
     return context;
 }

@@ -7,6 +7,7 @@
 
 #include "nldm/characterise_stages.h"
 #include "spice/runner.h"
+#include "spice_fixtures.h"
 #include "test_folder.h"
 #include "util/error.h"
 #include "util/files.h"
@@ -25,17 +26,9 @@ CharacteriseContext context_of(const json& arcs) {
     CharacteriseContext context;
     context.arcs_path = "arcs.json";
     context.arcs = arcs;
-    context.setup.cell = "sky130_fd_sc_hd__nand4_2";
+    context.setup = test::rail_setup(test::kNand4, test::kNand4Ports);
     context.setup.netlist = "nand4_2.spice";
     context.setup.model_file = "tt.spice";
-    context.setup.ports = {"A", "B", "C", "D", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    context.setup.power = "VPWR";
-    context.setup.ground = "VGND";
-    context.setup.nwell = "VPB";
-    context.setup.pwell = "VNB";
-    context.setup.template_dir = kSource + "/templates";
-    context.setup.corner.name = "tt";
-    context.setup.corner.vdd = 1.8;
     context.grid = read_config(kSource + "/config/sky130hd.toml").grid;
     context.base_slews = geometric_axis(context.grid.slew_min_ns, context.grid.slew_max_ns, context.grid.base_points);
     return context;

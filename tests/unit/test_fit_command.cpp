@@ -15,6 +15,7 @@
 #include "csm/law.h"
 #include "csm/model.h"
 #include "csm_fixtures.h"
+#include "spice_fixtures.h"
 #include "nldm/characterise.h"
 #include "nldm/config.h"
 #include "spice/measure.h"
@@ -213,17 +214,8 @@ TEST(HandCheck, ClosedFormInverterDelayAgainstSimulation) {
     ASSERT_LT(own_pf, 0.005);
 
     // simulated on the extracted netlist with the characterisation deck
-    Config config = read_config(kSource + "/config/sky130hd.toml");
-    CellSetup setup;
-    setup.cell = "sky130_fd_sc_hd__inv_1";
+    CellSetup setup = test::rail_setup("sky130_fd_sc_hd__inv_1", {"A", "VGND", "VNB", "VPB", "VPWR", "Y"});
     setup.netlist = kSource + "/tests/cases/netlists/sky130_fd_sc_hd__inv_1.spice";
-    setup.ports = {"A", "VGND", "VNB", "VPB", "VPWR", "Y"};
-    setup.power = "VPWR";
-    setup.ground = "VGND";
-    setup.nwell = "VPB";
-    setup.pwell = "VNB";
-    setup.template_dir = kSource + "/templates";
-    setup.corner = config.corner("tt");
     setup.model_file = (fitted.folder / "models" / "tt.spice").string();
     StateEdgeTable delay_table;
     delay_table.related_pin = "A";
