@@ -3,6 +3,7 @@
 #include <algorithm>
 #include <map>
 #include <sstream>
+#include <stdexcept>
 
 #include "spice/deck.h"
 #include "util/error.h"
@@ -138,6 +139,110 @@ json model_json(const ArcModel& model) {
                 {"status", model.status},
                 {"reason", model.reason.empty() ? json(nullptr) : json(model.reason)},
                 {"stages", stages}};
+}
+
+namespace {
+
+FittedLaw fitted_of_json(const json& value, const std::string& where) {
+    FittedLaw fitted;
+    fitted.law = law_of_json(value.at("law"), where);
+    const json& fit = value.at("fit");
+    fitted.quality = {fit.at("rms_pct").get<double>(),     fit.at("worst_pct").get<double>(),
+                      fit.at("worst_of_peak_pct").get<double>(), fit.at("samples").get<int>(),
+                      fit.at("log_rms_decades").get<double>(), fit.at("log_samples").get<int>()};
+    fitted.evaluations = fit.at("evaluations").get<int>();
+    fitted.at_limit = fit.at("at_limit").get<bool>();
+    fitted.at_bound = fit.at("at_bound").get<std::vector<std::string>>();
+    return fitted;
+}
+
+ChainDevice device_of_json(const json& value, const std::string& where) {
+    ChainDevice device;
+    std::string polarity = value.at("polarity").get<std::string>();
+    if (polarity != "nmos" && polarity != "pmos") throw InputError(where, 0, "polarity '" + polarity + "' is not nmos or pmos");
+    device.channel = polarity == "nmos" ? Channel::n : Channel::p;
+    device.gate = value.at("gate").get<std::string>();
+    device.top = value.at("top").get<std::string>();
+    device.bottom = value.at("bottom").get<std::string>();
+    const json& level = value.at("gate_level");
+    device.gate_level = level.is_null() ? -1 : level.get<int>();
+    if (device.gate_level < -1 || device.gate_level > 1) throw InputError(where, 0, "gate_level is not null, 0 or 1");
+    device.law = fitted_of_json(value, where);
+    return device;
+}
+
+StageModel stage_of_json(const json& value, bool fitted, const std::string& where) {
+    StageModel stage;
+    stage.stage = value.at("stage").get<int>();
+    stage.input = value.at("input").get<std::string>();
+    stage.output = value.at("output").get<std::string>();
+    stage.form = model_form_of(value.at("form").get<std::string>(), "form");
+    stage.network = network_of(value.at("network").get<std::string>(), "network");
+    stage.depth = value.at("depth").get<int>();
+    stage.position = value.at("position").get<int>();
+    stage.joined_inner_nets = value.at("joined_inner_nets").get<std::vector<std::string>>();
+    if (!fitted) return stage;
+
+    if (stage.form == ModelForm::single) {
+        stage.pulldown = fitted_of_json(value.at("pulldown"), where);
+        stage.pullup = fitted_of_json(value.at("pullup"), where);
+    } else {
+        for (const auto& kept : value.at("kept")) stage.kept.push_back(kept.at("net").get<std::string>());
+        for (const auto& device : value.at("devices")) stage.devices.push_back(device_of_json(device, where));
+        stage.leak_volts = value.at("leakage").at("volts").get<std::vector<double>>();
+        stage.leak = value.at("leakage").at("current").get<std::vector<std::vector<double>>>();
+    }
+    for (const auto& item : value.at("capacitance")) {
+        CapacitanceEntry entry;
+        entry.node = item.at("node").get<std::string>();
+        entry.from = item.at("from").get<std::string>();
+        entry.x = item.at("x").get<std::string>();
+        entry.y = item.at("y").get<std::string>();
+        const json& table = item.at("table");
+        entry.table = {table.at("vin").get<std::vector<double>>(), table.at("vout").get<std::vector<double>>(),
+                       table.at("values").get<std::vector<std::vector<double>>>()};
+        try {
+            check_table(entry.table, "capacitance of " + entry.node + " from " + entry.from);
+        } catch (const RunError& error) {
+            throw InputError(where, 0, error.what());
+        }
+        stage.capacitance.push_back(entry);
+    }
+    return stage;
+}
+
+}  // namespace
+
+ArcModel model_of_json(const json& value, const std::string& power, const std::string& ground, const std::string& where) {
+    ArcModel model;
+    std::string name = value.is_object() && value.contains("name") && value.at("name").is_string()
+                           ? value.at("name").get<std::string>()
+                           : std::string("a model");
+    try {
+        model.name = value.at("name").get<std::string>();
+        model.key = value.at("key").get<std::string>();
+        model.related_pin = value.at("related_pin").get<std::string>();
+        model.pin = value.at("pin").get<std::string>();
+        model.timing_type = timing_type_of(value.at("timing_type").get<std::string>(), "timing_type");
+        model.state = value.at("state").get<int>();
+        model.side = value.at("side").get<std::map<std::string, int>>();
+        model.when = value.at("when").is_null() ? std::string() : value.at("when").get<std::string>();
+        model.input_edge = rise_fall_of(value.at("input_edge").get<std::string>(), "input_edge");
+        model.output_edge = rise_fall_of(value.at("output_edge").get<std::string>(), "output_edge");
+        model.model_class = value.at("class").get<std::string>();
+        model.status = value.at("status").get<std::string>();
+        model.reason = value.at("reason").is_null() ? std::string() : value.at("reason").get<std::string>();
+        model.power = power;
+        model.ground = ground;
+        for (const auto& stage : value.at("stages"))
+            model.stages.push_back(stage_of_json(stage, model.status == "fitted", where + ": " + name));
+    } catch (const nlohmann::json::exception& error) {
+        throw InputError(where, 0, name + ": " + error.what());
+    } catch (const std::invalid_argument& error) {
+        throw InputError(where, 0, name + ": " + error.what());
+    }
+    if (power.empty() || ground.empty()) throw InputError(where, 0, name + ": the cell's rail nets are not given");
+    return model;
 }
 
 bool is_model_node(const ArcModel& model, size_t stage, const std::string& net) {

@@ -86,6 +86,10 @@ nlohmann::json law_json(const Law& law);
 Law law_of_json(const nlohmann::json& value, const std::string& where);
 nlohmann::json fitted_json(const FittedLaw& fitted);
 nlohmann::json model_json(const ArcModel& model);
+// A model as model_json writes it, with the cell's rail nets from the top of csm.json; throws
+// InputError naming `where` for a missing field or a word that is not Liberty's
+ArcModel model_of_json(const nlohmann::json& value, const std::string& power, const std::string& ground,
+                       const std::string& where);
 
 // Whether a net is a node of the model as stage k sees it: its input, the arc's input or the output
 // of an earlier stage, so that a gate on it may switch

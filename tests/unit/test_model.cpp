@@ -3,6 +3,7 @@
 #include <algorithm>
 
 #include "csm/model.h"
+#include "csm/playback_config.h"
 #include "csm_fixtures.h"
 #include "csm_sample.h"
 #include "nldm/config.h"
@@ -12,6 +13,7 @@
 using namespace stackarc;
 using namespace stackarc::csm;
 namespace fs = std::filesystem;
+using nlohmann::json;
 
 // MODEL NAMES AND CLASSES
 TEST(ModelClass, FormAndPosition) {
@@ -168,6 +170,78 @@ TEST(ModelWriter, StageAfterASideStageTakesTheArcInput) {
     EXPECT_THROW(model_subcircuit(model, kBias), RunError);
 }
 
+// MODELS READ BACK FROM CSM.JSON
+// a single-source inverter on S ahead of the chain, so that both forms are read
+ArcModel two_stage_model() {
+    ArcModel model = chain_model();
+    model.related_pin = "S";
+    StageModel inverter;
+    inverter.form = ModelForm::single;
+    inverter.input = "S";
+    inverter.output = "D";
+    inverter.pulldown = FittedLaw{sample_law(), {1.5, -2.5, 0.5, 40, 0.1, 8}, 120, true, {"vd0"}};
+    inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
+    inverter.pullup.law.n = 1.25;
+    VoltageTable table{{0.0, 0.9, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}, {5e-15, 6.5e-15}}};
+    for (const char* node : {"S", "D"})
+        for (const char* from : {"S", "D"}) inverter.capacitance.push_back({node, from, table, "S", "D"});
+    model.stages.insert(model.stages.begin(), inverter);
+    model.stages[1].devices[1].gate_level = 0;
+    model.stages[1].leak = {{-2e-12, 1.5e-11}};
+    model.when = "A&!B";
+    model.side = {{"A", 1}, {"B", 0}};
+    return model;
+}
+
+TEST(ModelJson, ModelReadsBackToTheSameSubcircuit) {
+    for (const ArcModel& model : {chain_model(), two_stage_model()}) {
+        // through text, as csm.json holds it
+        json text = json::parse(model_json(model).dump(1));
+        ArcModel read = model_of_json(text, model.power, model.ground, "csm.json");
+        EXPECT_EQ(model_subcircuit(read, kBias), model_subcircuit(model, kBias));
+        EXPECT_EQ(model_json(read), model_json(model));
+    }
+}
+
+TEST(ModelJson, MissingOrGarbledFieldFails) {
+    json good = model_json(two_stage_model());
+    auto expect_fails = [](const json& value, const std::string& power, const std::string& part) {
+        try {
+            model_of_json(value, power, "VGND", "models.json");
+            ADD_FAILURE() << "read without error: " << part;
+        } catch (const InputError& error) {
+            EXPECT_NE(std::string(error.what()).find("models.json"), std::string::npos) << error.what();
+            EXPECT_NE(std::string(error.what()).find(part), std::string::npos) << error.what();
+        }
+    };
+    json value = good;
+    value.erase("stages");
+    expect_fails(value, "VPWR", "stages");
+    value = good;
+    value["stages"][1]["form"] = "chains";
+    expect_fails(value, "VPWR", "chains");
+    value = good;
+    value["input_edge"] = "falling";
+    expect_fails(value, "VPWR", "falling");
+    value = good;
+    value["stages"][1]["devices"][0]["polarity"] = "nfet";
+    expect_fails(value, "VPWR", "nfet");
+    value = good;
+    value["stages"][1]["devices"][1]["gate_level"] = 2;
+    expect_fails(value, "VPWR", "gate_level");
+    value = good;
+    value["stages"][1]["devices"][0]["law"].erase("sub_cut");
+    expect_fails(value, "VPWR", "sub_cut");
+    value = good;
+    value["stages"][0]["capacitance"][0]["table"]["values"][0].erase(1);
+    expect_fails(value, "VPWR", "capacitance of S from S");
+    value = good;
+    value["stages"][1]["leakage"]["current"] = "none";
+    expect_fails(value, "VPWR", "array");
+    expect_fails(good, "", "rail");
+    expect_fails(json::array(), "VPWR", "a model");
+}
+
 // WRITTEN MODEL IN NGSPICE
 
 // The enable model of ebufn_2 with A low, as fit wrote it, starts with Z held at VDD by .ic and
@@ -205,4 +279,46 @@ TEST(FittedModels, EnableModelStartsAtTheOtherRail) {
     EXPECT_NEAR(with[0], 1.8, 0.01);
     EXPECT_NEAR(with[1], reference[1], 0.02);
     EXPECT_GT(std::fabs(planted[0] - 1.8), 0.1);
+}
+
+// o311ai_1 C1 to Y with A1, A2 and B1 high, read from the cell's committed fit, behind an inv_1
+// that drives its pin through 3 kOhm and 80 fF and with an inv_1 as its load. The output rests
+// at VDD, where its device laws sit at Vds = 0, and a receiver's gate carries no DC current, so
+// the operating point needs the model's own path to vgnd at that node.
+TEST(FittedModels, ModelDrivenByACellThroughARouteStarts) {
+    fs::path folder = test_folder("route_start");
+    Runner runner((folder / "runs").string(), (folder / "cache").string(), 2);
+    std::string fit_file = kSource + "/tests/cases/csm/o311ai_1/csm.json";
+    json fit = json::parse(read_text(fit_file));
+    const std::string name = "sky130_fd_sc_hd__o311ai_1__csm__C1__Y__s2__rise";
+    const json* entry = nullptr;
+    for (const auto& model : fit.at("models"))
+        if (model.at("name") == name) entry = &model;
+    ASSERT_NE(entry, nullptr) << fit_file << " lacks " << name;
+    ArcModel model = model_of_json(*entry, fit.at("power"), fit.at("ground"), fit_file);
+    Bias bias{fit.at("vdd").get<double>(), fit.at("temp").get<double>()};
+    write_if_changed((folder / "model.sp").string(), model_subcircuit(model, bias));
+
+    Config config = read_config(kSource + "/config/sky130hd.toml");
+    std::string models = write_model_file(config, config.corner("tt"), kSource + "/templates", folder.string());
+    auto deck = [&](const std::string& side, const std::string& include, const std::string& device) {
+        return "* o311ai_1 C1 rising behind a route, " + side + "\n.include " + models + "\n.include " + cell_path("inv_1") +
+               "\n" + include + ".temp 25\nVpwr vpwr 0 1.8\nVa a 0 pwl(0 1.8 100p 1.8 140p 0)\n"
+               "Xdrive a 0 0 vpwr vpwr d sky130_fd_sc_hd__inv_1\nRroute d pin 3k\nCpin pin 0 80f\n" + device +
+               "Xload out 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1\n.control\ntran 1p 1500p\n"
+               "meas tran tpin when v(pin)=0.9 rise=1\nmeas tran tout when v(out)=0.9 fall=1\n"
+               "meas tran t80 when v(out)=1.44 fall=1\nmeas tran t20 when v(out)=0.36 fall=1\n"
+               "let delay = (tout - tpin) * 1e12\nlet slew = (t20 - t80) * 1e12\necho \"@point 0 $&delay $&slew\"\n.endc\n.end\n";
+    };
+    auto netlist = run_point(runner, "netlist",
+                             deck("netlist", ".include " + cell_path("o311ai_1") + "\n",
+                                  "Xc vpwr vpwr 0 vpwr pin 0 0 vpwr vpwr out sky130_fd_sc_hd__o311ai_1\n"),
+                             2);
+    auto played = run_point(runner, "model", deck("model", ".include " + (folder / "model.sp").string() + "\n",
+                                                  "Xm pin out vpwr 0 " + name + "\n"),
+                            2);
+    std::cerr << "delay and slew: netlist " << netlist[0] << " and " << netlist[1] << " ps, model " << played[0] << " and "
+              << played[1] << " ps\n";
+    for (int k = 0; k < 2; ++k)
+        EXPECT_LE(std::fabs(played[k] - netlist[k]), std::max(kBoundPct / 100 * netlist[k], kBoundFloorPs)) << k;
 }

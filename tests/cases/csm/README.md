@@ -21,3 +21,5 @@
 `enable_fall_model.sp` is the model of TE_B to Z with A low (Z falling) as `stackarc fit` wrote it into `csm_fitted.sp` for the extracted ebufn_2 at tt, with the floor on its node between stages (`Rfloor_s1`). Its test runs it as written and with that line taken out.
 
 `ebufn_2/nldm.json` has the shape that `stackarc characterise` will write for ebufn_2, with Z's `capacitance` (driver off), an enable group and a disable group. Its tables are made up for these tests and set only the time steps and stop times.
+
+`o311ai_1/csm.json` is the fit of the extracted o311ai_1 at tt that `stackarc fit` wrote at commit b7fe16e, cut by `tools/cut_csm_models.py` to the model of C1 rising with A1, A2 and B1 high (`sky130_fd_sc_hd__o311ai_1__csm__C1__Y__s2__rise`). Its test reads the model back and has the model writer write it, so that the written text follows the writer.
