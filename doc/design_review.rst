@@ -464,3 +464,21 @@ Seven cells at tt took 54.8 minutes of CI on two cores, so CI now builds and jud
      - low
      - The current-source models at ss and ff are built in the whole-library run only, and the studies run in CI at a fixed reduced set of points within 3 minutes.
      - The two-core CI time by phase in ``reports/ci_sample.md``, and again in every issue that adds runs.
+
+Faults found in use
+-------------------
+
+Faults that were found in decks outside the project's own runs, after the reviews above.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 8 32 30
+
+   * - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - o311ai_1's C1 and B1 rising models gave no transient behind an inv_1 and a route, because an output resting at a rail had no DC path.
+     - high
+     - Every node of a model, input and output included, has the 1e15 ohm floor.
+     - ``FittedModels.ModelDrivenByACellThroughARouteStarts``.

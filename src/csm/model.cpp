@@ -18,7 +18,7 @@ constexpr double kCopyFarad = 1e-15;         // fixed capacitor on each node cop
 constexpr double kCapacitanceScale = 1e-15;  // F a volt on the table nodes
 constexpr double kJunctionSiemens = 1e-3;    // a kept net past a rail by more than the onset
 constexpr double kJunctionOnset = 0.5;       // V
-constexpr double kFloorOhm = 1e15;           // from each kept net to vgnd, 1.8 fA at 1.8 V
+constexpr double kFloorOhm = 1e15;           // from each node to vgnd, 1.8 fA at 1.8 V
 // Share of a table's largest singular value below which its terms are left out of the model; at
 // 1e-3 a 19 by 19 table keeps 3 to 6 terms of 19 and runs several times faster.
 constexpr double kTableTolerance = 1e-3;
@@ -356,12 +356,6 @@ void write_chain_stage(std::ostream& out, const ModelNodes& layout, size_t k, co
             << "*(max(" << v << "-" << kSupply << "-" << spice_number(kJunctionOnset) << ",0)+min(" << v << "+"
             << spice_number(kJunctionOnset) << ",0))\n";
     }
-    // A kept net whose devices all sit at Vds = 0 or stay off has no slope at the first
-    // Newton step, and ngspice fell back to a pseudo-transient operating point that left
-    // mux2i_1's a_193_47# at 2.22 V against 1.41 V in the netlist. The floor lets gmin
-    // stepping reach the true operating point.
-    for (size_t n = 0; n < stage.kept.size(); ++n)
-        out << "Rfloor" << k << "_" << n << " " << chain_node(k, n) << " vgnd " << spice_number(kFloorOhm) << "\n";
 }
 
 // Each entry is a table over two of the stage's node voltages. A later stage's input
@@ -421,12 +415,12 @@ std::string model_subcircuit(const ArcModel& model, const Bias& bias) {
         }
     }
 
-    // A node between stages whose driving source sits at Vds = 0 has no slope there, because the law
-    // takes |Vds|. With ebufn_2's enable output held at VDD by .ic, every stepping method then failed
-    // on s1 and the pseudo-transient operating point left Z at 0 V. The floor lets source stepping
-    // reach the netlist's rest state.
-    for (size_t k = 1; k < count; ++k)
-        out << "Rfloor_" << layout.nodes[k] << " " << layout.nodes[k] << " vgnd " << spice_number(kFloorOhm) << "\n";
+    // DC FLOORS
+    // A law takes |Vds|, so its slope is zero at Vds = 0, and the capacitance sources carry nothing at
+    // DC. A node whose devices all rest there or stay off, such as an output at a rail with only a
+    // gate as its load, would leave the operating point's matrix singular, so every node has a path.
+    for (const auto& node : copied)
+        out << "Rfloor_" << node << " " << node << " vgnd " << spice_number(kFloorOhm) << "\n";
 
     // NODE COPIES
     // The current of a fixed capacitor on a copy of each node is dV/dt times its value; the node's

@@ -79,8 +79,6 @@ TEST(ModelWriter, ChainKeepsItsInnerNetWithDevicesLeakageAndCapacitance) {
     ASSERT_NE(leak, std::string::npos);
     std::string card = text.substr(leak, text.find('\n', leak) - leak);
     EXPECT_NE(card.find("0.001*(max(v(k0_0,vgnd)-v(vpwr,vgnd)-0.5,0)+min(v(k0_0,vgnd)+0.5,0))"), std::string::npos) << card;
-    // and has a floor to vgnd, so that ngspice's operating point does not end in a pseudo-transient
-    EXPECT_NE(text.find("Rfloor0_0 k0_0 vgnd 1e+15\n"), std::string::npos) << text;
 }
 
 // An inner net whose capacitance the AC runs did not give stops the writer with its name
@@ -240,6 +238,17 @@ TEST(ModelJson, MissingOrGarbledFieldFails) {
     expect_fails(value, "VPWR", "array");
     expect_fails(good, "", "rail");
     expect_fails(json::array(), "VPWR", "a model");
+}
+
+// Every node of a model, the input and output included, has a DC path to vgnd where its devices have none
+TEST(ModelWriter, EveryNodeHasAFloorToGround) {
+    ArcModel model = two_stage_model();
+    std::string text = model_subcircuit(model, kBias);
+    for (const char* node : {"in", "s1", "out", "k1_0"})
+        EXPECT_NE(text.find("Rfloor_" + std::string(node) + " " + node + " vgnd 1e+15\n"), std::string::npos) << node;
+    size_t floors = 0;
+    for (size_t at = text.find("\nRfloor_"); at != std::string::npos; at = text.find("\nRfloor_", at + 1)) ++floors;
+    EXPECT_EQ(floors, 4u) << text;
 }
 
 // WRITTEN MODEL IN NGSPICE

@@ -98,7 +98,7 @@ A `law` holds `vth0`, `gamma`, `phi`, `eta`, `eta_b`, `n_s`, `n`, `id0`, `vd0`, 
 
 ## csm_fitted.sp
 
-Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME in out vpwr vgnd`, with comment lines above it that name the arc, the state, the edges, each stage's form and n and the net of each kept node. It holds only B-, E- and V-sources, capacitors and the 1e15 ohm floor of each kept net and each node between stages, so it needs no device models. Inside, the nodes between stages are `s1` and on, the kept nets of stage k are `kK_0` and on, and the helper nodes of the laws and capacitance tables hold voltages against node 0 (the tables in fF).
+Written by `stackarc fit`: one subcircuit for each fitted model, `.subckt NAME in out vpwr vgnd`, with comment lines above it that name the arc, the state, the edges, each stage's form and n and the net of each kept node. It holds only B-, E- and V-sources, capacitors and the 1e15 ohm floor from each of its nodes to `vgnd`, so it needs no device models. Inside, the nodes between stages are `s1` and on, the kept nets of stage k are `kK_0` and on, and the helper nodes of the laws and capacitance tables hold voltages against node 0 (the tables in fF).
 
 ## playback.csv
 

@@ -188,9 +188,7 @@ n_s and sub_n are kept at 1 or more, because below that the subthreshold slope w
 
 A chain model has no `.ic`. It starts from its own DC operating point, so it stands alone in a user's deck. With A, B and C high and D low, the extracted nand4_2 rests its inner nets at 1.380, 1.345 and 1.335 V at tt. With gmin at 1e-15 S the same netlist rests them at 1.506, 1.469 and 1.453 V, so the level is set by the junction leakage of the inner nets, which in ngspice is mostly the gmin across each junction, against the subthreshold current of the devices above. The model carries both. Each kept net draws the current of the leakage sweep less what the laws of its off devices to a rail carry at the same bias, as a pwl() of its own voltage, and the device laws carry the subthreshold current. `FittedModels.ChainRestsWhereTheNetlistRests` holds every kept net of every nand4_2 chain model within 20 mV of the netlist's operating point in the state before the edge. In a run of this step with the device laws fitted without their subthreshold points, the model rested them near 1.64 V and D rising missed by 22.9%.
 
-Each kept net also has 1e15 ohm to `vgnd`, which carries 1.8 fA at 1.8 V. Without it, a kept net whose devices all sit at Vds = 0 or stay off has no slope at ngspice's first Newton step. The operating point then failed through gmin and source stepping, and the pseudo-transient one that ngspice falls back to stops wherever the pA currents have left the node. In the runs made for the side-gate change at tt, mux2i_1's model of S rising in !A0&A1 rested a_193_47# at 2.22 V against 1.41 V in the netlist and was 10.6% slow at exp_20p/c2f. With the floor, gmin stepping ends at 1.408 V.
-
-Each node between stages gets the same floor. A single source's law takes |Vds|, so its slope is zero at Vds = 0, where the driving network of that node rests. With ebufn_2's enable output held at VDD by `.ic`, every stepping method then failed at the node a_214_47#, and the pseudo-transient operating point that ngspice fell back to left Z near 0 V, so the model had no crossing at any point. With the floor, source stepping finds Z at VDD and a_392_47# at 1.411 V, where the netlist rests it at 1.409 V. `FittedModels.EnableModelStartsAtTheOtherRail` runs the committed model (`tests/cases/csm/ebufn_2/enable_fall_model.sp`) with and without the floor.
+Every node of a model (the input, each node between stages, each kept net and the output) has 1e15 ohm to `vgnd`, which carries 1.8 fA at 1.8 V. A device law takes |Vds| and clamps it, so its slope is zero at Vds = 0, and the capacitance B-sources carry no current at DC. A node whose devices all rest at Vds = 0 or stay off, or whose other elements are a route and a receiver's gate, would then have no DC conductance, and the operating point's matrix would be singular at it. With the floor, gmin or source stepping reaches the netlist's rest state. `FittedModels.EnableModelStartsAtTheOtherRail` runs the committed enable model of ebufn_2 with A low (`tests/cases/csm/ebufn_2/enable_fall_model.sp`) with and without the floor on its node between stages, and `FittedModels.ModelDrivenByACellThroughARouteStarts` starts o311ai_1's model of C1 rising in A1&A2&!A3&B1, written from the cell's committed fit, behind an inv_1 that drives its pin through 3 kOhm and 80 fF, with an inv_1 as its load.
 
 ### Capacitance in the model
 
@@ -238,9 +236,9 @@ The release decks use Gear integration (`.options method=gear`). With the trapez
 
 ### Models that miss
 
-Five models of the tt set miss and are listed on `signoff/pending` with their worst points. All are of class chain/2+. Four models of ebufn_2 miss as well and are listed the same way (below).
+Four models of the tt set miss and are listed on `signoff/pending` with their worst points. All are of class chain/2+. Four models of ebufn_2 miss as well and are listed the same way (below).
 
-- nand4_2 C and D rising, o311ai_1 A3 rising and o311ai_1 B1 rising with A2 and A3 high miss on a slowly rising input (slow_fast), where the model's output falls late and then fast (slew 5 to 8% small). A one-off run of commit 38fe531 on nand4_2 D rising at slow_fast and 2 fF (netlist 156.0 ps delay and 110.1 ps slew, model 163.9 and 101.1) replaced the model's device currents and then its capacitive currents by what the netlist carries along the netlist's own waveforms. With both replaced the model gave 156.2 and 109.9 ps. The device currents alone closed 5.5 of the 9.0 ps slew error, most of it from the bottom device D, and the capacitive currents alone 5.7 ps. The device laws are 7 to 16% weak in moderate inversion (Vgs 0.65 to 0.85 V), mostly because the cut of the subthreshold term steepens the tail there, and the error shrinks as the gate drive grows, so the output falls late and then fast. The kept-net rows, measured with the inner nets forced together and the output at its pre-edge level, put 2 to 5 uA too much capacitive current on the inner nets while they discharge 0.1 to 0.4 V apart. Reweighting the subthreshold fit brought C rising within its bound and left D rising at -7.03%, so it was not taken. A fix needs a law that holds within a few per cent in moderate inversion and kept-net rows over the voltages of the other inner nets. The o311ai_1 models were not taken apart the same way.
+- nand4_2 C and D rising and o311ai_1 A3 rising miss on a slowly rising input (slow_fast), where the model's output falls late and then fast (slew 5 to 8% small). A one-off run of commit 38fe531 on nand4_2 D rising at slow_fast and 2 fF (netlist 156.0 ps delay and 110.1 ps slew, model 163.9 and 101.1) replaced the model's device currents and then its capacitive currents by what the netlist carries along the netlist's own waveforms. With both replaced the model gave 156.2 and 109.9 ps. The device currents alone closed 5.5 of the 9.0 ps slew error, most of it from the bottom device D, and the capacitive currents alone 5.7 ps. The device laws are 7 to 16% weak in moderate inversion (Vgs 0.65 to 0.85 V), mostly because the cut of the subthreshold term steepens the tail there, and the error shrinks as the gate drive grows, so the output falls late and then fast. The kept-net rows, measured with the inner nets forced together and the output at its pre-edge level, put 2 to 5 uA too much capacitive current on the inner nets while they discharge 0.1 to 0.4 V apart. Reweighting the subthreshold fit brought C rising within its bound and left D rising at -7.03%, so it was not taken. A fix needs a law that holds within a few per cent in moderate inversion and kept-net rows over the voltages of the other inner nets. The o311ai_1 models were not taken apart the same way.
 - mux2i_1 S rising with A0 low and A1 high misses at one point, fast_slow into 2 fF, by +5.06% (+7.70 ps against a bound of 7.62 ps), where S sits near threshold for a long time. Its couplings and its rest state are now in the model (above), and the device laws near threshold are the likely cause, as for the chain/2+ models above, but this was not run apart.
 
 - ebufn_2 was fitted and played back with `make build/cells/tt/sky130_fd_sc_hd__ebufn_2/playback.csv JOBS=3`, against the `nldm.json` that the same make characterises, on commit fd4f2a9 and on commit ecea6f0. A to Z falling and the disable model with A low pass in both (on ecea6f0 worst slew +4.68% (+2.87 ps) at fast_slow/c2f and worst release +2.42% (+3.14 ps) at fast_slow). The other four miss, at fewer points on ecea6f0:

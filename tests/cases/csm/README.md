@@ -18,7 +18,7 @@
 
 `release_rc.sp` is a second file for the disable key. Its current is 100 uS times the output voltage less a node that, once the input passes VDD/2, settles with a time constant of 100 ps to 1 - `{{FLOOR}}` of the output voltage. The current thus falls from its start toward `{{FLOOR}}` of it, and with a floor of 0.05 it reaches 10% after 100 ps times ln 19.
 
-`enable_fall_model.sp` is the model of TE_B to Z with A low (Z falling) as `stackarc fit` wrote it into `csm_fitted.sp` for the extracted ebufn_2 at tt, with the floor on its node between stages (`Rfloor_s1`). Its test runs it as written and with that line taken out.
+`enable_fall_model.sp` is the model of TE_B to Z with A low (Z falling) as `stackarc fit` wrote it into `csm_fitted.sp` for the extracted ebufn_2 at tt, with a floor on each of its nodes. Its test runs it as written and with the floor on its node between stages (`Rfloor_s1`) taken out.
 
 `ebufn_2/nldm.json` has the shape that `stackarc characterise` will write for ebufn_2, with Z's `capacitance` (driver off), an enable group and a disable group. Its tables are made up for these tests and set only the time steps and stop times.
 
