@@ -69,6 +69,19 @@ ArcModel chain_model() {
     return model;
 }
 
+// A single-source inverter from `input` to `output`, to stand ahead of chain_model()
+StageModel inverter_stage(const std::string& input, const std::string& output) {
+    StageModel inverter;
+    inverter.form = ModelForm::single;
+    inverter.input = input;
+    inverter.output = output;
+    inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
+    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
+    for (const std::string& node : {input, output})
+        for (const std::string& from : {input, output}) inverter.capacitance.push_back({node, from, table, input, output});
+    return inverter;
+}
+
 TEST(ModelWriter, ChainKeepsItsInnerNetWithDevicesLeakageAndCapacitance) {
     std::string text = model_subcircuit(chain_model(), kBias);
     for (const char* card : {"Bdev0_0 k0_0 vgnd", "Bdev0_1 out k0_0", "Bdev0_2 vpwr out", "Bleak0_0 k0_0 vgnd", "Bcap_k0_0 k0_0 vgnd"})
@@ -112,15 +125,7 @@ TEST(ModelWriter, ChainWithoutLeakageOrWithAFloatingGateFails) {
 TEST(ModelWriter, ChainGateOnTheArcInputIsBoundToTheModelInput) {
     ArcModel model = chain_model();
     model.related_pin = "S";
-    StageModel inverter;
-    inverter.form = ModelForm::single;
-    inverter.input = "S";
-    inverter.output = "D";
-    inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
-    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
-    for (const char* node : {"S", "D"})
-        for (const char* from : {"S", "D"}) inverter.capacitance.push_back({node, from, table, "S", "D"});
-    model.stages.insert(model.stages.begin(), inverter);
+    model.stages.insert(model.stages.begin(), inverter_stage("S", "D"));
     model.stages[1].devices[1].gate = "S";
     model.stages[1].devices[1].gate_level = -1;
     std::string text = model_subcircuit(model, kBias);
@@ -136,15 +141,7 @@ TEST(ModelWriter, ChainGateOnTheArcInputIsBoundToTheModelInput) {
 TEST(ModelWriter, StageAfterASideStageTakesTheArcInput) {
     ArcModel model = chain_model();
     model.related_pin = "S";
-    StageModel inverter;
-    inverter.form = ModelForm::single;
-    inverter.input = "S";
-    inverter.output = "SB";
-    inverter.pulldown = inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
-    VoltageTable table{{0.0, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}}};
-    for (const char* node : {"S", "SB"})
-        for (const char* from : {"S", "SB"}) inverter.capacitance.push_back({node, from, table, "S", "SB"});
-    model.stages.insert(model.stages.begin(), inverter);
+    model.stages.insert(model.stages.begin(), inverter_stage("S", "SB"));
     StageModel& output = model.stages[1];
     output.input = "S";
     for (auto& device : output.devices)
@@ -173,16 +170,11 @@ TEST(ModelWriter, StageAfterASideStageTakesTheArcInput) {
 ArcModel two_stage_model() {
     ArcModel model = chain_model();
     model.related_pin = "S";
-    StageModel inverter;
-    inverter.form = ModelForm::single;
-    inverter.input = "S";
-    inverter.output = "D";
+    StageModel inverter = inverter_stage("S", "D");
     inverter.pulldown = FittedLaw{sample_law(), {1.5, -2.5, 0.5, 40, 0.1, 8}, 120, true, {"vd0"}};
-    inverter.pullup = FittedLaw{sample_law(), {}, 0, false, {}};
     inverter.pullup.law.n = 1.25;
-    VoltageTable table{{0.0, 0.9, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}, {5e-15, 6.5e-15}}};
-    for (const char* node : {"S", "D"})
-        for (const char* from : {"S", "D"}) inverter.capacitance.push_back({node, from, table, "S", "D"});
+    // a table with an axis of three points, so that unequal axes are read back
+    inverter.capacitance[0].table = {{0.0, 0.9, 1.8}, {0.0, 1.8}, {{1e-15, 2e-15}, {3e-15, 4e-15}, {5e-15, 6.5e-15}}};
     model.stages.insert(model.stages.begin(), inverter);
     model.stages[1].devices[1].gate_level = 0;
     model.stages[1].leak = {{-2e-12, 1.5e-11}};
