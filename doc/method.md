@@ -188,7 +188,7 @@ n_s and sub_n are kept at 1 or more, because below that the subthreshold slope w
 
 A chain model has no `.ic`. It starts from its own DC operating point, so it stands alone in a user's deck. With A, B and C high and D low, the extracted nand4_2 rests its inner nets at 1.380, 1.345 and 1.335 V at tt. With gmin at 1e-15 S the same netlist rests them at 1.506, 1.469 and 1.453 V, so the level is set by the junction leakage of the inner nets, which in ngspice is mostly the gmin across each junction, against the subthreshold current of the devices above. The model carries both. Each kept net draws the current of the leakage sweep less what the laws of its off devices to a rail carry at the same bias, as a pwl() of its own voltage, and the device laws carry the subthreshold current. `FittedModels.ChainRestsWhereTheNetlistRests` holds every kept net of every nand4_2 chain model within 20 mV of the netlist's operating point in the state before the edge. In a run of this step with the device laws fitted without their subthreshold points, the model rested them near 1.64 V and D rising missed by 22.9%.
 
-Every node of a model (the input, each node between stages, each kept net and the output) has 1e15 ohm to `vgnd`, which carries 1.8 fA at 1.8 V. A device law takes |Vds| and clamps it, so its slope is zero at Vds = 0, and the capacitance B-sources carry no current at DC. A node whose devices all rest at Vds = 0 or stay off, or whose other elements are a route and a receiver's gate, would then have no DC conductance, and the operating point's matrix would be singular at it. With the floor, gmin or source stepping reaches the netlist's rest state. `FittedModels.EnableModelStartsAtTheOtherRail` runs the committed enable model of ebufn_2 with A low (`tests/cases/csm/ebufn_2/enable_fall_model.sp`) with and without the floor on its node between stages, and `FittedModels.ModelDrivenByACellThroughARouteStarts` starts o311ai_1's model of C1 rising in A1&A2&!A3&B1, written from the cell's committed fit, behind an inv_1 that drives its pin through 3 kOhm and 80 fF, with an inv_1 as its load.
+Every node of a model (the input, each node between stages, each kept net and the output) has 1e15 ohm to `vgnd`, which carries 1.8 fA at 1.8 V. A device law takes |Vds| and clamps it, so its slope is zero at Vds = 0, and the capacitance B-sources carry no current at DC. A node whose devices all rest at Vds = 0 or stay off, or whose other elements are a route and a receiver's gate, would then have no DC conductance, and the operating point's matrix would be singular at it. With the floor the matrix is regular at every node. In a one-off operating-point run of every written model but the disable model, on the models of the `make check-library` run of 50b1f07 with the input at its start level and 10 fF at the output, 75 of the 79 models reached the operating point without ngspice's pseudo-transient fallback and rested every kept net within 30 mV of the netlist. In the other four, o311ai_1's B1 rising in three states and C1 rising with A1, A2 and B1 high, gmin and source stepping still fail. The pseudo-transient operating point then leaves a net of the PMOS stack, which off devices cut off from both rails, away from the netlist's 1.80 V, worst a_222_297# of B1 rising with A2, A3 and C1 high at 0.90 V. All four pass playback. `FittedModels.EnableModelStartsAtTheOtherRail` runs the committed enable model of ebufn_2 with A low (`tests/cases/csm/ebufn_2/enable_fall_model.sp`) with and without the floor on its node between stages, and `FittedModels.ModelDrivenByACellThroughARouteStarts` starts o311ai_1's model of C1 rising in A1&A2&!A3&B1, written from the cell's committed fit, behind an inv_1 that drives its pin through 3 kOhm and 80 fF, with an inv_1 as its load.
 
 ### Capacitance in the model
 
