@@ -7,6 +7,7 @@
 #include "csm_fixtures.h"
 #include "csm_sample.h"
 #include "nldm/config.h"
+#include "spice/thresholds.h"
 #include "util/error.h"
 #include "util/files.h"
 
@@ -302,14 +303,16 @@ TEST(FittedModels, ModelDrivenByACellThroughARouteStarts) {
 
     Config config = read_config(kSource + "/config/sky130hd.toml");
     std::string models = write_model_file(config, config.corner("tt"), kSource + "/templates", folder.string());
+    auto level = [&](double share) { return spice_number(share * bias.vdd); };
     auto deck = [&](const std::string& side, const std::string& include, const std::string& device) {
         return "* o311ai_1 C1 rising behind a route, " + side + "\n.include " + models + "\n.include " + cell_path("inv_1") +
-               "\n" + include + ".temp 25\nVpwr vpwr 0 1.8\nVa a 0 pwl(0 1.8 100p 1.8 140p 0)\n"
-               "Xdrive a 0 0 vpwr vpwr d sky130_fd_sc_hd__inv_1\nRroute d pin 3k\nCpin pin 0 80f\n" + device +
+               "\n" + include + ".temp 25\nVpwr vpwr 0 " + level(1) + "\nVa a 0 pwl(0 " + level(1) + " 100p " + level(1) +
+               " 140p 0)\nXdrive a 0 0 vpwr vpwr d sky130_fd_sc_hd__inv_1\nRroute d pin 3k\nCpin pin 0 80f\n" + device +
                "Xload out 0 0 vpwr vpwr y sky130_fd_sc_hd__inv_1\n.control\ntran 1p 1500p\n"
-               "meas tran tpin when v(pin)=0.9 rise=1\nmeas tran tout when v(out)=0.9 fall=1\n"
-               "meas tran t80 when v(out)=1.44 fall=1\nmeas tran t20 when v(out)=0.36 fall=1\n"
-               "let delay = (tout - tpin) * 1e12\nlet slew = (t20 - t80) * 1e12\necho \"@point 0 $&delay $&slew\"\n.endc\n.end\n";
+               "meas tran tpin when v(pin)=" + level(kDelayShare) + " rise=1\nmeas tran tout when v(out)=" + level(kDelayShare) +
+               " fall=1\nmeas tran tupper when v(out)=" + level(kSlewUpperShare) + " fall=1\nmeas tran tlower when v(out)=" +
+               level(kSlewLowerShare) + " fall=1\nlet delay = (tout - tpin) * 1e12\nlet slew = (tlower - tupper) * 1e12\n"
+               "echo \"@point 0 $&delay $&slew\"\n.endc\n.end\n";
     };
     auto netlist = run_point(runner, "netlist",
                              deck("netlist", ".include " + cell_path("o311ai_1") + "\n",
